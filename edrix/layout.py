@@ -1,0 +1,275 @@
+"""Sticks and netlist to GDS, with the kit's SG13_dev PCells."""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template
+from .kit import LAYERS, pcell_library
+from .sticks import SticksError, Sticks, check, microns, read_netlist
+
+VIA = 0.19
+VIA_SPACE = 0.22
+VIA_PITCH = VIA + VIA_SPACE
+VIA_END = 0.05
+TRUNK_WIDTH = 0.2
+TRACK_WIDTH = 0.2
+PTAP_HALF_HEIGHT = 0.36
+PTAP_INSET = 0.36
+PSD_ENCLOSURE = 0.2
+CONT = 0.16
+
+TRANSFORMS = {"R0": db.DTrans.R0, "MX": db.DTrans.M0, "MY": db.DTrans.M90, "R180": db.DTrans.R180}
+
+
+@dataclass
+class Terminal:
+    layer: str
+    box: db.DBox
+
+
+class Drawing:
+    def __init__(self, sticks: Sticks, netlist_path: Path):
+        self.sticks = sticks
+        cell, ports, self.devices = read_netlist(netlist_path)
+        if cell != sticks.cell:
+            raise SticksError(f"{netlist_path} holds {cell}, not {sticks.cell}")
+        self.ports = ports
+        check(sticks, self.devices, ports)
+
+        pcell_library()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(sticks.cell)
+        self.width = sticks.sites * template.SITE_WIDTH
+        self.height = template.ROW_HEIGHT
+        self.terminals: dict[tuple[str, str], Terminal] = {}
+
+    def layer(self, name: str) -> int:
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, name: str, left, bottom, right, top):
+        box = db.DBox(snap(left), snap(bottom), snap(right), snap(top))
+        self.top.shapes(self.layer(name)).insert(box)
+
+    def label(self, metal: str, text: str, x: float, y: float):
+        self.top.shapes(self.layer(metal + ".text")).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    # Devices
+    def place_devices(self):
+        for stick in self.sticks.devices:
+            device = self.devices[stick.name]
+            pcell = self.pcell(device)
+            orientation = db.DTrans(TRANSFORMS[stick.orientation])
+            bbox = pcell.dbbox().transformed(orientation)
+
+            if stick.y is not None:
+                y = stick.y
+            elif stick.tier == "res":
+                y = template.RESISTOR_TIER_BOTTOM - bbox.bottom
+            else:
+                y = template.hbt_tier_y(int(stick.tier[-1]))
+            x = snap(stick.x - bbox.left)
+            placement = db.DTrans(db.DVector(x, y)) * orientation
+            self.top.insert(db.DCellInstArray(pcell.cell_index(), placement))
+            self.find_terminals(stick.name, device.model, pcell, placement)
+
+            placed = bbox.moved(db.DVector(x, y))
+            if placed.left < 0 or placed.right > self.width + 1e-6:
+                raise SticksError(f"{self.sticks.cell}: {stick.name} lies outside the cell")
+
+    def pcell(self, device):
+        if device.model == "npn13G2":
+            params = {"Nx": int(device.params.get("Nx", 1))}
+            return self.layout.create_cell("npn13G2", "SG13_dev", params)
+        if device.model == "rppd":
+            params = {
+                "w": f"{microns(device.params['w']):g}u",
+                "l": f"{microns(device.params['l']):g}u",
+                "Calculate": "R",
+            }
+            return self.layout.create_cell("rppd", "SG13_dev", params)
+        if device.model == "cap_cmim":
+            params = {
+                "w": f"{microns(device.params['w']):g}u",
+                "l": f"{microns(device.params['l']):g}u",
+                "Calculate": "C",
+            }
+            return self.layout.create_cell("cmim", "SG13_dev", params)
+        raise SticksError(f"no PCell for {device.model}")
+
+    def find_terminals(self, name, model, pcell, placement):
+        """Name the PCell's pin shapes by the netlist's ports."""
+        shapes = {}
+        for metal in ("Metal1", "Metal2", "Metal5"):
+            layer = self.layout.find_layer(*LAYERS[metal + ".pin"])
+            if layer is None:
+                continue
+            boxes = []
+            iterator = pcell.begin_shapes_rec(layer)
+            while not iterator.at_end():
+                boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+                iterator.next()
+            shapes[metal] = sorted(boxes, key=lambda box: box.center().y)
+
+        if model == "npn13G2":
+            named = {"b": ("Metal1", shapes["Metal1"][0]), "c": ("Metal1", shapes["Metal1"][-1]),
+                     "e": ("Metal2", shapes["Metal2"][0])}
+        elif model == "rppd":
+            named = {"p": ("Metal1", shapes["Metal1"][0]), "n": ("Metal1", shapes["Metal1"][-1])}
+        else:
+            raise SticksError(f"{name}: terminals of {model} are not known")
+
+        for port, (metal, box) in named.items():
+            self.terminals[(name, port)] = Terminal(metal, box.transformed(placement))
+
+    # Wires
+    def via_array(self, via: str, area: db.DBox, enclose: float = 0.0):
+        """Fill an area with as many cuts as fit, centred."""
+        inner = area.enlarged(-enclose, -enclose)
+        columns = max(1, int((inner.width() - VIA) // VIA_PITCH) + 1)
+        rows = max(1, int((inner.height() - VIA) // VIA_PITCH) + 1)
+        left = inner.center().x - ((columns - 1) * VIA_PITCH + VIA) / 2
+        bottom = inner.center().y - ((rows - 1) * VIA_PITCH + VIA) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(left + column * VIA_PITCH)
+                y = snap(bottom + row * VIA_PITCH)
+                self.box(via, x, y, x + VIA, y + VIA)
+        return db.DBox(snap(left), snap(bottom), snap(left + (columns - 1) * VIA_PITCH + VIA),
+                       snap(bottom + (rows - 1) * VIA_PITCH + VIA))
+
+    def draw_trunk(self, net, trunk):
+        width = trunk.width
+        half = width / 2
+        heights = []
+
+        for key in trunk.terminals:
+            terminal = self.terminals[key]
+            box = terminal.box
+            if terminal.layer == "Metal1":
+                reach = db.DBox(min(box.left, trunk.x - half - VIA_END), box.bottom,
+                                max(box.right, trunk.x + half + VIA_END), box.top)
+                self.box("Metal1", *reach_coords(reach))
+                cuts = self.via_array("Via1", db.DBox(trunk.x - half, box.bottom, trunk.x + half, box.top), 0.01)
+                heights += [cuts.bottom, cuts.top]
+            else:
+                middle = box.center().y
+                stub = db.DBox(min(box.left, trunk.x - half), middle - half,
+                               max(box.right, trunk.x + half), middle + half)
+                self.box("Metal2", *reach_coords(stub))
+                heights += [stub.bottom, stub.top]
+
+        for track in net.tracks:
+            if trunk.x in track.trunks:
+                heights += [track.y - TRACK_WIDTH / 2, track.y + TRACK_WIDTH / 2]
+        if trunk.low is not None:
+            heights.append(trunk.low)
+        if trunk.high is not None:
+            heights.append(trunk.high)
+        if not heights:
+            raise SticksError(f"{self.sticks.cell}: trunk {net.name} at x = {trunk.x} joins nothing")
+
+        bottom = min(heights) - VIA_END
+        top = max(heights) + VIA_END
+        self.box("Metal2", trunk.x - half, bottom, trunk.x + half, top)
+        if trunk.pin:
+            self.box("Metal2.pin", trunk.x - half, bottom, trunk.x + half, top)
+            self.label("Metal2", net.name, trunk.x, snap((bottom + top) / 2))
+
+    def draw_track(self, net, track):
+        half = TRACK_WIDTH / 2
+        xs = sorted(track.trunks)
+        self.box("Metal1", xs[0] - half - VIA_END, track.y - half, xs[-1] + half + VIA_END, track.y + half)
+        for x in xs:
+            self.via_array("Via1", db.DBox(x - half, track.y - half, x + half, track.y + half))
+
+    def draw_rail_strap(self, net, key):
+        """Run a terminal straight into its rail band on Metal1."""
+        box = self.terminals[key].box
+        if net.name == "VCC":
+            self.box("Metal1", box.left, box.bottom, box.right, self.height)
+        elif net.name == "VEE":
+            self.box("Metal1", box.left, 0, box.right, box.top)
+        else:
+            raise SticksError(f"{self.sticks.cell}: {net.name} has no rail")
+
+    def bias_strap(self):
+        """Stack Via1 and Via2 from each tail base to the VB rail."""
+        rail_y = template.vb_rail_y()
+        for device, port, x in self.sticks.bias_strap:
+            box = self.terminals[(device, port)].box
+            if abs(box.center().y - rail_y) > 0.02:
+                raise SticksError(f"{self.sticks.cell}: {device}.{port} is not on the VB rail's track")
+            half = 0.2
+            self.box("Metal1", min(box.left, x - half), box.bottom, max(box.right, x + half), box.top)
+            pad = db.DBox(x - half, rail_y - half, x + half, rail_y + half)
+            self.box("Metal2", pad.left, pad.bottom, pad.right, pad.top)
+            self.via_array("Via1", pad, 0.01)
+            self.via_array("Via2", pad, 0.01)
+
+    # Template
+    def rails(self):
+        band = template.RAIL_BAND / 2
+        for name, y in (("VEE", 0.0), ("VCC", self.height)):
+            for metal in ("Metal1", "Metal2"):
+                self.box(metal, 0, y - band, self.width, y + band)
+                self.box(metal + ".pin", 0, y - band, self.width, y + band)
+                self.label(metal, name, snap(self.width / 2), y)
+            for site in range(self.sticks.sites):
+                x = template.metal2_track(site)
+                for offset in template.RAIL_VIA_ROWS:
+                    self.box("Via1", x - VIA / 2, y + offset - VIA / 2, x + VIA / 2, y + offset + VIA / 2)
+
+        rail_y = template.vb_rail_y()
+        half = template.VB_WIDTH / 2
+        self.box("Metal3", 0, rail_y - half, self.width, rail_y + half)
+        self.box("Metal3.pin", 0, rail_y - half, self.width, rail_y + half)
+        self.label("Metal3", "VB", snap(self.width / 2), rail_y)
+
+        self.box("prBoundary", 0, 0, self.width, self.height)
+
+    def substrate_ties(self):
+        """A ptap strip along VEE, kept off the cell's sides."""
+        half = PTAP_HALF_HEIGHT
+        self.box("Activ", PTAP_INSET, -half, self.width - PTAP_INSET, half)
+        enclosure = PSD_ENCLOSURE
+        self.box("pSD", PTAP_INSET - enclosure, -half - enclosure, self.width - PTAP_INSET + enclosure, half + enclosure)
+        for site in range(1, self.sticks.sites - 1):
+            x = template.metal2_track(site)
+            self.box("Cont", x - CONT / 2, -CONT / 2, x + CONT / 2, CONT / 2)
+
+    def draw(self):
+        self.place_devices()
+        self.rails()
+        self.substrate_ties()
+        for net in self.sticks.nets:
+            for trunk in net.trunks:
+                self.draw_trunk(net, trunk)
+            for track in net.tracks:
+                self.draw_track(net, track)
+            for key in net.rail:
+                self.draw_rail_strap(net, key)
+        self.bias_strap()
+        return self.layout
+
+    def write(self, path: Path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.draw()
+        self.layout.write(str(path))
+        return path
+
+
+def snap(value: float) -> float:
+    return round(round(value / template.GRID) * template.GRID, 3)
+
+
+def reach_coords(box: db.DBox):
+    return box.left, box.bottom, box.right, box.top
+
+
+def build(sticks: Sticks, netlist_path: Path, gds_path: Path) -> Path:
+    return Drawing(sticks, netlist_path).write(gds_path)

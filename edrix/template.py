@@ -1,0 +1,135 @@
+"""The row template: site, rails, tracks, tiers, pin levels and corners."""
+from dataclasses import dataclass
+
+SITE_NAME = "cml_site"
+SITE_WIDTH = 0.48
+METAL1_PITCH = 0.42
+METAL1_OFFSET = 0.21
+METAL1_TRACKS = 54
+ROW_HEIGHT = round(METAL1_PITCH * METAL1_TRACKS, 3)
+METAL2_PITCH = 0.48
+METAL2_OFFSET = 0.24
+
+# Rail bands are centred on the row boundary, so half of each lies in the neighbouring row.
+RAIL_BAND = 2.0
+RAIL_VIA_ROWS = (-0.72, -0.24, 0.24, 0.72)
+
+VB_TRACK = 5
+VB_WIDTH = 0.2
+
+# HBT tiers: origin of the npn13G2 PCell, whose base bar is centred 1.14 um below it
+HBT_HEIGHT = 7.11
+HBT_BASE_BAR_Y = -1.14
+HBT_TIER_PITCH = 6.71
+RESISTOR_TIER_BOTTOM = 14.4
+RESISTOR_TIER_TOP = ROW_HEIGHT - RAIL_BAND / 2 - 0.6
+
+GRID = 0.005
+
+
+def metal1_track(index: int) -> float:
+    return round(METAL1_OFFSET + METAL1_PITCH * index, 3)
+
+
+def metal2_track(index: int) -> float:
+    return round(METAL2_OFFSET + METAL2_PITCH * index, 3)
+
+
+def on_metal2_track(x: float) -> bool:
+    steps = (x - METAL2_OFFSET) / METAL2_PITCH
+    return abs(steps - round(steps)) < 1e-6
+
+
+def on_metal1_track(y: float) -> bool:
+    steps = (y - METAL1_OFFSET) / METAL1_PITCH
+    return abs(steps - round(steps)) < 1e-6
+
+
+def vb_rail_y() -> float:
+    return metal1_track(VB_TRACK)
+
+
+def hbt_tier_y(tier: int) -> float:
+    return round(vb_rail_y() - HBT_BASE_BAR_Y + tier * HBT_TIER_PITCH, 3)
+
+
+def sites_for(width: float) -> int:
+    return int(-(-round(width / SITE_WIDTH, 6) // 1))
+
+
+# Pin levels
+# A: high VCC, low VCC - swing.  B: one Vbe lower.  cmos: 0 to vdd_core.
+# analog, bias and supply pins carry no logic level.
+SIGNAL_PAIRS = {
+    "cml_buf_1": {"A": "A", "Y": "A"},
+    "cml_ef_1": {"A": "A", "Y": "B"},
+    "cml_dff_1": {"D": "A", "CK": "B", "Q": "A"},
+    "cml_and2_1": {"A": "A", "B": "B", "Y": "A"},
+    "cml_xor2_1": {"A": "A", "B": "B", "Y": "A"},
+    "cml_div2_2": {"CK": "B", "Q": "A"},
+    "cml_e2cl_dff_1": {"D": "A", "CK": "B", "Q": "A"},
+    "cml_ser2_1": {"D0": "A", "D1": "A", "CK": "B", "Y": "A"},
+}
+OTHER_PINS = {
+    "cml_bias": {"VB": "bias"},
+    "cml_term_100": {"P": "analog", "N": "analog", "CT": "analog"},
+    "cml_in_cmos": {"A": "cmos", "Y": "A", "Y_N": "A", "VDD": "supply"},
+    "cml_fill_N": {},
+}
+OUTPUTS = {"Y", "Y_N", "Q", "Q_N"}
+
+
+def pin_levels(cell: str) -> dict[str, str]:
+    """Every pin of a planned cell with its level."""
+    if cell in SIGNAL_PAIRS:
+        levels = {}
+        for pin, level in SIGNAL_PAIRS[cell].items():
+            levels[pin] = level
+            levels[pin + "_N"] = level
+        levels["VB"] = "bias"
+    elif cell in OTHER_PINS:
+        levels = dict(OTHER_PINS[cell])
+        if cell not in ("cml_bias", "cml_term_100"):
+            levels["VB"] = "bias"
+    else:
+        raise KeyError(f"{cell} is not a planned cell")
+    levels["VCC"] = "supply"
+    levels["VEE"] = "supply"
+    return levels
+
+
+def pin_direction(cell: str, pin: str) -> str:
+    if pin in ("VCC", "VEE", "VDD"):
+        return "INOUT"
+    if pin == "VB":
+        return "OUTPUT" if cell == "cml_bias" else "INPUT"
+    if cell == "cml_term_100":
+        return "INOUT"
+    return "OUTPUT" if pin in OUTPUTS else "INPUT"
+
+
+def pin_use(pin: str) -> str:
+    return {"VCC": "POWER", "VDD": "POWER", "VEE": "GROUND", "VB": "ANALOG"}.get(pin, "SIGNAL")
+
+
+# Electrical standard
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    models: str
+    vcc: float
+    temp: float
+    vdd_core: float
+
+
+CORNERS = (
+    Corner("tt", "tt", "typ", 3.00, 25.0, 1.20),
+    Corner("ss", "ss", "wcs", 2.85, 125.0, 1.08),
+)
+HEADROOM_TEMPS = (-40.0, 125.0)
+HEADROOM_VCC = (2.85, 3.15)
+
+SWING = 0.38
+SWING_MAX = 0.42
+TAIL_CURRENT = {"x1": 1.0e-3, "x2": 2.0e-3}
