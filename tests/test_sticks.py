@@ -1,0 +1,81 @@
+import re
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from edrix import netlist
+from edrix.cells import cml_buf_1
+from edrix.layout import build
+from edrix.sticks import SticksError, Track
+
+STICKS = cml_buf_1.sticks
+PORTS = {"A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"}
+
+
+@pytest.fixture
+def buffer_netlist(tmp_path):
+    return netlist.write(cml_buf_1.cml_buf_1, "edrix/cells/cml_buf_1.py", tmp_path)
+
+
+def with_net(changed, **changes):
+    nets = tuple(replace(net, **changes) if net.name == changed else net for net in STICKS.nets)
+    return replace(STICKS, nets=nets)
+
+
+def refused(sticks, netlist_path, tmp_path, message):
+    gds = tmp_path / "refused.gds"
+    with pytest.raises(SticksError, match=re.escape(message)):
+        build(sticks, netlist_path, gds)
+    assert not gds.exists()
+
+
+# Refusals
+def test_unknown_device(buffer_netlist, tmp_path):
+    devices = (replace(STICKS.devices[0], name="q_b"), *STICKS.devices[1:])
+    refused(replace(STICKS, devices=devices), buffer_netlist, tmp_path, "unknown device q_b")
+
+
+def test_unknown_net(buffer_netlist, tmp_path):
+    refused(with_net("A", name="B"), buffer_netlist, tmp_path, "net B is not in the netlist")
+
+
+def test_pin_off_metal2_grid(buffer_netlist, tmp_path):
+    trunk = replace(next(net for net in STICKS.nets if net.name == "A").trunks[0], x=2.17)
+    refused(with_net("A", trunks=(trunk,)), buffer_netlist, tmp_path,
+            "pin A at x = 2.17 um is off the Metal2 track grid")
+
+
+def test_track_off_metal1_grid(buffer_netlist, tmp_path):
+    sticks = with_net("common", tracks=(Track(8.62, (8.88, 6.48)),))
+    refused(sticks, buffer_netlist, tmp_path, "track common at y = 8.62 um is off the Metal1 track grid")
+
+
+def test_garbled_netlist_line(buffer_netlist, tmp_path):
+    text = buffer_netlist.read_text()
+    buffer_netlist.write_text(text.replace("Xq_a Y_N A common VEE", "Xq_a Y_N A VEE"))
+    refused(STICKS, buffer_netlist, tmp_path, "cannot read device Xq_a")
+
+
+def test_missing_netlist(tmp_path):
+    refused(STICKS, tmp_path / "cml_buf_1.spice", tmp_path, "no such netlist")
+
+
+# Layout
+def test_buffer_gds(buffer_netlist, tmp_path):
+    layout = db.Layout()
+    layout.read(str(build(STICKS, buffer_netlist, tmp_path / "cml_buf_1.gds")))
+    top = layout.top_cell()
+    assert top.name == "cml_buf_1"
+
+    boundary = [shape.dbox for shape in top.shapes(layout.find_layer(189, 4)).each()]
+    assert len(boundary) == 1
+    assert boundary[0].width() == pytest.approx(24.48)
+    assert boundary[0].height() == pytest.approx(22.68)
+
+    labels = {
+        shape.text_string
+        for layer in layout.layer_indexes()
+        for shape in top.shapes(layer).each(db.Shapes.STexts)
+    }
+    assert PORTS <= labels

@@ -1,0 +1,36 @@
+# Edrix
+
+Edrix is a SiGe current-mode logic (CML) cell library for the IHP SG13G2 process. Its cells carry the fast part of an optical-link chip (clock dividers, retiming latches, serialisers) at rates where the kit's 1.2 V CMOS cells cannot follow. Every cell sits on one row template, `cml_site` (0.48 µm by 22.68 µm), between a VEE rail at the bottom and a VCC rail at the top, with the tail bias VB on one Metal3 track.
+
+The cells are built from source. Each cell is a Python module in `edrix/cells/` that gives its circuit as an hdl21 netlist and its layout as a stick diagram. The build writes the netlist, draws the layout with the kit's SG13_dev PCells through klayout.db, and reads the LEF abstract back from the drawn layout.
+
+| Cell | Function | Pins |
+|---|---|---|
+| cml_buf_1 | buffer, Y = A, at 1 mA | A A_N Y Y_N VB VCC VEE |
+| cml_bias | tail bias for a row | VB VCC VEE |
+
+## Commands
+
+    make          # builds every view of every cell into build/
+    make test     # the project's tests and a whole signoff run
+
+`make update` copies the rebuilt netlists and LEFs over the committed ones in `netlist/` and `lef/`. CI runs `.ci/run`, which builds everything and then runs `make test`.
+
+## Tools
+
+The build needs Python 3.12 (the Makefile makes its own venv in `.venv/` from `requirements.txt`), ngspice, and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Sign-off is the `signoff` command, configured in `signoff/cml.toml`. Only a last line that reads SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also lists every cell, row and tool of the plan that is not built yet.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| edrix/ | template, netlister, stick-diagram step, LEF writer, cells |
+| netlist/ | committed schematic netlists, written by the netlister |
+| lef/ | committed cell and site LEF, read from the drawn layouts |
+| verilog/ | functional models |
+| benches/ | ngspice benches that signoff runs over the corners |
+| signoff/ | the signoff configuration and the pending list |
+| doc/ | template, design review |
+| tests/ | the project's own tests; tests/cases holds inputs we wrote |
