@@ -49,7 +49,7 @@ def main(argv=None) -> int:
     parser.add_argument("--netlist", default="netlist", type=Path)
     parser.add_argument("--gds", default="build/gds", type=Path)
     parser.add_argument("--lef", default="lef", type=Path)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
 
     try:
         for name in args.cells:

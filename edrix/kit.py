@@ -55,6 +55,9 @@ LAYERS = {
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
+    "MIM": (36, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "prBoundary": (189, 4),
 }
 

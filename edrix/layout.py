@@ -1,5 +1,4 @@
 """Sticks and netlist to GDS, with the kit's SG13_dev PCells."""
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,11 +13,16 @@ VIA_SPACE = 0.22
 VIA_PITCH = VIA + VIA_SPACE
 VIA_END = 0.05
 TRUNK_WIDTH = 0.2
-TRACK_WIDTH = 0.2
+TRACK_WIDTH = 0.23
 PTAP_HALF_HEIGHT = 0.36
 PTAP_INSET = 0.36
 PSD_ENCLOSURE = 0.2
 CONT = 0.16
+STACK = 0.7
+ISLAND_MARGIN = 0.15
+TOPVIA = 0.42
+TOPVIA_ENCLOSURE = 0.42
+TOPMETAL_WIDTH = 1.64
 
 TRANSFORMS = {"R0": db.DTrans.R0, "MX": db.DTrans.M0, "MY": db.DTrans.M90, "R180": db.DTrans.R180}
 
@@ -46,6 +50,7 @@ class Drawing:
         self.width = sticks.sites * template.SITE_WIDTH
         self.height = template.ROW_HEIGHT
         self.terminals: dict[tuple[str, str], Terminal] = {}
+        self.trunk_extents: dict[tuple[str, float], list] = {}
 
     def layer(self, name: str) -> int:
         return self.layout.layer(*LAYERS[name])
@@ -103,7 +108,7 @@ class Drawing:
     def find_terminals(self, name, model, pcell, placement):
         """Name the PCell's pin shapes by the netlist's ports."""
         shapes = {}
-        for metal in ("Metal1", "Metal2", "Metal5"):
+        for metal in ("Metal1", "Metal2"):
             layer = self.layout.find_layer(*LAYERS[metal + ".pin"])
             if layer is None:
                 continue
@@ -119,11 +124,20 @@ class Drawing:
                      "e": ("Metal2", shapes["Metal2"][0])}
         elif model == "rppd":
             named = {"p": ("Metal1", shapes["Metal1"][0]), "n": ("Metal1", shapes["Metal1"][-1])}
+        elif model == "cap_cmim":
+            named = {"p": ("TopMetal1", self.drawn_box(pcell, "TopMetal1")),
+                     "n": ("Metal5", self.drawn_box(pcell, "Metal5"))}
         else:
             raise SticksError(f"{name}: terminals of {model} are not known")
 
         for port, (metal, box) in named.items():
             self.terminals[(name, port)] = Terminal(metal, box.transformed(placement))
+
+    def drawn_box(self, pcell, layer_name):
+        layer = self.layout.find_layer(*LAYERS[layer_name])
+        if layer is None:
+            raise SticksError(f"{pcell.name} draws nothing on {layer_name}")
+        return db.Region(pcell.begin_shapes_rec(layer)).bbox().to_dtype(self.layout.dbu)
 
     # Wires
     def via_array(self, via: str, area: db.DBox, enclose: float = 0.0):
@@ -175,6 +189,7 @@ class Drawing:
         bottom = min(heights) - VIA_END
         top = max(heights) + VIA_END
         self.box("Metal2", trunk.x - half, bottom, trunk.x + half, top)
+        self.trunk_extents.setdefault((net.name, trunk.x), []).append((bottom, top))
         if trunk.pin:
             self.box("Metal2.pin", trunk.x - half, bottom, trunk.x + half, top)
             self.label("Metal2", net.name, trunk.x, snap((bottom + top) / 2))
@@ -188,27 +203,69 @@ class Drawing:
 
     def draw_rail_strap(self, net, key):
         """Run a terminal straight into its rail band on Metal1."""
-        box = self.terminals[key].box
+        terminal = self.terminals[key]
+        box = terminal.box
         if net.name == "VCC":
-            self.box("Metal1", box.left, box.bottom, box.right, self.height)
+            self.box(terminal.layer, box.left, box.bottom, box.right, self.height)
         elif net.name == "VEE":
-            self.box("Metal1", box.left, 0, box.right, box.top)
+            self.box(terminal.layer, box.left, 0, box.right, box.top)
         else:
             raise SticksError(f"{self.sticks.cell}: {net.name} has no rail")
 
+    def draw_link(self, net, link):
+        """Join terminals that share a height with one Metal1 box."""
+        boxes = [self.terminals[key].box for key in link]
+        bottom = max(box.bottom for box in boxes)
+        top = min(box.top for box in boxes)
+        if top - bottom < 0.16:
+            raise SticksError(f"{self.sticks.cell}: link {net.name} joins terminals at different heights")
+        self.box("Metal1", min(box.left for box in boxes), bottom, max(box.right for box in boxes), top)
+
+    def draw_stack(self, net, stack):
+        """Metal2 up to a capacitor plate: Metal5 directly, TopMetal1 through an island."""
+        half = STACK / 2
+        for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+            self.box(metal, stack.x - half, stack.y - half, stack.x + half, stack.y + half)
+        pad = db.DBox(stack.x - half, stack.y - half, stack.x + half, stack.y + half)
+        for via in ("Via2", "Via3", "Via4"):
+            self.via_array(via, pad, 0.05)
+
+        plate = self.terminals[stack.terminal]
+        if plate.layer == "Metal5":
+            inner = plate.box.enlarged(-0.5, -0.5)
+            nearest = db.DPoint(min(max(stack.x, inner.left), inner.right), min(max(stack.y, inner.bottom), inner.top))
+            self.box("Metal5", *reach_coords(pad + db.DBox(nearest, nearest)))
+        elif plate.layer == "TopMetal1":
+            island = pad.enlarged(ISLAND_MARGIN, ISLAND_MARGIN)
+            self.box("Metal5", *reach_coords(island))
+            cut = db.DBox(stack.x - TOPVIA / 2, stack.y - TOPVIA / 2, stack.x + TOPVIA / 2, stack.y + TOPVIA / 2)
+            self.box("TopVia1", *reach_coords(cut))
+            tab = db.DBox(min(plate.box.right - TOPMETAL_WIDTH, cut.left - TOPVIA_ENCLOSURE),
+                          stack.y - TOPMETAL_WIDTH / 2,
+                          max(plate.box.left + TOPMETAL_WIDTH, cut.right + TOPVIA_ENCLOSURE),
+                          stack.y + TOPMETAL_WIDTH / 2)
+            self.box("TopMetal1", *reach_coords(tab))
+        else:
+            raise SticksError(f"{self.sticks.cell}: stack {net.name} must end on a capacitor plate")
+
     def bias_strap(self):
-        """Stack Via1 and Via2 from each tail base to the VB rail."""
+        """Join VB to its rail: Via1 and Via2 on a tail base, or Via2 on a VB trunk."""
         rail_y = template.vb_rail_y()
+        half = 0.2
         for device, port, x in self.sticks.bias_strap:
-            box = self.terminals[(device, port)].box
-            if abs(box.center().y - rail_y) > 0.02:
-                raise SticksError(f"{self.sticks.cell}: {device}.{port} is not on the VB rail's track")
-            half = 0.2
-            self.box("Metal1", min(box.left, x - half), box.bottom, max(box.right, x + half), box.top)
+            terminal = self.terminals[(device, port)]
+            box = terminal.box
             pad = db.DBox(x - half, rail_y - half, x + half, rail_y + half)
+            on_rail = terminal.layer == "Metal1" and abs(box.center().y - rail_y) < 0.02
+            if on_rail:
+                self.box("Metal1", min(box.left, x - half), box.bottom, max(box.right, x + half), box.top)
+                self.via_array("Via1", pad, 0.01)
+            elif not any(low <= rail_y - half and rail_y + half <= high
+                         for low, high in self.trunk_extents.get(("VB", x), [])):
+                raise SticksError(f"{self.sticks.cell}: bias strap at x = {x} finds neither a tail base nor a VB trunk")
             self.box("Metal2", pad.left, pad.bottom, pad.right, pad.top)
-            self.via_array("Via1", pad, 0.01)
             self.via_array("Via2", pad, 0.01)
+
 
     # Template
     def rails(self):
@@ -252,6 +309,10 @@ class Drawing:
                 self.draw_track(net, track)
             for key in net.rail:
                 self.draw_rail_strap(net, key)
+            for link in net.links:
+                self.draw_link(net, link)
+            for stack in net.stacks:
+                self.draw_stack(net, stack)
         self.bias_strap()
         return self.layout
 

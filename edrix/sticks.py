@@ -53,11 +53,22 @@ class Track:
 
 
 @dataclass(frozen=True)
+class Stack:
+    """A via stack from Metal2 up to a capacitor plate, centred at x, y."""
+
+    x: float
+    y: float
+    terminal: tuple[str, str]
+
+
+@dataclass(frozen=True)
 class Net:
     name: str
     trunks: tuple[Trunk, ...] = ()
     tracks: tuple[Track, ...] = ()
     rail: tuple[tuple[str, str], ...] = ()
+    links: tuple[tuple[tuple[str, str], ...], ...] = ()
+    stacks: tuple[Stack, ...] = ()
 
 
 @dataclass
@@ -157,6 +168,13 @@ def check(sticks: Sticks, netlist: dict[str, NetlistDevice], ports: list[str]) -
                     raise SticksError(f"{sticks.cell}: track {net.name} names no trunk at x = {x}")
         for terminal in net.rail:
             check_terminal(sticks.cell, net.name, terminal, netlist)
+        for link in net.links:
+            for terminal in link:
+                check_terminal(sticks.cell, net.name, terminal, netlist)
+        for stack in net.stacks:
+            check_terminal(sticks.cell, net.name, stack.terminal, netlist)
+            if not template.on_metal2_track(stack.x):
+                raise SticksError(f"{sticks.cell}: stack {net.name} at x = {stack.x} um is off the Metal2 track grid")
         if net.name in ports and net.name not in ("VCC", "VEE", "VB"):
             if not any(trunk.pin for trunk in net.trunks):
                 raise SticksError(f"{sticks.cell}: port {net.name} has no pin trunk")
