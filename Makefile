@@ -7,7 +7,7 @@ BUILD := build
 VIEWS := --netlist $(BUILD)/netlist --gds $(BUILD)/gds --lef $(BUILD)/lef
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv netlists gds lef views update test pytest signoff clean
+.PHONY: all venv netlists gds lef views update test pytest signoff review dryplace clean
 
 all: views
 
@@ -44,3 +44,18 @@ test: pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# design-review cases that are run by hand, not in CI
+review: venv
+	mkdir -p $(BUILD)/review
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/
+	cd $(BUILD)/review && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/review/naive_bias.sp | grep '^naive'
+
+# cml_dff_1's devices on the template, checked by the kit's DRC deck alone
+dryplace: venv
+	$(PYTHON) -m edrix.dryplace $(BUILD)/dryplace
+	cd $(BUILD)/dryplace && klayout -b -r $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc \
+	  -rd input=$$PWD/cml_dff_1.gds -rd report=$$PWD/drc.lyrdb -rd topcell=cml_dff_1 -rd run_mode=flat \
+	  -rd thr=2 -rd log=/dev/null > drc.out 2>&1
+	test -s $(BUILD)/dryplace/drc.lyrdb
+	@echo "cml_dff_1 dry placement: $$(grep -c '<item>' $(BUILD)/dryplace/drc.lyrdb) DRC violations"

@@ -68,8 +68,8 @@ First review
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
      - Budget β = 200, one bias cell per 300 µm of row or the rail fed from both ends, tail currents along a row within 5 %.
-     - the demonstrator's tail agreement row, and the bias bench's load step from 1 to 32 tails
-     - open, the demonstrator is not built
+     - the demonstrator's tail agreement row, and the vb_load_step row of signoff/cml.toml (1 to 32 tails on one cml_bias)
+     - open, the load step is met (−0.28 % at worst) but the demonstrator is not built
    * - DR-10
      - The platform's tracks miss our pins.
      - moderate
@@ -93,14 +93,14 @@ These cases were found by reading the plan, without simulation.
      - State
    * - 2.1
      - A reference resistor from VCC makes the bias current follow VCC − 2Vbe, which the two sign-off corners hide because supply and temperature cancel there.
-     - cml_bias sets the tail current from a bandgap-style loop whose current does not depend on VCC. The tail-current row runs over −40 °C and 125 °C at VCC 2.85 V and 3.15 V, with VB made by cml_bias.
+     - The case held. With a replica tail fed from VCC through one rppd (``make review``, review/naive_bias.sp, schematic level at tt) the tail current is 0.92 mA cold at 2.85 V and 1.15 mA hot at 3.15 V, and the swing reaches 426 mV. cml_bias sets the tail current from a bandgap-style loop instead, and the tail-current row runs over −40 °C to 125 °C and VCC 2.85 V to 3.15 V with VB made by cml_bias.
      - the tail_current row of signoff/cml.toml
-     - see signoff/pending
+     - met, 0.923 mA to 1.005 mA
    * - 2.2
      - Start-up and the response to a supply step have no row, so a reference with a zero-current state would pass every bench.
-     - The bias bench ramps VCC from 0 V with every node discharged and steps VCC between 2.85 V and 3.15 V, at both temperature extremes.
-     - the start-up and supply-step rows of signoff/cml.toml
-     - see signoff/pending
+     - The case held for the plan, which had no such row. The start-up bench ramps VCC from 0 V in 1 µs and in 10 ns with every node discharged, and the step bench moves VCC between 2.85 V and 3.15 V in 10 ns, at both temperature extremes.
+     - the startup_slow, startup_fast and supply_step rows of signoff/cml.toml
+     - met
    * - 2.3
      - The MOS voltage row of cml_in_cmos never sees the 1.32 V CMOS supply.
      - The headroom bench of cml_in_cmos must sweep vdd_core over 1.08 V and 1.32 V apart from VCC and temperature, with the input switching.

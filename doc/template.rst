@@ -59,11 +59,13 @@ The height holds two HBT tiers and a resistor tier.
      - box from y = 14.4 µm
      - load resistors, hanging from VCC
 
+Wires are sized for the DC current they carry at half the specification's limits (1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 0.4 mA per via). A stick gives each trunk its width and the number of Via1 cuts it needs at every bar or resistor head, and the layout step grows the Metal1 under the trunk, away from a resistor's body, until the cuts fit. It refuses a trunk whose cuts would need more than 1 µm of growth.
+
 An npn13G2 PCell is 7.11 µm tall at any Nx. The lower tier is placed so that the base bar of every tail (1.14 µm below the PCell's origin) lies on the VB rail's track, and the bias strap is then a Via1 and Via2 stack straight down from the rail. The tiers stand 6.71 µm apart and side by side PCells of Nx = 2 stand 8.15 µm apart, at which their substrate rings just merge. Degeneration resistors sit in the lower tier beside the tail, at least 0.31 µm from its pSD.
 
 Dry placement of cml_dff_1
 --------------------------
 
-Before a second cell was drawn we placed every device of cml_dff_1 on the template without wires: in each latch the data and hold pairs on hbt1, the clock pair and the tail on hbt0 with the degeneration resistor beside them, and the two loads on the resistor tier, all npn13G2 at Nx = 2. ``python -m edrix.dryplace`` draws it into build/dryplace/cml_dff_1.gds.
+Before a second cell was drawn we placed every device of cml_dff_1 on the template without wires: in each latch the data and hold pairs on hbt1, the clock pair and the tail on hbt0 with the degeneration resistor beside them, and the two loads on the resistor tier, all npn13G2 at Nx = 2. ``make dryplace`` draws it into build/dryplace/cml_dff_1.gds and runs the kit's KLayout DRC deck (``ihp-sg13g2.drc``, flat) on that file alone.
 
-The twenty devices fit in the 22.68 µm height in a cell 67.68 µm wide (two latches of 33.6 µm), and the kit's KLayout DRC deck (``ihp-sg13g2.drc``, run flat on that file) reports no violation. The height therefore stays at 22.68 µm. The placement leaves the space between the tiers and beside each device's emitter for the Metal2 trunks, as in cml_buf_1.
+The twenty devices fit in the 22.68 µm height in a cell 67.68 µm wide (two latches of 33.6 µm), and the deck reports no violation (``make dryplace``). The height therefore stays at 22.68 µm. The placement leaves the space between the tiers and beside each device's emitter for the Metal2 trunks, as in cml_buf_1.

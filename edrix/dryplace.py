@@ -23,9 +23,9 @@ def latch_devices(prefix: str) -> dict:
         f"{prefix}_q_clock": npn13g2(2),
         f"{prefix}_q_clock_n": npn13g2(2),
         f"{prefix}_q_tail": npn13g2(2),
-        f"{prefix}_r_tail": rppd(2.0, 2.0),
-        f"{prefix}_r_load": rppd(2.0, 2.6),
-        f"{prefix}_r_load_n": rppd(2.0, 2.6),
+        f"{prefix}_r_tail": rppd(2.0, 2.05),
+        f"{prefix}_r_load": rppd(2.0, 2.67),
+        f"{prefix}_r_load_n": rppd(2.0, 2.67),
     }
 
 

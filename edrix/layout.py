@@ -19,6 +19,8 @@ PTAP_INSET = 0.36
 PSD_ENCLOSURE = 0.2
 CONT = 0.16
 STACK = 0.7
+PAD_ENCLOSURE = 0.06
+MAX_PAD_GROWTH = 1.0
 ISLAND_MARGIN = 0.15
 TOPVIA = 0.42
 TOPVIA_ENCLOSURE = 0.42
@@ -31,6 +33,7 @@ TRANSFORMS = {"R0": db.DTrans.R0, "MX": db.DTrans.M0, "MY": db.DTrans.M90, "R180
 class Terminal:
     layer: str
     box: db.DBox
+    grow: str | None = None
 
 
 class Drawing:
@@ -130,8 +133,13 @@ class Drawing:
         else:
             raise SticksError(f"{name}: terminals of {model} are not known")
 
+        # A resistor head grows away from its body, never over it.
+        grows = {"p": "down", "n": "up"} if model == "rppd" else {}
         for port, (metal, box) in named.items():
-            self.terminals[(name, port)] = Terminal(metal, box.transformed(placement))
+            grow = grows.get(port)
+            if grow and (placement * db.DVector(0, 1)).y < 0:
+                grow = {"up": "down", "down": "up"}[grow]
+            self.terminals[(name, port)] = Terminal(metal, box.transformed(placement), grow)
 
     def drawn_box(self, pcell, layer_name):
         layer = self.layout.find_layer(*LAYERS[layer_name])
@@ -143,8 +151,8 @@ class Drawing:
     def via_array(self, via: str, area: db.DBox, enclose: float = 0.0):
         """Fill an area with as many cuts as fit, centred."""
         inner = area.enlarged(-enclose, -enclose)
-        columns = max(1, int((inner.width() - VIA) // VIA_PITCH) + 1)
-        rows = max(1, int((inner.height() - VIA) // VIA_PITCH) + 1)
+        columns = max(1, int((inner.width() - VIA + 1e-6) // VIA_PITCH) + 1)
+        rows = max(1, int((inner.height() - VIA + 1e-6) // VIA_PITCH) + 1)
         left = inner.center().x - ((columns - 1) * VIA_PITCH + VIA) / 2
         bottom = inner.center().y - ((rows - 1) * VIA_PITCH + VIA) / 2
         for column in range(columns):
@@ -152,14 +160,16 @@ class Drawing:
                 x = snap(left + column * VIA_PITCH)
                 y = snap(bottom + row * VIA_PITCH)
                 self.box(via, x, y, x + VIA, y + VIA)
-        return db.DBox(snap(left), snap(bottom), snap(left + (columns - 1) * VIA_PITCH + VIA),
+        cuts = db.DBox(snap(left), snap(bottom), snap(left + (columns - 1) * VIA_PITCH + VIA),
                        snap(bottom + (rows - 1) * VIA_PITCH + VIA))
+        return cuts, columns * rows
 
     def draw_trunk(self, net, trunk):
         width = trunk.width
         half = width / 2
         heights = []
 
+        centres = [self.terminals[key].box.center().y for key in trunk.terminals]
         for key in trunk.terminals:
             terminal = self.terminals[key]
             box = terminal.box
@@ -167,7 +177,10 @@ class Drawing:
                 reach = db.DBox(min(box.left, trunk.x - half - VIA_END), box.bottom,
                                 max(box.right, trunk.x + half + VIA_END), box.top)
                 self.box("Metal1", *reach_coords(reach))
-                cuts = self.via_array("Via1", db.DBox(trunk.x - half, box.bottom, trunk.x + half, box.top), 0.01)
+                pad, enclosure = self.via_pad(trunk, terminal, centres)
+                self.box("Metal1", *reach_coords(pad))
+                area = db.DBox(trunk.x - half, pad.bottom, trunk.x + half, pad.top)
+                cuts, _ = self.via_array("Via1", area, enclosure)
                 heights += [cuts.bottom, cuts.top]
             else:
                 middle = box.center().y
@@ -178,7 +191,7 @@ class Drawing:
 
         for track in net.tracks:
             if trunk.x in track.trunks:
-                heights += [track.y - TRACK_WIDTH / 2, track.y + TRACK_WIDTH / 2]
+                heights += [track.y - track.width / 2, track.y + track.width / 2]
         if trunk.low is not None:
             heights.append(trunk.low)
         if trunk.high is not None:
@@ -194,12 +207,44 @@ class Drawing:
             self.box("Metal2.pin", trunk.x - half, bottom, trunk.x + half, top)
             self.label("Metal2", net.name, trunk.x, snap((bottom + top) / 2))
 
+    def via_pad(self, trunk, terminal, centres):
+        """The Metal1 under a trunk, grown off the bar towards the trunk's other ends for enough cuts."""
+        box = terminal.box
+        half = trunk.width / 2 + VIA_END
+        columns = max(1, int((trunk.width - 2 * 0.01 - VIA + 1e-6) // VIA_PITCH) + 1)
+        rows = -(-trunk.cuts // columns)
+        height = rows * VIA + (rows - 1) * VIA_SPACE
+        if height + 2 * 0.01 <= box.height() + 1e-6:
+            return db.DBox(trunk.x - half, box.bottom, trunk.x + half, box.top), 0.01
+
+        height += 2 * PAD_ENCLOSURE
+        if height - box.height() > MAX_PAD_GROWTH + 1e-6:
+            raise SticksError(
+                f"{self.sticks.cell}: {trunk.cuts} Via1 cuts do not fit a {trunk.width} um trunk "
+                f"within {MAX_PAD_GROWTH} um of the bar"
+            )
+        others = [y for y in centres if abs(y - box.center().y) > 1e-6]
+        if terminal.grow:
+            upward = terminal.grow == "up"
+        else:
+            upward = not others or sum(others) / len(others) > box.center().y
+        if upward:
+            return db.DBox(trunk.x - half, box.bottom, trunk.x + half, box.bottom + height), PAD_ENCLOSURE
+        return db.DBox(trunk.x - half, box.top - height, trunk.x + half, box.top), PAD_ENCLOSURE
+
     def draw_track(self, net, track):
-        half = TRACK_WIDTH / 2
+        half = track.width / 2
+        via = {"Metal1": "Via1", "Metal3": "Via2"}[track.layer]
+        widths = {trunk.x: trunk.width for trunk in net.trunks}
         xs = sorted(track.trunks)
-        self.box("Metal1", xs[0] - half - VIA_END, track.y - half, xs[-1] + half + VIA_END, track.y + half)
+        left = xs[0] - widths[xs[0]] / 2 - VIA_END
+        right = xs[-1] + widths[xs[-1]] / 2 + VIA_END
+        self.box(track.layer, left, track.y - half, right, track.y + half)
+        stacked = {stack.x for stack in net.stacks if abs(stack.y - track.y) < 1e-6}
         for x in xs:
-            self.via_array("Via1", db.DBox(x - half, track.y - half, x + half, track.y + half))
+            if x in stacked:
+                continue
+            self.via_array(via, db.DBox(x - widths[x] / 2, track.y - half, x + widths[x] / 2, track.y + half), 0.01)
 
     def draw_rail_strap(self, net, key):
         """Run a terminal straight into its rail band on Metal1."""

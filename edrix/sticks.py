@@ -42,14 +42,17 @@ class Trunk:
     width: float = 0.2
     low: float | None = None
     high: float | None = None
+    cuts: int = 1
 
 
 @dataclass(frozen=True)
 class Track:
-    """A horizontal Metal1 wire at y that joins trunks, given by their x."""
+    """A horizontal wire at y, on Metal1 or Metal3, that joins trunks given by their x."""
 
     y: float
     trunks: tuple[float, ...]
+    layer: str = "Metal1"
+    width: float = 0.23
 
 
 @dataclass(frozen=True)
@@ -158,6 +161,8 @@ def check(sticks: Sticks, netlist: dict[str, NetlistDevice], ports: list[str]) -
             for terminal in trunk.terminals:
                 check_terminal(sticks.cell, net.name, terminal, netlist)
         for track in net.tracks:
+            if track.layer not in ("Metal1", "Metal3"):
+                raise SticksError(f"{sticks.cell}: track {net.name} on {track.layer}, not Metal1 or Metal3")
             if not template.on_metal1_track(track.y):
                 raise SticksError(
                     f"{sticks.cell}: track {net.name} at y = {track.y} um is off the Metal1 track grid"

@@ -28,7 +28,7 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 12.22 11.255 13.22 14.875 ;
+        RECT 12.02 11.19 13.42 14.87 ;
     END
   END Y
   PIN Y_N
@@ -36,7 +36,7 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.06 11.255 5.06 14.875 ;
+        RECT 3.86 11.19 5.26 14.87 ;
     END
   END Y_N
   PIN VB
@@ -72,32 +72,32 @@ MACRO cml_buf_1
   OBS
     LAYER Metal1 ;
       RECT 2.01 8.9 6.655 9.14 ;
-      RECT 2.905 11.18 6.605 11.62 ;
+      POLYGON 2.905 11.18 2.905 11.62 3.81 11.62 3.81 11.9 5.31 11.9 5.31 11.62 6.605 11.62 6.605 11.18 ;
       RECT 3.48 9.375 4.18 10.93 ;
-      RECT 3.58 14.58 5.54 14.88 ;
-      RECT 3.58 17.74 5.54 21.68 ;
+      POLYGON 3.81 14.16 3.81 14.58 3.58 14.58 3.58 14.88 5.54 14.88 5.54 14.58 5.31 14.58 5.31 14.16 ;
+      RECT 3.58 17.81 5.54 21.68 ;
       RECT 5.33 9.375 6.03 10.93 ;
       RECT 6.33 2.19 10.975 2.43 ;
-      RECT 6.33 4.47 10.925 4.91 ;
+      POLYGON 6.33 4.47 6.33 4.91 8.13 4.91 8.13 5.19 9.63 5.19 9.63 4.91 10.925 4.91 10.925 4.47 ;
       RECT 7.8 2.665 8.5 4.22 ;
       RECT 9.65 2.665 10.35 4.22 ;
       RECT 11.005 8.9 15.75 9.14 ;
-      RECT 11.055 11.18 14.755 11.62 ;
+      POLYGON 11.055 11.18 11.055 11.62 11.97 11.62 11.97 11.9 13.47 11.9 13.47 11.62 14.755 11.62 14.755 11.18 ;
       RECT 11.63 9.375 12.33 10.93 ;
-      RECT 11.74 14.58 13.7 14.88 ;
-      RECT 11.74 17.74 13.7 21.68 ;
+      POLYGON 11.97 14.16 11.97 14.58 11.74 14.58 11.74 14.88 13.7 14.88 13.7 14.58 13.47 14.58 13.47 14.16 ;
+      RECT 11.74 17.81 13.7 21.68 ;
+      POLYGON 13.41 4.19 13.41 4.91 19.075 4.91 19.075 4.47 14.91 4.47 14.91 4.19 ;
       RECT 13.48 9.375 14.18 10.93 ;
-      RECT 13.61 4.47 19.075 4.91 ;
       RECT 15.325 2.19 20.12 2.43 ;
       RECT 15.95 2.665 16.65 4.22 ;
       RECT 17.8 2.665 18.5 4.22 ;
+      POLYGON 22.05 3.88 22.05 4.6 23.55 4.6 23.55 4.18 24.02 4.18 24.02 3.88 ;
       RECT 22.06 1 24.02 1.57 ;
-      RECT 22.06 3.83 24.02 4.13 ;
     LAYER Metal2 ;
-      POLYGON 8.38 4.545 8.38 9.65 6.605 9.65 6.605 9.375 2.905 9.375 2.905 10.93 6.605 10.93 6.605 10.65 8.38 10.65 8.38 10.7 9.38 10.7 9.38 10.65 11.055 10.65 11.055 10.93 14.755 10.93 14.755 9.375 11.055 9.375 11.055 9.65 9.38 9.65 9.38 4.545 ;
+      POLYGON 8.18 4.48 8.18 9.45 6.605 9.45 6.605 9.375 2.905 9.375 2.905 10.93 6.605 10.93 6.605 10.85 8.18 10.85 8.18 10.9 9.58 10.9 9.58 10.85 11.055 10.85 11.055 10.93 14.755 10.93 14.755 9.375 11.055 9.375 11.055 9.45 9.58 9.45 9.58 4.48 ;
       RECT 6.38 2.165 6.58 4.835 ;
-      POLYGON 7.225 2.665 7.225 4.22 10.925 4.22 10.925 3.94 13.66 3.94 13.66 4.835 14.66 4.835 14.66 2.895 13.66 2.895 13.66 2.94 10.925 2.94 10.925 2.665 ;
-      POLYGON 15.375 2.665 15.375 4.22 19.075 4.22 19.075 3.84 22.4 3.84 22.4 4.125 23.2 4.125 23.2 2.995 22.4 2.995 22.4 3.045 19.075 3.045 19.075 2.665 ;
+      POLYGON 7.225 2.665 7.225 4.22 10.925 4.22 10.925 4.14 13.46 4.14 13.46 4.9 14.86 4.9 14.86 2.695 13.46 2.695 13.46 2.745 10.925 2.745 10.925 2.665 ;
+      POLYGON 15.375 2.665 15.375 4.22 19.075 4.22 19.075 4.14 22.1 4.14 22.1 4.59 23.5 4.59 23.5 2.695 22.1 2.695 22.1 2.745 19.075 2.745 19.075 2.665 ;
       RECT 19.72 2.11 20.12 2.51 ;
   END
 END cml_buf_1

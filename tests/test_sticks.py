@@ -79,3 +79,45 @@ def test_buffer_gds(buffer_netlist, tmp_path):
         for shape in top.shapes(layer).each(db.Shapes.STexts)
     }
     assert PORTS <= labels
+
+
+# Cuts under a trunk
+def count_via1(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return db.Region(top.begin_shapes_rec(layout.find_layer(19, 0))).count()
+
+
+def with_cuts(cuts):
+    trunk = replace(next(net for net in STICKS.nets if net.name == "Y_N").trunks[0], cuts=cuts)
+    return with_net("Y_N", trunks=(trunk,))
+
+
+def test_cuts_at_most_growth(buffer_netlist, tmp_path):
+    # 1.4 um trunk: three columns, and three rows grow the 0.3 um resistor head by 0.95 um
+    more = count_via1(build(with_cuts(9), buffer_netlist, tmp_path / "nine.gds"))
+    fewer = count_via1(build(with_cuts(5), buffer_netlist, tmp_path / "five.gds"))
+    assert more - fewer == 2 * 3
+
+
+def test_cuts_past_growth(buffer_netlist, tmp_path):
+    refused(with_cuts(10), buffer_netlist, tmp_path, "10 Via1 cuts do not fit a 1.4 um trunk")
+
+
+def test_bias_strap_without_trunk(buffer_netlist, tmp_path):
+    sticks = replace(STICKS, bias_strap=(("q_tail", "e", 22.8),))
+    with pytest.raises(SticksError, match="is on degeneration, not on VB"):
+        build(sticks, buffer_netlist, tmp_path / "strap.gds")
+
+
+def test_bias_cell_gds(tmp_path):
+    from edrix.cells import cml_bias
+
+    path = netlist.write(cml_bias.cml_bias, "edrix/cells/cml_bias.py", tmp_path)
+    layout = db.Layout()
+    layout.read(str(build(cml_bias.sticks, path, tmp_path / "cml_bias.gds")))
+    top = layout.top_cell()
+    labels = {shape.text_string for layer in layout.layer_indexes() for shape in top.shapes(layer).each(db.Shapes.STexts)}
+    assert {"VB", "VCC", "VEE"} <= labels
+    assert top.dbbox().width() == pytest.approx(43.2)

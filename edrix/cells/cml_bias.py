@@ -24,8 +24,8 @@ class cml_bias:
     # bandgap core: I(r_sense) = dVbe/r_delta + Vbe/r_ctat, flat in temperature
     q_core = npn13g2(1)(c=n1, b=n1, e=VEE, bn=VEE)
     q_delta = npn13g2(2)(c=n2, b=n1, e=e2, bn=VEE)
-    r_core = rppd(CORE_W, 4.71)(p=VB, n=n1, b=VEE)
-    r_sense = rppd(CORE_W, 5.53)(p=VB, n=n2, b=VEE)
+    r_core = rppd(CORE_W, 4.71)(p=n1, n=VB, b=VEE)
+    r_sense = rppd(CORE_W, 5.53)(p=n2, n=VB, b=VEE)
     r_delta = rppd(CORE_W, 2.79)(p=VEE, n=e2, b=VEE)
     r_ctat = rppd(CORE_W, 15.29)(p=VEE, n=n2, b=VEE)
 
@@ -69,7 +69,7 @@ devices = [
     Device("r_sense", "res", column(2.64), y=RESISTOR_Y),
     Device("r_pulldown", "res", column(4.08), y=RESISTOR_Y),
     Device("r_ctat", "res", column(5.52), y=RESISTOR_Y),
-    Device("r_pullup", "res", 15.36, y=RESISTOR_Y),
+    Device("r_pullup", "res", 15.36, y=2.3),
     Device("c_comp", "res", 0.3, y=0.3),
     Device("q_amp", "hbt0", 20.16),
     Device("q_core", "hbt0", 26.46),
@@ -90,8 +90,9 @@ supply_links = tuple(
 )
 
 N1_TRACK = 5.25
-N2_TRACK = 5.67
-GATE_TRACK = 7.77
+N2_TRACK = 6.09
+VB_BUS = 6.93
+GATE_BUS = 8.19
 RAIL = 2.31
 
 sticks = Sticks(
@@ -100,35 +101,36 @@ sticks = Sticks(
     devices=tuple(devices),
     nets=(
         Net("VB", trunks=(
-            Trunk(1.2, (("r_core", "p"),), low=RAIL - 0.2, high=RAIL + 0.2),
-            Trunk(2.64, (("r_sense", "p"),), low=RAIL - 0.2, high=RAIL + 0.2),
-            Trunk(4.08, (("r_pulldown", "n"),), low=RAIL - 0.2),
-            Trunk(27.6, (("q_follower", "e"),), low=RAIL - 0.2),
-        )),
+            Trunk(1.2, (("r_core", "n"),), cuts=2),
+            Trunk(2.64, (("r_sense", "n"),), cuts=2),
+            Trunk(4.08, (("r_pulldown", "n"),), cuts=2),
+            Trunk(27.6, (("q_follower", "e"),), width=1.0, low=RAIL - 0.2),
+        ), tracks=(Track(VB_BUS, (1.2, 2.64, 4.08, 27.6), layer="Metal3", width=0.7),)),
         Net("n1", trunks=(
-            Trunk(1.2, (("r_core", "n"),)),
+            Trunk(1.2, (("r_core", "p"),)),
             Trunk(31.44, (("q_core", "b"), ("q_core", "c"), ("q_delta", "b"))),
-        ), tracks=(Track(N1_TRACK, (1.2, 31.44)),)),
+        ), tracks=(Track(N1_TRACK, (1.2, 31.44), width=0.3),)),
         Net("n2", trunks=(
-            Trunk(2.64, (("r_sense", "n"),)),
+            Trunk(2.64, (("r_sense", "p"),)),
             Trunk(5.52, (("r_ctat", "n"),)),
             Trunk(14.16, (("r_supply_6", "n"),)),
             Trunk(21.84, (("q_amp", "b"),)),
             Trunk(36.72, (("q_delta", "c"),)),
-        ), tracks=(Track(N2_TRACK, (2.64, 5.52, 14.16, 21.84, 36.72)),)),
-        Net("n3", trunks=(Trunk(23.28, (("q_amp", "c"), ("q_amp_diode", "e"))),)),
+        ), tracks=(Track(N2_TRACK, (2.64, 5.52, 14.16, 21.84, 36.72), width=0.3),)),
+        Net("n3", trunks=(Trunk(23.28, (("q_amp", "c"), ("q_amp_diode", "e")), width=1.4, cuts=3),)),
         Net("e2", trunks=(Trunk(42.48, (("q_delta", "e"), ("r_delta", "n"))),)),
         Net("gate", trunks=(
-            Trunk(16.56, (("r_pullup", "p"),), width=1.0),
-            Trunk(21.84, (("q_amp_diode", "b"), ("q_amp_diode", "c"))),
+            Trunk(16.56, (("r_pullup", "p"),), width=1.0, cuts=4),
+            Trunk(21.84, (("q_amp_diode", "b"), ("q_amp_diode", "c")), width=0.6, cuts=3),
             Trunk(26.16, (("q_amp_diode", "b"), ("q_follower", "b")), low=8.0, high=9.6),
-        ), tracks=(Track(GATE_TRACK, (16.56, 21.84)),), stacks=(Stack(21.84, GATE_TRACK, ("c_comp", "p")),)),
-        Net("follower", trunks=(Trunk(31.44, (("q_follower", "c"), ("q_follower_diode", "e"))),)),
+        ), tracks=(Track(GATE_BUS, (16.56, 21.84), layer="Metal3", width=0.7),),
+            stacks=(Stack(21.84, GATE_BUS, ("c_comp", "p")),)),
+        Net("follower", trunks=(Trunk(31.92, (("q_follower", "c"), ("q_follower_diode", "e")), width=1.0, cuts=4),)),
         Net("VCC", trunks=(Trunk(37.68, (("q_follower_diode", "b"), ("q_follower_diode", "c"))),),
             rail=(("q_follower_diode", "c"), ("r_pullup", "n"), ("r_supply_1", "n"))),
         Net("VEE", rail=(("q_amp", "e"), ("q_core", "e"), ("r_delta", "p"), ("r_ctat", "p"), ("r_pulldown", "p")),
             stacks=tuple(Stack(x, 0.61, ("c_comp", "n")) for x in (2.16, 6.96, 11.76, 16.56))),
         *(Net(f"supply_{index + 1}", links=(link,)) for index, link in enumerate(supply_links)),
     ),
-    bias_strap=(("r_core", "p", 1.2), ("r_sense", "p", 2.64), ("r_pulldown", "n", 4.08), ("q_follower", "e", 27.6)),
+    bias_strap=(("q_follower", "e", 27.6),),
 )

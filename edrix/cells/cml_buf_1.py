@@ -5,8 +5,8 @@ from ..netlist import npn13g2, rppd
 from ..sticks import Device, Net, Sticks, Track, Trunk
 
 SWITCH_NX = 2
-LOAD_W, LOAD_L = 2.0, 2.6
-TAIL_W, TAIL_L = 2.0, 2.0
+LOAD_W, LOAD_L = 2.0, 2.67
+TAIL_W, TAIL_L = 2.0, 2.05
 
 
 @h.module
@@ -48,14 +48,14 @@ sticks = Sticks(
     nets=(
         Net("A", trunks=(Trunk(2.16, (("q_a", "b"),), pin=True, low=7.6, high=12.4),)),
         Net("A_N", trunks=(Trunk(15.6, (("q_a_n", "b"),), pin=True, low=7.6, high=12.4),)),
-        Net("Y_N", trunks=(Trunk(4.56, (("q_a", "c"), ("r_load_n", "p")), pin=True, width=1.0),)),
-        Net("Y", trunks=(Trunk(12.72, (("q_a_n", "c"), ("r_load", "p")), pin=True, width=1.0),)),
+        Net("Y_N", trunks=(Trunk(4.56, (("q_a", "c"), ("r_load_n", "p")), pin=True, width=1.4, cuts=5),)),
+        Net("Y", trunks=(Trunk(12.72, (("q_a_n", "c"), ("r_load", "p")), pin=True, width=1.4, cuts=5),)),
         Net("common", trunks=(
-            Trunk(8.88, (("q_a", "e"), ("q_a_n", "e"), ("q_level", "c")), width=1.0),
+            Trunk(8.88, (("q_a", "e"), ("q_a_n", "e"), ("q_level", "c")), width=1.4, cuts=5),
             Trunk(6.48, (("q_level", "c"), ("q_level", "b"))),
         )),
-        Net("tail", trunks=(Trunk(14.16, (("q_level", "e"), ("q_tail", "c")), width=1.0),)),
-        Net("degeneration", trunks=(Trunk(22.8, (("q_tail", "e"), ("r_tail", "n")), width=0.8),)),
+        Net("tail", trunks=(Trunk(14.16, (("q_level", "e"), ("q_tail", "c")), width=1.4, cuts=5),)),
+        Net("degeneration", trunks=(Trunk(22.8, (("q_tail", "e"), ("r_tail", "n")), width=1.4, cuts=5),)),
         Net("VCC", rail=(("r_load_n", "n"), ("r_load", "n"))),
         Net("VEE", rail=(("r_tail", "p"),)),
     ),

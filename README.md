@@ -14,7 +14,7 @@ The cells are built from source. Each cell is a Python module in `edrix/cells/` 
     make          # builds every view of every cell into build/
     make test     # the project's tests and a whole signoff run
 
-`make update` copies the rebuilt netlists and LEFs over the committed ones in `netlist/` and `lef/`. CI runs `.ci/run`, which builds everything and then runs `make test`.
+`make update` copies the rebuilt netlists and LEFs over the committed ones in `netlist/` and `lef/`. CI runs `.ci/run`, which builds everything and then runs `make test`. Two more targets are run by hand: `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, and `make review` runs the design-review cases in `review/`.
 
 ## Tools
 
@@ -32,5 +32,6 @@ Sign-off is the `signoff` command, configured in `signoff/cml.toml`. Only a last
 | verilog/ | functional models |
 | benches/ | ngspice benches that signoff runs over the corners |
 | signoff/ | the signoff configuration and the pending list |
-| doc/ | template, design review |
+| doc/ | the template, the cells and the design review |
+| review/ | ngspice decks for design-review cases |
 | tests/ | the project's own tests; tests/cases holds inputs we wrote |
