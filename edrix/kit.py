@@ -24,10 +24,6 @@ def model_folder() -> Path:
     return kit_root() / "libs.tech" / "ngspice" / "models"
 
 
-def spiceinit() -> Path:
-    return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-
-
 # layer, datatype
 LAYERS = {
     "Activ": (1, 0),

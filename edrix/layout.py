@@ -12,8 +12,6 @@ VIA = 0.19
 VIA_SPACE = 0.22
 VIA_PITCH = VIA + VIA_SPACE
 VIA_END = 0.05
-TRUNK_WIDTH = 0.2
-TRACK_WIDTH = 0.23
 PTAP_HALF_HEIGHT = 0.36
 PTAP_INSET = 0.36
 PSD_ENCLOSURE = 0.2
@@ -176,9 +174,9 @@ class Drawing:
             if terminal.layer == "Metal1":
                 reach = db.DBox(min(box.left, trunk.x - half - VIA_END), box.bottom,
                                 max(box.right, trunk.x + half + VIA_END), box.top)
-                self.box("Metal1", *reach_coords(reach))
+                self.box("Metal1", *corners(reach))
                 pad, enclosure = self.via_pad(trunk, terminal, centres)
-                self.box("Metal1", *reach_coords(pad))
+                self.box("Metal1", *corners(pad))
                 area = db.DBox(trunk.x - half, pad.bottom, trunk.x + half, pad.top)
                 cuts, _ = self.via_array("Via1", area, enclosure)
                 heights += [cuts.bottom, cuts.top]
@@ -186,7 +184,7 @@ class Drawing:
                 middle = box.center().y
                 stub = db.DBox(min(box.left, trunk.x - half), middle - half,
                                max(box.right, trunk.x + half), middle + half)
-                self.box("Metal2", *reach_coords(stub))
+                self.box("Metal2", *corners(stub))
                 heights += [stub.bottom, stub.top]
 
         for track in net.tracks:
@@ -247,7 +245,7 @@ class Drawing:
             self.via_array(via, db.DBox(x - widths[x] / 2, track.y - half, x + widths[x] / 2, track.y + half), 0.01)
 
     def draw_rail_strap(self, net, key):
-        """Run a terminal straight into its rail band on Metal1."""
+        """Run a terminal straight into its rail band on its own metal."""
         terminal = self.terminals[key]
         box = terminal.box
         if net.name == "VCC":
@@ -279,17 +277,17 @@ class Drawing:
         if plate.layer == "Metal5":
             inner = plate.box.enlarged(-0.5, -0.5)
             nearest = db.DPoint(min(max(stack.x, inner.left), inner.right), min(max(stack.y, inner.bottom), inner.top))
-            self.box("Metal5", *reach_coords(pad + db.DBox(nearest, nearest)))
+            self.box("Metal5", *corners(pad + db.DBox(nearest, nearest)))
         elif plate.layer == "TopMetal1":
             island = pad.enlarged(ISLAND_MARGIN, ISLAND_MARGIN)
-            self.box("Metal5", *reach_coords(island))
+            self.box("Metal5", *corners(island))
             cut = db.DBox(stack.x - TOPVIA / 2, stack.y - TOPVIA / 2, stack.x + TOPVIA / 2, stack.y + TOPVIA / 2)
-            self.box("TopVia1", *reach_coords(cut))
+            self.box("TopVia1", *corners(cut))
             tab = db.DBox(min(plate.box.right - TOPMETAL_WIDTH, cut.left - TOPVIA_ENCLOSURE),
                           stack.y - TOPMETAL_WIDTH / 2,
                           max(plate.box.left + TOPMETAL_WIDTH, cut.right + TOPVIA_ENCLOSURE),
                           stack.y + TOPMETAL_WIDTH / 2)
-            self.box("TopMetal1", *reach_coords(tab))
+            self.box("TopMetal1", *corners(tab))
         else:
             raise SticksError(f"{self.sticks.cell}: stack {net.name} must end on a capacitor plate")
 
@@ -310,7 +308,6 @@ class Drawing:
                 raise SticksError(f"{self.sticks.cell}: bias strap at x = {x} finds neither a tail base nor a VB trunk")
             self.box("Metal2", pad.left, pad.bottom, pad.right, pad.top)
             self.via_array("Via2", pad, 0.01)
-
 
     # Template
     def rails(self):
@@ -373,7 +370,7 @@ def snap(value: float) -> float:
     return round(round(value / template.GRID) * template.GRID, 3)
 
 
-def reach_coords(box: db.DBox):
+def corners(box: db.DBox):
     return box.left, box.bottom, box.right, box.top
 
 

@@ -18,11 +18,9 @@ VB_TRACK = 5
 VB_WIDTH = 0.2
 
 # HBT tiers: origin of the npn13G2 PCell, whose base bar is centred 1.14 um below it
-HBT_HEIGHT = 7.11
 HBT_BASE_BAR_Y = -1.14
 HBT_TIER_PITCH = 6.71
 RESISTOR_TIER_BOTTOM = 14.4
-RESISTOR_TIER_TOP = ROW_HEIGHT - RAIL_BAND / 2 - 0.6
 
 GRID = 0.005
 
@@ -127,9 +125,3 @@ CORNERS = (
     Corner("tt", "tt", "typ", 3.00, 25.0, 1.20),
     Corner("ss", "ss", "wcs", 2.85, 125.0, 1.08),
 )
-HEADROOM_TEMPS = (-40.0, 125.0)
-HEADROOM_VCC = (2.85, 3.15)
-
-SWING = 0.38
-SWING_MAX = 0.42
-TAIL_CURRENT = {"x1": 1.0e-3, "x2": 2.0e-3}
