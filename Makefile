@@ -5,7 +5,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 VIEWS := --netlist $(BUILD)/netlist --gds $(BUILD)/gds --lef $(BUILD)/lef
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
+endif
 
 .PHONY: all venv netlists gds lef views update test pytest signoff review dryplace clean
 

@@ -88,22 +88,14 @@ class Drawing:
 
     def pcell(self, device):
         if device.model == "npn13G2":
-            params = {"Nx": int(device.params.get("Nx", 1))}
-            return self.layout.create_cell("npn13G2", "SG13_dev", params)
-        if device.model == "rppd":
+            return self.layout.create_cell("npn13G2", "SG13_dev", {"Nx": int(device.params.get("Nx", 1))})
+        if device.model in ("rppd", "cap_cmim"):
             params = {
                 "w": f"{microns(device.params['w']):g}u",
                 "l": f"{microns(device.params['l']):g}u",
-                "Calculate": "R",
+                "Calculate": "R" if device.model == "rppd" else "C",
             }
-            return self.layout.create_cell("rppd", "SG13_dev", params)
-        if device.model == "cap_cmim":
-            params = {
-                "w": f"{microns(device.params['w']):g}u",
-                "l": f"{microns(device.params['l']):g}u",
-                "Calculate": "C",
-            }
-            return self.layout.create_cell("cmim", "SG13_dev", params)
+            return self.layout.create_cell("rppd" if device.model == "rppd" else "cmim", "SG13_dev", params)
         raise SticksError(f"no PCell for {device.model}")
 
     def find_terminals(self, name, model, pcell, placement):
