@@ -1,4 +1,4 @@
-cml_bias: VB, its own current and the tail current it sets in one cml_buf_1
+cml_bias: VB, its reference drop, its own current and the tail current it sets in one cml_buf_1
 * one buffer on the rail and 31 more for the load step
 vcc vcc 0 {vdd}
 vbias vcc vcc_bias 0
@@ -18,7 +18,9 @@ op
 let vb_v = v(vb)
 let bias_ma = i(vbias) * 1000
 let tail_one = i(vtail) * 1000
+let reference_mv = (v(vb) - v(xbias.n2)) * 1000
 echo vb = $&vb_v
+echo reference_mv = $&reference_mv
 echo bias_ma = $&bias_ma
 echo tail_ma = $&tail_one
 set tail_one = $&tail_one

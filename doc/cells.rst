@@ -92,6 +92,6 @@ Every rppd but r_pullup is 0.5 µm wide so that the long ones fold into few colu
      - 5.0 mV at worst
      - 7.1 mV at worst
 
-VB is 1.146 V at tt, 25 °C and 3.00 V, 1.06 V hot and 1.20 V cold, and the cell draws 0.84 mA to 1.17 mA from VCC over the same sweep. The ss corner's tail current is about 7 % low because the degeneration rppd (2 µm wide) and the sense rppd (0.5 µm wide) do not move exactly together at wcs. The swing Io·RL stays on target there, because the loads move with the degeneration.
+VB is 1.146 V at tt, 25 °C and 3.00 V, 1.06 V hot and 1.20 V cold, and the cell draws 0.84 mA to 1.17 mA from VCC over the same sweep. The drop across r_sense (``reference_mv`` in the bias bench) is 301 mV there. It falls by about 12 mV from 2.85 V to 3.15 V, because r_supply lifts the sense node to offset the rise of q_amp's Vbe, and the tail current moves by less than 0.8 % over the same step. The ss corner's tail current is about 7 % low because the degeneration rppd (2 µm wide) and the sense rppd (0.5 µm wide) do not move exactly together at wcs. The swing Io·RL stays on target there, because the loads move with the degeneration.
 
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.
