@@ -41,7 +41,7 @@ class cml_bias:
     r_pulldown = rppd(CORE_W, 8.77)(p=VEE, n=VB, b=VEE)
 
 
-# Rv cancels the part of q_amp's Vbe that follows VCC through the pull-up
+# r_supply cancels the part of q_amp's Vbe that follows VCC through r_pullup
 def supply_segments(module):
     for index in range(1, SUPPLY_SEGMENTS):
         setattr(module, f"supply_{index}", h.Signal())
