@@ -34,11 +34,11 @@ def build_lef(name: str, gds_folder: Path, folder: Path) -> Path:
     from .lef import write_cell_lef, write_site_lef
 
     folder.mkdir(parents=True, exist_ok=True)
-    write_site_lef(folder / "cml_site.lef", template.SITE_WIDTH, template.ROW_HEIGHT, template.SITE_NAME)
+    write_site_lef(folder / f"{template.SITE_NAME}.lef")
     ports = [port.name for port in module_of(name).ports.values()]
     pins = {port: (template.pin_direction(name, port), template.pin_use(port)) for port in ports}
     path = folder / f"{name}.lef"
-    write_cell_lef(gds_folder / f"{name}.gds", name, pins, path, template.SITE_WIDTH)
+    write_cell_lef(gds_folder / f"{name}.gds", name, pins, path)
     return path
 
 

@@ -54,6 +54,8 @@ LAYERS = {
     "MIM": (36, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
     "prBoundary": (189, 4),
 }
 

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import template
 from .kit import LAYERS, pcell_library
-from .sticks import SticksError, Sticks, check, microns, read_netlist
+from .sticks import SticksError, Sticks, check, parse_microns, read_netlist
 
 VIA = 0.19
 VIA_SPACE = 0.22
@@ -91,8 +91,8 @@ class Drawing:
             return self.layout.create_cell("npn13G2", "SG13_dev", {"Nx": int(device.params.get("Nx", 1))})
         if device.model in ("rppd", "cap_cmim"):
             params = {
-                "w": f"{microns(device.params['w']):g}u",
-                "l": f"{microns(device.params['l']):g}u",
+                "w": f"{parse_microns(device.params['w']):g}u",
+                "l": f"{parse_microns(device.params['l']):g}u",
                 "Calculate": "R" if device.model == "rppd" else "C",
             }
             return self.layout.create_cell("rppd" if device.model == "rppd" else "cmim", "SG13_dev", params)

@@ -4,20 +4,16 @@ from pathlib import Path
 
 import klayout.db as db
 
-SITE_NAME = "cml_site"
-SITE_WIDTH = 0.48
-SITE_HEIGHT = 22.68
+from .kit import LAYERS
+from .template import ROW_HEIGHT as SITE_HEIGHT
+from .template import SITE_NAME, SITE_WIDTH
 
-BOUNDARY_LAYER = (189, 4)
+BOUNDARY_LAYER = LAYERS["prBoundary"]
 
 # LEF name: (drawing, pin, text)
 METALS = {
-    "Metal1": ((8, 0), (8, 2), (8, 25)),
-    "Metal2": ((10, 0), (10, 2), (10, 25)),
-    "Metal3": ((30, 0), (30, 2), (30, 25)),
-    "Metal4": ((50, 0), (50, 2), (50, 25)),
-    "Metal5": ((67, 0), (67, 2), (67, 25)),
-    "TopMetal1": ((126, 0), (126, 2), (126, 25)),
+    metal: (LAYERS[metal], LAYERS[f"{metal}.pin"], LAYERS[f"{metal}.text"])
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 }
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")

@@ -124,7 +124,7 @@ def read_netlist(path: Path) -> tuple[str, list[str], dict[str, NetlistDevice]]:
     return cell, ports, devices
 
 
-def microns(value: str) -> float:
+def parse_microns(value: str) -> float:
     match = re.fullmatch(r"([0-9.]+)([munpf]?)", value)
     if not match:
         raise SticksError(f"cannot read size {value!r}")
