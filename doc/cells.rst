@@ -1,7 +1,7 @@
 Cells
 =====
 
-Each cell is a module in ``edrix/cells/`` that holds its hdl21 netlist and its stick diagram. The figures below come from ``signoff run signoff/cml.toml`` on the netlists that signoff extracts from our layouts, and its spec table is in ``build/signoff/cml/spec/table.md`` after the run.
+Each cell is a module in ``edrix/cells/`` that holds its hdl21 netlist and its stick diagram. The figures below come from ``signoff run signoff/cml.toml`` on the netlists that signoff extracts from our layouts, and its spec table is in ``build/signoff/cml/spec/table.md`` after the run. The limits are those of the locked specification, ``signoff/cml.limits.toml``.
 
 cml_buf_1
 ---------
@@ -64,6 +64,8 @@ q_amp pulls on the gate node, which r_pullup lifts from VCC, and the gate drives
 
 Every rppd but r_pullup is 0.5 µm wide so that the long ones fold into few columns. The capacitor lies over the resistor columns, its bottom plate tied to VEE on the rail band and its top plate brought down to the gate through a TopVia1 island. The cell is 43.2 µm wide (90 sites).
 
+The bias benches feed four rows of the locked specification (``signoff/cml.limits.toml``). Their figures come from ``signoff run signoff/cml.toml`` at this state.
+
 .. list-table::
    :header-rows: 1
 
@@ -71,10 +73,6 @@ Every rppd but r_pullup is 0.5 µm wide so that the long ones fold into few colu
      - Limit
      - tt
      - ss
-   * - Tail current in one cml_buf_1, −40 °C to 125 °C, VCC 2.85 V to 3.15 V
-     - 0.85 mA to 1.15 mA
-     - 0.991 mA to 1.005 mA
-     - 0.923 mA to 0.941 mA
    * - Tail current change when 31 more x1 tails join VB
      - within ±1 %
      - −0.17 % at worst
@@ -92,6 +90,8 @@ Every rppd but r_pullup is 0.5 µm wide so that the long ones fold into few colu
      - 5.0 mV at worst
      - 7.1 mV at worst
 
-VB is 1.146 V at tt, 25 °C and 3.00 V, 1.06 V hot and 1.20 V cold, and the cell draws 0.84 mA to 1.17 mA from VCC over the same sweep. The drop across r_sense (``reference_mv`` in the bias bench) is 301 mV there. It falls by about 12 mV from 2.85 V to 3.15 V, because r_supply lifts the sense node to offset the rise of q_amp's Vbe, and the tail current moves by less than 0.8 % over the same step. The ss corner's tail current is about 7 % low because the degeneration rppd (2 µm wide) and the sense rppd (0.5 µm wide) do not move exactly together at wcs. The swing Io·RL stays on target there, because the loads move with the degeneration.
+The bias bench also prints the tail current that cml_bias sets in one cml_buf_1 (``tail_ma``). Over −40 °C to 125 °C and VCC 2.85 V to 3.15 V it is 0.991 mA to 1.005 mA at tt and 0.923 mA to 0.941 mA at ss, read from the bench's logs in the same run. No row reads this figure. The locked tail_current row judges every cell's tail against its design value through the swing bench, which comes with the characterisation.
+
+VB is 1.146 V at tt, 25 °C and 3.00 V, 1.06 V hot and 1.20 V cold, and the cell draws 0.84 mA to 1.17 mA from VCC over the same sweep. The drop across r_sense (``reference_mv`` in the bias bench) is 301 mV there. It falls by about 11 mV from 2.85 V to 3.15 V, because r_supply lifts the sense node to offset the rise of q_amp's Vbe, and the tail current moves by less than 0.8 % over the same step. The ss corner's tail current is about 7 % low because the degeneration rppd (2 µm wide) and the sense rppd (0.5 µm wide) do not move exactly together at wcs. We expect the swing Io·RL to stay on target there, because the loads move with the degeneration, but no bench measures the swing yet.
 
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and a second set of cases came later from a reading of the plan and the specification. This table keeps each finding with its fix and with the test or run that covers it. A finding stays open until that test or run exists in CI and passes.
+The plan was reviewed before any design work and again after cml_buf_1 and cml_bias landed, and a further set of cases came from a reading of the plan and the specification. These tables keep each finding with its fix and with the test or run that covers it. A finding stays open until that test or run exists in CI and passes.
 
-First review
-------------
+The limits that the fixes rely on are rows of the locked specification, ``signoff/cml.limits.toml`` for the library and ``signoff/demo.limits.toml`` for the demonstrator. A row named below is a row of one of those files.
+
+Before design
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,8 @@ First review
    * - DR-3
      - A latch pair at Nx = 2 and 1 mA divides only up to 30 GHz at ss.
      - serious
-     - The divider is an x2 cell (2 mA, Nx = 3, RL 190 Ω). Its row is 40 GHz at every corner.
-     - the divider rate bench
+     - The divider is an x2 cell at the library's 0.7 mA per emitter (Nx = 2, 1.4 mA, RL 270 Ω). It must divide at 40 GHz at every corner, with 80 GHz at tt as a stretch figure.
+     - the divider_rate row
      - open, cml_div2_2 is not built
    * - DR-4
      - An HBT pair driven from 0 to 1.2 V saturates its tail, and signoff would run the input cell with VDD at VCC.
@@ -43,7 +45,7 @@ First review
    * - DR-5
      - An analog configuration with only tt and ss is refused by ``signoff validate``.
      - serious
-     - demo.toml adds an ff corner (bcs, −40 °C, VCC 3.15 V, vdd_core 1.32 V).
+     - signoff/demo.limits.toml holds an ff corner (bcs, −40 °C, VCC 3.15 V, vdd_core 1.32 V) beside tt and ss.
      - ``signoff validate signoff/demo.toml``
      - open, the demonstrator is not built
    * - DR-6
@@ -61,14 +63,14 @@ First review
    * - DR-8
      - A 450 mV swing lets the upper tier saturate when hot.
      - moderate
-     - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV.
-     - the swing and forward-Vbc rows on each gate
-     - open, the swing bench comes with the characterisation
+     - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the swing rule's minimum is 341 mV at ss, which leaves room for the spread in DR-13.
+     - the swing, swing_mismatch and forward_vbc rows
+     - open, the swing and headroom benches come with the characterisation
    * - DR-9
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
      - Budget β = 200, one bias cell per 300 µm of row or the rail fed from both ends, tail currents along a row within 5 %.
-     - the demonstrator's tail agreement row, and the vb_load_step row of signoff/cml.toml (1 to 32 tails on one cml_bias)
+     - the demonstrator's tail_agreement row, and the vb_load_step row (1 to 32 tails on one cml_bias)
      - open, the load step is met (−0.28 % at worst) but the demonstrator is not built
    * - DR-10
      - The platform's tracks miss our pins.
@@ -77,8 +79,72 @@ First review
      - the pin-access script and the routed block
      - open, no routed block yet
 
-Second review
--------------
+After the first cells
+---------------------
+
+These findings came from a speed study, a probe of the two extracted cells and a reading of the changed plan. They moved the library to 0.7 mA per emitter and led to the locked specification. Until the resizing lands, cml_buf_1 still runs at 0.5 mA per emitter (Nx = 2 at 1 mA) and cml_bias still has its first reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 25 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - DR-11
+     - cml_buf_1 at 0.5 mA per emitter gives 5.40 ps at tt and 7.32 ps at ss in an extracted ring, slower than the same cell at 0.8 mA per emitter while it draws more current.
+     - moderate
+     - Every switching pair runs at 0.7 mA per emitter, x1 at Nx = 1 and 0.7 mA, x2 at Nx = 2 and 1.4 mA.
+     - the resizing's study and the buffer_delay row (7 ps)
+     - open, cml_buf_1 is not resized and there is no delay bench
+   * - DR-12
+     - The first bias cell gives a tail-current sigma of 3.8 % under the kit's mismatch models, and 2 of 30 samples at ss fall below 0.85 mA.
+     - serious
+     - Tail current, swing and rule margin are judged in each of 30 mismatch samples at tt and ss. The bias reference is built from parallel instances and wider resistors, with a sigma budget of 2.5 % for Io·RL.
+     - the tail_current_mismatch, swing_mismatch and swing_margin_mismatch rows
+     - open, there is no swing bench and the reference is not resized
+   * - DR-13
+     - At 0.8 mA per emitter and a 390 mV aim, one of 30 samples passes 420 mV with a probability near one half at tt alone.
+     - serious
+     - 0.7 mA per emitter and a 380 mV aim, with the swing budget of the plan. Matched devices are separate parallel instances, because the kit's npn13G2 mismatch does not shrink with Nx.
+     - the three mismatch rows
+     - open, there is no swing bench
+   * - DR-14
+     - Holding Io·RL at ss, where rppd is 9 % high, sets the tail 8 % low, which leaves little of the 15 % window for mismatch.
+     - serious
+     - The 2.5 % mismatch budget fits ±2.2 sigma beside the 8 % shift. The shift is stated in the plan so that no one trims it away.
+     - the tail_current and tail_current_mismatch rows
+     - open, there is no swing bench
+   * - DR-15
+     - The bias loop's phase margin falls to 40° with 600 fF on VB and to 20° with 5 pF.
+     - moderate
+     - Phase margin at least 45° with 32 x1 tails and with 0.3 pF and 2 pF on VB, over −40 °C and 125 °C at 2.85 V and 3.15 V.
+     - the bias_phase_margin row
+     - open, there is no loop bench
+   * - DR-16
+     - Driven differentially, the termination's centre tap is a virtual ground, so a missing decoupling capacitor still gives 99 Ω at 40 GHz.
+     - moderate
+     - The differential resistance is judged at DC, and the common-mode impedance at 10 GHz must be 35 Ω or less.
+     - the termination and termination_common_mode rows
+     - open, cml_term_100 is not built
+   * - DR-17
+     - Wiring costs an x1 output about 0.4 ps per fF at ss, not 0.25 ps.
+     - moderate
+     - An x1 output drives at most about 4 fF of routed wire, and longer nets take x2.
+     - the buffer_delay row and the Liberty arcs on routed nets
+     - open, there is no delay bench and no Liberty
+   * - DR-18
+     - A bias cell that may feed 300 µm of row carries about 37 tails, while the load rows used 32.
+     - moderate
+     - One bias cell feeds at most 32 x1 tails (16 x2) and at most 300 µm of row.
+     - the vb_load_step and bias_phase_margin rows
+     - open, the load step is met (−0.28 % at worst) with 32 tails of today's 1 mA buffer, and there is no loop bench
+
+Cases from a reading of the plan
+--------------------------------
 
 These cases were found by reading the plan, without simulation.
 
@@ -93,16 +159,16 @@ These cases were found by reading the plan, without simulation.
      - State
    * - 2.1
      - A reference resistor from VCC makes the bias current follow VCC − 2Vbe, which the two sign-off corners hide because supply and temperature cancel there.
-     - The case held. With a replica tail fed from VCC through one rppd (``make review``, review/naive_bias.sp, schematic level at tt) the tail current is 0.92 mA cold at 2.85 V and 1.15 mA hot at 3.15 V, and the swing reaches 426 mV. cml_bias sets the tail current from a bandgap-style loop instead, and the tail-current row runs over −40 °C to 125 °C and VCC 2.85 V to 3.15 V with VB made by cml_bias.
-     - the tail_current row of signoff/cml.toml
-     - met, 0.923 mA to 1.005 mA
+     - The case held. With a replica tail fed from VCC through one rppd (``make review``, review/naive_bias.sp, schematic level at tt) the tail current is 0.92 mA cold at 2.85 V and 1.15 mA hot at 3.15 V, and the swing reaches 426 mV. cml_bias sets the tail current from a bandgap-style loop instead, and the tail_current row runs over −40 °C to 125 °C and VCC 2.85 V to 3.15 V with VB made by cml_bias.
+     - the tail_current row
+     - open. The row now reads the swing bench, which is not written yet. The bias bench still prints the tail current of one cml_buf_1 (``tail_ma``), 0.923 mA to 1.005 mA over the row's sweep, read from the bias bench's logs of ``signoff run signoff/cml.toml`` at this state.
    * - 2.2
      - Start-up and the response to a supply step have no row, so a reference with a zero-current state would pass every bench.
      - The case held for the plan, which had no such row. The start-up bench ramps VCC from 0 V in 1 µs and in 10 ns with every node discharged, and the step bench moves VCC between 2.85 V and 3.15 V in 10 ns, at both temperature extremes.
-     - the startup_slow, startup_fast and supply_step rows of signoff/cml.toml
+     - the startup_slow, startup_fast and supply_step rows
      - met
    * - 2.3
      - The MOS voltage row of cml_in_cmos never sees the 1.32 V CMOS supply.
-     - The headroom bench of cml_in_cmos must sweep vdd_core over 1.08 V and 1.32 V apart from VCC and temperature, with the input switching.
-     - the cml_in_cmos headroom bench
+     - The mos_voltage row sweeps vdd_core over 1.08 V and 1.32 V apart from VCC and temperature, with the input switching.
+     - the mos_voltage row
      - open, cml_in_cmos is not built

@@ -1,5 +1,7 @@
 """The row template: site, rails, tracks, tiers, pin levels and corners."""
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 SITE_NAME = "cml_site"
 SITE_WIDTH = 0.48
@@ -111,17 +113,35 @@ def pin_use(pin: str) -> str:
 
 
 # Electrical standard
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "cml.limits.toml"
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
     process: str
-    models: str
+    res: str
+    cap: str
+    hbt: str
     vcc: float
     temp: float
     vdd_core: float
 
 
-CORNERS = (
-    Corner("tt", "tt", "typ", 3.00, 25.0, 1.20),
-    Corner("ss", "ss", "wcs", 2.85, 125.0, 1.08),
-)
+def corners(limits: Path = LIMITS) -> tuple[Corner, ...]:
+    """The library's corners as the locked specification gives them."""
+    with open(limits, "rb") as file:
+        entries = tomllib.load(file)["corner"]
+    return tuple(
+        Corner(
+            name=entry["name"],
+            process=entry["process"],
+            res=entry.get("res", "typ"),
+            cap=entry.get("cap", "typ"),
+            hbt=entry.get("hbt", "typ"),
+            vcc=float(entry["vdd"]),
+            temp=float(entry["temp"]),
+            vdd_core=float(entry["params"]["vdd_core"]),
+        )
+        for entry in entries
+    )

@@ -1,7 +1,12 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from edrix import template
 from edrix.cells import cml_buf_1
+
+CASES = Path(__file__).parent / "cases" / "limits"
 
 
 def test_height_is_whole_metal1_tracks():
@@ -36,6 +41,27 @@ def test_pin_levels():
         template.pin_levels("nokit_cell")
 
 
-def test_corners():
-    corners = {corner.name: (corner.vcc, corner.temp) for corner in template.CORNERS}
-    assert corners == {"tt": (3.00, 25.0), "ss": (2.85, 125.0)}
+def test_corners_from_locked_specification():
+    corners = {corner.name: corner for corner in template.corners()}
+    assert sorted(corners) == ["ss", "tt"]
+
+    typical, slow = corners["tt"], corners["ss"]
+    assert (typical.vcc, typical.temp, typical.vdd_core) == (3.00, 25.0, 1.20)
+    assert (typical.res, typical.cap, typical.hbt) == ("typ", "typ", "typ")
+    assert (slow.vcc, slow.temp, slow.vdd_core) == (2.85, 125.0, 1.08)
+    assert (slow.process, slow.res, slow.cap, slow.hbt) == ("ss", "wcs", "wcs", "wcs")
+
+
+def test_corner_without_supply_fails():
+    with pytest.raises(KeyError):
+        template.corners(CASES / "no_vdd.toml")
+
+
+def test_garbled_limits_fail():
+    with pytest.raises(tomllib.TOMLDecodeError):
+        template.corners(CASES / "garbled.toml")
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        template.corners(tmp_path / "cml.limits.toml")

@@ -1,0 +1,9 @@
+# a corner without its supply
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 25
+params = {vdd_core = 1.20}

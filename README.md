@@ -22,6 +22,8 @@ The build needs Python 3.12 (the Makefile makes its own venv in `.venv/` from `r
 
 Sign-off is the `signoff` command, configured in `signoff/cml.toml`. Only a last line that reads SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also lists every cell, row and tool of the plan that is not built yet.
 
+The specification's corners and rows are locked. `signoff/cml.limits.toml` holds the library's and `signoff/demo.limits.toml` the demonstrator's, and `signoff/cml.toml` includes the first. They are equal copies of the project's lock, and `signoff lock` (part of every run) compares them with it. We never edit them. A changed specification arrives as a new lock, which we copy in whole. The benches, cells and faults follow the implementation and stay in `signoff/cml.toml`.
+
 ## Layout
 
 | Folder | Contents |
@@ -31,7 +33,7 @@ Sign-off is the `signoff` command, configured in `signoff/cml.toml`. Only a last
 | lef/ | committed cell and site LEF, read from the drawn layouts |
 | verilog/ | functional models |
 | benches/ | ngspice benches that signoff runs over the corners |
-| signoff/ | the signoff configuration and the pending list |
+| signoff/ | the signoff configuration, the locked specification and the pending list |
 | doc/ | the template, the cells and the design review |
 | review/ | ngspice decks for design-review cases |
 | tests/ | the project's own tests; tests/cases holds inputs we wrote |
