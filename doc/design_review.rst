@@ -63,7 +63,7 @@ Before design
    * - DR-8
      - A 450 mV swing lets the upper tier saturate when hot.
      - moderate
-     - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the swing rule's minimum is 341 mV at ss, which leaves room for the spread in DR-13.
+     - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool, not written yet, will recompute it.
      - the swing, swing_mismatch and forward_vbc rows
      - open, the swing and headroom benches come with the characterisation
    * - DR-9
@@ -71,7 +71,7 @@ Before design
      - moderate
      - Budget β = 200, one bias cell per 300 µm of row or the rail fed from both ends, tail currents along a row within 5 %.
      - the demonstrator's tail_agreement row, and the vb_load_step row (1 to 32 tails on one cml_bias)
-     - open, the load step is met (−0.28 % at worst) but the demonstrator is not built
+     - open, the load step is met (−0.28 % at worst in ``signoff run signoff/cml.toml`` at this state) but the demonstrator is not built
    * - DR-10
      - The platform's tracks miss our pins.
      - moderate
@@ -141,7 +141,7 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - One bias cell feeds at most 32 x1 tails (16 x2) and at most 300 µm of row.
      - the vb_load_step and bias_phase_margin rows
-     - open, the load step is met (−0.28 % at worst) with 32 tails of today's 1 mA buffer, and there is no loop bench
+     - open, the load step is met (−0.28 % at worst in ``signoff run signoff/cml.toml`` at this state) with 32 tails of today's 1 mA buffer, and there is no loop bench
 
 Cases from a reading of the plan
 --------------------------------
