@@ -9,7 +9,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all venv netlists gds lef views update test pytest signoff review dryplace clean
+.PHONY: all venv netlists gds lef views update test pytest signoff review density dryplace clean
 
 all: views
 
@@ -52,6 +52,13 @@ review: venv
 	mkdir -p $(BUILD)/review
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/
 	cd $(BUILD)/review && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/review/naive_bias.sp | grep '^naive'
+
+# cml_buf_1 extracted at 0.6, 0.7 and 0.8 mA per emitter, with VB from the extracted cml_bias
+density: views
+	signoff extract signoff/cml.toml cml_buf_1
+	signoff extract signoff/cml.toml cml_bias
+	$(PYTHON) review/current_density.py --extracted $(BUILD)/extracted/cml_buf_1.spice \
+	  --bias $(BUILD)/extracted/cml_bias.spice --out $(BUILD)/study
 
 # cml_dff_1's devices on the template, checked by the kit's DRC deck alone
 dryplace: venv

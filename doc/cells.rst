@@ -6,7 +6,7 @@ Each cell is a module in ``edrix/cells/`` that holds its hdl21 netlist and its s
 cml_buf_1
 ---------
 
-The buffer is a single-level CML gate at x1 drive. The switching pair q_a and q_a_n (npn13G2, Nx = 2) steers the tail current into one of two rppd loads, so Y follows A and Y_N follows A_N. An inverter is the same cell with its outputs swapped. The level diode q_level (diode-connected npn13G2, Nx = 2) sits between the pair's emitters and the tail, so the tail collector is two Vbe below VCC like every other tail in the library. The tail q_tail (Nx = 2) has its base on VB and an rppd degeneration r_tail of about 300 Ω.
+The buffer is a single-level CML gate at x1 drive, 0.7 mA in one emitter. The switching pair q_a and q_a_n (npn13G2, Nx = 1) steers the tail current into one of two rppd loads, so Y follows A and Y_N follows A_N. An inverter is the same cell with its outputs swapped. The level diode q_level (diode-connected npn13G2, Nx = 1) sits between the pair's emitters and the tail, so the tail collector is two Vbe below VCC like every other tail in the library. The tail q_tail (Nx = 1) has its base on VB and the rppd degeneration r_tail, which drops about 450 mV. A tail's own Vbe mismatch (about 5 mV per sigma) then moves its current by about 1.1 %.
 
 .. list-table::
    :header-rows: 1
@@ -18,11 +18,11 @@ The buffer is a single-level CML gate at x1 drive. The switching pair q_a and q_
    * - A, A_N
      - input
      - A (VCC high, VCC − 380 mV low)
-     - Metal2 at x = 2.16 µm and 15.60 µm
+     - Metal2 at x = 2.16 µm and 11.76 µm
    * - Y, Y_N
      - output
      - A
-     - Metal2 at x = 12.72 µm and 4.56 µm
+     - Metal2 at x = 10.32 µm and 4.08 µm
    * - VB
      - input
      - bias
@@ -40,31 +40,130 @@ The buffer is a single-level CML gate at x1 drive. The switching pair q_a and q_
      - Size
    * - q_a, q_a_n
      - npn13G2
-     - Nx = 2
+     - Nx = 1
    * - r_load, r_load_n
      - rppd
-     - w = 2 µm, l = 2.67 µm (about 380 Ω)
+     - w = 3 µm, l = 6.03 µm (about 545 Ω)
    * - q_level, q_tail
      - npn13G2
-     - Nx = 2
+     - Nx = 1
    * - r_tail
      - rppd
-     - w = 2 µm, l = 2.05 µm (about 300 Ω)
+     - w = 3 µm, l = 7.16 µm (about 640 Ω)
 
-The cell is 24.48 µm wide (51 sites). The paths that carry the 1 mA tail current use 1.4 µm Metal2 trunks and at least five Via1 cuts at every bar and resistor head, which keeps them at half the specification's current limits (1 mA/µm on Metal2, 0.2 mA per Via1).
+The loads and r_tail are 3 µm wide because their mismatch is part of the Io·RL budget. The cell is 21.12 µm wide (44 sites), with the switching pair on the upper tier, the level diode and the tail on the lower tier, the loads on the resistor tier and r_tail as a column beside the tail. The paths that carry the 0.7 mA tail current use 1.0 µm Metal2 trunks and four Via1 cuts at every bar and resistor head, which keeps them at half the specification's current limits (1 mA/µm on Metal2, 0.2 mA per Via1).
+
+Current density
+~~~~~~~~~~~~~~~
+
+Gate delay follows the current per emitter, so we checked the choice of 0.7 mA on the extracted buffer. ``make density`` extracts cml_buf_1 and cml_bias with ``signoff extract`` and runs ``review/current_density.py``. It measures the delay of the third stage in a chain of six like buffers (50 % to 50 % of the swing, mean of both edges), the swing of a static buffer, and the swing rule's minimum 6kT/q + 6·Io·Rex with re, xre and vbic_re read from the kit's model files. Every tail hangs on VB from one extracted cml_bias. For 0.6 mA and 0.8 mA the script scales the loads and r_tail of the extracted 0.7 mA cell by 0.7/I, so the wiring capacitance is that of the 0.7 mA cell in all three rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current per emitter (mA)
+     - Corner
+     - Delay (ps)
+     - Swing (mV)
+     - Tail current (mA)
+     - Rule minimum (mV)
+     - Margin (mV)
+   * - 0.6
+     - tt
+     - 5.52
+     - 385.5
+     - 0.609
+     - 257.1
+     - 128.4
+   * - 0.6
+     - ss
+     - 7.45
+     - 386.8
+     - 0.552
+     - 321.7
+     - 65.1
+   * - 0.7
+     - tt
+     - 4.95
+     - 380.0
+     - 0.701
+     - 274.3
+     - 105.7
+   * - 0.7
+     - ss
+     - 6.71
+     - 380.1
+     - 0.633
+     - 341.0
+     - 39.1
+   * - 0.8
+     - tt
+     - 4.53
+     - 375.0
+     - 0.791
+     - 291.4
+     - 83.6
+   * - 0.8
+     - ss
+     - 6.16
+     - 374.0
+     - 0.712
+     - 360.3
+     - 13.7
+
+The rule minimum is computed at the nominal current. 0.7 mA leaves 39 mV over the rule at ss for mismatch, while 0.8 mA would leave only 14 mV, and 0.6 mA is 0.74 ps slower at ss. We keep 0.7 mA. The 7 ps buffer_delay row has 0.29 ps to spare at ss without wiring, which at about 0.4 ps per fF is less than 1 fF of routed wire, and the 4 ps stretch figure at tt is missed at every density. As a second method, a five-stage ring of the same cell reads 2.9 % faster than the chain at tt and 2.8 % at ss, because its swing does not settle fully.
 
 cml_bias
 --------
 
-The bias cell makes VB for one row. Its tail current must not follow VCC, so it is set by a bandgap-style loop and not by a resistor from VCC.
+The bias cell makes VB for one row of at most 32 x1 tails. Its tail current must not follow VCC, so it is set by a bandgap-style loop and not by a resistor from VCC.
 
-The core is a Widlar pair. q_core is diode-connected and fed from VB through r_core, and q_delta (Nx = 2) shares its base and has r_delta in its emitter, so the current in q_delta is ΔVbe over r_delta and rises with temperature. r_ctat takes Vbe over its value from the same node and falls with temperature. Their sum flows in r_sense, and its value is chosen so that the sum is flat. The amplifier q_amp has its base on that node and holds VB at one Vbe plus the flat drop across r_sense. Because q_amp runs at the tails' current density, VB minus a tail's Vbe is that flat drop, and the tail current is a flat voltage over an rppd.
+The core is a Widlar pair. q_core is diode-connected and fed from VB through r_core, and q_delta shares its base and has r_delta in its emitters, so the current in q_delta is ΔVbe over r_delta and rises with temperature. r_ctat takes Vbe over its value from the sense node and falls with temperature. Their sum flows in r_sense, and its value is chosen so that the sum is flat. The amplifier q_amp has its base on the sense node and holds VB at one Vbe plus the flat drop across r_sense, about 500 mV at tt. VB minus a tail's Vbe is then about 450 mV, and the tail current is that flat voltage over an rppd, so Io·RL is a ratio of rppd values and stays near 380 mV at every corner.
 
-q_amp pulls on the gate node, which r_pullup lifts from VCC, and the gate drives the follower q_follower whose emitter is VB. The follower's collector hangs from VCC through the diode q_follower_diode, so the follower never sees more than about 1.3 V. q_amp_diode does the same for q_amp. The current through r_pullup still moves with VCC and pulls q_amp's Vbe with it, so r_supply (about 51 kΩ in six folded segments) feeds a small VCC-proportional current into the sense node to cancel it. c_comp (cap_cmim, 19.5 µm by 20 µm, about 0.6 pF) on the gate sets the loop's dominant pole.
+One bias cell sets every tail of its row, so its own mismatch moves all of them together. The kit's npn13G2 mismatch does not shrink with Nx, so q_core, q_delta and q_amp are each built from four separate PCells, and the reference resistors are 2 µm wide.
 
-Every rppd but r_pullup is 0.5 µm wide so that the long ones fold into few columns. The capacitor lies over the resistor columns, its bottom plate tied to VEE on the rail band and its top plate brought down to the gate through a TopVia1 island. The cell is 43.2 µm wide (90 sites).
+.. list-table::
+   :header-rows: 1
 
-The bias benches feed four rows of the locked specification (``signoff/cml.limits.toml``). Their figures come from ``signoff run signoff/cml.toml`` at this state.
+   * - Device
+     - Kit device
+     - Size
+   * - q_core_1 to q_core_4
+     - npn13G2
+     - Nx = 1 each
+   * - q_delta_1 to q_delta_4
+     - npn13G2
+     - Nx = 4 each
+   * - q_amp_1 to q_amp_4
+     - npn13G2
+     - Nx = 1 each
+   * - r_core, r_sense, r_delta
+     - rppd
+     - w = 2 µm, l = 9.72, 16.77 and 5.82 µm
+   * - r_ctat_1, r_ctat_2
+     - rppd in series
+     - w = 2 µm, l = 15.33 µm each
+   * - r_pullup
+     - rppd
+     - w = 2 µm, l = 7.46 µm (about 1 kΩ)
+   * - r_supply_1 to r_supply_4
+     - rppd in series
+     - w = 0.5 µm, l = 14.45 µm each (about 30 kΩ)
+   * - r_pulldown
+     - rppd
+     - w = 0.5 µm, l = 8.77 µm
+   * - c_comp
+     - cap_cmim
+     - 11.55 µm by 11.55 µm (about 200 fF)
+   * - q_amp_diode, q_follower, q_follower_diode
+     - npn13G2
+     - Nx = 1
+
+q_amp pulls on the gate node, which r_pullup lifts from VCC with about 1 mA, and the gate drives the follower q_follower whose emitter is VB. The follower's collector hangs from VCC through the diode q_follower_diode, so the follower never sees more than about 1.3 V. q_amp_diode does the same for q_amp. The current through r_pullup still moves with VCC and pulls q_amp's Vbe with it, so r_supply feeds a small VCC-proportional current into the sense node to cancel it. c_comp is a Miller capacitor from the gate to the sense node, across the amplifier. It makes the gate the loop's dominant pole, well below the follower's pole with 2 pF on VB.
+
+The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The bias strap is a Via2 on r_pulldown's VB trunk. The cell is 82.08 µm wide (171 sites), about twice its first width, because of the parallel reference devices.
+
+The bias benches load VB with 32 cml_buf_1, the most that one bias cell feeds, as separate instances. An ``m=31`` on one instance would multiply only its resistors, because the kit's npn13G2 subcircuit fixes m=1 on its transistor. The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 2.85 V and 3.15 V (the load step also at 25 °C and 3.00 V).
 
 .. list-table::
    :header-rows: 1
@@ -75,23 +174,78 @@ The bias benches feed four rows of the locked specification (``signoff/cml.limit
      - ss
    * - Tail current change when 31 more x1 tails join VB
      - within ±1 %
-     - −0.17 % at worst
-     - −0.28 % at worst
+     - −0.07 % at worst
+     - −0.14 % at worst
+   * - Phase margin with 0.3 pF on VB
+     - at least 45°
+     - 92.9° at least
+     - 93.1° at least
+   * - Phase margin with 2 pF on VB
+     - at least 45°
+     - 84.5° at least
+     - 85.0° at least
    * - VB settled within 1 % after a 1 µs VCC ramp from 0 V
      - 2 µs
      - 0.87 µs at worst
      - 0.89 µs at worst
    * - VB settled within 1 % after a 10 ns VCC ramp from 0 V
      - 1.01 µs
-     - 10.1 ns at worst
-     - 10.0 ns at worst
+     - 10.2 ns at worst
+     - 10.2 ns at worst
    * - Largest VB deviation after VCC steps between 2.85 V and 3.15 V
      - 20 mV
      - 5.0 mV at worst
-     - 7.1 mV at worst
+     - 5.0 mV at worst
+   * - Sigma over mean of Io·RL of one x1 buffer, 30 mismatch samples
+     - 2.5 %
+     - 2.03 %
+     - 2.49 %
 
-The bias bench also prints the tail current that cml_bias sets in one cml_buf_1 (``tail_ma``). Over −40 °C to 125 °C and VCC 2.85 V to 3.15 V it is 0.991 mA to 1.005 mA at tt and 0.923 mA to 0.941 mA at ss, read from the bench's logs in the same run. No row reads this figure. The locked tail_current row judges every cell's tail against its design value through the swing bench, which comes with the characterisation.
+The last row is our own, in ``signoff/cml.toml``, and holds the plan's mismatch budget. The loop bench (``benches/cml_bias_loop.py``) finds the follower in the extracted netlist by its connections, breaks the loop at its emitter and measures the loop gain by Middlebrook's double injection, with 32 x1 tails on VB. The crossover lies between 181 MHz and 261 MHz with 2 pF on VB. As a second method, ``benches/cml_bias_loop.py --step`` steps 15 µA into VB and converts the overshoot into a margin with the second-order relations. On the run folders of the eight points, schematic and extracted, the overshoot stays below 0.1 %, which says only that the margin is 74° or more, in line with the AC figures. On the two-pole loop of the bench's tests the two methods give 45.06° and 45.02°.
 
-VB is 1.146 V at tt, 25 °C and 3.00 V, 1.06 V hot and 1.20 V cold, and the cell draws 0.84 mA to 1.17 mA from VCC over the same sweep. The drop across r_sense (``reference_mv`` in the bias bench) is 301 mV there. It falls by about 11 mV from 2.85 V to 3.15 V, because r_supply lifts the sense node to offset the rise of q_amp's Vbe, and the tail current moves by less than 0.8 % over the same step. The ss corner's tail current is about 7 % low because the degeneration rppd (2 µm wide) and the sense rppd (0.5 µm wide) do not move exactly together at wcs. We expect the swing Io·RL to stay on target there, because the loads move with the degeneration, but no bench measures the swing yet.
+VB is 1.311 V at tt, 25 °C and 3.00 V, the drop across r_sense (``reference_mv``) is 498 mV, and the cell draws 1.80 mA from VCC. The bias bench also prints the tail current and the swing Io·RL of one cml_buf_1 (``tail_ma`` and ``swing_mv``). At that point they are 0.701 mA and 380.0 mV. At ss the tail current is about 9 % lower, because the bias holds Io·RL and the loads are 9 % higher there, and the swing stays at 380 mV. The locked tail_current and swing rows judge every cell through the swing bench, which comes with the characterisation.
+
+Mismatch
+~~~~~~~~
+
+The sigma row above is measured on the extracted netlists. Note that ``signoff extract`` merges parallel devices, so the four q_core and the four q_amp each become one npn13G2 with Nx = 4 in the extracted netlist, and the kit's mismatch model then draws one device where the layout has four. The extracted figures are therefore pessimistic. The schematic keeps the four instances, and the same 30 samples (``signoff sim signoff/cml.toml bias --samples 30``, with and without ``--schematic``) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Io·RL mean
+     - Io·RL sigma
+     - Io·RL range
+     - Tail current range
+   * - extracted
+     - tt
+     - 381.0 mV
+     - 2.03 %
+     - 366.6 mV to 405.1 mV
+     - 0.676 mA to 0.744 mA
+   * - extracted
+     - ss
+     - 381.4 mV
+     - 2.49 %
+     - 364.2 mV to 410.5 mV
+     - 0.607 mA to 0.681 mA
+   * - schematic
+     - tt
+     - 380.1 mV
+     - 1.50 %
+     - 367.9 mV to 394.0 mV
+     - 0.676 mA to 0.720 mA
+   * - schematic
+     - ss
+     - 379.8 mV
+     - 1.77 %
+     - 364.8 mV to 395.5 mV
+     - 0.605 mA to 0.652 mA
+
+The first cml_bias gave a tail-current sigma of 3.8 %.
 
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.
+
+Every simulation runs with ``rshunt=1e12`` (1 TΩ from every node to ground, set in ``signoff/cml.toml``). Without it the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step.

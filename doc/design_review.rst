@@ -21,7 +21,7 @@ Before design
    * - DR-1
      - A single-level tail sits one Vbe below VCC and sees Vce = 1.85 V at tt and 2.06 V hot at 3.15 V, past breakdown.
      - serious
-     - Every tail sits at VCC − 2Vbe. cml_buf_1 has a level diode (q_level, npn13G2 Nx = 2) between its pair and its tail.
+     - Every tail sits at VCC − 2Vbe. cml_buf_1 has a level diode (q_level, npn13G2 Nx = 1) between its pair and its tail.
      - the headroom bench's Vce row on each cell
      - open, the headroom bench comes with the characterisation
    * - DR-2
@@ -82,7 +82,7 @@ Before design
 After the first cells
 ---------------------
 
-These findings came from a speed study, a probe of the two extracted cells and a reading of the changed plan. They moved the library to 0.7 mA per emitter and led to the locked specification. Until the resizing lands, cml_buf_1 still runs at 0.5 mA per emitter (Nx = 2 at 1 mA) and cml_bias still has its first reference.
+These findings came from a speed study, a probe of the two extracted cells and a reading of the changed plan. They moved the library to 0.7 mA per emitter and led to the locked specification. cml_buf_1 now runs at 0.7 mA in one emitter, and cml_bias has a reference of parallel devices (see the cell descriptions).
 
 .. list-table::
    :header-rows: 1
@@ -99,13 +99,13 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - Every switching pair runs at 0.7 mA per emitter, x1 at Nx = 1 and 0.7 mA, x2 at Nx = 2 and 1.4 mA.
      - the resizing's study and the buffer_delay row (7 ps)
-     - open, cml_buf_1 is not resized and there is no delay bench
+     - open, there is no delay bench. cml_buf_1 is resized, and ``make density`` at this state gives 4.95 ps at tt and 6.71 ps at ss in an extracted chain
    * - DR-12
      - The first bias cell gives a tail-current sigma of 3.8 % under the kit's mismatch models, and 2 of 30 samples at ss fall below 0.85 mA.
      - serious
      - Tail current, swing and rule margin are judged in each of 30 mismatch samples at tt and ss. The bias reference is built from parallel instances and wider resistors, with a sigma budget of 2.5 % for Io·RL.
-     - the tail_current_mismatch, swing_mismatch and swing_margin_mismatch rows
-     - open, there is no swing bench and the reference is not resized
+     - the tail_current_mismatch, swing_mismatch and swing_margin_mismatch rows, and our own bias_swing_sigma row
+     - open, there is no swing bench. The reference is resized, and bias_swing_sigma is met (2.03 % at tt and 2.49 % at ss in ``signoff run signoff/cml.toml`` at this state)
    * - DR-13
      - At 0.8 mA per emitter and a 390 mV aim, one of 30 samples passes 420 mV with a probability near one half at tt alone.
      - serious
@@ -123,7 +123,7 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - Phase margin at least 45° with 32 x1 tails and with 0.3 pF and 2 pF on VB, over −40 °C and 125 °C at 2.85 V and 3.15 V.
      - the bias_phase_margin row
-     - open, there is no loop bench
+     - met, 84.5° at least in ``signoff run signoff/cml.toml`` at this state
    * - DR-16
      - Driven differentially, the termination's centre tap is a virtual ground, so a missing decoupling capacitor still gives 99 Ω at 40 GHz.
      - moderate
@@ -141,7 +141,7 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - One bias cell feeds at most 32 x1 tails (16 x2) and at most 300 µm of row.
      - the vb_load_step and bias_phase_margin rows
-     - open, the load step is met (−0.28 % at worst in ``signoff run signoff/cml.toml`` at this state) with 32 tails of today's 1 mA buffer, and there is no loop bench
+     - met, −0.14 % at worst and 84.5° at least with 32 tails of the 0.7 mA buffer in ``signoff run signoff/cml.toml`` at this state. The earlier load-step figure came from a bench whose ``m=31`` multiplied only the load buffers' resistors, and the bench now has 31 separate instances
 
 Cases from a reading of the plan
 --------------------------------

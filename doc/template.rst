@@ -61,11 +61,32 @@ The height holds two HBT tiers and a resistor tier.
 
 Wires are sized for the DC current they carry at half the specification's limits (1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 0.4 mA per via). A stick gives each trunk its width and the number of Via1 cuts it needs at every bar or resistor head, and the layout step grows the Metal1 under the trunk, away from a resistor's body, until the cuts fit. It refuses a trunk whose cuts would need more than 1 µm of growth.
 
-An npn13G2 PCell is 7.11 µm tall at any Nx. The lower tier is placed so that the base bar of every tail (1.14 µm below the PCell's origin) lies on the VB rail's track, and the bias strap is then a Via1 and Via2 stack straight down from the rail. The tiers stand 6.71 µm apart and side by side PCells of Nx = 2 stand 8.15 µm apart, at which their substrate rings just merge. Degeneration resistors sit in the lower tier beside the tail, at least 0.31 µm from its pSD.
+An npn13G2 PCell is 7.11 µm tall at any Nx. The lower tier is placed so that the base bar of every tail (1.14 µm below the PCell's origin) lies on the VB rail's track, and the bias strap is then a Via1 and Via2 stack straight down from the rail. The tiers stand 6.71 µm apart. Side by side PCells of Nx = 1 stand 6.3 µm apart in cml_buf_1, at which their substrate rings just merge, and cml_bias packs them at 6.24 µm (11.52 µm from an Nx = 4 PCell) so that every emitter's centre lies on a Metal2 track. Degeneration resistors sit in the lower tier beside the tail, at least 0.31 µm from its pSD.
 
 Dry placement of cml_dff_1
 --------------------------
 
-Before a second cell was drawn we placed every device of cml_dff_1 on the template without wires: in each latch the data and hold pairs on hbt1, the clock pair and the tail on hbt0 with the degeneration resistor beside them, and the two loads on the resistor tier, all npn13G2 at Nx = 2. ``make dryplace`` draws it into build/dryplace/cml_dff_1.gds and runs the kit's KLayout DRC deck (``ihp-sg13g2.drc``, flat) on that file alone.
+Before a second cell was drawn we placed every device of cml_dff_1 on the template without signal wires. Each latch is series-gated, with its devices placed as below. ``make dryplace`` draws it into build/dryplace/cml_dff_1.gds, with the loads strapped to VCC, and runs the kit's KLayout DRC deck (``ihp-sg13g2.drc``, flat) on that file alone.
 
-The twenty devices fit in the 22.68 µm height in a cell 67.68 µm wide (two latches of 33.6 µm), and the deck reports no violation (``make dryplace``). The height therefore stays at 22.68 µm. The placement leaves the space between the tiers and beside each device's emitter for the Metal2 trunks, as in cml_buf_1.
+.. list-table::
+   :header-rows: 1
+
+   * - Devices in each latch
+     - Device
+     - Tier
+   * - q_data, q_data_n, q_hold, q_hold_n
+     - npn13G2, Nx = 1
+     - hbt1
+   * - q_clock, q_clock_n, q_tail
+     - npn13G2, Nx = 1
+     - hbt0
+   * - r_tail_1, r_tail_2 in series
+     - rppd, TAIL_W of cml_buf_1 and half its TAIL_L (3.0 µm by 3.58 µm)
+     - hbt0, beside q_tail
+   * - r_load, r_load_n
+     - rppd, LOAD_W by LOAD_L of cml_buf_1 (3.0 µm by 6.03 µm)
+     - res, over the data pair's collectors
+
+The resistor sizes are read from cml_buf_1's constants, so the dry placement follows the buffer's sizing. The buffer's r_tail (7.16 µm long) would reach the upper tier if an HBT stood above it, as one does in the latch, so the latch folds its degeneration into two segments side by side. Side by side the PCells stand 6.3 µm apart, as in cml_buf_1. The lower tier with the two segments is 26.72 µm long and sets the width. The devices are centred, which keeps every pSD at least 0.16 µm inside the boundary like the ptap strip.
+
+The 22 devices fit in the 22.68 µm height in a cell 54.24 µm wide (113 sites), and the deck reports no violation (``make dryplace``). The height therefore stays at 22.68 µm. The placement leaves the space between the tiers and beside each emitter for the Metal2 trunks, as in cml_buf_1.

@@ -4,7 +4,7 @@ MACRO cml_buf_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cml_buf_1 0 0 ;
-  SIZE 24.48 BY 22.68 ;
+  SIZE 21.12 BY 22.68 ;
   SYMMETRY X Y ;
   SITE cml_site ;
   PIN A
@@ -20,7 +20,7 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.5 7.55 15.7 12.45 ;
+        RECT 11.66 7.55 11.86 12.45 ;
     END
   END A_N
   PIN Y
@@ -28,7 +28,7 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 12.02 11.19 13.42 14.87 ;
+        RECT 9.82 11.18 10.82 14.87 ;
     END
   END Y
   PIN Y_N
@@ -36,7 +36,7 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.86 11.19 5.26 14.87 ;
+        RECT 3.58 11.18 4.58 14.87 ;
     END
   END Y_N
   PIN VB
@@ -44,7 +44,7 @@ MACRO cml_buf_1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2.21 24.48 2.41 ;
+        RECT 0 2.21 21.12 2.41 ;
     END
   END VB
   PIN VCC
@@ -53,9 +53,9 @@ MACRO cml_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 21.68 24.48 23.68 ;
+        RECT 0 21.68 21.12 23.68 ;
       LAYER Metal2 ;
-        RECT 0 21.68 24.48 23.68 ;
+        RECT 0 21.68 21.12 23.68 ;
     END
   END VCC
   PIN VEE
@@ -64,40 +64,36 @@ MACRO cml_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -1 24.48 1 ;
+        RECT 0 -1 21.12 1 ;
       LAYER Metal2 ;
-        RECT 0 -1 24.48 1 ;
+        RECT 0 -1 21.12 1 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 2.01 8.9 6.655 9.14 ;
-      POLYGON 2.905 11.18 2.905 11.62 3.81 11.62 3.81 11.9 5.31 11.9 5.31 11.62 6.605 11.62 6.605 11.18 ;
+      RECT 2.01 8.9 4.805 9.14 ;
+      POLYGON 3.53 14.16 3.53 14.58 2.6 14.58 2.6 14.88 5.56 14.88 5.56 14.58 4.63 14.58 4.63 14.16 ;
+      RECT 2.6 21.17 5.56 21.68 ;
+      POLYGON 2.905 11.17 2.905 11.41 3.53 11.41 3.53 11.89 4.63 11.89 4.63 11.41 4.755 11.41 4.755 11.17 ;
       RECT 3.48 9.375 4.18 10.93 ;
-      POLYGON 3.81 14.16 3.81 14.58 3.58 14.58 3.58 14.88 5.54 14.88 5.54 14.58 5.31 14.58 5.31 14.16 ;
-      RECT 3.58 17.81 5.54 21.68 ;
-      RECT 5.33 9.375 6.03 10.93 ;
-      RECT 6.33 2.19 10.975 2.43 ;
-      POLYGON 6.33 4.47 6.33 4.91 8.13 4.91 8.13 5.19 9.63 5.19 9.63 4.91 10.925 4.91 10.925 4.47 ;
-      RECT 7.8 2.665 8.5 4.22 ;
-      RECT 9.65 2.665 10.35 4.22 ;
-      RECT 11.005 8.9 15.75 9.14 ;
-      POLYGON 11.055 11.18 11.055 11.62 11.97 11.62 11.97 11.9 13.47 11.9 13.47 11.62 14.755 11.62 14.755 11.18 ;
-      RECT 11.63 9.375 12.33 10.93 ;
-      POLYGON 11.97 14.16 11.97 14.58 11.74 14.58 11.74 14.88 13.7 14.88 13.7 14.58 13.47 14.58 13.47 14.16 ;
-      RECT 11.74 17.81 13.7 21.68 ;
-      POLYGON 13.41 4.19 13.41 4.91 19.075 4.91 19.075 4.47 14.91 4.47 14.91 4.19 ;
-      RECT 13.48 9.375 14.18 10.93 ;
-      RECT 15.325 2.19 20.12 2.43 ;
-      RECT 15.95 2.665 16.65 4.22 ;
-      RECT 17.8 2.665 18.5 4.22 ;
-      POLYGON 22.05 3.88 22.05 4.6 23.55 4.6 23.55 4.18 24.02 4.18 24.02 3.88 ;
-      RECT 22.06 1 24.02 1.57 ;
+      RECT 5.85 2.19 8.415 2.43 ;
+      POLYGON 5.85 4.46 5.85 4.7 6.41 4.7 6.41 5.18 7.51 5.18 7.51 4.7 8.365 4.7 8.365 4.46 ;
+      RECT 7.09 2.665 7.79 4.22 ;
+      POLYGON 9.77 14.16 9.77 14.58 8.84 14.58 8.84 14.88 11.8 14.88 11.8 14.58 10.87 14.58 10.87 14.16 ;
+      RECT 8.84 21.17 11.8 21.68 ;
+      RECT 9.155 8.9 11.91 9.14 ;
+      POLYGON 9.205 11.17 9.205 11.41 9.77 11.41 9.77 11.89 10.87 11.89 10.87 11.41 11.055 11.41 11.055 11.17 ;
+      POLYGON 9.29 3.98 9.29 4.7 14.665 4.7 14.665 4.46 10.39 4.46 10.39 3.98 ;
+      RECT 9.78 9.375 10.48 10.93 ;
+      RECT 12.765 2.19 15.8 2.43 ;
+      RECT 13.39 2.665 14.09 4.22 ;
+      RECT 17.69 1 20.65 1.57 ;
+      POLYGON 17.69 8.99 17.69 9.29 18.41 9.29 18.41 9.71 19.51 9.71 19.51 9.29 20.65 9.29 20.65 8.99 ;
     LAYER Metal2 ;
-      POLYGON 8.18 4.48 8.18 9.45 6.605 9.45 6.605 9.375 2.905 9.375 2.905 10.93 6.605 10.93 6.605 10.85 8.18 10.85 8.18 10.9 9.58 10.9 9.58 10.85 11.055 10.85 11.055 10.93 14.755 10.93 14.755 9.375 11.055 9.375 11.055 9.45 9.58 9.45 9.58 4.48 ;
-      RECT 6.38 2.165 6.58 4.835 ;
-      POLYGON 7.225 2.665 7.225 4.22 10.925 4.22 10.925 4.14 13.46 4.14 13.46 4.9 14.86 4.9 14.86 2.695 13.46 2.695 13.46 2.745 10.925 2.745 10.925 2.665 ;
-      POLYGON 15.375 2.665 15.375 4.22 19.075 4.22 19.075 4.14 22.1 4.14 22.1 4.59 23.5 4.59 23.5 2.695 22.1 2.695 22.1 2.745 19.075 2.745 19.075 2.665 ;
-      RECT 19.72 2.11 20.12 2.51 ;
+      POLYGON 6.46 4.47 6.46 9.65 4.755 9.65 4.755 9.375 2.905 9.375 2.905 10.93 4.755 10.93 4.755 10.65 6.46 10.65 6.46 10.7 7.46 10.7 7.46 10.65 9.205 10.65 9.205 10.93 11.055 10.93 11.055 9.375 9.205 9.375 9.205 9.65 7.46 9.65 7.46 4.47 ;
+      RECT 5.9 2.165 6.1 4.725 ;
+      POLYGON 6.515 2.665 6.515 4.22 8.365 4.22 8.365 3.94 9.34 3.94 9.34 4.69 10.34 4.69 10.34 2.895 9.34 2.895 9.34 2.94 8.365 2.94 8.365 2.665 ;
+      POLYGON 12.815 2.665 12.815 4.22 14.665 4.22 14.665 3.94 18.46 3.94 18.46 9.7 19.46 9.7 19.46 2.895 18.46 2.895 18.46 2.94 14.665 2.94 14.665 2.665 ;
+      RECT 15.4 2.11 15.8 2.51 ;
   END
 END cml_buf_1

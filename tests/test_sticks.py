@@ -70,7 +70,7 @@ def test_buffer_gds(buffer_netlist, tmp_path):
 
     boundary = [shape.dbox for shape in top.shapes(layout.find_layer(189, 4)).each()]
     assert len(boundary) == 1
-    assert boundary[0].width() == pytest.approx(24.48)
+    assert boundary[0].width() == pytest.approx(21.12)
     assert boundary[0].height() == pytest.approx(22.68)
 
     labels = {
@@ -95,14 +95,14 @@ def with_cuts(cuts):
 
 
 def test_cuts_at_most_growth(buffer_netlist, tmp_path):
-    # 1.4 um trunk: three columns, and three rows grow the 0.3 um resistor head by 0.95 um
-    more = count_via1(build(with_cuts(9), buffer_netlist, tmp_path / "nine.gds"))
-    fewer = count_via1(build(with_cuts(5), buffer_netlist, tmp_path / "five.gds"))
-    assert more - fewer == 2 * 3
+    # 1.0 um trunk: two columns, and three rows grow the 0.3 um resistor head by 0.83 um
+    more = count_via1(build(with_cuts(6), buffer_netlist, tmp_path / "six.gds"))
+    fewer = count_via1(build(with_cuts(4), buffer_netlist, tmp_path / "four.gds"))
+    assert more - fewer == 2 * 2
 
 
 def test_cuts_past_growth(buffer_netlist, tmp_path):
-    refused(with_cuts(10), buffer_netlist, tmp_path, "10 Via1 cuts do not fit a 1.4 um trunk")
+    refused(with_cuts(7), buffer_netlist, tmp_path, "7 Via1 cuts do not fit a 1.0 um trunk")
 
 
 def test_bias_strap_without_trunk(buffer_netlist, tmp_path):
@@ -120,4 +120,4 @@ def test_bias_cell_gds(tmp_path):
     top = layout.top_cell()
     labels = {shape.text_string for layer in layout.layer_indexes() for shape in top.shapes(layer).each(db.Shapes.STexts)}
     assert {"VB", "VCC", "VEE"} <= labels
-    assert top.dbbox().width() == pytest.approx(43.2)
+    assert top.dbbox().width() == pytest.approx(82.08)

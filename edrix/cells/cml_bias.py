@@ -4,9 +4,10 @@ import hdl21 as h
 from ..netlist import cap_cmim, npn13g2, rppd
 from ..sticks import Device, Net, Sticks, Stack, Track, Trunk
 
-# Every rppd but the pull-up is 0.5 um wide, so the long ones fold into few columns.
-CORE_W = 0.5
-SUPPLY_SEGMENTS = 6
+# Matched devices are parallel instances, because the kit's npn13G2 mismatch does not shrink with Nx.
+REFERENCE_COPIES = 4
+REFERENCE_W = 2.0
+SUPPLY_SEGMENTS = 4
 
 
 @h.module
@@ -18,27 +19,34 @@ class cml_bias:
     n2 = h.Signal()
     n3 = h.Signal()
     e2 = h.Signal()
+    ctat = h.Signal()
     gate = h.Signal()
     follower = h.Signal()
 
     # bandgap core: I(r_sense) = dVbe/r_delta + Vbe/r_ctat, flat in temperature
-    q_core = npn13g2(1)(c=n1, b=n1, e=VEE, bn=VEE)
-    q_delta = npn13g2(2)(c=n2, b=n1, e=e2, bn=VEE)
-    r_core = rppd(CORE_W, 4.71)(p=n1, n=VB, b=VEE)
-    r_sense = rppd(CORE_W, 5.53)(p=n2, n=VB, b=VEE)
-    r_delta = rppd(CORE_W, 2.79)(p=VEE, n=e2, b=VEE)
-    r_ctat = rppd(CORE_W, 15.29)(p=VEE, n=n2, b=VEE)
+    r_core = rppd(REFERENCE_W, 9.72)(p=n1, n=VB, b=VEE)
+    r_sense = rppd(REFERENCE_W, 16.77)(p=n2, n=VB, b=VEE)
+    r_delta = rppd(REFERENCE_W, 5.82)(p=VEE, n=e2, b=VEE)
+    r_ctat_1 = rppd(REFERENCE_W, 15.33)(p=VEE, n=ctat, b=VEE)
+    r_ctat_2 = rppd(REFERENCE_W, 15.33)(p=n2, n=ctat, b=VEE)
 
     # error amplifier and its pull-up
-    q_amp = npn13g2(1)(c=n3, b=n2, e=VEE, bn=VEE)
     q_amp_diode = npn13g2(1)(c=gate, b=gate, e=n3, bn=VEE)
-    r_pullup = rppd(2.0, 15.2)(p=gate, n=VCC, b=VEE)
-    c_comp = cap_cmim(19.5, 20.0)(p=gate, n=VEE)
+    r_pullup = rppd(2.0, 7.46)(p=gate, n=VCC, b=VEE)
+    # Miller capacitor across the amplifier, so that 2 pF on VB leaves the loop stable
+    c_comp = cap_cmim(11.55, 11.55)(p=gate, n=n2)
 
     # follower with its collector one Vbe below VCC
     q_follower = npn13g2(1)(c=follower, b=gate, e=VB, bn=VEE)
     q_follower_diode = npn13g2(1)(c=VCC, b=VCC, e=follower, bn=VEE)
-    r_pulldown = rppd(CORE_W, 8.77)(p=VEE, n=VB, b=VEE)
+    r_pulldown = rppd(0.5, 8.77)(p=VEE, n=VB, b=VEE)
+
+
+def reference_copies(module):
+    for index in range(1, REFERENCE_COPIES + 1):
+        setattr(module, f"q_core_{index}", npn13g2(1)(c=module.n1, b=module.n1, e=module.VEE, bn=module.VEE))
+        setattr(module, f"q_delta_{index}", npn13g2(4)(c=module.n2, b=module.n1, e=module.e2, bn=module.VEE))
+        setattr(module, f"q_amp_{index}", npn13g2(1)(c=module.n3, b=module.n2, e=module.VEE, bn=module.VEE))
 
 
 # r_supply cancels the part of q_amp's Vbe that follows VCC through r_pullup
@@ -48,89 +56,135 @@ def supply_segments(module):
     nodes = [module.VCC, *[getattr(module, f"supply_{index}") for index in range(1, SUPPLY_SEGMENTS)], module.n2]
     for index in range(SUPPLY_SEGMENTS):
         top, bottom = (nodes[index], nodes[index + 1]) if index % 2 == 0 else (nodes[index + 1], nodes[index])
-        segment = rppd(CORE_W, 16.61)(p=bottom, n=top, b=module.VEE)
+        segment = rppd(0.5, 14.45)(p=bottom, n=top, b=module.VEE)
         setattr(module, f"r_supply_{index + 1}", segment)
 
 
+reference_copies(cml_bias)
 supply_segments(cml_bias)
 
 RESISTOR_Y = 1.8
 
 
-def column(track: float) -> float:
-    """Left edge of a 0.5 um rppd whose heads are centred on a Metal2 track."""
-    return round(track - 0.45, 3)
+def column(track: float, width: float = REFERENCE_W) -> float:
+    """Left edge of an rppd whose heads are centred on a Metal2 track."""
+    return round(track - width / 2 - 0.2, 3)
 
 
-supply_tracks = (6.96, 8.4, 9.84, 11.28, 12.72, 14.16)
+# resistor columns on the left, HBTs on both tiers to the right
+CTAT_1, CTAT_2, SENSE, CORE, DELTA, PULLDOWN = 1.68, 4.56, 7.44, 10.32, 13.2, 15.6
+SUPPLY_TRACKS = (17.04, 18.48, 19.92, 21.36)
+LOWER = 26.16
+LOWER_PITCH = 6.24
+UPPER_PITCH = 11.52
+HALF_PCELL = 3.35
+
+lower_names = [f"q_core_{index}" for index in range(1, 5)] + [f"q_amp_{index}" for index in range(1, 5)] + ["q_amp_diode"]
+lower = {name: round(LOWER + LOWER_PITCH * index, 2) for index, name in enumerate(lower_names)}
+upper = {f"q_delta_{index + 1}": round(LOWER + UPPER_PITCH * index, 2) for index in range(4)}
+upper["q_follower_diode"] = round(LOWER + UPPER_PITCH * 4, 2)
+upper["q_follower"] = round(upper["q_follower_diode"] + LOWER_PITCH, 2)
 
 devices = [
-    Device("r_core", "res", column(1.2), y=RESISTOR_Y),
-    Device("r_sense", "res", column(2.64), y=RESISTOR_Y),
-    Device("r_pulldown", "res", column(4.08), y=RESISTOR_Y),
-    Device("r_ctat", "res", column(5.52), y=RESISTOR_Y),
-    Device("r_pullup", "res", 15.36, y=2.3),
-    Device("c_comp", "res", 0.3, y=0.3),
-    Device("q_amp", "hbt0", 20.16),
-    Device("q_core", "hbt0", 26.46),
-    Device("q_delta", "hbt0", 32.76),
-    Device("r_delta", "hbt0", column(42.48), y=RESISTOR_Y),
-    Device("q_amp_diode", "hbt1", 20.16),
-    Device("q_follower", "hbt1", 26.46),
-    Device("q_follower_diode", "hbt1", 32.76),
+    Device("r_ctat_1", "res", column(CTAT_1), y=RESISTOR_Y),
+    Device("r_ctat_2", "res", column(CTAT_2), y=RESISTOR_Y),
+    Device("r_sense", "res", column(SENSE), y=RESISTOR_Y),
+    Device("r_core", "res", column(CORE), y=RESISTOR_Y),
+    Device("r_delta", "res", column(DELTA), y=RESISTOR_Y),
+    Device("r_pullup", "res", column(DELTA), y=13.5),
+    Device("r_pulldown", "res", column(PULLDOWN, 0.5), y=RESISTOR_Y),
+    Device("c_comp", "res", 0.3, y=2.0),
 ]
-devices += [
-    Device(f"r_supply_{index + 1}", "res", column(track), y=RESISTOR_Y)
-    for index, track in enumerate(supply_tracks)
-]
+devices += [Device(f"r_supply_{index + 1}", "res", column(track, 0.5), y=RESISTOR_Y) for index, track in enumerate(SUPPLY_TRACKS)]
+devices += [Device(name, "hbt0", round(centre - HALF_PCELL, 2)) for name, centre in lower.items()]
+devices += [Device(name, "hbt1", round(centre - HALF_PCELL, 2)) for name, centre in upper.items()]
 
 supply_links = tuple(
     ((f"r_supply_{index + 1}", "p" if index % 2 == 0 else "n"), (f"r_supply_{index + 2}", "p" if index % 2 == 0 else "n"))
     for index in range(SUPPLY_SEGMENTS - 1)
 )
 
-N1_TRACK = 5.25
-N2_TRACK = 6.09
-VB_BUS = 6.93
-GATE_BUS = 8.19
+N3_TRACK = 4.83
+N1_TRACK = 6.09
+N2_TRACK = 6.93
+VB_BUS = 7.77
+GATE_BUS = 9.03
+E2_TRACK = 12.39
 RAIL = 2.31
+COMP_STACK = 22.32
+
+
+def offset(name: str, shift: float) -> float:
+    return round((lower | upper)[name] + shift, 2)
+
+
+core = [f"q_core_{index}" for index in range(1, 5)]
+amp = [f"q_amp_{index}" for index in range(1, 5)]
+delta = [f"q_delta_{index}" for index in range(1, 5)]
+
+n1_trunks = [Trunk(CORE - 0.48, (("r_core", "p"),))]
+n1_trunks += [Trunk(offset(name, -1.44), ((name, "b"), (name, "c"))) for name in core]
+n2_trunks = [Trunk(CTAT_2 - 0.48, (("r_ctat_2", "p"),)), Trunk(SENSE - 0.48, (("r_sense", "p"),)),
+             Trunk(SUPPLY_TRACKS[-1], (("r_supply_4", "n"),))]
+n2_trunks += [Trunk(offset(name, -1.44), ((name, "b"),)) for name in amp]
+
+
+def join(trunks, name, terminal, x):
+    """Add a terminal to the trunk at x, or a new trunk there."""
+    for index, trunk in enumerate(trunks):
+        if abs(trunk.x - x) < 1e-6:
+            trunks[index] = Trunk(x, trunk.terminals + ((name, terminal),), width=trunk.width, cuts=trunk.cuts)
+            return
+    trunks.append(Trunk(x, ((name, terminal),)))
+
+
+for name in delta:
+    join(n1_trunks, name, "b", offset(name, -1.44))
+    join(n2_trunks, name, "c", offset(name, 7.2))
+
+n3_trunks = [Trunk(offset(name, 1.44), ((name, "c"),), cuts=2) for name in amp]
+n3_trunks.append(Trunk(offset("q_amp_diode", 1.92), (("q_amp_diode", "e"),), width=1.0))
+e2_trunks = [Trunk(DELTA + 0.48, (("r_delta", "n"),))]
+e2_trunks += [Trunk(offset(name, 2.88), ((name, "e"),)) for name in delta]
+vb_trunks = [
+    Trunk(SENSE + 0.48, (("r_sense", "n"),), cuts=2),
+    Trunk(CORE + 0.48, (("r_core", "n"),), cuts=2),
+    Trunk(PULLDOWN, (("r_pulldown", "n"),), low=RAIL - 0.2),
+    Trunk(upper["q_follower"], (("q_follower", "e"),), width=1.0),
+]
+gate_trunks = [
+    Trunk(DELTA - 0.48, (("r_pullup", "p"),), width=1.0, cuts=6),
+    Trunk(COMP_STACK, ()),
+    Trunk(offset("q_amp_diode", 0.48), (("q_amp_diode", "c"), ("q_follower", "b")), width=1.0, cuts=5),
+]
+diode_link = Trunk(offset("q_amp_diode", -1.44), (("q_amp_diode", "b"), ("q_amp_diode", "c")))
+
+
+def track(y, trunks, **options):
+    return Track(y, tuple(sorted({trunk.x for trunk in trunks})), layer="Metal3", **options)
+
 
 sticks = Sticks(
     cell="cml_bias",
-    sites=90,
+    sites=171,
     devices=tuple(devices),
     nets=(
-        Net("VB", trunks=(
-            Trunk(1.2, (("r_core", "n"),), cuts=2),
-            Trunk(2.64, (("r_sense", "n"),), cuts=2),
-            Trunk(4.08, (("r_pulldown", "n"),), cuts=2),
-            Trunk(27.6, (("q_follower", "e"),), width=1.0, low=RAIL - 0.2),
-        ), tracks=(Track(VB_BUS, (1.2, 2.64, 4.08, 27.6), layer="Metal3", width=0.7),)),
-        Net("n1", trunks=(
-            Trunk(1.2, (("r_core", "p"),)),
-            Trunk(31.44, (("q_core", "b"), ("q_core", "c"), ("q_delta", "b"))),
-        ), tracks=(Track(N1_TRACK, (1.2, 31.44), width=0.3),)),
-        Net("n2", trunks=(
-            Trunk(2.64, (("r_sense", "p"),)),
-            Trunk(5.52, (("r_ctat", "n"),)),
-            Trunk(14.16, (("r_supply_6", "n"),)),
-            Trunk(21.84, (("q_amp", "b"),)),
-            Trunk(36.72, (("q_delta", "c"),)),
-        ), tracks=(Track(N2_TRACK, (2.64, 5.52, 14.16, 21.84, 36.72), width=0.3),)),
-        Net("n3", trunks=(Trunk(23.28, (("q_amp", "c"), ("q_amp_diode", "e")), width=1.4, cuts=3),)),
-        Net("e2", trunks=(Trunk(42.48, (("q_delta", "e"), ("r_delta", "n"))),)),
-        Net("gate", trunks=(
-            Trunk(16.56, (("r_pullup", "p"),), width=1.0, cuts=4),
-            Trunk(21.84, (("q_amp_diode", "b"), ("q_amp_diode", "c")), width=0.6, cuts=3),
-            Trunk(26.16, (("q_amp_diode", "b"), ("q_follower", "b")), low=8.0, high=9.6),
-        ), tracks=(Track(GATE_BUS, (16.56, 21.84), layer="Metal3", width=0.7),),
-            stacks=(Stack(21.84, GATE_BUS, ("c_comp", "p")),)),
-        Net("follower", trunks=(Trunk(31.92, (("q_follower", "c"), ("q_follower_diode", "e")), width=1.0, cuts=4),)),
-        Net("VCC", trunks=(Trunk(37.68, (("q_follower_diode", "b"), ("q_follower_diode", "c"))),),
+        Net("VB", trunks=tuple(vb_trunks), tracks=(track(VB_BUS, vb_trunks, width=0.7),)),
+        Net("n1", trunks=tuple(n1_trunks), tracks=(track(N1_TRACK, n1_trunks, width=0.3),)),
+        Net("n2", trunks=tuple(n2_trunks), tracks=(track(N2_TRACK, n2_trunks, width=0.3),),
+            stacks=(Stack(CTAT_2 - 0.48, 4.5, ("c_comp", "n")),)),
+        Net("n3", trunks=tuple(n3_trunks), tracks=(track(N3_TRACK, n3_trunks, width=1.12),)),
+        Net("e2", trunks=tuple(e2_trunks), tracks=(track(E2_TRACK, e2_trunks, width=0.3),)),
+        Net("ctat", links=((("r_ctat_1", "n"), ("r_ctat_2", "n")),)),
+        Net("gate", trunks=(*gate_trunks, diode_link), tracks=(track(GATE_BUS, gate_trunks, width=1.0),),
+            stacks=(Stack(COMP_STACK, GATE_BUS, ("c_comp", "p")),)),
+        Net("follower", trunks=(
+            Trunk(offset("q_follower_diode", 2.88), (("q_follower", "c"), ("q_follower_diode", "e")), width=1.0, cuts=3),
+        )),
+        Net("VCC", trunks=(Trunk(offset("q_follower_diode", -1.44), (("q_follower_diode", "b"), ("q_follower_diode", "c"))),),
             rail=(("q_follower_diode", "c"), ("r_pullup", "n"), ("r_supply_1", "n"))),
-        Net("VEE", rail=(("q_amp", "e"), ("q_core", "e"), ("r_delta", "p"), ("r_ctat", "p"), ("r_pulldown", "p")),
-            stacks=tuple(Stack(x, 0.61, ("c_comp", "n")) for x in (2.16, 6.96, 11.76, 16.56))),
+        Net("VEE", rail=tuple((name, "e") for name in core + amp) + (("r_delta", "p"), ("r_ctat_1", "p"), ("r_pulldown", "p"))),
         *(Net(f"supply_{index + 1}", links=(link,)) for index, link in enumerate(supply_links)),
     ),
-    bias_strap=(("q_follower", "e", 27.6),),
+    bias_strap=(("r_pulldown", "n", PULLDOWN),),
 )

@@ -4,9 +4,9 @@ import hdl21 as h
 from ..netlist import npn13g2, rppd
 from ..sticks import Device, Net, Sticks, Track, Trunk
 
-SWITCH_NX = 2
-LOAD_W, LOAD_L = 2.0, 2.67
-TAIL_W, TAIL_L = 2.0, 2.05
+SWITCH_NX = 1
+LOAD_W, LOAD_L = 3.0, 6.03
+TAIL_W, TAIL_L = 3.0, 7.16
 
 
 @h.module
@@ -28,36 +28,36 @@ class cml_buf_1:
     r_load = rppd(LOAD_W, LOAD_L)(p=Y, n=VCC, b=VEE)
 
     # level diode keeps the tail two Vbe below VCC
-    q_level = npn13g2(2)(c=common, b=common, e=tail, bn=VEE)
-    q_tail = npn13g2(2)(c=tail, b=VB, e=degeneration, bn=VEE)
+    q_level = npn13g2(SWITCH_NX)(c=common, b=common, e=tail, bn=VEE)
+    q_tail = npn13g2(SWITCH_NX)(c=tail, b=VB, e=degeneration, bn=VEE)
     r_tail = rppd(TAIL_W, TAIL_L)(p=VEE, n=degeneration, b=VEE)
 
 
 sticks = Sticks(
     cell="cml_buf_1",
-    sites=51,
+    sites=44,
     devices=(
         Device("q_a", "hbt1", 0.48),
-        Device("q_a_n", "hbt1", 8.63),
-        Device("r_load_n", "res", 3.36),
-        Device("r_load", "res", 11.52),
-        Device("q_level", "hbt0", 4.8),
-        Device("q_tail", "hbt0", 12.95),
-        Device("r_tail", "hbt0", 21.84, y=1.7),
+        Device("q_a_n", "hbt1", 6.78),
+        Device("r_load_n", "res", 2.38),
+        Device("r_load", "res", 8.62),
+        Device("q_level", "hbt0", 4.09),
+        Device("q_tail", "hbt0", 10.39),
+        Device("r_tail", "hbt0", 17.47, y=1.7),
     ),
     nets=(
         Net("A", trunks=(Trunk(2.16, (("q_a", "b"),), pin=True, low=7.6, high=12.4),)),
-        Net("A_N", trunks=(Trunk(15.6, (("q_a_n", "b"),), pin=True, low=7.6, high=12.4),)),
-        Net("Y_N", trunks=(Trunk(4.56, (("q_a", "c"), ("r_load_n", "p")), pin=True, width=1.4, cuts=5),)),
-        Net("Y", trunks=(Trunk(12.72, (("q_a_n", "c"), ("r_load", "p")), pin=True, width=1.4, cuts=5),)),
+        Net("A_N", trunks=(Trunk(11.76, (("q_a_n", "b"),), pin=True, low=7.6, high=12.4),)),
+        Net("Y_N", trunks=(Trunk(4.08, (("q_a", "c"), ("r_load_n", "p")), pin=True, width=1.0, cuts=4),)),
+        Net("Y", trunks=(Trunk(10.32, (("q_a_n", "c"), ("r_load", "p")), pin=True, width=1.0, cuts=4),)),
         Net("common", trunks=(
-            Trunk(8.88, (("q_a", "e"), ("q_a_n", "e"), ("q_level", "c")), width=1.4, cuts=5),
-            Trunk(6.48, (("q_level", "c"), ("q_level", "b"))),
+            Trunk(6.96, (("q_a", "e"), ("q_a_n", "e"), ("q_level", "c")), width=1.0, cuts=4),
+            Trunk(6.0, (("q_level", "c"), ("q_level", "b"))),
         )),
-        Net("tail", trunks=(Trunk(14.16, (("q_level", "e"), ("q_tail", "c")), width=1.4, cuts=5),)),
-        Net("degeneration", trunks=(Trunk(22.8, (("q_tail", "e"), ("r_tail", "n")), width=1.4, cuts=5),)),
+        Net("tail", trunks=(Trunk(9.84, (("q_level", "e"), ("q_tail", "c")), width=1.0, cuts=4),)),
+        Net("degeneration", trunks=(Trunk(18.96, (("q_tail", "e"), ("r_tail", "n")), width=1.0, cuts=4),)),
         Net("VCC", rail=(("r_load_n", "n"), ("r_load", "n"))),
         Net("VEE", rail=(("r_tail", "p"),)),
     ),
-    bias_strap=(("q_tail", "b", 19.92),),
+    bias_strap=(("q_tail", "b", 15.6),),
 )

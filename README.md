@@ -6,7 +6,7 @@ The cells are built from source. Each cell is a Python module in `edrix/cells/` 
 
 | Cell | Function | Pins |
 |---|---|---|
-| cml_buf_1 | buffer, Y = A, at 1 mA | A A_N Y Y_N VB VCC VEE |
+| cml_buf_1 | buffer, Y = A, at 0.7 mA | A A_N Y Y_N VB VCC VEE |
 | cml_bias | tail bias for a row | VB VCC VEE |
 
 ## Commands
@@ -14,7 +14,7 @@ The cells are built from source. Each cell is a Python module in `edrix/cells/` 
     make          # builds every view of every cell into build/
     make test     # the project's tests and a whole signoff run
 
-`make update` copies the rebuilt netlists and LEFs over the committed ones in `netlist/` and `lef/`. CI runs `.ci/run`, which builds everything and then runs `make test`. Two more targets are run by hand: `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, and `make review` runs the design-review cases in `review/`.
+`make update` copies the rebuilt netlists and LEFs over the committed ones in `netlist/` and `lef/`. CI runs `.ci/run`, which builds everything and then runs `make test`. Three more targets are run by hand: `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, `make density` runs the current-density study on the extracted cml_buf_1 (see doc/cells.rst), and `make review` runs the design-review cases in `review/`.
 
 ## Tools
 
