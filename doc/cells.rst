@@ -159,7 +159,7 @@ One bias cell sets every tail of its row, so its own mismatch moves all of them 
      - npn13G2
      - Nx = 1
 
-q_amp pulls on the gate node, which r_pullup lifts from VCC with about 1 mA, and the gate drives the follower q_follower whose emitter is VB. The follower's collector hangs from VCC through the diode q_follower_diode, so the follower never sees more than about 1.3 V. q_amp_diode does the same for q_amp. The current through r_pullup still moves with VCC and pulls q_amp's Vbe with it, so r_supply feeds a small VCC-proportional current into the sense node to cancel it. c_comp is a Miller capacitor from the gate to the sense node, across the amplifier. It makes the gate the loop's dominant pole, well below the follower's pole with 2 pF on VB.
+q_amp pulls on the gate node, which r_pullup lifts from VCC, and the gate drives the follower q_follower whose emitter is VB. The follower's collector hangs from VCC through the diode q_follower_diode, so the follower never sees more than about 1.3 V. q_amp_diode does the same for q_amp. The current through r_pullup still moves with VCC and pulls q_amp's Vbe with it, so r_supply feeds a small VCC-proportional current into the sense node to cancel it. c_comp is a Miller capacitor from the gate to the sense node, across the amplifier. It makes the gate the loop's dominant pole, well below the follower's pole with 2 pF on VB.
 
 The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The bias strap is a Via2 on r_pulldown's VB trunk. The cell is 82.08 µm wide (171 sites), about twice its first width, because of the parallel reference devices.
 
