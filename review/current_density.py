@@ -13,6 +13,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from edrix import template  # noqa: E402
+
 BOLTZMANN_OVER_Q = 8.617333262e-5
 DRAWN_MA = 0.7
 CURRENTS_MA = (0.6, 0.7, 0.8)
@@ -23,19 +27,20 @@ MEASURED_STAGE = 3
 RING_STAGES = 5
 MAX_NGSPICE = 3
 
-# same .lib lines and values that signoff writes into its run.sp for each corner
-CORNERS = {
-    "tt": {
-        "vdd": 3.00, "temp": 25, "vdd_core": 1.20, "hbt": "hbt_typ",
-        "libs": ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
-                 "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt"),
-    },
-    "ss": {
-        "vdd": 2.85, "temp": 125, "vdd_core": 1.08, "hbt": "hbt_wcs",
-        "libs": ("cornerMOSlv.lib mos_ss", "cornerMOShv.lib mos_ss", "cornerRES.lib res_wcs",
-                 "cornerCAP.lib cap_wcs", "cornerHBT.lib hbt_wcs", "cornerDIO.lib dio_ss"),
-    },
-}
+
+def corner_table() -> dict:
+    """The locked corners, with the .lib lines that signoff writes into its run.sp for each."""
+    table = {}
+    for corner in template.corners():
+        libs = (f"cornerMOSlv.lib mos_{corner.process}", f"cornerMOShv.lib mos_{corner.process}",
+                f"cornerRES.lib res_{corner.res}", f"cornerCAP.lib cap_{corner.cap}",
+                f"cornerHBT.lib hbt_{corner.hbt}", f"cornerDIO.lib dio_{corner.process}")
+        table[corner.name] = {"vdd": corner.vcc, "temp": corner.temp, "vdd_core": corner.vdd_core,
+                              "hbt": f"hbt_{corner.hbt}", "libs": libs}
+    return table
+
+
+CORNERS = corner_table()
 
 # source edges, in ps
 RISE_AT = 50.0
