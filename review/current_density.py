@@ -532,7 +532,7 @@ def ring_run(folder, corner, current_ma, buffer_netlist, bias_netlist) -> float:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extracted", type=Path, default=ROOT / "build/extracted/cml_buf_1.spice")
-    parser.add_argument("--bias", type=Path, default=ROOT / "build/study/cml_bias.spice")
+    parser.add_argument("--bias", type=Path, default=ROOT / "build/extracted/cml_bias.spice")
     parser.add_argument("--out", type=Path, default=ROOT / "build/study")
     args = parser.parse_args(argv)
 
@@ -568,7 +568,7 @@ def main(argv=None) -> int:
         return 1
 
     bias_hash = hashlib.sha256(args.bias.read_bytes()).hexdigest()[:12]
-    print(f"VB from the schematic cml_bias in {args.bias} (sha256 {bias_hash}), not from a layout")
+    print(f"VB from the cml_bias in {args.bias} (sha256 {bias_hash})")
     print("at 0.6 and 0.8 mA the loads and the degeneration are scaled by 0.7/I (rppd multiplier m = I/0.7) in a "
           "copy of the extracted 0.7 mA cell, so the wiring parasitics are those of the 0.7 mA cell")
     print("rule minimum: 6kT/q + 6 Io Rex at the nominal current per emitter, Rex read from the kit's models")
