@@ -1,5 +1,6 @@
 # Edrix: every view of every cell from source, then the tests and sign-off
 CELLS := cml_buf_1 cml_bias
+LOGIC_CELLS := cml_buf_1
 PYTHON312 ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) python3.12)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -9,9 +10,9 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all venv netlists gds lef views update test pytest signoff review density dryplace clean
+.PHONY: all venv netlists gds lef views extract lib verilog update test pytest signoff review density dryplace second-extraction datasheet clean
 
-all: views
+all: views lib verilog
 
 venv: $(VENV)/installed
 
@@ -31,10 +32,25 @@ lef: gds
 
 views: lef
 
-# copy the rebuilt netlists and LEFs over the committed ones
-update: views
+extract: views
+	signoff extract signoff/cml.toml $(CELLS)
+
+# Liberty at every corner of the specification, characterised on the extracted netlists
+lib: extract
+	$(PYTHON) -m edrix.characterise --lib $(BUILD)/lib $(CELLS)
+
+# Verilog from the committed typical Liberty, so that [[rebuilt]] can hold it exactly
+verilog: venv
+	$(PYTHON) -m edrix.verilog lib/edrix_cml_tt.lib $(BUILD)/verilog $(LOGIC_CELLS)
+
+# copy the rebuilt views over the committed ones
+update: views lib
 	cp $(BUILD)/netlist/*.spice netlist/
 	cp $(BUILD)/lef/*.lef lef/
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	$(MAKE) verilog
+	cp $(BUILD)/verilog/*.v verilog/
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +63,14 @@ test: pytest signoff
 clean:
 	rm -rf $(BUILD)
 
+# doc/datasheet.rst from the swing and bias benches, the toggle-rate search and the kit's Liberty; plots in build/doc.
+# Both corners run in one signoff sim, because each run empties its folder.
+datasheet: extract
+	signoff sim signoff/cml.toml swing -j 2 --samples 0
+	signoff sim signoff/cml.toml bias -j 2 --samples 0
+	$(PYTHON) -m edrix.toggle_rate
+	$(PYTHON) -m edrix.datasheet
+
 # design-review cases that are run by hand, not in CI
 review: venv
 	mkdir -p $(BUILD)/review
@@ -54,9 +78,7 @@ review: venv
 	cd $(BUILD)/review && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/review/naive_bias.sp | grep '^naive'
 
 # cml_buf_1 extracted at 0.6, 0.7 and 0.8 mA per emitter, with VB from the extracted cml_bias
-density: views
-	signoff extract signoff/cml.toml cml_buf_1
-	signoff extract signoff/cml.toml cml_bias
+density: extract
 	$(PYTHON) review/current_density.py --extracted $(BUILD)/extracted/cml_buf_1.spice \
 	  --bias $(BUILD)/extracted/cml_bias.spice --out $(BUILD)/study
 
@@ -68,3 +90,17 @@ dryplace: venv
 	  -rd thr=2 -rd log=/dev/null > drc.out 2>&1
 	test -s $(BUILD)/dryplace/drc.lyrdb
 	@echo "cml_dff_1 dry placement: $$(grep -c '<item>' $(BUILD)/dryplace/drc.lyrdb) DRC violations"
+
+# cml_buf_1 extracted again by klayout-pex's 2.5D engine, and the delay bench run on both extractions.
+# klayout-pex needs protobuf 6 or later and vlsir needs 4, so it gets its own venv in build/.
+PEX_VENV := $(BUILD)/pex/venv
+
+$(PEX_VENV)/installed:
+	$(PYTHON312) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check klayout==0.30.12 klayout-pex==0.6.12
+	touch $@
+
+second-extraction: extract $(PEX_VENV)/installed
+	signoff sim signoff/cml.toml delay -j 2
+	$(PYTHON) review/second_extraction.py --kpex $(PEX_VENV)/bin/kpex --gds $(BUILD)/gds/cml_buf_1.gds \
+	  --schematic netlist/cml_buf_1.spice --runs $(BUILD)/signoff/cml.sim.delay/spec/delay --out $(BUILD)/pex

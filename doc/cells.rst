@@ -249,3 +249,28 @@ The first cml_bias gave a tail-current sigma of 3.8 %.
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.
 
 Every simulation runs with ``rshunt=1e12`` (1 TΩ from every node to ground, set in ``signoff/cml.toml``). Without it the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step.
+
+Timing views
+------------
+
+``make lib`` characterises every cell on the netlists that ``signoff extract`` writes, at each corner of the specification, with one cml_bias on VB as in the sign-off fixture. ``python -m edrix.characterise`` runs one ngspice job per table point in a pool of workers (one per core by default), each worker in its own folder under ``build/characterise/`` and each ngspice run on one thread. It writes ``build/lib/edrix_cml_tt.lib`` and ``build/lib/edrix_cml_ss.lib``, and ``make update`` copies them to ``lib/``. ``python -m edrix.verilog`` then writes ``verilog/CELL.v`` from the committed typical Liberty, so the Verilog delays are always those of the committed tables.
+
+The input is a straight ramp between the pin's two levels of ``signoff/cml.toml`` (VCC and VCC − 380 mV for an A-level pin), with its complement ramping the other way. Delays run from 50 % of the input's swing to 50 % of the output's own swing, and transitions from 20 % to 80 % of the output's swing. Both outputs of a pair carry the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - Delay and transition
+     - 3 input transitions (3, 8 and 20 ps) by 3 loads (2, 8 and 20 fF on each output)
+   * - Input capacitance
+     - charge into the pin over each edge of the grid, less its base current before and after, divided by the swing, averaged over the grid
+   * - VB capacitance
+     - small-signal at 1 GHz, with VB held at the bias cell's voltage
+   * - cell_leakage_power
+     - VCC times the current of the cell's own VCC source in each input state, without the bias cell
+
+The Verilog delays are the typical tables at the middle transition (8 ps) and a load of one A input. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours, within the check's factor of 1.35. We integrate for 300 ps after the edge so that the base current has settled. At ss, 8 % of the charge still arrives later than 7 ps after the input ramp ends.
+
+The cell's static power is its own VCC current, about the tail current, times VCC. signoff's arcs check counts every source of its deck, the bias cell of the fixture included, so its leakage items stand in ``signoff/pending`` with a ``tool:`` reason. ``tests/test_characterise.py`` holds our figure to VCC times the tail current of the bias bench instead.

@@ -23,13 +23,13 @@ Before design
      - serious
      - Every tail sits at VCC − 2Vbe. cml_buf_1 has a level diode (q_level, npn13G2 Nx = 1) between its pair and its tail.
      - the headroom bench's Vce row on each cell
-     - open, the headroom bench comes with the characterisation
+     - met for cml_buf_1 and cml_bias. The largest Vce in cml_buf_1 is 1.16 V (q_tail at tt, 125 °C, 3.15 V), with its inputs switching, in ``signoff run signoff/cml.toml`` at this state
    * - DR-2
      - The VB follower has its collector on VCC and an open base, so it sees about 1.85 V to 2.08 V in the open-base breakdown case.
      - serious
      - cml_bias drops the follower's collector one Vbe through a diode-connected npn13G2, and the follower's base is held by the reference loop.
      - the headroom bench on cml_bias
-     - open, the headroom bench comes with the characterisation
+     - met. q_follower reaches 1.14 V at most (tt, 125 °C, 3.15 V) and the cell's largest Vce is 1.40 V on q_amp (ss, −40 °C, 2.85 V), in ``signoff run signoff/cml.toml`` at this state
    * - DR-3
      - A latch pair at Nx = 2 and 1 mA divides only up to 30 GHz at ss.
      - serious
@@ -63,9 +63,9 @@ Before design
    * - DR-8
      - A 450 mV swing lets the upper tier saturate when hot.
      - moderate
-     - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool, not written yet, will recompute it.
+     - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool recomputes it for every run from the run's own HBT model section and temperature and the measured tail current (274.3 mV at tt, 327.6 mV at ss, where the tail is 10 % low).
      - the swing, swing_mismatch and forward_vbc rows
-     - open, the swing and headroom benches come with the characterisation
+     - open. The swing rows are met, 383.7 mV at most over the sweep and 410.5 mV in the worst of 30 mismatch samples, and the switching pair's forward Vbc is 394 mV at most. The tail's forward Vbc reaches 548 mV while the inputs cross (case 3.1), so forward_vbc stands in ``signoff/pending``. Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-9
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
@@ -99,25 +99,25 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - Every switching pair runs at 0.7 mA per emitter, x1 at Nx = 1 and 0.7 mA, x2 at Nx = 2 and 1.4 mA.
      - the resizing's study and the buffer_delay row (7 ps)
-     - open, there is no delay bench. cml_buf_1 is resized, and ``make density`` at this state gives 4.95 ps at tt and 6.71 ps at ss in an extracted chain
+     - met, 4.99 ps at tt and 6.76 ps at ss (the slower edge) from the delay bench in ``signoff run signoff/cml.toml`` at this state. The 4 ps stretch figure at tt is missed
    * - DR-12
      - The first bias cell gives a tail-current sigma of 3.8 % under the kit's mismatch models, and 2 of 30 samples at ss fall below 0.85 mA.
      - serious
      - Tail current, swing and rule margin are judged in each of 30 mismatch samples at tt and ss. The bias reference is built from parallel instances and wider resistors, with a sigma budget of 2.5 % for Io·RL.
      - the tail_current_mismatch, swing_mismatch and swing_margin_mismatch rows, and our own bias_swing_sigma row
-     - open, there is no swing bench. The reference is resized, and bias_swing_sigma is met (2.03 % at tt and 2.49 % at ss in ``signoff run signoff/cml.toml`` at this state)
+     - met. In 30 samples at tt and ss the tail current stays within −13.7 % and +6.1 % of 0.7 mA, the swing within 363.5 mV and 410.5 mV, and the rule margin at or above 41.1 mV. bias_swing_sigma is 2.03 % at tt and 2.49 % at ss. Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-13
      - At 0.8 mA per emitter and a 390 mV aim, one of 30 samples passes 420 mV with a probability near one half at tt alone.
      - serious
      - 0.7 mA per emitter and a 380 mV aim, with the swing budget of the plan. Matched devices are separate parallel instances, because the kit's npn13G2 mismatch does not shrink with Nx.
      - the three mismatch rows
-     - open, there is no swing bench
+     - met, see DR-12
    * - DR-14
      - Holding Io·RL at ss, where rppd is 9 % high, sets the tail 8 % low, which leaves little of the 15 % window for mismatch.
      - serious
      - The 2.5 % mismatch budget fits ±2.2 sigma beside the 8 % shift. The shift is stated in the plan so that no one trims it away.
      - the tail_current and tail_current_mismatch rows
-     - open, there is no swing bench
+     - met. Over the sweep the tail current is −9.9 % at worst (ss, 125 °C, 2.85 V), and in 30 mismatch samples −13.7 % at worst (ss). Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-15
      - The bias loop's phase margin falls to 40° with 600 fF on VB and to 20° with 5 pF.
      - moderate
@@ -135,7 +135,7 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - An x1 output drives at most about 4 fF of routed wire, and longer nets take x2.
      - the buffer_delay row and the Liberty arcs on routed nets
-     - open, there is no delay bench and no Liberty
+     - open. The delay bench's 6.76 ps at ss leaves 0.24 ps, less than 1 fF of wire, and the Liberty tables of ``lib/`` give the cost of a load, but there is no routed block yet
    * - DR-18
      - A bias cell that may feed 300 µm of row carries about 37 tails, while the load rows used 32.
      - moderate
@@ -161,7 +161,7 @@ These cases were found by reading the plan, without simulation.
      - A reference resistor from VCC makes the bias current follow VCC − 2Vbe, which the two sign-off corners hide because supply and temperature cancel there.
      - The case held. With a replica tail fed from VCC through one rppd (``make review``, review/naive_bias.sp, schematic level at tt) the tail current is 0.92 mA cold at 2.85 V and 1.15 mA hot at 3.15 V, and the swing reaches 426 mV. cml_bias sets the tail current from a bandgap-style loop instead, and the tail_current row runs over −40 °C to 125 °C and VCC 2.85 V to 3.15 V with VB made by cml_bias.
      - the tail_current row
-     - open. The row now reads the swing bench, which is not written yet. The bias bench still prints the tail current of one cml_buf_1 (``tail_ma``), 0.923 mA to 1.005 mA over the row's sweep, read from the bias bench's logs of ``signoff run signoff/cml.toml`` at this state.
+     - met, −9.9 % to +0.4 % of 0.7 mA over the row's sweep from the swing bench in ``signoff run signoff/cml.toml`` at this state
    * - 2.2
      - Start-up and the response to a supply step have no row, so a reference with a zero-current state would pass every bench.
      - The case held for the plan, which had no such row. The start-up bench ramps VCC from 0 V in 1 µs and in 10 ns with every node discharged, and the step bench moves VCC between 2.85 V and 3.15 V in 10 ns, at both temperature extremes.
@@ -172,3 +172,24 @@ These cases were found by reading the plan, without simulation.
      - The mos_voltage row sweeps vdd_core over 1.08 V and 1.32 V apart from VCC and temperature, with the input switching.
      - the mos_voltage row
      - open, cml_in_cmos is not built
+
+Cases from the benches
+----------------------
+
+These cases came from the characterisation benches, on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 18 12
+
+   * - Case
+     - Failing case
+     - What we did
+     - Covered by
+     - State
+   * - 3.1
+     - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
+     - The forward_vbc row stands in ``signoff/pending`` with this reason. A smaller level shift, or less degeneration with a matching bias, moves the tail collector up or VB down, and each trades against the tail's Vce when hot or against the mismatch rows.
+     - the forward_vbc row
+     - open
+

@@ -1,4 +1,6 @@
-// CML buffer at x1 drive, differential: Y = A
+// cml_buf_1: written by python -m edrix.verilog from lib/edrix_cml_tt.lib, delays at a
+// 8 ps input transition and 7.83 fF (one A input) per output
+`timescale 1ps/1fs
 module cml_buf_1 (A, A_N, Y, Y_N, VB, VCC, VEE);
   input A, A_N;
   output Y, Y_N;
@@ -7,4 +9,9 @@ module cml_buf_1 (A, A_N, Y, Y_N, VB, VCC, VEE);
 
   assign Y = A;
   assign Y_N = ~A;
+
+  specify
+    (A => Y) = (4.77, 5.06);
+    (A => Y_N) = (4.73, 5.04);
+  endspecify
 endmodule

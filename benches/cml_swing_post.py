@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Swing rule and margin of cml_buf_1 after each run of benches/cml_swing.sp."""
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from edrix.swing_rule import RuleError, logical_lines, read_text, rule_of_deck  # noqa: E402
+
+CELL = "cml_buf_1"
+PAIR = ("xq_a", "xq_a_n")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# figure and how many times one run prints it
+EXPECTED = {"tail_ma": 2, "swing_y_mv": 1, "swing_y_n_mv": 1}
+
+
+def read_figures(path):
+    text = read_text(path, "simulator output")
+    found = {name: [] for name in EXPECTED}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in found:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise RuleError(f"{path}: '{line.strip()}' is not a number") from None
+            if not math.isfinite(value):
+                raise RuleError(f"{path}: '{line.strip()}' is not a finite number")
+            found[match.group(1)].append(value)
+    for name, count in EXPECTED.items():
+        if len(found[name]) != count:
+            raise RuleError(f"{path} prints {name} {len(found[name])} times, not {count}")
+    return found
+
+
+def pair_nx(path):
+    """Nx of the switching pair of cml_buf_1, which both transistors must share."""
+    text = read_text(path, "cell netlist")
+    inside = False
+    seen = {}
+    for number, line in logical_lines(text, path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == CELL
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword in PAIR:
+            nx = [word.split("=", 1)[1] for word in words if word.lower().startswith("nx=")]
+            if len(nx) != 1 or not nx[0].isdigit():
+                raise RuleError(f"{path}:{number}: can't read Nx of {words[0]}")
+            seen[keyword] = int(nx[0])
+    missing = [name for name in PAIR if name not in seen]
+    if missing:
+        raise RuleError(f"{path} has no {' or '.join(missing)} in {CELL}")
+    if len(set(seen.values())) > 1:
+        raise RuleError(f"the switching pair of {CELL} in {path} has unequal Nx: {seen}")
+    return seen[PAIR[0]]
+
+
+def margins(folder):
+    folder = Path(folder)
+    figures = read_figures(folder / "run.log")
+    nx = pair_nx(folder / "cells.spice")
+
+    # the larger of the two tail readings gives the higher rule, so the smaller margin
+    tail_ma = max(figures["tail_ma"])
+    rule = rule_of_deck(folder / "run.sp", nx, tail_ma)
+    swing_y = figures["swing_y_mv"][0]
+    swing_y_n = figures["swing_y_n_mv"][0]
+    return rule, swing_y - rule.rule_mv, swing_y_n - rule.rule_mv
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", type=Path, help="the run folder (default: $SIGNOFF_DIR)")
+    options = parser.parse_args(argv)
+
+    try:
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise RuleError("no run folder: SIGNOFF_DIR is not set and --dir is not given")
+        rule, margin_y, margin_y_n = margins(folder)
+    except RuleError as error:
+        print(f"cml_swing_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"rex_ohm = {rule.rex_ohm:.4f}")
+    print(f"thermal_mv = {rule.thermal_mv:.3f}")
+    print(f"rule_mv = {rule.rule_mv:.3f}")
+    print(f"margin_y_mv = {margin_y:.3f}")
+    print(f"margin_y_n_mv = {margin_y_n:.3f}")
+    print(f"margin_mv = {margin_y:.3f}")
+    print(f"margin_mv = {margin_y_n:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,459 @@
+#!/usr/bin/env python3
+"""Largest Vce and forward Vbc of every HBT, and terminal voltage of every MOS, in cml_buf_1 and cml_bias."""
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+BUFFER = "cml_buf_1"
+BIAS = "cml_bias"
+CELLS = (BUFFER, BIAS)
+PORTS = {BUFFER: ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"], BIAS: ["VB", "VCC", "VEE"]}
+
+HBT = "npn13g2"
+MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.IGNORECASE)
+# Other kit bipolars have other breakdown limits, so they stop the run rather than pass unjudged.
+OTHER_BIPOLAR = re.compile(r"(npn13g2\w+|pnpmpa)", re.IGNORECASE)
+GROUND = {"0", "gnd"}
+
+SWING = 0.38
+PERIOD = 200e-12
+EDGE = 20e-12
+STEP = 0.5e-12
+SETTLE = 2e-9
+STOP = 4e-9
+
+NGSPICE_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
+    r"no such command|no such vector|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+    r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit|Mismatch: \d+ formal|"
+    r"Transient op started"
+)
+
+
+class HeadroomError(Exception):
+    pass
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    elements: list = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    cell: str
+    name: str
+    path: str
+    kind: str
+    terminals: dict
+
+
+# netlist
+
+# fewest positional words of each element that can hold a device, its name included
+POSITIONAL = {"x": 3, "m": 6, "q": 5, "d": 4, "r": 4, "c": 4, "l": 4}
+
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise HeadroomError(f"line {number} continues nothing")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        elif line and not line.startswith("*"):
+            lines.append((number, line))
+    return lines
+
+
+def parse_element(number, line):
+    words = line.split()
+    kind = words[0][0].lower()
+    unreadable = HeadroomError(f"line {number}: can't read '{line[:80]}'")
+    if kind in "vibegfhk":
+        # sources and controlled elements carry expressions, and hold no device
+        if len(words) < 3:
+            raise unreadable
+        return Element(words[0], words[1:3], "")
+    if kind not in POSITIONAL:
+        raise unreadable
+    positional = [word for word in words if "=" not in word]
+    parameters = words[len(positional):]
+    if words[: len(positional)] != positional or any(word.startswith("=") or word.endswith("=") for word in parameters):
+        raise unreadable
+    if len(positional) < POSITIONAL[kind]:
+        raise unreadable
+    if kind in "rcl":
+        return Element(words[0], positional[1:3], "")
+    if kind == "m":
+        return Element(words[0], positional[1:5], positional[5])
+    if kind == "q":
+        return Element(words[0], positional[1:4], positional[-1])
+    return Element(words[0], positional[1:-1], positional[-1])
+
+
+def read_cells(text):
+    """Every subckt of a netlist by lower-case name. ngspice keeps the first of two definitions, and so do we."""
+    cells, current = {}, None
+    for number, line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and current is None and len(words) >= 2 and not any("=" in word for word in words):
+            current = Subckt(words[1], words[2:])
+        elif keyword == ".ends" and current is not None:
+            cells.setdefault(current.name.lower(), current)
+            current = None
+        elif keyword == ".end" and current is None:
+            break
+        elif current is not None and not keyword.startswith("."):
+            current.elements.append(parse_element(number, line))
+        else:
+            raise HeadroomError(f"line {number}: can't read '{line[:80]}'")
+    if current is not None:
+        raise HeadroomError(f"subckt {current.name} has no .ends")
+    return cells
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise HeadroomError(f"no netlist at {path}")
+    cells = read_cells(path.read_text(errors="replace"))
+    for name in CELLS:
+        if name not in cells:
+            raise HeadroomError(f'{path} holds no subckt {name}; the bench needs cell = ["{BUFFER}", "{BIAS}"]')
+        ports = [port.upper() for port in cells[name].ports]
+        if sorted(ports) != sorted(PORTS[name]):
+            raise HeadroomError(f"{name} has ports {' '.join(cells[name].ports)}, not {' '.join(PORTS[name])}")
+    return cells
+
+
+def devices_of(cells, cell, instance, connections, top=None, seen=()):
+    """HBTs and MOS of a subckt and of the subckts it places, with the simulator's node for each terminal.
+    connections maps the cell's lower-case ports to nodes of the level above."""
+    top = top or cell.name
+    if cell.name.lower() in seen:
+        raise HeadroomError(f"subckt {cell.name} places itself")
+    seen = (*seen, cell.name.lower())
+
+    def node(net):
+        net = net.lower()
+        if net in GROUND:
+            return "0"
+        if net in connections:
+            return connections[net]
+        return f"{instance}.{net}"
+
+    found = []
+    for element in cell.elements:
+        model = element.model.lower()
+        path = f"{instance}.{element.name.lower()}"
+        kind = element.name[0].lower()
+        if kind == "q":
+            raise HeadroomError(f"{top}: {element.name} is a bare bipolar ({element.model}), not the kit's npn13G2 subckt")
+        if kind == "x" and model == HBT:
+            if len(element.nodes) != 4:
+                raise HeadroomError(f"{top}: {element.name} has {len(element.nodes)} terminals, not c b e bn")
+            found.append(Device(top, element.name, path, "hbt", dict(zip("cbe", map(node, element.nodes[:3])))))
+        elif kind in "xm" and MOS.fullmatch(model):
+            if len(element.nodes) != 4:
+                raise HeadroomError(f"{top}: {element.name} has {len(element.nodes)} terminals, not d g s b")
+            found.append(Device(top, element.name, path, "mos", dict(zip("dgsb", map(node, element.nodes)))))
+        elif kind in "xm" and MOS.match(model) or kind == "x" and OTHER_BIPOLAR.fullmatch(model):
+            raise HeadroomError(f"{top}: {element.name} is a {element.model}, which this bench has no limits for")
+        elif kind == "x" and model in cells:
+            inner = cells[model]
+            if len(inner.ports) != len(element.nodes):
+                raise HeadroomError(f"{top}: {element.name} has {len(element.nodes)} nodes, {inner.name} has {len(inner.ports)} ports")
+            below = {port.lower(): node(net) for port, net in zip(inner.ports, element.nodes)}
+            found += devices_of(cells, inner, path, below, top, seen)
+    return found
+
+
+def find_devices(cells, instances):
+    """Devices of each placed cell. instances maps a cell to its instance name and its port nodes by port name."""
+    devices = []
+    for name, (instance, nodes) in instances.items():
+        cell = cells[name]
+        devices += devices_of(cells, cell, instance, {port.lower(): nodes[port.upper()] for port in cell.ports})
+    if not any(device.kind == "hbt" for device in devices):
+        raise HeadroomError(f"no npn13G2 in {' or '.join(instances)}")
+    return devices
+
+
+# deck
+
+DUT = "xdut"
+BIAS_INSTANCE = "xbias"
+INSTANCES = {
+    BUFFER: (DUT, {"A": "da", "A_N": "da_n", "Y": "y", "Y_N": "y_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
+    BIAS: (BIAS_INSTANCE, {"VB": "vb", "VCC": "vcc", "VEE": "0"}),
+}
+INPUTS = ("da", "da_n")
+
+
+def placed(cell, instance, nodes):
+    return f"{instance} {' '.join(nodes[port.upper()] for port in cell.ports)} {cell.name}"
+
+
+def probes(devices):
+    return sorted({*INPUTS, *(node for device in devices for node in device.terminals.values() if node != "0")})
+
+
+def deck(header, netlist, cells, devices):
+    """One cml_bias on VB, and the buffer under test between a like driver and a like load. We take the
+    operating point with A high and with A low, then the transient. The parameter flip swaps the sources'
+    first and second levels, and the operating point takes the first."""
+    buffer = cells[BUFFER]
+    drive = {"A": "pa", "A_N": "pa_n", "Y": "da", "Y_N": "da_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
+    load = {"A": "y", "A_N": "y_n", "Y": "yl", "Y_N": "yl_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
+    high, low = "{vdd - %g * flip}" % SWING, "{vdd - %g * (1 - flip)}" % SWING
+    width = PERIOD / 2 - EDGE
+    vectors = " ".join(f"v({node})" for node in probes(devices))
+    lines = [
+        f"{BUFFER} and {BIAS} headroom, inputs switching at {1e-9 / PERIOD:g} GHz",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        ".param flip=0",
+        "vcc vcc 0 {vdd}",
+        placed(cells[BIAS], *INSTANCES[BIAS]),
+        f"vpa pa 0 pulse({high} {low} 0 {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
+        f"vpa_n pa_n 0 pulse({low} {high} 0 {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
+        placed(buffer, "xdrive", drive),
+        placed(buffer, *INSTANCES[BUFFER]),
+        placed(buffer, "xload", load),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"wrdata headroom_high.txt {vectors}",
+        "alterparam flip=1",
+        "reset",
+        "op",
+        f"wrdata headroom_low.txt {vectors}",
+        "alterparam flip=0",
+        "reset",
+        f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+        f"wrdata headroom_tran.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ngspice
+
+HIGH, LOW = "dc A high", "dc A low"
+RUNS = ((HIGH, "headroom_high.txt"), (LOW, "headroom_low.txt"), ("switching", "headroom_tran.txt"))
+
+
+def run_ngspice(text, folder):
+    folder = Path(folder)
+    for _, output in RUNS:
+        (folder / output).unlink(missing_ok=True)
+    (folder / "headroom.sp").write_text(text)
+    log = folder / "headroom.log"
+    with open(log, "w") as output:
+        try:
+            done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise HeadroomError("ngspice is not on PATH") from None
+    text = log.read_text(errors="replace")
+    if errors := [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]:
+        raise HeadroomError(f"ngspice: {errors[0][:120]}; see {log}")
+    if done.returncode:
+        raise HeadroomError(f"ngspice exited with {done.returncode}; see {log}")
+
+
+def read_table(path, nodes):
+    """Scale and node voltages of a wrdata file, whose first line must name the scale and then v(node) for each node."""
+    path = Path(path)
+    if not path.is_file():
+        raise HeadroomError(f"ngspice wrote no {path.name}; is every probed node in the circuit?")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    names = [f"v({node})" for node in nodes]
+    if not lines or [name.lower() for name in lines[0][1:]] != names:
+        missing = sorted(set(names) - {name.lower() for name in lines[0][1:]}) if lines else names
+        raise HeadroomError(f"{path.name} does not begin with the probed nodes (missing {' '.join(missing[:4]) or 'none'})")
+    rows = []
+    for words in lines[1:]:
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise HeadroomError(f"{path.name}: can't read '{' '.join(words)[:80]}'") from None
+        if len(row) != len(nodes) + 1 or not all(map(math.isfinite, row)):
+            raise HeadroomError(f"{path.name}: can't read '{' '.join(words)[:80]}'")
+        rows.append(row)
+    if not rows:
+        raise HeadroomError(f"{path.name} holds no data")
+    return [row[0] for row in rows], {node: [row[index] for row in rows] for index, node in enumerate(nodes, 1)}
+
+
+# reduction
+
+@dataclass
+class Worst:
+    value: float
+    where: str
+
+
+def switching_part(times, voltages, start):
+    """The samples at or after start, which must hold at least two full periods of the input."""
+    if times[-1] < start + 2 * PERIOD:
+        raise HeadroomError(f"the transient ends at {times[-1] * 1e9:.3g} ns, before {(start + 2 * PERIOD) * 1e9:.3g} ns")
+    first = next(index for index, time in enumerate(times) if time >= start)
+    return times[first:], {node: values[first:] for node, values in voltages.items()}
+
+
+def check_inputs(label, voltages):
+    """The buffer's inputs must sit in the run's state, or cross at least four times while switching."""
+    difference = [a - a_n for a, a_n in zip(voltages[INPUTS[0]], voltages[INPUTS[1]])]
+    if label == "switching":
+        crossings = sum((one > 0) != (other > 0) for one, other in zip(difference, difference[1:]))
+        if crossings < 4:
+            raise HeadroomError(f"the inputs of {BUFFER} cross {crossings} times while switching, not 4 or more")
+        return
+    sense = 1 if label == HIGH else -1
+    if sense * difference[0] < SWING / 2:
+        raise HeadroomError(f"{label}: A - A_N of {BUFFER} is {difference[0] * 1e3:.0f} mV")
+
+
+def largest(values, label, times=None):
+    index = max(range(len(values)), key=values.__getitem__)
+    where = label if times is None else f"{label} at {times[index] * 1e9:.3f} ns"
+    return Worst(values[index], where)
+
+
+def sweeps_of(device, length, voltages):
+    """Each figure of a device at every sample of one run."""
+    def voltage(node):
+        if node == "0":
+            return [0.0] * length
+        if node not in voltages:
+            raise HeadroomError(f"no voltage for node {node} of {device.cell} {device.name}")
+        return voltages[node]
+
+    terminal = {name: voltage(node) for name, node in device.terminals.items()}
+    if device.kind == "hbt":
+        return {
+            "vce_max_v": [c - e for c, e in zip(terminal["c"], terminal["e"])],
+            "vbc_max_mv": [1e3 * (b - c) for b, c in zip(terminal["b"], terminal["c"])],
+        }
+    pairs = [(one, other) for one in terminal for other in terminal if one < other]
+    return {"mos_max_v": [max(abs(terminal[one][index] - terminal[other][index]) for one, other in pairs)
+                          for index in range(length)]}
+
+
+def figures_of(device, runs):
+    """The device's figures in each run and over all of them. runs holds (label, times or None, voltages by
+    node). Returns {figure: {label: Worst}} and {figure: Worst}, where the first run wins a tie."""
+    each, found = {}, {}
+    for label, times, voltages in runs:
+        length = len(next(iter(voltages.values())))
+        for figure, values in sweeps_of(device, length, voltages).items():
+            worst = largest(values, label, times)
+            each.setdefault(figure, {})[label] = worst
+            if figure not in found or worst.value > found[figure].value:
+                found[figure] = worst
+    return each, found
+
+
+def measure(args):
+    cells = read_netlist(args.netlist)
+    devices = find_devices(cells, INSTANCES)
+    folder = Path(args.dir).resolve()
+    run_ngspice(deck(Path(args.header).resolve(), Path(args.netlist).resolve(), cells, devices), folder)
+    nodes = probes(devices)
+    runs = []
+    for label, output in RUNS:
+        times, voltages = read_table(folder / output, nodes)
+        if label == "switching":
+            times, voltages = switching_part(times, voltages, SETTLE)
+        elif len(times) != 1:
+            raise HeadroomError(f"{output} holds {len(times)} rows, not one operating point")
+        check_inputs(label, voltages)
+        runs.append((label, times if label == "switching" else None, voltages))
+    return [(device, *figures_of(device, runs)) for device in devices]
+
+
+# report
+
+UNITS = {"vce_max_v": ("Vce", "V", 3), "vbc_max_mv": ("forward Vbc", "mV", 1), "mos_max_v": ("terminal voltage", "V", 3)}
+
+
+def write_table(folder, results):
+    labels = [label for label, _ in RUNS]
+    with open(Path(folder) / "headroom.csv", "w", newline="") as output:
+        table = csv.writer(output)
+        table.writerow(["cell", "device", "instance", "figure", *labels, "largest", "where"])
+        for device, each, found in results:
+            for figure, worst in found.items():
+                values = [f"{each[figure][label].value:.6g}" for label in labels]
+                table.writerow([device.cell, device.name, device.path, figure, *values, f"{worst.value:.6g}", worst.where])
+
+
+def report(results, cells):
+    """A line naming each device and where its figures fell, then the figures as name = number."""
+    lines = []
+    for device, _, found in results:
+        words = []
+        for figure, worst in found.items():
+            label, unit, places = UNITS[figure]
+            words.append(f"{label} {worst.value:.{places}f} {unit} ({worst.where})")
+        lines.append(f"headroom: {device.cell} {device.name}: {', '.join(words)}")
+        for figure, worst in found.items():
+            lines.append(f"{figure} = {worst.value:.{UNITS[figure][2] + 1}f}")
+    if not any(device.kind == "mos" for device, _, _ in results):
+        lines.append(f"headroom: no MOS in {' or '.join(cells)}, so no terminal voltage is printed")
+    return lines
+
+
+# main
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder, default $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    for name in ("netlist", "header", "dir"):
+        if not getattr(args, name):
+            raise HeadroomError(f"no {name}: give --{name} or run under signoff")
+    if not Path(args.header).is_file():
+        raise HeadroomError(f"no header at {args.header}")
+    if not Path(args.dir).is_dir():
+        raise HeadroomError(f"no run folder at {args.dir}")
+    return args
+
+
+def main(argv=None):
+    try:
+        args = arguments(argv)
+        results = measure(args)
+        write_table(args.dir, results)
+    except HeadroomError as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(results, CELLS)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,581 @@
+"""Liberty and Verilog views of the library's cells, from the netlists that signoff extract writes."""
+import argparse
+import math
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from edrix import template
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "cml.toml"
+
+# index_1 is the input's 20-80 % transition, index_2 the load on each output of the pair
+SLEWS_NS = (0.003, 0.008, 0.020)
+LOADS_PF = (0.002, 0.008, 0.020)
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+SETTLE_PS = 40.0
+TAIL_PS = 300.0
+MAX_STEP_PS = 0.2
+AC_HZ = 1e9
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NGSPICE_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+    r"no such command|Unable to open input file|^Undefined parameter|is not a valid .* line, ignored|"
+    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname",
+    re.MULTILINE,
+)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Output:
+    pin: str
+    function: str
+    related: str
+    sense: str
+
+
+@dataclass(frozen=True)
+class CellModel:
+    name: str
+    ports: tuple
+    pairs: dict
+    outputs: tuple
+    fixture: str = ""
+    bias_pin: str = "VB"
+    logic: bool = True
+
+
+@dataclass
+class Arc:
+    delay: dict = field(default_factory=dict)
+    transition: dict = field(default_factory=dict)
+
+
+CELLS = {
+    "cml_buf_1": CellModel(
+        name="cml_buf_1",
+        ports=("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"),
+        pairs={"A": "A_N"},
+        outputs=(Output("Y", "A", "A", "positive_unate"), Output("Y_N", "!A", "A", "negative_unate")),
+        fixture="xbias VB vcc_bias 0 cml_bias",
+    ),
+    "cml_bias": CellModel(
+        name="cml_bias",
+        ports=("VB", "VCC", "VEE"),
+        pairs={},
+        outputs=(),
+        bias_pin="",
+        logic=False,
+    ),
+}
+
+
+# configuration
+
+def evaluate_level(expression, vdd: float) -> float:
+    if isinstance(expression, (int, float)):
+        return float(expression)
+    text = str(expression).replace(" ", "")
+    match = re.fullmatch(rf"vdd(?:([-+])({NUMBER}))?", text)
+    if match:
+        offset = float(match.group(2) or 0)
+        return vdd - offset if match.group(1) == "-" else vdd + offset
+    if re.fullmatch(NUMBER, text):
+        return float(text)
+    raise CharacteriseError(f"cannot read the level '{expression}'")
+
+
+def read_levels(config: Path = CONFIG) -> dict:
+    """Each cell's pin levels as signoff's configuration states them."""
+    try:
+        with open(config, "rb") as file:
+            entries = tomllib.load(file).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read {config}: {error}") from error
+    return {entry["name"]: entry.get("levels", {}) for entry in entries}
+
+
+def pin_swing(levels: dict, pin: str, vdd: float) -> tuple:
+    if pin not in levels:
+        raise CharacteriseError(f"no level for input {pin} in the configuration")
+    low, high = (evaluate_level(value, vdd) for value in levels[pin])
+    if not high > low:
+        raise CharacteriseError(f"level of {pin} gives low {low} V at or above high {high} V")
+    return low, high
+
+
+def lef_area(path: Path) -> float:
+    text = path.read_text()
+    match = re.search(rf"SIZE\s+({NUMBER})\s+BY\s+({NUMBER})", text)
+    if not match:
+        raise CharacteriseError(f"no SIZE in {path}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+# decks
+
+def deck_header(corner: template.Corner) -> str:
+    folder = kit_models()
+    sections = (("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerMOShv.lib", f"mos_{corner.process}"),
+                ("cornerRES.lib", f"res_{corner.res}"), ("cornerCAP.lib", f"cap_{corner.cap}"),
+                ("cornerHBT.lib", f"hbt_{corner.hbt}"), ("cornerDIO.lib", f"dio_{corner.process}"))
+    lines = [f"* {corner.name}, {corner.vcc:g} V, {corner.temp:g} C"]
+    lines += [f".lib {folder / name} {section}" for name, section in sections]
+    lines += [
+        f".include {folder / 'sg13g2_bondpad.lib'}",
+        ".option seed=1 rshunt=1e12",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vcc:g}",
+        f".param vdd_core={corner.vdd_core:g}",
+    ]
+    return "\n".join(lines)
+
+
+def kit_models() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not folder.is_dir():
+        raise CharacteriseError(f"no ngspice models in {folder}")
+    return folder
+
+
+def instance(cell: CellModel, nodes: dict) -> str:
+    return "xdut " + " ".join(nodes.get(port, port.lower()) for port in cell.ports) + f" {cell.name}"
+
+
+def supplies(cell: CellModel, vdd: float) -> str:
+    lines = [f"vvcc vcc 0 {vdd:g}", "vvee vee 0 0"]
+    if cell.fixture:
+        lines.append(f"vvcc_bias vcc_bias 0 {vdd:g}")
+        lines.append(cell.fixture.replace("VB", "vb"))
+    return "\n".join(lines)
+
+
+def ramp(start_ps: float, length_ps: float, first: float, second: float) -> str:
+    return f"pwl(0 {first:.6g} {start_ps:g}p {first:.6g} {start_ps + length_ps:g}p {second:.6g})"
+
+
+def arc_deck(header, netlists, cell, vdd, swing, pin, rising, slew_ns, load_pf) -> tuple:
+    low, high = swing
+    length_ps = slew_ns * 1000 / (SLEW_HIGH - SLEW_LOW)
+    first, second = (low, high) if rising else (high, low)
+    partner = cell.pairs[pin]
+    stop_ps = SETTLE_PS + length_ps + TAIL_PS
+    loads = "\n".join(f"cload_{out.pin.lower()} {out.pin.lower()} 0 {load_pf:g}p" for out in cell.outputs)
+    saved = " ".join(f"v({out.pin.lower()})" for out in cell.outputs)
+    deck = "\n".join([
+        header,
+        *[f".include {path}" for path in netlists],
+        instance(cell, {}),
+        supplies(cell, vdd),
+        f"v{pin.lower()} {pin.lower()} 0 {ramp(SETTLE_PS, length_ps, first, second)}",
+        f"v{partner.lower()} {partner.lower()} 0 {ramp(SETTLE_PS, length_ps, second, first)}",
+        loads,
+        ".option method=gear",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran {MAX_STEP_PS / 2:g}p {stop_ps:g}p 0 {MAX_STEP_PS:g}p",
+        f"wrdata arc.txt v({pin.lower()}) i(v{pin.lower()}) i(v{partner.lower()}) {saved}",
+        ".endc",
+        ".end",
+    ])
+    return deck, SETTLE_PS * 1e-12, length_ps * 1e-12
+
+
+def power_deck(header, netlists, cell, vdd, states) -> str:
+    lines = [header, *[f".include {path}" for path in netlists], instance(cell, {}), supplies(cell, vdd)]
+    for pin, partner in cell.pairs.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {states[pin]:.6g}")
+        lines.append(f"v{partner.lower()} {partner.lower()} 0 {states[partner]:.6g}")
+    lines += [".control", "set num_threads=1", "op",
+              "let power_mw = -i(vvcc) * v(vcc) * 1000", "echo power_mw = $&power_mw", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def bias_pin_deck(header, netlists, cell, vdd, states) -> str:
+    lines = [header, *[f".include {path}" for path in netlists],
+             instance(cell, {cell.bias_pin: "vb_dut"}), supplies(cell, vdd),
+             "evb vb_copy 0 vb 0 1", "vprobe vb_dut vb_copy dc 0 ac 1"]
+    for pin, partner in cell.pairs.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {states[pin]:.6g}")
+        lines.append(f"v{partner.lower()} {partner.lower()} 0 {states[partner]:.6g}")
+    lines += [".control", "set num_threads=1", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+              f"let capacitance_ff = -imag(i(vprobe)) / (2 * pi * {AC_HZ:g}) * 1e15",
+              "echo capacitance_ff = $&capacitance_ff", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+# measurement
+
+def read_columns(path: Path, count: int) -> list:
+    """Columns of an ngspice wrdata file written with wr_singlescale."""
+    if not path.is_file():
+        raise CharacteriseError(f"ngspice wrote no {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(value) for value in fields]
+        except ValueError:
+            if number == 1:
+                continue
+            raise CharacteriseError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if len(values) != count:
+            raise CharacteriseError(f"{path}:{number}: {len(values)} columns, {count} expected")
+        rows.append(values)
+    if len(rows) < 10:
+        raise CharacteriseError(f"{path}: {len(rows)} time points")
+    return [list(column) for column in zip(*rows)]
+
+
+def crossing(time: list, values: list, level: float, after: float = 0.0) -> float:
+    """First time after `after` at which the waveform passes the level, linearly interpolated."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        first, second = values[index - 1] - level, values[index] - level
+        if first == 0:
+            return time[index - 1]
+        if first * second < 0 or second == 0:
+            return time[index - 1] + first / (first - second) * (time[index] - time[index - 1])
+    raise CharacteriseError(f"the waveform never passes {level:.6g} V after {after:.3g} s")
+
+
+def edge(time: list, values: list, start: float) -> dict:
+    """Levels, 50 % time and 20-80 % transition of one settled edge that begins after `start`."""
+    before = [value for t, value in zip(time, values) if t <= start]
+    if not before:
+        raise CharacteriseError("no samples before the input edge")
+    initial, final = before[-1], values[-1]
+    swing = final - initial
+    if abs(swing) < 0.05:
+        raise CharacteriseError(f"the output moves by {abs(swing) * 1000:.1f} mV, not a logic swing")
+    middle = crossing(time, values, initial + 0.5 * swing, start)
+    low = crossing(time, values, initial + SLEW_LOW * swing, start)
+    high = crossing(time, values, initial + SLEW_HIGH * swing, start)
+    return {"initial": initial, "final": final, "middle": middle, "transition": high - low,
+            "rising": swing > 0}
+
+
+def input_charge(time: list, current: list, start: float, length: float) -> float:
+    """Charge into an input over its edge, less its steady base current before and after."""
+    middle = start + length / 2
+    initial = [i for t, i in zip(time, current) if t <= start][-1]
+    final = current[-1]
+    charge = 0.0
+    for index in range(1, len(time)):
+        if time[index] <= start:
+            continue
+        t0, t1 = max(time[index - 1], start), time[index]
+        average = (current[index - 1] + current[index]) / 2
+        baseline = initial if (t0 + t1) / 2 < middle else final
+        charge += (average - baseline) * (t1 - t0)
+    return charge
+
+
+def run_ngspice(folder: Path, name: str, deck: str) -> str:
+    (folder / f"{name}.sp").write_text(deck)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or NGSPICE_ERROR.search(output):
+        raise CharacteriseError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    return output
+
+
+def printed(output: str, name: str) -> float:
+    values = re.findall(rf"^{name} = ({NUMBER})\s*$", output, re.MULTILINE)
+    if len(values) != 1:
+        raise CharacteriseError(f"ngspice printed {len(values)} values of {name}, one expected")
+    return float(values[0])
+
+
+# workers
+
+_folder = None
+
+
+def start_worker(slots, build):
+    global _folder
+    _folder = Path(build) / f"worker_{slots.get()}"
+    _folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_models().parent / ".spiceinit", _folder)
+
+
+def run_job(job: dict) -> dict:
+    kind = job["kind"]
+    name = "_".join(str(part) for part in job["key"])
+    if kind == "arc":
+        deck, start, length = arc_deck(job["header"], job["netlists"], job["cell"], job["vdd"], job["swing"],
+                                       job["pin"], job["rising"], job["slew"], job["load"])
+        run_ngspice(_folder, name, deck)
+        outputs = job["cell"].outputs
+        columns = read_columns(_folder / "arc.txt", 4 + len(outputs))
+        time = columns[0]
+        swing = job["swing"][1] - job["swing"][0]
+        step = swing if job["rising"] else -swing
+        into_pin = [-value for value in columns[2]]
+        into_partner = [-value for value in columns[3]]
+        result = {"capacitance_ff": input_charge(time, into_pin, start, length) / step * 1e15,
+                  "partner_capacitance_ff": input_charge(time, into_partner, start, length) / -step * 1e15,
+                  "input_middle": start + length / 2}
+        for index, output in enumerate(outputs):
+            result[output.pin] = edge(time, columns[4 + index], start)
+        return {"key": job["key"], **result}
+    if kind == "power":
+        output = run_ngspice(_folder, name, power_deck(job["header"], job["netlists"], job["cell"], job["vdd"],
+                                                       job["states"]))
+        return {"key": job["key"], "power_mw": printed(output, "power_mw")}
+    if kind == "bias_pin":
+        output = run_ngspice(_folder, name, bias_pin_deck(job["header"], job["netlists"], job["cell"],
+                                                          job["vdd"], job["states"]))
+        return {"key": job["key"], "capacitance_ff": printed(output, "capacitance_ff")}
+    raise CharacteriseError(f"unknown job {kind}")
+
+
+# planning
+
+def input_states(cell: CellModel, levels: dict, vdd: float) -> list:
+    """Every legal input state: each pair complementary."""
+    states = [{}]
+    for pin, partner in cell.pairs.items():
+        low, high = pin_swing(levels, pin, vdd)
+        partner_low, partner_high = pin_swing(levels, partner, vdd)
+        states = [dict(state, **{pin: value, partner: other, "_" + pin: bit})
+                  for state in states
+                  for bit, value, other in ((1, high, partner_low), (0, low, partner_high))]
+    return states
+
+
+def plan(cell: CellModel, corner: template.Corner, levels: dict, netlists: list) -> list:
+    header = deck_header(corner)
+    base = {"header": header, "netlists": [str(Path(path).resolve()) for path in netlists], "cell": cell, "vdd": corner.vcc}
+    jobs = []
+    for state in input_states(cell, levels, corner.vcc):
+        bits = "".join(str(state[key]) for key in sorted(state) if key.startswith("_")) or "none"
+        jobs.append(dict(base, kind="power", states=state, key=(corner.name, cell.name, "power", bits)))
+    if cell.bias_pin:
+        state = input_states(cell, levels, corner.vcc)[0]
+        jobs.append(dict(base, kind="bias_pin", states=state, key=(corner.name, cell.name, "bias_pin")))
+    for pin in cell.pairs:
+        swing = pin_swing(levels, pin, corner.vcc)
+        for rising in (True, False):
+            for slew_index, slew in enumerate(SLEWS_NS):
+                for load_index, load in enumerate(LOADS_PF):
+                    jobs.append(dict(base, kind="arc", pin=pin, rising=rising, slew=slew, load=load, swing=swing,
+                                     key=(corner.name, cell.name, pin, "rise" if rising else "fall",
+                                          slew_index, load_index)))
+    return jobs
+
+
+def run_all(jobs: list, build: Path, workers: int) -> dict:
+    build.mkdir(parents=True, exist_ok=True)
+    workers = max(1, min(workers, len(jobs)))
+    manager = multiprocessing.Manager()
+    slots = manager.Queue()
+    for index in range(workers):
+        slots.put(index)
+    with multiprocessing.Pool(workers, initializer=start_worker, initargs=(slots, str(build))) as pool:
+        results = pool.map(run_job, jobs, chunksize=1)
+    return {result["key"]: result for result in results}
+
+
+# tables
+
+@dataclass
+class CellTables:
+    cell: CellModel
+    area: float
+    leakage_mw: dict
+    capacitance_pf: dict
+    arcs: dict
+
+
+def collect(cell: CellModel, corner: str, results: dict, area: float) -> CellTables:
+    leakage = {key[3]: result["power_mw"] for key, result in results.items()
+               if key[:3] == (corner, cell.name, "power")}
+    capacitance = {}
+    arcs = {}
+    for pin, partner in cell.pairs.items():
+        runs = [result for key, result in results.items() if key[:3] == (corner, cell.name, pin)]
+        capacitance[pin] = sum(run["capacitance_ff"] for run in runs) / len(runs) / 1000
+        capacitance[partner] = sum(run["partner_capacitance_ff"] for run in runs) / len(runs) / 1000
+        for output in cell.outputs:
+            if output.related != pin:
+                continue
+            arc = Arc()
+            for key, result in results.items():
+                if key[:3] != (corner, cell.name, pin):
+                    continue
+                measured = result[output.pin]
+                direction = "rise" if measured["rising"] else "fall"
+                arc.delay[(direction, key[4], key[5])] = (measured["middle"] - result["input_middle"]) * 1e9
+                arc.transition[(direction, key[4], key[5])] = measured["transition"] * 1e9
+            arcs[(pin, output.pin)] = arc
+    if cell.bias_pin:
+        capacitance[cell.bias_pin] = results[(corner, cell.name, "bias_pin")]["capacitance_ff"] / 1000
+    return CellTables(cell, area, leakage, capacitance, arcs)
+
+
+# Liberty
+
+def numbers(values) -> str:
+    return ", ".join(f"{value:.5g}" for value in values)
+
+
+def table(name: str, values: dict, direction: str) -> list:
+    rows = []
+    for slew_index in range(len(SLEWS_NS)):
+        row = [values[(direction, slew_index, load_index)] for load_index in range(len(LOADS_PF))]
+        if any(value <= 0 for value in row):
+            raise CharacteriseError(f"{name} holds {row}, a value of zero or less")
+        rows.append(f'"{numbers(row)}"')
+    return [f"        {name} (delay_3x3) {{",
+            "          values ( \\",
+            *[f"            {row}{', ' if index < len(rows) - 1 else ''}\\" for index, row in enumerate(rows)],
+            "          );",
+            "        }"]
+
+
+def cell_group(tables: CellTables) -> list:
+    cell = tables.cell
+    leakage_mw = sum(tables.leakage_mw.values()) / len(tables.leakage_mw)
+    lines = [f"  cell ({cell.name}) {{",
+             f"    area : {tables.area:.4f};",
+             f"    cell_leakage_power : {leakage_mw * 1000:.2f};"]
+    if not cell.logic:
+        lines.append("    dont_use : true;")
+    if len(tables.leakage_mw) > 1:
+        for bits, value in sorted(tables.leakage_mw.items()):
+            when = " & ".join(pin if bit == "1" else f"!{pin}" for pin, bit in zip(cell.pairs, bits))
+            lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value * 1000:.2f};", "    }"]
+    lines += ["    pg_pin (VCC) {", "      voltage_name : VCC;", "      pg_type : primary_power;", "    }",
+              "    pg_pin (VEE) {", "      voltage_name : VEE;", "      pg_type : primary_ground;", "    }"]
+    for pin, partner in cell.pairs.items():
+        for name in (pin, partner):
+            lines += [f"    pin ({name}) {{", "      direction : input;",
+                      f"      capacitance : {tables.capacitance_pf[name]:.5g};", "    }"]
+    if cell.bias_pin:
+        lines += [f"    pin ({cell.bias_pin}) {{", "      direction : input;",
+                  f"      capacitance : {tables.capacitance_pf[cell.bias_pin]:.5g};", "    }"]
+    else:
+        lines += ["    pin (VB) {", "      direction : output;", "    }"]
+    for output in cell.outputs:
+        arc = tables.arcs[(output.related, output.pin)]
+        lines += [f"    pin ({output.pin}) {{", "      direction : output;", f'      function : "{output.function}";',
+                  "      timing () {", f'        related_pin : "{output.related}";',
+                  f"        timing_sense : {output.sense};", "        timing_type : combinational;",
+                  *table("cell_rise", arc.delay, "rise"), *table("cell_fall", arc.delay, "fall"),
+                  *table("rise_transition", arc.transition, "rise"),
+                  *table("fall_transition", arc.transition, "fall"),
+                  "      }", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def liberty(corner: template.Corner, cells: list) -> str:
+    lines = [f"/* edrix_cml_{corner.name}: written by python -m edrix.characterise from the netlists of",
+             "   signoff extract, with VB from cml_bias. Do not edit; rerun make lib. */",
+             f"library (edrix_cml_{corner.name}) {{",
+             "  delay_model : table_lookup;",
+             "  time_unit : \"1ns\";",
+             "  voltage_unit : \"1V\";",
+             "  current_unit : \"1mA\";",
+             "  pulling_resistance_unit : \"1kohm\";",
+             "  leakage_power_unit : \"1uW\";",
+             "  capacitive_load_unit (1, pf);",
+             "  nom_process : 1;",
+             f"  nom_temperature : {corner.temp:g};",
+             f"  nom_voltage : {corner.vcc:g};",
+             f"  voltage_map (VCC, {corner.vcc:g});",
+             "  voltage_map (VEE, 0);"]
+    for edge_name in ("rise", "fall"):
+        lines += [f"  input_threshold_pct_{edge_name} : 50;", f"  output_threshold_pct_{edge_name} : 50;",
+                  f"  slew_lower_threshold_pct_{edge_name} : {SLEW_LOW * 100:g};",
+                  f"  slew_upper_threshold_pct_{edge_name} : {SLEW_HIGH * 100:g};"]
+    lines += ["  slew_derate_from_library : 1;",
+              f"  operating_conditions ({corner.name}) {{",
+              f"    process : 1;", f"    temperature : {corner.temp:g};", f"    voltage : {corner.vcc:g};", "  }",
+              f"  default_operating_conditions : {corner.name};",
+              "  lu_table_template (delay_3x3) {",
+              "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;",
+              f'    index_1 ("{numbers(SLEWS_NS)}");',
+              f'    index_2 ("{numbers(LOADS_PF)}");',
+              "  }"]
+    for tables in cells:
+        lines += cell_group(tables)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# command
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m edrix.characterise")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--lef", type=Path, default=ROOT / "lef")
+    parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterise")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--corner", action="append", help="default: every corner of the specification")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    arguments = parser.parse_args(argv)
+
+    try:
+        levels = read_levels()
+        corners = [corner for corner in template.corners()
+                   if not arguments.corner or corner.name in arguments.corner]
+        if not corners:
+            raise CharacteriseError(f"no corner named {arguments.corner}")
+        netlists = []
+        for name in ("cml_bias", *arguments.cells):
+            path = arguments.extracted / f"{name}.spice"
+            if not path.is_file():
+                raise CharacteriseError(f"no extracted netlist {path}; run signoff extract first")
+            if path not in netlists:
+                netlists.append(path)
+        jobs = []
+        for corner in corners:
+            for name in arguments.cells:
+                if name not in CELLS:
+                    raise CharacteriseError(f"{name} has no characterisation model")
+                jobs += plan(CELLS[name], corner, levels.get(name, {}), netlists)
+        results = run_all(jobs, arguments.runs, arguments.workers)
+
+        arguments.lib.mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            cells = [collect(CELLS[name], corner.name, results, lef_area(arguments.lef / f"{name}.lef"))
+                     for name in arguments.cells]
+            path = arguments.lib / f"edrix_cml_{corner.name}.lib"
+            path.write_text(liberty(corner, cells))
+            print(f"lib: {path}")
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

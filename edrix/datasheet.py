@@ -1,0 +1,530 @@
+"""doc/datasheet.rst from the Liberty files, the signoff bench runs, the toggle-rate search and the kit's Liberty."""
+import argparse
+import csv
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from edrix import nldm, template, toggle_rate
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMAND = "make datasheet"
+KIT_CELL = "sg13g2_buf_1"
+KIT_KIND = {"tt": "typ", "ss": "slow"}
+KIT_RATE_HZ = 1e9
+CELL = "cml_buf_1"
+BIAS = "cml_bias"
+SWING_FIGURES = ("swing_mv", "balance_mv", "margin_mv", "tail_ma")
+BIAS_FIGURES = ("vb", "bias_ma", "tail_ma", "swing_mv")
+BIAS_TAILS = 32
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_text(path: Path) -> str:
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from error
+
+
+# signoff bench runs
+
+def run_command(folder: Path) -> str:
+    """The signoff command that leaves its runs in folder, from the folder's place under build/signoff."""
+    parts = Path(folder).resolve().parts
+    if len(parts) >= 4 and parts[-2] == "spec" and parts[-4] == "signoff":
+        configuration, bench = parts[-3], parts[-1]
+        if configuration.endswith(f".sim.{bench}"):
+            return f"signoff sim signoff/{configuration[:-len(bench) - 5]}.toml {bench}"
+        if "." not in configuration:
+            return f"signoff run signoff/{configuration}.toml"
+    raise DatasheetError(f"{folder} is not a bench folder that signoff sim or signoff run leaves "
+                         "(build/signoff/CONF.sim.BENCH/spec/BENCH or build/signoff/CONF/spec/BENCH)")
+
+
+def corner_runs(folder: Path, corner: template.Corner) -> list:
+    """The run folders of a bench at the corner's own supply and temperature, without mismatch."""
+    if not Path(folder).is_dir():
+        raise DatasheetError(f"no bench runs in {folder}")
+    found = []
+    for deck in sorted(Path(folder).glob("*/run.sp")):
+        text = read_text(deck)
+        first = text.splitlines()[0] if text else ""
+        match = re.match(rf"\* run at (\w+), ({NUMBER}) V, ({NUMBER}) C\b", first)
+        if not match:
+            raise DatasheetError(f"{deck}: can't read its first line '{first[:60]}'")
+        if "_mismatch" in text or match.group(1) != corner.name:
+            continue
+        if abs(float(match.group(2)) - corner.vcc) < 1e-6 and abs(float(match.group(3)) - corner.temp) < 1e-6:
+            found.append(deck.parent)
+    if not found:
+        raise DatasheetError(f"{folder}: no run at {corner.name}, {corner.vcc:g} V, {corner.temp:g} C")
+    return found
+
+
+def run_figures(run: Path, names) -> dict:
+    """Every value that the deck (run.log) and its post script (post.log) printed under each name."""
+    logs = [run / "run.log"] + ([run / "post.log"] if (run / "post.log").exists() else [])
+    text = "\n".join(read_text(log) for log in logs)
+    figures = {}
+    for name in names:
+        printed = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if not printed:
+            raise DatasheetError(f"{run} has no '{name} = ' line in {' or '.join(log.name for log in logs)}")
+        for value in printed:
+            if not re.fullmatch(NUMBER, value):
+                raise DatasheetError(f"{run}: {name} = {value} is not a number")
+        figures[name] = [float(value) for value in printed]
+    return figures
+
+
+def bench_figures(folder: Path, corner: template.Corner, names) -> dict:
+    """The figures of the corner's run. signoff can leave two runs at the same point (one for the rows
+    with a sweep, one for those without), so every such run must print the same."""
+    runs = corner_runs(folder, corner)
+    figures = run_figures(runs[0], names)
+    for run in runs[1:]:
+        if run_figures(run, names) != figures:
+            raise DatasheetError(f"{runs[0]} and {run} are at the same point but print different figures")
+    return figures
+
+
+# toggle-rate search
+
+@dataclass
+class Toggle:
+    rate_ghz: float
+    first_fail_ghz: float
+    low_ghz: float
+    high_ghz: float
+    stages: int
+    steps: int
+    command: str
+
+
+def read_toggle(path: Path) -> dict:
+    rows = list(csv.DictReader(read_text(path).splitlines()))
+    results = {}
+    for row in rows:
+        try:
+            results[row["corner"]] = Toggle(float(row["max_rate_ghz"]), float(row["first_fail_ghz"]),
+                                            float(row["low_ghz"]), float(row["high_ghz"]), int(row["stages"]),
+                                            int(row["steps"]), row["command"])
+            if not row["command"]:
+                raise ValueError("no command")
+        except (KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{path}: can't read row {row}") from error
+    return results
+
+
+@dataclass
+class SearchStep:
+    rate_ghz: float
+    share: float
+    wave: Path
+
+
+def read_steps(path: Path) -> dict:
+    steps = {}
+    for row in csv.DictReader(read_text(path).splitlines()):
+        try:
+            step = SearchStep(float(row["rate_ghz"]), float(row["share"]), Path(path).parent / row["wave"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{path}: can't read row {row}") from error
+        steps.setdefault(row["corner"], []).append(step)
+    return steps
+
+
+# Liberty and LEF
+
+def lef_area(path: Path) -> float:
+    match = re.search(rf"SIZE\s+({NUMBER})\s+BY\s+({NUMBER})", read_text(path))
+    if not match:
+        raise DatasheetError(f"no SIZE in {path}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def kit_file(folder: Path, corner: template.Corner) -> Path:
+    temperature = f"m{-corner.temp:g}" if corner.temp < 0 else f"{corner.temp:g}"
+    name = f"sg13g2_stdcell_{KIT_KIND[corner.name]}_{corner.vdd_core:.2f}".replace(".", "p")
+    return Path(folder) / f"{name}V_{temperature}C.lib"
+
+
+def check_conditions(library: nldm.Library, voltage: float, temperature: float):
+    if abs(library.nom_voltage - voltage) > 1e-6 or abs(library.nom_temperature - temperature) > 1e-6:
+        raise DatasheetError(f"{library.source} is at {library.nom_voltage:g} V and {library.nom_temperature:g} C, "
+                             f"not {voltage:g} V and {temperature:g} C")
+
+
+def middle_slew(cell: nldm.Cell, output: str, related: str) -> float:
+    table = cell.table(cell.timing(output, related), "cell_rise", cell.library.time, cell.where)
+    return table.slews[len(table.slews) // 2]
+
+
+@dataclass
+class Arc:
+    output: str
+    edge: str
+    delay: float
+    transition: float
+
+
+def like_load_arcs(cell: nldm.Cell, related: str, slew: float) -> list:
+    load = cell.capacitance(related)
+    arcs = []
+    for output in cell.outputs():
+        for edge in ("rise", "fall"):
+            arcs.append(Arc(output, edge, cell.delay(output, related, edge, slew, load),
+                            cell.transition(output, related, edge, slew, load)))
+    if not arcs:
+        raise DatasheetError(f"{cell.where} has no output pins")
+    return arcs
+
+
+@dataclass
+class KitFigures:
+    source: Path
+    voltage: float
+    load: float
+    slew: float
+    delays: dict
+    leakage: float
+    energy_rise: float
+    energy_fall: float
+    area: float
+
+    @property
+    def load_energy(self) -> float:
+        return self.load * self.voltage ** 2
+
+    def power(self, rate_hz: float) -> float:
+        """A clock at rate_hz on A: one rising and one falling output edge per period."""
+        return self.leakage + rate_hz * (self.energy_rise + self.energy_fall + self.load_energy)
+
+
+def kit_figures(folder: Path, corner: template.Corner) -> KitFigures:
+    path = kit_file(folder, corner)
+    library = nldm.read(path)
+    check_conditions(library, corner.vdd_core, corner.temp)
+    cell = library.cell(KIT_CELL)
+    load = cell.capacitance("A")
+    slew = middle_slew(cell, "X", "A")
+    delays = {edge: cell.delay("X", "A", edge, slew, load) for edge in ("rise", "fall")}
+    return KitFigures(path, library.nom_voltage, load, slew, delays, cell.leakage,
+                      cell.energy("X", "A", "rise", slew, load), cell.energy("X", "A", "fall", slew, load), cell.area)
+
+
+# collection
+
+@dataclass
+class CornerFigures:
+    corner: template.Corner
+    liberty: Path
+    slew: float
+    load: float
+    arcs: list
+    swing: dict
+    bias: dict
+    toggle: Toggle
+    kit: KitFigures
+
+    @property
+    def worst_delay(self) -> float:
+        return max(arc.delay for arc in self.arcs)
+
+
+def collect(corner: template.Corner, arguments) -> CornerFigures:
+    path = Path(arguments.lib) / f"edrix_cml_{corner.name}.lib"
+    library = nldm.read(path)
+    if library.name != f"edrix_cml_{corner.name}":
+        raise DatasheetError(f"{path} holds library {library.name}, not edrix_cml_{corner.name}")
+    check_conditions(library, corner.vcc, corner.temp)
+    cell = library.cell(CELL)
+    slew = middle_slew(cell, "Y", "A")
+    arcs = like_load_arcs(cell, "A", slew)
+
+    toggle = read_toggle(arguments.toggle)
+    if corner.name not in toggle:
+        raise DatasheetError(f"{arguments.toggle} has no result for {corner.name}")
+    return CornerFigures(corner, path, slew, cell.capacitance("A"), arcs,
+                         bench_figures(arguments.swing, corner, SWING_FIGURES),
+                         bench_figures(arguments.bias, corner, BIAS_FIGURES),
+                         toggle[corner.name], kit_figures(arguments.kit, corner))
+
+
+# text
+
+def figure(values: list, scale: float = 1.0, digits: int = 1) -> str:
+    low, high = min(values) * scale, max(values) * scale
+    if f"{low:.{digits}f}" == f"{high:.{digits}f}":
+        return f"{high:.{digits}f}"
+    return f"{low:.{digits}f} to {high:.{digits}f}"
+
+
+def table(header: list, rows: list, widths: str = "") -> list:
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {widths}")
+    lines.append("")
+    for row in [header, *rows]:
+        if any(not str(cell).strip() for cell in row):
+            raise DatasheetError(f"the row '{row[0]}' has an empty cell")
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def relative(path) -> str:
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return path.name
+
+
+def render(figures: list, arguments) -> str:
+    tt, ss = figures
+    swing_run = run_command(arguments.swing)
+    bias_run = run_command(arguments.bias)
+    toggle_runs = sorted({corner.toggle.command for corner in figures})
+    if len({(c.toggle.low_ghz, c.toggle.high_ghz, c.toggle.stages, c.toggle.steps) for c in figures}) != 1:
+        raise DatasheetError("the toggle-rate searches at tt and ss differ in their bounds, stages or steps")
+    buffer_area = lef_area(Path(arguments.lef) / f"{CELL}.lef")
+    bias_area = lef_area(Path(arguments.lef) / f"{BIAS}.lef")
+    libraries = " and ".join(f"``{relative(corner.liberty)}``" for corner in figures)
+
+    def per_corner(make):
+        return [make(corner) for corner in figures]
+
+    def power_mw(corner):
+        return corner.corner.vcc * max(corner.swing["tail_ma"])
+
+    lines = [
+        f".. Generated by ``{COMMAND}`` (python -m edrix.datasheet). Edit edrix/datasheet.py, never this file.",
+        "",
+        "Datasheet",
+        "=========",
+        "",
+        "The figures below come from the "
+        "extracted netlists at the two corners of the specification, tt (3.00 V, 25 °C) and ss (2.85 V, 125 °C, "
+        "with the worst-case resistor, capacitor and HBT models). Every row names the run that made it.",
+        "",
+        CELL,
+        "-" * len(CELL),
+        "",
+        "The x1 buffer draws its tail current from VCC whatever it switches, so its power is VCC times the tail "
+        "current at every rate (the larger of the two input states). "
+        f"The delay is read from {libraries} at one like load, which is the capacitance "
+        f"of pin A, and at the middle input transition of the tables ({tt.slew * 1e12:g} ps at tt, "
+        f"{ss.slew * 1e12:g} ps at ss). It is the slowest of the rising and falling edges of Y and Y_N.",
+        "",
+        *table(["Figure", "tt", "ss", "Made by"], [
+            ["Swing of Y and Y_N (mV)", *per_corner(lambda c: figure(c.swing["swing_mv"])), f"``{swing_run}``"],
+            ["Swing difference, Y against Y_N (mV)", *per_corner(lambda c: figure(c.swing["balance_mv"], digits=3)),
+             f"``{swing_run}``"],
+            ["Swing over 6kT/q + 6·Io·Rex (mV)", *per_corner(lambda c: figure(c.swing["margin_mv"])),
+             f"``{swing_run}``"],
+            ["Tail current (mA)", *per_corner(lambda c: figure(c.swing["tail_ma"], digits=3)), f"``{swing_run}``"],
+            ["Power (mW)", *per_corner(lambda c: f"{power_mw(c):.2f}"), f"``{swing_run}``"],
+            ["Pin A capacitance (fF)", *per_corner(lambda c: f"{c.load * 1e15:.2f}"), f"``{COMMAND}``"],
+            ["Delay at one like load (ps)", *per_corner(lambda c: f"{c.worst_delay * 1e12:.2f}"), f"``{COMMAND}``"],
+            ["Highest toggle rate (GHz)", *per_corner(lambda c: f"{c.toggle.rate_ghz:.1f}"),
+             " and ".join(f"``{command}``" for command in toggle_runs)],
+            ["Area (µm²)", f"{buffer_area:.1f}", f"{buffer_area:.1f}", f"``lef/{CELL}.lef``"],
+        ], "40 15 15 30"),
+        "The delay of each edge at one like load, from the same tables:",
+        "",
+        *table(["Output", "Edge", "tt delay (ps)", "tt transition (ps)", "ss delay (ps)", "ss transition (ps)"], [
+            [arc.output, arc.edge, f"{arc.delay * 1e12:.2f}", f"{arc.transition * 1e12:.2f}",
+             f"{other.delay * 1e12:.2f}", f"{other.transition * 1e12:.2f}"]
+            for arc, other in zip(tt.arcs, ss.arcs)]),
+        f"The toggle rate is the highest frequency of a clock on A at which the last of {tt.toggle.stages} "
+        f"{CELL} in a chain "
+        "still swings by 90 % of its own DC swing, measured differentially (Y against Y_N) as the smallest "
+        f"peak-to-peak of its last {toggle_rate.MEASURED_PERIODS} periods. A clock at f carries a 1010 pattern "
+        f"at 2f. Each stage drives the next and the last drives one more {CELL}, and one {BIAS} sets every "
+        "tail. The input is an ideal source at A level with edges of "
+        f"{toggle_rate.EDGE_SHARE * 100:g} % of the period. The search first checks that the chain passes at "
+        f"{tt.toggle.low_ghz:g} GHz and fails at {tt.toggle.high_ghz:g} GHz, then halves the range "
+        f"{tt.toggle.steps} times, and the table gives "
+        f"the highest rate that passed (the first that failed was {tt.toggle.first_fail_ghz:.1f} GHz at tt and "
+        f"{ss.toggle.first_fail_ghz:.1f} GHz at ss).",
+        "",
+        BIAS,
+        "-" * len(BIAS),
+        "",
+        f"The bias cell has no logic. Its figures come from the bias testbench, with one {CELL} on VB whose "
+        "tail current and swing it reports.",
+        "",
+        *table(["Figure", "tt", "ss", "Made by"], [
+            ["VB (V)", *per_corner(lambda c: figure(c.bias["vb"], digits=4)), f"``{bias_run}``"],
+            ["Supply current (mA)", *per_corner(lambda c: figure(c.bias["bias_ma"], digits=3)), f"``{bias_run}``"],
+            ["Power (mW)", *per_corner(lambda c: f"{c.corner.vcc * max(c.bias['bias_ma']):.2f}"),
+             f"``{bias_run}``"],
+            [f"Tail current of one {CELL} (mA)", *per_corner(lambda c: figure(c.bias["tail_ma"], digits=3)),
+             f"``{bias_run}``"],
+            [f"Swing of that {CELL} (mV)", *per_corner(lambda c: figure(c.bias["swing_mv"])), f"``{bias_run}``"],
+            ["Area (µm²)", f"{bias_area:.1f}", f"{bias_area:.1f}", f"``lef/{BIAS}.lef``"],
+        ], "40 15 15 30"),
+        "Against the kit's buffer",
+        "------------------------",
+        "",
+        f"The kit's nearest cell is {KIT_CELL}, read from the kit's typical and slow Liberty files, whose "
+        "corners match ours in process and temperature. Its delay is taken at its own pin A capacitance as load "
+        f"and at the middle input transition of its tables ({tt.kit.slew * 1e12:.1f} ps), and is the mean of "
+        "the rising and falling edges. Its power at a clock of f on A is the leakage plus f times the internal "
+        "energy of one rising and one falling edge plus f·C·V² for charging the load, here at "
+        f"f = {KIT_RATE_HZ / 1e9:g} GHz. The internal energy is read from its internal_power tables at the same "
+        "transition and load, in the library's voltage unit squared times its capacitance unit (pJ). The CMOS "
+        f"buffer's power grows with the rate, while the {CELL} draws its tail current whether it switches or "
+        "not, so it has no energy per period. Its column leaves out its share of the bias cell, which feeds up to "
+        f"{BIAS_TAILS} x1 tails ({tt.corner.vcc * max(tt.bias['bias_ma']) / BIAS_TAILS:.2f} mW each at tt).",
+        "",
+        *table(["Figure", f"{CELL} tt", f"{KIT_CELL} typ", f"{CELL} ss", f"{KIT_CELL} slow"], [
+            ["Supply (V)", f"{tt.corner.vcc:.2f}", f"{tt.kit.voltage:.2f}", f"{ss.corner.vcc:.2f}",
+             f"{ss.kit.voltage:.2f}"],
+            ["Load (fF)", f"{tt.load * 1e15:.2f}", f"{tt.kit.load * 1e15:.2f}", f"{ss.load * 1e15:.2f}",
+             f"{ss.kit.load * 1e15:.2f}"],
+            ["Input transition (ps)", f"{tt.slew * 1e12:g}", f"{tt.kit.slew * 1e12:.1f}", f"{ss.slew * 1e12:g}",
+             f"{ss.kit.slew * 1e12:.1f}"],
+            ["Delay, mean of both edges (ps)", *sum(([f"{mean_delay(c.arcs, 'Y') * 1e12:.2f}",
+                                                      f"{sum(c.kit.delays.values()) / 2 * 1e12:.1f}"]
+                                                     for c in figures), [])],
+            ["Static power (µW)", *sum(([f"{power_mw(c) * 1e3:.0f}", f"{c.kit.leakage * 1e6:.3g}"]
+                                        for c in figures), [])],
+            ["Energy per clock period, rising edge + falling edge + C·V² (fJ)",
+             *sum((["none", f"{c.kit.energy_rise * 1e15:.2f} + {c.kit.energy_fall * 1e15:.2f} + "
+                            f"{c.kit.load_energy * 1e15:.2f}"] for c in figures), [])],
+            [f"Power at a {KIT_RATE_HZ / 1e9:g} GHz clock (µW)",
+             *sum(([f"{power_mw(c) * 1e3:.0f}", f"{c.kit.power(KIT_RATE_HZ) * 1e6:.2f}"] for c in figures), [])],
+            ["Area (µm²)", f"{buffer_area:.1f}", f"{tt.kit.area:.2f}", f"{buffer_area:.1f}", f"{ss.kit.area:.2f}"],
+        ]),
+        f"The {CELL} columns repeat the rows above for the output Y. The {KIT_CELL} columns are made by "
+        f"``{COMMAND}`` from {' and '.join(f'``{c.kit.source.name}``' for c in figures)} in the kit's "
+        "libs.ref/sg13g2_stdcell/lib folder.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def mean_delay(arcs: list, output: str) -> float:
+    edges = [arc.delay for arc in arcs if arc.output == output]
+    if len(edges) != 2:
+        raise DatasheetError(f"expected a rising and a falling delay on {output}, found {len(edges)}")
+    return sum(edges) / 2
+
+
+# plots
+
+COLOURS = ("#1f5fa8", "#c0392b", "#2e8b57")
+
+
+def svg_plot(series: dict, x_label: str, y_label: str, level: float, points: bool) -> str:
+    """Series of (x, y) pairs as an SVG graph, with a dashed line at y = level."""
+    width, height, margin = 640, 360, 60
+    xs = [x for pairs in series.values() for x, _ in pairs]
+    ys = [y for pairs in series.values() for _, y in pairs] + [level]
+    x_low, x_high = min(xs), max(xs)
+    y_low, y_high = min(ys + [0.0]), max(ys)
+    y_high += 0.05 * (y_high - y_low)
+
+    def x_at(x):
+        return margin + (width - 2 * margin) * (x - x_low) / (x_high - x_low)
+
+    def y_at(y):
+        return height - margin - (height - 2 * margin) * (y - y_low) / (y_high - y_low)
+
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" '
+             'font-size="12">',
+             f'<rect x="{margin}" y="{margin}" width="{width - 2 * margin}" height="{height - 2 * margin}" '
+             'fill="none" stroke="black"/>',
+             f'<line x1="{margin}" y1="{y_at(level):.1f}" x2="{width - margin}" y2="{y_at(level):.1f}" '
+             'stroke="grey" stroke-dasharray="4 4"/>',
+             f'<text x="{width / 2}" y="{height - 16}" text-anchor="middle">{x_label}</text>',
+             f'<text x="16" y="{height / 2}" transform="rotate(-90 16 {height / 2})" text-anchor="middle">'
+             f'{y_label}</text>',
+             f'<text x="{margin}" y="{height - margin + 16}" text-anchor="middle">{x_low:g}</text>',
+             f'<text x="{width - margin}" y="{height - margin + 16}" text-anchor="middle">{x_high:g}</text>',
+             f'<text x="{margin - 6}" y="{y_at(level) + 4:.1f}" text-anchor="end">{level:g}</text>',
+             f'<text x="{margin - 6}" y="{y_at(y_low) + 4:.1f}" text-anchor="end">{y_low:.3g}</text>']
+    for number, (name, pairs) in enumerate(series.items()):
+        colour = COLOURS[number % len(COLOURS)]
+        if points:
+            parts += [f'<circle cx="{x_at(x):.1f}" cy="{y_at(y):.1f}" r="4" fill="{colour}"/>' for x, y in pairs]
+        else:
+            path = " ".join(f"{x_at(x):.1f},{y_at(y):.1f}" for x, y in pairs)
+            parts.append(f'<polyline points="{path}" fill="none" stroke="{colour}"/>')
+        parts.append(f'<text x="{width - margin - 6}" y="{margin + 16 + 16 * number}" fill="{colour}" '
+                     f'text-anchor="end">{name}</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+def plots(steps: dict) -> dict:
+    """The search's steps, and the last output at the highest passing and the first failing rate."""
+    drawn = {"toggle_rate.svg": svg_plot({corner: [(step.rate_ghz, step.share) for step in series]
+                                          for corner, series in sorted(steps.items())},
+                                         "clock rate (GHz)", "share of the DC swing", toggle_rate.SHARE, True)}
+    for corner, series in sorted(steps.items()):
+        passed = max((step for step in series if step.share >= toggle_rate.SHARE), key=lambda step: step.rate_ghz)
+        failed = min((step for step in series if step.share < toggle_rate.SHARE), key=lambda step: step.rate_ghz)
+        waves = {}
+        for step in (passed, failed):
+            try:
+                wave = toggle_rate.read_wave(step.wave)
+            except toggle_rate.ToggleError as error:
+                raise DatasheetError(str(error)) from error
+            period = 1e-9 / step.rate_ghz
+            keep = wave["time"] >= wave["time"][-1] - toggle_rate.MEASURED_PERIODS * period
+            start = wave["time"][keep][0]
+            differential = (wave["v(out)"] - wave["v(out_n)"])[keep] * 1e3
+            waves[f"{step.rate_ghz:.2f} GHz, {100 * step.share:.1f} %"] = [
+                ((time - start) / period, value) for time, value in zip(wave["time"][keep], differential)]
+        drawn[f"toggle_{corner}.svg"] = svg_plot(waves, f"periods, {corner}", "Y - Y_N of the last stage (mV)",
+                                                 0.0, False)
+    return drawn
+
+
+def main(argv=None) -> int:
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    parser = argparse.ArgumentParser(prog="python -m edrix.datasheet")
+    parser.add_argument("--lib", type=Path, default=ROOT / "lib")
+    parser.add_argument("--lef", type=Path, default=ROOT / "lef")
+    parser.add_argument("--swing", type=Path, default=ROOT / "build/signoff/cml.sim.swing/spec/swing")
+    parser.add_argument("--bias", type=Path, default=ROOT / "build/signoff/cml.sim.bias/spec/bias")
+    parser.add_argument("--toggle", type=Path, default=ROOT / "build/toggle/toggle_rate.csv")
+    parser.add_argument("--kit", type=Path, default=kit)
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/datasheet.rst")
+    parser.add_argument("--plots", type=Path, default=ROOT / "build/doc")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not os.environ.get("PDK_ROOT") and arguments.kit == kit:
+            raise DatasheetError("PDK_ROOT is not set, so the kit's Liberty files can't be found")
+        corners = {corner.name: corner for corner in template.corners()}
+        if set(corners) != {"tt", "ss"}:
+            raise DatasheetError(f"the specification's corners are {sorted(corners)}, not tt and ss")
+        figures = [collect(corners[name], arguments) for name in ("tt", "ss")]
+        text = render(figures, arguments)
+        drawn = plots(read_steps(arguments.toggle.with_name("toggle_steps.csv")))
+    except (DatasheetError, nldm.LibertyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(text)
+    arguments.plots.mkdir(parents=True, exist_ok=True)
+    for name, picture in drawn.items():
+        (arguments.plots / name).write_text(picture)
+    print(f"datasheet: {arguments.out}, plots in {arguments.plots}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+"""Verilog models of the library's cells, with specify delays read from a Liberty file."""
+import argparse
+import sys
+from pathlib import Path
+
+from edrix import nldm
+
+FUNCTIONS = {
+    "cml_buf_1": ["assign Y = A;", "assign Y_N = ~A;"],
+}
+PORT_ORDER = ("A", "A_N", "B", "B_N", "D", "D_N", "CK", "CK_N", "Y", "Y_N", "Q", "Q_N")
+
+
+def model(library: nldm.Library, cell_name: str, source: str) -> str:
+    """The cell's function and its delays at the middle input transition and one like load."""
+    if cell_name not in FUNCTIONS:
+        raise nldm.LibertyError(f"{cell_name} has no Verilog function")
+    cell = library.cell(cell_name)
+    pins = cell.group.children("pin")
+    inputs = [pin.name for pin in pins if pin.attributes.get("direction") == "input" and pin.name != "VB"]
+    outputs = cell.outputs()
+    if not inputs or not outputs:
+        raise nldm.LibertyError(f"{cell_name} has {len(inputs)} logic inputs and {len(outputs)} outputs")
+
+    like_load = cell.capacitance(inputs[0])
+    arcs = []
+    transitions = set()
+    for pin in outputs:
+        for timing in cell.pin(pin).children("timing"):
+            related = timing.attributes.get("related_pin")
+            table = cell.table(timing, "cell_rise", library.time, f"{cell_name} {related} to {pin}")
+            transition = table.slews[len(table.slews) // 2]
+            transitions.add(transition)
+            rise = cell.delay(pin, related, "rise", transition, like_load) * 1e12
+            fall = cell.delay(pin, related, "fall", transition, like_load) * 1e12
+            arcs.append(f"    ({related} => {pin}) = ({rise:.2f}, {fall:.2f});")
+    if len(transitions) != 1:
+        raise nldm.LibertyError(f"{cell_name}: the arcs have different transition indices")
+
+    ports = [port for port in PORT_ORDER if port in inputs + outputs] + ["VB", "VCC", "VEE"]
+    lines = [f"// {cell_name}: written by python -m edrix.verilog from {source}, delays at a",
+             f"// {transition * 1e12:g} ps input transition and {like_load * 1e15:.2f} fF (one {inputs[0]} input) per output",
+             "`timescale 1ps/1fs",
+             f"module {cell_name} ({', '.join(ports)});",
+             f"  input {', '.join(inputs)};",
+             f"  output {', '.join(outputs)};",
+             "  input VB;",
+             "  inout VCC, VEE;",
+             "",
+             *[f"  {line}" for line in FUNCTIONS[cell_name]],
+             "",
+             "  specify",
+             *arcs,
+             "  endspecify",
+             "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m edrix.verilog")
+    parser.add_argument("lib", type=Path)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("cells", nargs="+")
+    arguments = parser.parse_args(argv)
+    try:
+        library = nldm.read(arguments.lib)
+        arguments.folder.mkdir(parents=True, exist_ok=True)
+        for name in arguments.cells:
+            path = arguments.folder / f"{name}.v"
+            path.write_text(model(library, name, f"lib/{arguments.lib.name}"))
+            print(f"verilog: {path}")
+    except nldm.LibertyError as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+/* stand-in for the kit's sg13g2_stdcell_slow_1p08V_125C, with made-up numbers */
+library (sg13g2_stdcell_slow_1p08V_125C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  power_lut_template (POWER_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.5");
+    index_2 ("0.001, 0.01, 0.1");
+  }
+  lu_table_template (TIMING_DELAY_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.5");
+    index_2 ("0.001, 0.01, 0.1");
+  }
+  cell (sg13g2_buf_1) {
+    area : 7.0;
+    cell_leakage_power : 500;
+    pin (X) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ( \
+            "0.06, 0.096, 0.36", \
+            "0.075, 0.12, 0.45", \
+            "0.09, 0.144, 0.54" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ( \
+            "0.024, 0.06, 0.48", \
+            "0.03, 0.075, 0.6", \
+            "0.036, 0.09, 0.72" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ( \
+            "0.048, 0.084, 0.3", \
+            "0.06, 0.105, 0.375", \
+            "0.072, 0.126, 0.45" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ( \
+            "0.024, 0.048, 0.36", \
+            "0.03, 0.06, 0.45", \
+            "0.036, 0.072, 0.54" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ( \
+            "0.0048, 0.00552, 0.0072", \
+            "0.006, 0.0069, 0.009", \
+            "0.0072, 0.00828, 0.0108" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.1");
+          values ( \
+            "0.006, 0.00672, 0.0084", \
+            "0.0075, 0.0084, 0.0105", \
+            "0.009, 0.01008, 0.0126" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0025;
+    }
+  }
+}

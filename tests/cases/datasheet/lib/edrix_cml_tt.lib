@@ -1,0 +1,116 @@
+/* stand-in for the characteriser's edrix_cml_tt, with made-up numbers */
+library (edrix_cml_tt) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1uW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 3;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.003, 0.008, 0.02");
+    index_2 ("0.002, 0.008, 0.02");
+  }
+  cell (cml_bias) {
+    area : 1861.5744;
+    cell_leakage_power : 5400.00;
+    dont_use : true;
+    pin (VB) {
+      direction : output;
+    }
+  }
+  cell (cml_buf_1) {
+    area : 479.0016;
+    cell_leakage_power : 2100.00;
+    pin (A) {
+      direction : input;
+      capacitance : 0.005;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 0.005;
+    }
+    pin (VB) {
+      direction : input;
+      capacitance : 0.001;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.0040, 0.0060, 0.0100", \
+            "0.0045, 0.0065, 0.0105", \
+            "0.0055, 0.0075, 0.0115" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.0045, 0.0065, 0.0105", \
+            "0.0050, 0.0070, 0.0110", \
+            "0.0060, 0.0080, 0.0120" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.0080, 0.0100, 0.0150", \
+            "0.0085, 0.0105, 0.0155", \
+            "0.0090, 0.0110, 0.0160" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.0080, 0.0100, 0.0150", \
+            "0.0085, 0.0105, 0.0155", \
+            "0.0090, 0.0110, 0.0160" \
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.0043, 0.0063, 0.0103", \
+            "0.0048, 0.0068, 0.0108", \
+            "0.0058, 0.0078, 0.0118" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.0047, 0.0067, 0.0107", \
+            "0.0052, 0.0072, 0.0112", \
+            "0.0062, 0.0082, 0.0122" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.0080, 0.0100, 0.0150", \
+            "0.0085, 0.0105, 0.0155", \
+            "0.0090, 0.0110, 0.0160" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.0080, 0.0100, 0.0150", \
+            "0.0085, 0.0105, 0.0155", \
+            "0.0090, 0.0110, 0.0160" \
+          );
+        }
+      }
+    }
+  }
+}

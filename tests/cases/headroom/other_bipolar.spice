@@ -1,0 +1,8 @@
+* a high-voltage npn13G2v, whose breakdown limits differ from those the rows hold
+.subckt cml_buf_1 A A_N Y Y_N VB VCC VEE
+Xq_a Y_N A common VEE npn13G2 Nx=1
+.ends cml_buf_1
+
+.subckt cml_bias VB VCC VEE
+Xq_follower VCC VB VEE VEE npn13G2v Nx=1
+.ends cml_bias

@@ -1,0 +1,8 @@
+* an npn13G2 with its substrate terminal left out
+.subckt cml_buf_1 A A_N Y Y_N VB VCC VEE
+Xq_a Y_N A common npn13G2 Nx=1
+.ends cml_buf_1
+
+.subckt cml_bias VB VCC VEE
+Xq_follower VCC VB VEE VEE npn13G2 Nx=1
+.ends cml_bias

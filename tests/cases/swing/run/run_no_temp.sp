@@ -1,0 +1,8 @@
+* run at tt, 3 V, 25 C
+.lib ../kit/cornerRES.lib res_typ
+.lib ../kit/cornerHBT.lib hbt_typ
+.option seed=1 rshunt=1e12
+.param vdd=3.0
+.include cells.spice
+vcc vcc 0 {vdd}
+.end

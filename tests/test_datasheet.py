@@ -1,0 +1,184 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from edrix import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+ROOT = Path(__file__).parents[1]
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    """A copy of the stand-ins, with the run logs under the name signoff gives them."""
+    folder = tmp_path / "inputs"
+    shutil.copytree(CASES, folder)
+    for log in folder.rglob("run_log.txt"):
+        log.rename(log.with_name("run.log"))
+    for log in folder.rglob("post_log.txt"):
+        log.rename(log.with_name("post.log"))
+    return folder
+
+
+def arguments(folder, tmp_path):
+    return ["--lib", str(folder / "lib"), "--kit", str(folder / "kit"), "--lef", str(ROOT / "lef"),
+            "--swing", str(folder / "signoff/cml.sim.swing/spec/swing"),
+            "--bias", str(folder / "signoff/cml.sim.bias/spec/bias"),
+            "--toggle", str(folder / "toggle/toggle_rate.csv"),
+            "--out", str(tmp_path / "doc/datasheet.rst"), "--plots", str(tmp_path / "plots")]
+
+
+def generate(folder, tmp_path, capsys):
+    code = datasheet.main(arguments(folder, tmp_path))
+    captured = capsys.readouterr()
+    out = tmp_path / "doc/datasheet.rst"
+    return code, captured.err, out.read_text() if out.exists() else None
+
+
+def rows(text):
+    """Each list-table row as a list of its cells."""
+    found, row = [], None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            found.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[7:])
+    return found
+
+
+def section(text, title):
+    """The text under one heading, up to the next."""
+    lines = text.splitlines()
+    start = lines.index(title) + 2
+    end = next((i - 1 for i in range(start + 1, len(lines)) if set(lines[i]) == {"-"}), len(lines))
+    return "\n".join(lines[start:end])
+
+
+def row_named(text, name):
+    matches = [row for row in rows(text) if row[0] == name]
+    assert len(matches) == 1, name
+    return matches[0]
+
+
+# figures against hand calculations on the stand-ins
+#   cml_buf_1 delay, middle slew 8 ps, one like load = pin A:
+#     tt, 5 fF, halfway between 2 and 8 fF: Y rise 4.5/6.5 -> 5.5, Y fall 5.0/7.0 -> 6.0,
+#       Y_N rise 4.8/6.8 -> 5.8, Y_N fall 5.2/7.2 -> 6.2 ps; the slowest is the last arc, Y_N fall
+#     ss, 6 fF, two thirds from 2 to 8 fF: Y rise 6.0 + 2/3 * 3.0 = 8.0 (the first arc, the slowest),
+#       Y fall 5.5 + 2/3 * 2.4 = 7.1, Y_N rise 6.6, Y_N fall 6.8 ps
+#   power: 3.00 V * 0.701 mA (the larger of 0.701 and 0.699) = 2.103 mW, 2.85 V * 0.633 mA = 1.804 mW
+#   kit buffer at 100 ps and 2.5 fF, one sixth from 1 to 10 fF:
+#     typ rise 50 + 30 / 6 = 55, fall 40 + 30 / 6 = 45, mean 50 ps
+#     typ energy 4.0 + 0.6 / 6 = 4.1 and 5.0 + 0.6 / 6 = 5.1 fJ, C V^2 = 2.5 fF * 1.44 = 3.6 fJ
+#     typ power at 1 GHz: 100 pW + 1e9 * 12.8 fJ = 12.80 uW
+#     slow (every number times 1.5): mean delay 75 ps, energy 6.15 + 7.65 + 2.5 * 1.08^2 (2.916) fJ,
+#     power 500 pW + 16.716 uW = 16.72 uW
+
+def test_figures_match_the_hand_calculation(inputs, tmp_path, capsys):
+    code, error, text = generate(inputs, tmp_path, capsys)
+
+    assert code == 0, error
+    buffer, kit = section(text, "cml_buf_1"), section(text, "Against the kit's buffer")
+    assert row_named(buffer, "Delay at one like load (ps)")[1:3] == ["6.20", "8.00"]
+    assert row_named(buffer, "Power (mW)")[1:3] == ["2.10", "1.80"]
+    assert row_named(kit, "Delay, mean of both edges (ps)")[1:] == ["5.75", "50.0", "7.55", "75.0"]
+    assert row_named(kit, "Power at a 1 GHz clock (µW)")[1:] == ["2103", "12.80", "1804", "16.72"]
+    assert row_named(kit, "Energy per clock period, rising edge + falling edge + C·V² (fJ)")[1:] == [
+        "none", "4.10 + 5.10 + 3.60", "none", "6.15 + 7.65 + 2.92"]
+    assert row_named(kit, "Area (µm²)")[1:] == ["479.0", "7.00", "479.0", "7.00"]
+    assert row_named(section(text, "cml_bias"), "Area (µm²)")[1:3] == ["1861.6", "1861.6"]
+    assert row_named(buffer, "Tail current (mA)")[1:3] == ["0.699 to 0.701", "0.633"]
+
+
+def test_figures_come_from_the_corner_runs(inputs, tmp_path, capsys):
+    code, error, text = generate(inputs, tmp_path, capsys)
+
+    assert code == 0, error
+    # the other points and the mismatch samples carry figures 100 or more away
+    assert row_named(text, "Swing of Y and Y_N (mV)") == ["Swing of Y and Y_N (mV)", "379.1 to 380.4", "380.2",
+                                                          "``signoff sim signoff/cml.toml swing``"]
+    assert row_named(text, "Swing over 6kT/q + 6·Io·Rex (mV)")[1:3] == ["104.8", "38.6"]
+    assert row_named(text, "VB (V)") == ["VB (V)", "1.3108", "1.2245", "``signoff sim signoff/cml.toml bias``"]
+    assert row_named(text, "Highest toggle rate (GHz)") == ["Highest toggle rate (GHz)", "21.7", "17.0",
+                                                            "``python -m edrix.toggle_rate``"]
+
+
+def test_header_and_no_blank_cells(inputs, tmp_path, capsys):
+    code, error, text = generate(inputs, tmp_path, capsys)
+
+    assert code == 0, error
+    assert text.startswith(".. Generated by ``make datasheet``")
+    assert all(cell.strip() for row in rows(text) for cell in row)
+    assert "     -\n" not in text
+    for name in ("toggle_rate.svg", "toggle_tt.svg", "toggle_ss.svg"):
+        assert (tmp_path / "plots" / name).read_text().startswith("<svg")
+
+
+def test_run_command_names():
+    assert datasheet.run_command(Path("build/signoff/cml.sim.swing/spec/swing")) == \
+        "signoff sim signoff/cml.toml swing"
+    assert datasheet.run_command(Path("build/signoff/cml/spec/bias")) == "signoff run signoff/cml.toml"
+    with pytest.raises(datasheet.DatasheetError, match="not a bench folder"):
+        datasheet.run_command(Path("build/elsewhere/bias"))
+
+
+# missing and garbled inputs must fail and leave no datasheet
+
+def remove(path):
+    if path.is_dir():
+        shutil.rmtree(path)
+    else:
+        path.unlink()
+
+
+def replace_in(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+SWING_TT = "signoff/cml.sim.swing/spec/swing/tt_temp_25_vdd_3.0"
+BIAS_SS = "signoff/cml.sim.bias/spec/bias/ss_temp_125_vdd_2.85"
+SWING_SS = "signoff/cml.sim.swing/spec/swing/ss"
+
+BREAKS = {
+    "no tt Liberty": (lambda f: remove(f / "lib/edrix_cml_tt.lib"), "cannot read"),
+    "Liberty at another supply": (lambda f: replace_in(f / "lib/edrix_cml_ss.lib", "nom_voltage : 2.85",
+                                                       "nom_voltage : 3"), "not 2.85 V and 125 C"),
+    "no pin A capacitance": (lambda f: replace_in(f / "lib/edrix_cml_tt.lib", "capacitance : 0.005;\n    }\n    pin (A_N)",
+                                                  "\n    }\n    pin (A_N)"), "pin A capacitance is missing"),
+    "no swing runs": (lambda f: remove(f / "signoff/cml.sim.swing"), "no bench runs"),
+    "no ss bias run": (lambda f: remove(f / BIAS_SS), "no run at ss, 2.85 V, 125 C"),
+    "ss swing runs that disagree": (lambda f: replace_in(f / SWING_SS / "run.log", "swing_mv = 380.2\n",
+                                                         "swing_mv = 380.3\n"), "print different figures"),
+    "no margin": (lambda f: replace_in(f / SWING_TT / "post.log", "margin_mv = 104.8\n", ""),
+                  "no 'margin_mv = ' line in run.log or post.log"),
+    "no post script output": (lambda f: remove(f / SWING_TT / "post.log"), "no 'margin_mv = ' line in run.log"),
+    "garbled margin": (lambda f: replace_in(f / SWING_TT / "post.log", "margin_mv = 104.8", "margin_mv = nan"),
+                       "margin_mv = nan is not a number"),
+    "garbled deck": (lambda f: replace_in(f / SWING_TT / "run.sp", "* run at tt, 3 V", "* ran at tt, 3 V"),
+                     "can't read its first line"),
+    "no toggle results": (lambda f: remove(f / "toggle/toggle_rate.csv"), "cannot read"),
+    "no ss toggle result": (lambda f: replace_in(f / "toggle/toggle_rate.csv", "ss,", "ff,"), "no result for ss"),
+    "toggle without a command": (lambda f: replace_in(f / "toggle/toggle_rate.csv", "7,python -m edrix.toggle_rate\n", "7,\n"),
+                                 "can't read row"),
+    "toggle searches that differ": (lambda f: replace_in(f / "toggle/toggle_rate.csv", "ss,17.0312,18.2031,0.9018,10,160",
+                                                         "ss,17.0312,18.2031,0.9018,5,160"), "differ in their bounds"),
+    "no kit file": (lambda f: remove(f / "kit/sg13g2_stdcell_slow_1p08V_125C.lib"), "cannot read"),
+    "no toggle steps": (lambda f: remove(f / "toggle/toggle_steps.csv"), "cannot read"),
+    "no waveform of the first failing step": (lambda f: remove(f / "toggle/ss/run_03.txt"), "no waveform"),
+}
+
+
+@pytest.mark.parametrize("name", BREAKS)
+def test_broken_input_fails(inputs, tmp_path, capsys, name):
+    damage, says = BREAKS[name]
+    damage(inputs)
+
+    code, error, text = generate(inputs, tmp_path, capsys)
+
+    assert code == 1
+    assert says in error
+    assert text is None

@@ -14,7 +14,7 @@ The cells are built from source. Each cell is a Python module in `edrix/cells/` 
     make          # builds every view of every cell into build/
     make test     # the project's tests and a whole signoff run
 
-`make update` copies the rebuilt netlists and LEFs over the committed ones in `netlist/` and `lef/`. CI runs `.ci/run`, which builds everything and then runs `make test`. Three more targets are run by hand: `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, `make density` runs the current-density study on the extracted cml_buf_1 (see doc/cells.rst), and `make review` runs the design-review cases in `review/`.
+`make` draws the cells, extracts them with `signoff extract`, characterises them into `build/lib/`, and writes their Verilog into `build/verilog/` from the committed typical Liberty. `make update` copies the rebuilt netlists, LEFs and Liberty files over the committed ones in `netlist/`, `lef/` and `lib/`, and writes `verilog/` from the new typical Liberty. CI runs `.ci/run`, which builds everything and then runs `make test`. Three more targets are run by hand: `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, `make density` runs the current-density study on the extracted cml_buf_1 (see doc/cells.rst), and `make review` runs the design-review cases in `review/`.
 
 ## Tools
 
@@ -31,7 +31,8 @@ The specification's corners and rows are locked. `signoff/cml.limits.toml` holds
 | edrix/ | template, netlister, stick-diagram step, LEF writer, cells |
 | netlist/ | committed schematic netlists, written by the netlister |
 | lef/ | committed cell and site LEF, read from the drawn layouts |
-| verilog/ | functional models |
+| lib/ | Liberty at tt and ss, written by our characteriser on the extracted netlists |
+| verilog/ | functional models, with specify delays from the typical Liberty |
 | benches/ | ngspice benches that signoff runs over the corners |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | doc/ | the template, the cells and the design review |
