@@ -63,11 +63,12 @@ test: pytest signoff
 clean:
 	rm -rf $(BUILD)
 
-# doc/datasheet.rst from the swing and bias benches, the toggle-rate search and the kit's Liberty; plots in build/doc.
-# Both corners run in one signoff sim, because each run empties its folder.
+# doc/datasheet.rst from the swing, bias and delay benches, the toggle-rate search and the kit's Liberty;
+# plots in build/doc. Both corners run in one signoff sim, because each run empties its folder.
 datasheet: extract
 	signoff sim signoff/cml.toml swing -j 2 --samples 0
 	signoff sim signoff/cml.toml bias -j 2 --samples 0
+	signoff sim signoff/cml.toml delay -j 2
 	$(PYTHON) -m edrix.toggle_rate
 	$(PYTHON) -m edrix.datasheet
 

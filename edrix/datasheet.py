@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from edrix import nldm, template, toggle_rate
+from edrix import nldm, template, time_constant, toggle_rate
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "make datasheet"
@@ -18,6 +18,7 @@ CELL = "cml_buf_1"
 BIAS = "cml_bias"
 SWING_FIGURES = ("swing_mv", "balance_mv", "margin_mv", "tail_ma")
 BIAS_FIGURES = ("vb", "bias_ma", "tail_ma", "swing_mv")
+DELAY_FIGURES = ("buf_delay_ps", "tgate_ps", "tgate_ratio", "tgate_substrate_ps")
 BIAS_TAILS = 32
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -231,12 +232,17 @@ class CornerFigures:
     arcs: list
     swing: dict
     bias: dict
+    delay: dict
     toggle: Toggle
     kit: KitFigures
 
     @property
     def worst_delay(self) -> float:
         return max(arc.delay for arc in self.arcs)
+
+    @property
+    def chain_delay_ps(self) -> float:
+        return max(self.delay["buf_delay_ps"])
 
 
 def collect(corner: template.Corner, arguments) -> CornerFigures:
@@ -252,9 +258,15 @@ def collect(corner: template.Corner, arguments) -> CornerFigures:
     toggle = read_toggle(arguments.toggle)
     if corner.name not in toggle:
         raise DatasheetError(f"{arguments.toggle} has no result for {corner.name}")
+
+    # one rising and one falling edge, or "the slower edge" means nothing
+    delay = bench_figures(arguments.delay, corner, DELAY_FIGURES)
+    if len(delay["buf_delay_ps"]) != 2:
+        raise DatasheetError(f"{arguments.delay}: the {corner.name} run prints buf_delay_ps "
+                             f"{len(delay['buf_delay_ps'])} times, not once for each edge")
     return CornerFigures(corner, path, slew, cell.capacitance("A"), arcs,
                          bench_figures(arguments.swing, corner, SWING_FIGURES),
-                         bench_figures(arguments.bias, corner, BIAS_FIGURES),
+                         bench_figures(arguments.bias, corner, BIAS_FIGURES), delay,
                          toggle[corner.name], kit_figures(arguments.kit, corner))
 
 
@@ -292,6 +304,7 @@ def render(figures: list, arguments) -> str:
     tt, ss = figures
     swing_run = run_command(arguments.swing)
     bias_run = run_command(arguments.bias)
+    delay_run = run_command(arguments.delay)
     toggle_runs = sorted({corner.toggle.command for corner in figures})
     if len({(c.toggle.low_ghz, c.toggle.high_ghz, c.toggle.stages, c.toggle.steps) for c in figures}) != 1:
         raise DatasheetError("the toggle-rate searches at tt and ss differ in their bounds, stages or steps")
@@ -324,6 +337,25 @@ def render(figures: list, arguments) -> str:
         f"of pin A, and at the middle input transition of the tables ({tt.slew * 1e12:g} ps at tt, "
         f"{ss.slew * 1e12:g} ps at ss). It is the slowest of the rising and falling edges of Y and Y_N.",
         "",
+        "The chain delay comes from the delay testbench, in which three cml_buf_1 shape the input edge of the "
+        "measured buffer and its load drives one more. It is the slower of the rising and falling edges of Y, "
+        "from 50 % to 50 % of each node's own swing. It need not equal the Liberty delay, whose input is a "
+        "straight ramp.",
+        "",
+        "The time-constant estimate T_gate is half the 2T_gate of a single-level CML gate at a fan-out of one, "
+        "as derived in High Speed Mixed Signal IC Design, Notes set 5 (Gate Delay Calculation). It takes the "
+        "junction capacitances, base resistance and transit time of the npn13G2 card in the run's own HBT "
+        f"section, with Io = {time_constant.IO * 1e3:g} mA and ΔV = {time_constant.SWING * 1e3:g} mV, and the "
+        f"wiring capacitance of the extracted {CELL}. It is printed beside the simulated delay and is never a "
+        f"pass mark. It reads low ({figure(tt.delay['tgate_ratio'], digits=2)} of the mean of both edges at tt, "
+        f"{figure(ss.delay['tgate_ratio'], digits=2)} at ss). The method keeps only the first-order terms "
+        "of the gate's transfer function and charges each node linearly in time, and it uses the nominal Io "
+        "and ΔV, while the ss tail runs about 10 % low. The sum also has no term for "
+        "the common emitter node or for the collector-substrate capacitance, which alone would add "
+        f"{figure(tt.delay['tgate_substrate_ps'], digits=2)} ps at tt and "
+        f"{figure(ss.delay['tgate_substrate_ps'], digits=2)} ps at ss. "
+        "``python -m edrix.time_constant --corner ss --simulated-ps DELAY`` lists every term.",
+        "",
         *table(["Figure", "tt", "ss", "Made by"], [
             ["Swing of Y and Y_N (mV)", *per_corner(lambda c: figure(c.swing["swing_mv"])), f"``{swing_run}``"],
             ["Swing difference, Y against Y_N (mV)", *per_corner(lambda c: figure(c.swing["balance_mv"], digits=3)),
@@ -334,6 +366,12 @@ def render(figures: list, arguments) -> str:
             ["Power (mW)", *per_corner(lambda c: f"{power_mw(c):.2f}"), f"``{swing_run}``"],
             ["Pin A capacitance (fF)", *per_corner(lambda c: f"{c.load * 1e15:.2f}"), f"``{COMMAND}``"],
             ["Delay at one like load (ps)", *per_corner(lambda c: f"{c.worst_delay * 1e12:.2f}"), f"``{COMMAND}``"],
+            ["Delay in a chain into one like load (ps)", *per_corner(lambda c: f"{c.chain_delay_ps:.2f}"),
+             f"``{delay_run}``"],
+            ["Time-constant estimate T_gate (ps)", *per_corner(lambda c: figure(c.delay["tgate_ps"], digits=2)),
+             f"``{delay_run}``"],
+            ["T_gate over the mean chain delay", *per_corner(lambda c: figure(c.delay["tgate_ratio"], digits=2)),
+             f"``{delay_run}``"],
             ["Highest toggle rate (GHz)", *per_corner(lambda c: f"{c.toggle.rate_ghz:.1f}"),
              " and ".join(f"``{command}``" for command in toggle_runs)],
             ["Area (µm²)", f"{buffer_area:.1f}", f"{buffer_area:.1f}", f"``lef/{CELL}.lef``"],
@@ -498,6 +536,7 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", type=Path, default=ROOT / "lef")
     parser.add_argument("--swing", type=Path, default=ROOT / "build/signoff/cml.sim.swing/spec/swing")
     parser.add_argument("--bias", type=Path, default=ROOT / "build/signoff/cml.sim.bias/spec/bias")
+    parser.add_argument("--delay", type=Path, default=ROOT / "build/signoff/cml.sim.delay/spec/delay")
     parser.add_argument("--toggle", type=Path, default=ROOT / "build/toggle/toggle_rate.csv")
     parser.add_argument("--kit", type=Path, default=kit)
     parser.add_argument("--out", type=Path, default=ROOT / "doc/datasheet.rst")

@@ -13,6 +13,8 @@ from edrix import template
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 DEVICE = "npn13G2"
+IO = 0.7e-3
+SWING = 0.38
 
 
 class TimeConstantError(Exception):
@@ -287,6 +289,44 @@ def terms(transistor: Transistor, io: float, swing: float, fanout: int, wiring: 
     }
 
 
+@dataclass(frozen=True)
+class Estimate:
+    transistor: Transistor
+    io: float
+    swing: float
+    true_side: float
+    false_side: float
+    parts: dict
+
+    @property
+    def wiring(self) -> float:
+        return (self.true_side + self.false_side) / 2
+
+    @property
+    def two_t(self) -> float:
+        return sum(self.parts.values())
+
+    @property
+    def t_gate(self) -> float:
+        return self.two_t / 2
+
+    @property
+    def substrate(self) -> float:
+        """What the collector-substrate capacitance, outside the document's sum, would add to T_gate."""
+        return self.transistor.ccs * self.swing / self.io / 2
+
+
+def estimate(hbt_path: Path, corner_path: Path, section: str, temp_c: float, vcs: float, extracted: Path,
+             nx: float = 1, io: float = IO, swing: float = SWING, fanout: int = 1) -> Estimate:
+    """T_gate of cml_buf_1 from one model section at one temperature, with the wiring of an extracted netlist."""
+    if fanout < 1 or io <= 0 or swing <= 0:
+        raise TimeConstantError("the fan-out, current and swing must be positive")
+    transistor = read_transistor(hbt_path, corner_path, section, temp_c, nx, io, swing, vcs)
+    true_side, false_side = mean_wiring_load(wiring_capacitors(extracted), fanout)
+    parts = terms(transistor, io, swing, fanout, (true_side + false_side) / 2)
+    return Estimate(transistor, io, swing, true_side, false_side, parts)
+
+
 def corner_setting(name: str, limits: Path) -> tuple[str, float, float]:
     for corner in template.corners(limits):
         if corner.name == name:
@@ -298,8 +338,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--simulated-ps", type=float, required=True, help="simulated 50 %% delay to compare with")
-    parser.add_argument("--io-ma", type=float, default=0.7)
-    parser.add_argument("--swing-mv", type=float, default=380.0)
+    parser.add_argument("--io-ma", type=float, default=IO * 1e3)
+    parser.add_argument("--swing-mv", type=float, default=SWING * 1e3)
     parser.add_argument("--fanout", type=int, default=1)
     parser.add_argument("--nx", type=float, default=1)
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted/cml_buf_1.spice"))
@@ -316,35 +356,28 @@ def main(argv=None) -> int:
         if args.simulated_ps <= 0 or args.fanout < 1 or args.io_ma <= 0 or args.swing_mv <= 0:
             raise TimeConstantError("the simulated delay, fan-out, current and swing must be positive")
         section, temp_c, vcc = corner_setting(args.corner, args.limits)
-        io, swing = args.io_ma * 1e-3, args.swing_mv * 1e-3
-        transistor = read_transistor(args.models / "sg13g2_hbt_mod.lib", args.models / "cornerHBT.lib",
-                                     section, temp_c, args.nx, io, swing, vcc)
-        true_side, false_side = mean_wiring_load(wiring_capacitors(args.extracted), args.fanout)
+        result = estimate(args.models / "sg13g2_hbt_mod.lib", args.models / "cornerHBT.lib", section, temp_c, vcc,
+                          args.extracted, args.nx, args.io_ma * 1e-3, args.swing_mv * 1e-3, args.fanout)
     except TimeConstantError as error:
         print(f"time_constant: {error}", file=sys.stderr)
         return 1
 
-    wiring = (true_side + false_side) / 2
-    parts = terms(transistor, io, swing, args.fanout, wiring)
-    two_t = sum(parts.values())
-    estimate_ps = two_t / 2 * 1e12
-    substrate_ps = transistor.ccs * swing / io / 2 * 1e12
-
-    t = transistor
+    t = result.transistor
+    estimate_ps = result.t_gate * 1e12
     print(f"npn13G2 Nx={args.nx:g} at {args.corner} ({section}, {temp_c:g} C), Io {args.io_ma:g} mA, "
           f"dV {args.swing_mv:g} mV, N {args.fanout}")
     print(f"  junctions at TNOM {t.tnom_c:g} C: Vbe,on {t.vbe_on:.3f} V, Cje {t.cje * 1e15:.3f} fF, Ccbi {t.ccbi * 1e15:.3f} fF, "
           f"Ccbx {t.ccbx * 1e15:.3f} fF, Rbb {t.rbb:.1f} ohm, tau_f {t.tau_f * 1e12:.3f} ps")
-    print(f"  wiring {wiring * 1e15:.3f} fF (Y side {true_side * 1e15:.3f} fF, Y_N side {false_side * 1e15:.3f} fF) "
-          f"from {args.extracted}")
-    for name, value in parts.items():
+    print(f"  wiring {result.wiring * 1e15:.3f} fF (Y side {result.true_side * 1e15:.3f} fF, "
+          f"Y_N side {result.false_side * 1e15:.3f} fF) from {args.extracted}")
+    for name, value in result.parts.items():
         print(f"  {name:26s} {value * 1e12:7.3f} ps")
-    print(f"2T_gate = {two_t * 1e12:.3f}")
+    print(f"2T_gate = {result.two_t * 1e12:.3f}")
     print(f"estimate_ps = {estimate_ps:.3f}")
     print(f"simulated_ps = {args.simulated_ps:.3f}")
     print(f"ratio = {estimate_ps / args.simulated_ps:.3f}")
     print(f"  not in the document's sum: collector-substrate {t.ccs * 1e15:.3f} fF, "
-          f"{substrate_ps:.3f} ps more on T_gate")
+          f"{result.substrate * 1e12:.3f} ps more on T_gate")
     return 0
 
 

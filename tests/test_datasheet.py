@@ -25,6 +25,7 @@ def arguments(folder, tmp_path):
     return ["--lib", str(folder / "lib"), "--kit", str(folder / "kit"), "--lef", str(ROOT / "lef"),
             "--swing", str(folder / "signoff/cml.sim.swing/spec/swing"),
             "--bias", str(folder / "signoff/cml.sim.bias/spec/bias"),
+            "--delay", str(folder / "signoff/cml.sim.delay/spec/delay"),
             "--toggle", str(folder / "toggle/toggle_rate.csv"),
             "--out", str(tmp_path / "doc/datasheet.rst"), "--plots", str(tmp_path / "plots")]
 
@@ -92,6 +93,31 @@ def test_figures_match_the_hand_calculation(inputs, tmp_path, capsys):
     assert row_named(buffer, "Tail current (mA)")[1:3] == ["0.699 to 0.701", "0.633"]
 
 
+# delay bench stand-ins
+#   tt: rise 4.99, fall 5.11 ps, so the slower edge is the second printed, 5.11 ps
+#   ss: rise 6.76, fall 6.66 ps, so the slower edge is the first printed, 6.76 ps
+#   T_gate 3.736 and 4.209 ps from the post script; its ratios are over the mean of both edges,
+#   3.736 / 5.05 = 0.7398 and 4.209 / 6.71 = 0.6273, and print as 0.74 and 0.63
+#   collector-substrate 0.260 and 0.292 ps, as 0.26 and 0.29
+
+def test_chain_delay_and_estimate(inputs, tmp_path, capsys):
+    code, error, text = generate(inputs, tmp_path, capsys)
+
+    assert code == 0, error
+    buffer = section(text, "cml_buf_1")
+    made_by = "``signoff sim signoff/cml.toml delay``"
+    assert row_named(buffer, "Delay in a chain into one like load (ps)") == [
+        "Delay in a chain into one like load (ps)", "5.11", "6.76", made_by]
+    assert row_named(buffer, "Time-constant estimate T_gate (ps)") == [
+        "Time-constant estimate T_gate (ps)", "3.74", "4.21", made_by]
+    assert row_named(buffer, "T_gate over the mean chain delay") == [
+        "T_gate over the mean chain delay", "0.74", "0.63", made_by]
+    prose = " ".join(buffer.split())
+    assert "never a pass mark" in prose
+    assert "(0.74 of the mean of both edges at tt, 0.63 at ss)" in prose
+    assert "would add 0.26 ps at tt and 0.29 ps at ss" in prose
+
+
 def test_figures_come_from_the_corner_runs(inputs, tmp_path, capsys):
     code, error, text = generate(inputs, tmp_path, capsys)
 
@@ -142,6 +168,7 @@ def replace_in(path, old, new):
 SWING_TT = "signoff/cml.sim.swing/spec/swing/tt_temp_25_vdd_3.0"
 BIAS_SS = "signoff/cml.sim.bias/spec/bias/ss_temp_125_vdd_2.85"
 SWING_SS = "signoff/cml.sim.swing/spec/swing/ss"
+DELAY_TT = "signoff/cml.sim.delay/spec/delay/tt"
 
 BREAKS = {
     "no tt Liberty": (lambda f: remove(f / "lib/edrix_cml_tt.lib"), "cannot read"),
@@ -166,6 +193,14 @@ BREAKS = {
                                  "can't read row"),
     "toggle searches that differ": (lambda f: replace_in(f / "toggle/toggle_rate.csv", "ss,17.0312,18.2031,0.9018,10,160",
                                                          "ss,17.0312,18.2031,0.9018,5,160"), "differ in their bounds"),
+    "no delay runs": (lambda f: remove(f / "signoff/cml.sim.delay"), "no bench runs"),
+    "no ss delay run": (lambda f: remove(f / "signoff/cml.sim.delay/spec/delay/ss"), "no run at ss, 2.85 V, 125 C"),
+    "delay run without its post script": (lambda f: remove(f / DELAY_TT / "post.log"),
+                                          "no 'tgate_ps = ' line in run.log"),
+    "one edge of the delay": (lambda f: replace_in(f / DELAY_TT / "run.log", "buf_delay_ps = 5.11\n", ""),
+                              "prints buf_delay_ps 1 times, not once for each edge"),
+    "garbled estimate": (lambda f: replace_in(f / DELAY_TT / "post.log", "tgate_ps = 3.736", "tgate_ps = 3.7.36"),
+                         "tgate_ps = 3.7.36 is not a number"),
     "no kit file": (lambda f: remove(f / "kit/sg13g2_stdcell_slow_1p08V_125C.lib"), "cannot read"),
     "no toggle steps": (lambda f: remove(f / "toggle/toggle_steps.csv"), "cannot read"),
     "no waveform of the first failing step": (lambda f: remove(f / "toggle/ss/run_03.txt"), "no waveform"),

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Time-constant estimate T_gate of cml_buf_1 beside its simulated delay, after each run of benches/cml_buf_delay.sp."""
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.cml_swing_post import pair_nx  # noqa: E402
+from edrix import swing_rule, time_constant  # noqa: E402
+from edrix.swing_rule import RuleError  # noqa: E402
+from edrix.time_constant import TimeConstantError  # noqa: E402
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+DELAY = "buf_delay_ps"
+EDGES = 2
+
+
+def read_delays(path):
+    """The rising and falling edge's delay, in ps, as the deck printed them."""
+    text = swing_rule.read_text(path, "simulator output")
+    delays = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) != DELAY:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise RuleError(f"{path}: '{line.strip()}' is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise RuleError(f"{path}: '{line.strip()}' is not a positive delay")
+        delays.append(value)
+    if len(delays) != EDGES:
+        raise RuleError(f"{path} prints {DELAY} {len(delays)} times, not {EDGES}")
+    return delays
+
+
+def supply():
+    given = os.environ.get("SIGNOFF_VDD")
+    if given in (None, ""):
+        raise RuleError("SIGNOFF_VDD is not set, so the collector-substrate bias is unknown")
+    return swing_rule.parse_number(given, "SIGNOFF_VDD")
+
+
+def gate_estimate(folder):
+    folder = Path(folder)
+    delays = read_delays(folder / "run.log")
+
+    # the HBT section and temperature as the run used them
+    deck = swing_rule.read_deck(folder / "run.sp")
+    temp_c = swing_rule.run_temperature(deck)
+    _, includes = swing_rule.read_section(deck.corner_library, deck.section)
+    card = swing_rule.card_of_section(includes)
+
+    cells = folder / "cells.spice"
+    nx = pair_nx(cells)
+    result = time_constant.estimate(card.path, deck.corner_library, deck.section, temp_c, supply(), cells, nx=nx)
+    return result, sum(delays) / len(delays)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", type=Path, help="the run folder (default: $SIGNOFF_DIR)")
+    options = parser.parse_args(argv)
+
+    try:
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise RuleError("no run folder: SIGNOFF_DIR is not set and --dir is not given")
+        result, simulated_ps = gate_estimate(folder)
+    except (RuleError, TimeConstantError) as error:
+        print(f"cml_buf_delay_post: {error}", file=sys.stderr)
+        return 1
+
+    tgate_ps = result.t_gate * 1e12
+    print(f"tgate_ps = {tgate_ps:.4f}")
+    print(f"tgate_ratio = {tgate_ps / simulated_ps:.4f}")
+    print(f"tgate_substrate_ps = {result.substrate * 1e12:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

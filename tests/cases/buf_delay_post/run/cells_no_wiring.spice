@@ -1,0 +1,16 @@
+* made-up extracted cells, as signoff hands them to a run
+.subckt cml_bias VB VCC VEE
+Xq_ref VCC VB ref VEE npn13g2 nx=2
+* a local net named like the buffer's output, which the buffer's wiring must not take in
+Cw0 Y VEE 100f
+Cw1 VB VEE 50f
+.ends cml_bias
+
+.subckt cml_buf_1 A A_N Y Y_N VB VCC VEE
+X1 VCC Y_N VEE rppd l=6.03u w=3u b=0
+X2 VCC Y VEE rppd l=6.03u w=3u b=0
+Xq_a Y_N A common VEE npn13g2 nx=1
+Xq_a_n Y A_N common VEE npn13g2 nx=1
+Xq_tail tail VB degeneration VEE npn13g2 nx=1
+Xq_level common common tail VEE npn13g2 nx=1
+.ends cml_buf_1
