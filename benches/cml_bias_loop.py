@@ -5,10 +5,12 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from edrix import spice  # noqa: E402
 
 CELL = "cml_bias"
 TAIL_CELL = "cml_buf_1"
@@ -21,94 +23,15 @@ STEP_PERIODS = 10
 STEP_POINTS_PER_PERIOD = 100
 OVERSHOOT_FLOOR = 1e-3
 
-NGSPICE_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
-    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-    r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit|Transient op started"
-)
-
-
 class LoopError(Exception):
     pass
 
 
-@dataclass
-class Element:
-    name: str
-    nodes: list
-    model: str
-    parameters: list
-
-    def line(self):
-        return " ".join([self.name, *self.nodes, self.model, *self.parameters])
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    elements: list
-
-
 # netlist
 
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+"):
-            if not lines:
-                raise LoopError(f"line {number} continues nothing")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        elif line and not line.startswith("*"):
-            lines.append((number, line))
-    return lines
-
-
-def parse_element(number, words):
-    unreadable = LoopError(f"line {number}: can't read '{' '.join(words)[:80]}'")
-    positional = [word for word in words if "=" not in word]
-    parameters = words[len(positional):]
-    if words[: len(positional)] != positional or any(word.startswith("=") or word.endswith("=") for word in parameters):
-        raise unreadable
-    kind = words[0][0].lower()
-    if kind == "x" and len(positional) >= 3:
-        return Element(words[0], positional[1:-1], positional[-1], parameters)
-    if kind in "rc" and len(positional) == 4:
-        return Element(words[0], positional[1:3], positional[3], parameters)
-    raise unreadable
-
-
-def read_cells(text):
-    """Every subckt of a netlist by lower-case name. ngspice keeps the first of two definitions, and so do we."""
-    cells, current = {}, None
-    for number, line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and current is None and len(words) >= 2 and not any("=" in word for word in words):
-            current = Subckt(words[1], words[2:], [])
-        elif keyword == ".ends" and current is not None:
-            cells.setdefault(current.name.lower(), current)
-            current = None
-        elif current is not None and keyword[0] in "xrc":
-            current.elements.append(parse_element(number, words))
-        else:
-            raise LoopError(f"line {number}: can't read '{line[:80]}'")
-    if current is not None:
-        raise LoopError(f"subckt {current.name} has no .ends")
-    return cells
-
-
 def read_netlist(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"no netlist at {path}")
-    text = path.read_text()
-    cells = read_cells(text)
-    for name in (CELL, TAIL_CELL):
-        if name not in cells:
-            raise LoopError(f'{path} holds no subckt {name}; the bench needs cell = ["{CELL}", "{TAIL_CELL}"]')
-    return text, cells
+    # Only the element kinds that cml_bias is drawn with. A cell with anything else stops the bench.
+    return spice.read_netlist(path, (CELL, TAIL_CELL), kinds="xrc", error=LoopError)
 
 
 def on_vb(node):
@@ -141,7 +64,8 @@ def loop_cell(cell, follower):
     lines = [f".subckt {CELL}_loop {' '.join(cell.ports)} loop_emitter{' ' + net if piece else ''}"]
     for element in cell.elements:
         if element is follower:
-            element = Element(element.name, [*element.nodes[:2], "loop_emitter", element.nodes[3]], element.model, element.parameters)
+            nodes = [*element.nodes[:2], "loop_emitter", element.nodes[3]]
+            element = spice.Element(element.name, nodes, element.model, element.parameters)
         lines.append(element.line())
     lines.append(f".ends {CELL}_loop")
     return "\n".join(lines) + "\n", piece
@@ -216,51 +140,11 @@ def step_deck(header, netlist, name, farads, period):
     return "\n".join(lines) + "\n"
 
 
-# ngspice
-
-def run_ngspice(deck, folder, name, outputs):
-    folder = Path(folder)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        try:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise LoopError("ngspice is not on PATH") from None
-    text = log.read_text(errors="replace")
-    if errors := [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]:
-        raise LoopError(f"ngspice: {errors[0][:120]}; see {log}")
-    if done.returncode:
-        raise LoopError(f"ngspice exited with {done.returncode}; see {log}")
-
-
-def read_table(path, vectors):
-    """The rows of a wrdata file, whose first line must name the scale and then these vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"ngspice wrote no {path.name}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0][1:]] != [name.lower() for name in vectors]:
-        raise LoopError(f"{path.name} does not begin with the names {' '.join(vectors)}")
-    rows = []
-    for words in lines[1:]:
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise LoopError(f"{path.name}: can't read '{' '.join(words)[:80]}'") from None
-        if len(row) != len(vectors) + 1 or not all(map(math.isfinite, row)):
-            raise LoopError(f"{path.name}: can't read '{' '.join(words)[:80]}'")
-        rows.append(row)
-    if not rows:
-        raise LoopError(f"{path.name} holds no data")
-    return rows
-
+# ngspice output
 
 def ac_table(path, vectors):
     """Frequency and complex values of an ac wrdata file, which writes each vector as a real and an imaginary column."""
-    rows = read_table(path, [name for name in vectors for _ in range(2)])
+    rows = spice.read_table(path, [name for name in vectors for _ in range(2)], LoopError)
     return [(row[0], *[complex(row[index], row[index + 1]) for index in range(1, len(row), 2)]) for row in rows]
 
 
@@ -331,7 +215,8 @@ def measure(args):
     returned = "vb_piece" if piece else "vb"
     vectors = ["v(loop_emitter)", f"v({returned})", "i(vprobe)"]
     outputs = [f"loop_{name}_{run}.txt" for name, _ in RAIL_CAPS for run in "vi"]
-    run_ngspice(ac_deck(Path(args.header).resolve(), folder / "loop_cells.spice", piece), folder, "loop", outputs)
+    deck = ac_deck(Path(args.header).resolve(), folder / "loop_cells.spice", piece)
+    spice.run_ngspice(folder, "loop", deck, outputs, LoopError)
     margins = {}
     for name, _ in RAIL_CAPS:
         voltage_run = ac_table(folder / f"loop_{name}_v.txt", vectors)
@@ -372,10 +257,10 @@ def step_check(args, margins):
         period = 1 / margins[name][1]
         outputs = [f"step_{name}_{part}.txt" for part in ("before", "after", "tran")]
         deck = step_deck(Path(args.header).resolve(), Path(args.netlist).resolve(), name, farads, period)
-        run_ngspice(deck, folder, f"step_{name}", outputs)
-        before = read_table(folder / outputs[0], ["v(vb)"])[0][1]
-        final = read_table(folder / outputs[1], ["v(vb)"])[0][1]
-        samples = [(time, value) for time, value in read_table(folder / outputs[2], ["v(vb)"])]
+        spice.run_ngspice(folder, f"step_{name}", deck, outputs, LoopError)
+        before = spice.read_table(folder / outputs[0], ["v(vb)"], LoopError)[0][1]
+        final = spice.read_table(folder / outputs[1], ["v(vb)"], LoopError)[0][1]
+        samples = [(time, value) for time, value in spice.read_table(folder / outputs[2], ["v(vb)"], LoopError)]
         if abs(samples[0][1] - before) > 0.01 * abs(final - before):
             raise LoopError(f"the transient starts {samples[0][1] - before:.3g} V away from the operating point")
         start = STEP_DELAY_PERIODS * period

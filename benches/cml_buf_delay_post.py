@@ -3,18 +3,16 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cml_swing_post import pair_nx  # noqa: E402
-from edrix import swing_rule, time_constant  # noqa: E402
+from edrix import spice, swing_rule, time_constant  # noqa: E402
 from edrix.swing_rule import RuleError  # noqa: E402
 from edrix.time_constant import TimeConstantError  # noqa: E402
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 DELAY = "buf_delay_ps"
 EDGES = 2
 
@@ -22,21 +20,9 @@ EDGES = 2
 def read_delays(path):
     """The rising and falling edge's delay, in ps, as the deck printed them."""
     text = swing_rule.read_text(path, "simulator output")
-    delays = []
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) != DELAY:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RuleError(f"{path}: '{line.strip()}' is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise RuleError(f"{path}: '{line.strip()}' is not a positive delay")
-        delays.append(value)
-    if len(delays) != EDGES:
-        raise RuleError(f"{path} prints {DELAY} {len(delays)} times, not {EDGES}")
-    return delays
+    figures = spice.read_figures(text, {DELAY: EDGES}, path, RuleError, lambda value: 0 < value < math.inf,
+                                 "a positive delay")
+    return figures[DELAY]
 
 
 def supply():

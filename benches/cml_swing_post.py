@@ -1,40 +1,23 @@
 #!/usr/bin/env python3
 """Swing rule and margin of cml_buf_1 after each run of benches/cml_swing.sp."""
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from edrix.swing_rule import RuleError, logical_lines, read_text, rule_of_deck  # noqa: E402
+from edrix import spice  # noqa: E402
+from edrix.swing_rule import RuleError, read_text, rule_of_deck  # noqa: E402
 
 CELL = "cml_buf_1"
 PAIR = ("xq_a", "xq_a_n")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # figure and how many times one run prints it
 EXPECTED = {"tail_ma": 2, "swing_y_mv": 1, "swing_y_n_mv": 1}
 
 
 def read_figures(path):
-    text = read_text(path, "simulator output")
-    found = {name: [] for name in EXPECTED}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in found:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise RuleError(f"{path}: '{line.strip()}' is not a number") from None
-            if not math.isfinite(value):
-                raise RuleError(f"{path}: '{line.strip()}' is not a finite number")
-            found[match.group(1)].append(value)
-    for name, count in EXPECTED.items():
-        if len(found[name]) != count:
-            raise RuleError(f"{path} prints {name} {len(found[name])} times, not {count}")
-    return found
+    return spice.read_figures(read_text(path, "simulator output"), EXPECTED, path, RuleError)
 
 
 def pair_nx(path):
@@ -42,7 +25,7 @@ def pair_nx(path):
     text = read_text(path, "cell netlist")
     inside = False
     seen = {}
-    for number, line in logical_lines(text, path):
+    for number, line in spice.logical_lines(text, path, RuleError):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -2,13 +2,15 @@
 """Largest Vce and forward Vbc of every HBT, and terminal voltage of every MOS, in cml_buf_1 and cml_bias."""
 import argparse
 import csv
-import math
 import os
 import re
-import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from edrix import spice  # noqa: E402
 
 BUFFER = "cml_buf_1"
 BIAS = "cml_bias"
@@ -28,30 +30,8 @@ STEP = 0.5e-12
 SETTLE = 2e-9
 STOP = 4e-9
 
-NGSPICE_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
-    r"no such command|no such vector|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-    r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit|Mismatch: \d+ formal|"
-    r"Transient op started"
-)
-
-
 class HeadroomError(Exception):
     pass
-
-
-@dataclass
-class Element:
-    name: str
-    nodes: list
-    model: str
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    elements: list = field(default_factory=list)
 
 
 @dataclass
@@ -65,79 +45,9 @@ class Device:
 
 # netlist
 
-# fewest positional words of each element that can hold a device, its name included
-POSITIONAL = {"x": 3, "m": 6, "q": 5, "d": 4, "r": 4, "c": 4, "l": 4}
-
-
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+"):
-            if not lines:
-                raise HeadroomError(f"line {number} continues nothing")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        elif line and not line.startswith("*"):
-            lines.append((number, line))
-    return lines
-
-
-def parse_element(number, line):
-    words = line.split()
-    kind = words[0][0].lower()
-    unreadable = HeadroomError(f"line {number}: can't read '{line[:80]}'")
-    if kind in "vibegfhk":
-        # sources and controlled elements carry expressions, and hold no device
-        if len(words) < 3:
-            raise unreadable
-        return Element(words[0], words[1:3], "")
-    if kind not in POSITIONAL:
-        raise unreadable
-    positional = [word for word in words if "=" not in word]
-    parameters = words[len(positional):]
-    if words[: len(positional)] != positional or any(word.startswith("=") or word.endswith("=") for word in parameters):
-        raise unreadable
-    if len(positional) < POSITIONAL[kind]:
-        raise unreadable
-    if kind in "rcl":
-        return Element(words[0], positional[1:3], "")
-    if kind == "m":
-        return Element(words[0], positional[1:5], positional[5])
-    if kind == "q":
-        return Element(words[0], positional[1:4], positional[-1])
-    return Element(words[0], positional[1:-1], positional[-1])
-
-
-def read_cells(text):
-    """Every subckt of a netlist by lower-case name. ngspice keeps the first of two definitions, and so do we."""
-    cells, current = {}, None
-    for number, line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and current is None and len(words) >= 2 and not any("=" in word for word in words):
-            current = Subckt(words[1], words[2:])
-        elif keyword == ".ends" and current is not None:
-            cells.setdefault(current.name.lower(), current)
-            current = None
-        elif keyword == ".end" and current is None:
-            break
-        elif current is not None and not keyword.startswith("."):
-            current.elements.append(parse_element(number, line))
-        else:
-            raise HeadroomError(f"line {number}: can't read '{line[:80]}'")
-    if current is not None:
-        raise HeadroomError(f"subckt {current.name} has no .ends")
-    return cells
-
-
 def read_netlist(path):
-    path = Path(path)
-    if not path.is_file():
-        raise HeadroomError(f"no netlist at {path}")
-    cells = read_cells(path.read_text(errors="replace"))
+    _, cells = spice.read_netlist(path, CELLS, error=HeadroomError)
     for name in CELLS:
-        if name not in cells:
-            raise HeadroomError(f'{path} holds no subckt {name}; the bench needs cell = ["{BUFFER}", "{BIAS}"]')
         ports = [port.upper() for port in cells[name].ports]
         if sorted(ports) != sorted(PORTS[name]):
             raise HeadroomError(f"{name} has ports {' '.join(cells[name].ports)}, not {' '.join(PORTS[name])}")
@@ -264,45 +174,9 @@ HIGH, LOW = "dc A high", "dc A low"
 RUNS = ((HIGH, "headroom_high.txt"), (LOW, "headroom_low.txt"), ("switching", "headroom_tran.txt"))
 
 
-def run_ngspice(text, folder):
-    folder = Path(folder)
-    for _, output in RUNS:
-        (folder / output).unlink(missing_ok=True)
-    (folder / "headroom.sp").write_text(text)
-    log = folder / "headroom.log"
-    with open(log, "w") as output:
-        try:
-            done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise HeadroomError("ngspice is not on PATH") from None
-    text = log.read_text(errors="replace")
-    if errors := [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]:
-        raise HeadroomError(f"ngspice: {errors[0][:120]}; see {log}")
-    if done.returncode:
-        raise HeadroomError(f"ngspice exited with {done.returncode}; see {log}")
-
-
 def read_table(path, nodes):
-    """Scale and node voltages of a wrdata file, whose first line must name the scale and then v(node) for each node."""
-    path = Path(path)
-    if not path.is_file():
-        raise HeadroomError(f"ngspice wrote no {path.name}; is every probed node in the circuit?")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    names = [f"v({node})" for node in nodes]
-    if not lines or [name.lower() for name in lines[0][1:]] != names:
-        missing = sorted(set(names) - {name.lower() for name in lines[0][1:]}) if lines else names
-        raise HeadroomError(f"{path.name} does not begin with the probed nodes (missing {' '.join(missing[:4]) or 'none'})")
-    rows = []
-    for words in lines[1:]:
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise HeadroomError(f"{path.name}: can't read '{' '.join(words)[:80]}'") from None
-        if len(row) != len(nodes) + 1 or not all(map(math.isfinite, row)):
-            raise HeadroomError(f"{path.name}: can't read '{' '.join(words)[:80]}'")
-        rows.append(row)
-    if not rows:
-        raise HeadroomError(f"{path.name} holds no data")
+    """Scale and node voltages of a wrdata file that names v(node) for each node."""
+    rows = spice.read_table(path, [f"v({node})" for node in nodes], HeadroomError)
     return [row[0] for row in rows], {node: [row[index] for row in rows] for index, node in enumerate(nodes, 1)}
 
 
@@ -379,7 +253,8 @@ def measure(args):
     cells = read_netlist(args.netlist)
     devices = find_devices(cells, INSTANCES)
     folder = Path(args.dir).resolve()
-    run_ngspice(deck(Path(args.header).resolve(), Path(args.netlist).resolve(), cells, devices), folder)
+    text = deck(Path(args.header).resolve(), Path(args.netlist).resolve(), cells, devices)
+    spice.run_ngspice(folder, "headroom", text, [output for _, output in RUNS], HeadroomError)
     nodes = probes(devices)
     runs = []
     for label, output in RUNS:

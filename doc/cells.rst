@@ -6,7 +6,7 @@ Each cell is a module in ``edrix/cells/`` that holds its hdl21 netlist and its s
 cml_buf_1
 ---------
 
-The buffer is a single-level CML gate at x1 drive, 0.7 mA in one emitter. The switching pair q_a and q_a_n (npn13G2, Nx = 1) steers the tail current into one of two rppd loads, so Y follows A and Y_N follows A_N. An inverter is the same cell with its outputs swapped. The level diode q_level (diode-connected npn13G2, Nx = 1) sits between the pair's emitters and the tail, so the tail collector is two Vbe below VCC like every other tail in the library. The tail q_tail (Nx = 1) has its base on VB and the rppd degeneration r_tail, which drops about 450 mV. A tail's own Vbe mismatch (about 5 mV per sigma) then moves its current by about 1.1 %.
+The buffer is a single-level CML gate at x1 drive, 0.7 mA in one emitter. The switching pair q_a and q_a_n (npn13G2, Nx = 1) steers the tail current into one of two rppd loads, so Y follows A and Y_N follows A_N. An inverter is the same cell with its outputs swapped. The level diode q_level (diode-connected npn13G2, Nx = 1) sits between the pair's emitters and the tail, so the tail collector is two Vbe below VCC like every other tail in the library. The tail q_tail (Nx = 1) has its base on VB and the rppd degeneration r_tail, which drops about 450 mV. A tail's own Vbe mismatch (about 5 mV per sigma) then moves its current by about 5 mV / (450 mV + kT/q), 1.05 %.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ The bias benches load VB with 32 cml_buf_1, the most that one bias cell feeds, a
 
 The last row is our own, in ``signoff/cml.toml``, and holds the plan's mismatch budget. The loop bench (``benches/cml_bias_loop.py``) finds the follower in the extracted netlist by its connections, breaks the loop at its emitter and measures the loop gain by Middlebrook's double injection, with 32 x1 tails on VB. The crossover lies between 181 MHz and 261 MHz with 2 pF on VB. As a second method, ``benches/cml_bias_loop.py --step`` steps 15 µA into VB and converts the overshoot into a margin with the second-order relations. On the run folders of the eight points, schematic and extracted, the overshoot stays below 0.1 %, which says only that the margin is 74° or more, in line with the AC figures. On the two-pole loop of the bench's tests the two methods give 45.06° and 45.02°.
 
-VB is 1.311 V at tt, 25 °C and 3.00 V, the drop across r_sense (``reference_mv``) is 498 mV, and the cell draws 1.80 mA from VCC. The bias bench also prints the tail current and the swing Io·RL of one cml_buf_1 (``tail_ma`` and ``swing_mv``). At that point they are 0.701 mA and 380.0 mV. At ss the tail current is about 9 % lower, because the bias holds Io·RL and the loads are 9 % higher there, and the swing stays at 380 mV. The locked tail_current and swing rows judge every cell through the swing bench, which comes with the characterisation.
+VB is 1.311 V at tt, 25 °C and 3.00 V, the drop across r_sense (``reference_mv``) is 498 mV, and the cell draws 1.80 mA from VCC. The bias bench also prints the tail current and the swing Io·RL of one cml_buf_1 (``tail_ma`` and ``swing_mv``). At that point they are 0.701 mA and 380.0 mV. At ss the tail current is about 9 % lower, because the bias holds Io·RL and the loads are 9 % higher there, and the swing stays at 380 mV. The locked tail_current and swing rows judge every cell through the swing bench (see Electrical benches).
 
 Mismatch
 ~~~~~~~~
@@ -249,6 +249,29 @@ The first cml_bias gave a tail-current sigma of 3.8 %.
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.
 
 Every simulation runs with ``rshunt=1e12`` (1 TΩ from every node to ground, set in ``signoff/cml.toml``). Without it the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step.
+
+Electrical benches
+------------------
+
+Three more benches hold the electrical standard of every gate. Each runs on the extracted cells with VB from one cml_bias, and signoff runs each over the corners, the sweeps and the mismatch samples that its rows ask for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+     - Figures and rows
+   * - swing (``benches/cml_swing.sp``)
+     - cml_buf_1 at DC with A high and then A low. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current.
+     - swing_mv of Y and of Y_N, balance_mv, tail_ma and tail_error_pct against 0.7 mA, rule_mv and margin_mv, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows
+   * - headroom (``benches/headroom.py``)
+     - finds every npn13G2 of cml_buf_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and over a 5 GHz transient with real CML edges
+     - vce_max_v and vbc_max_mv of every device, for hbt_vce, hbt_vce_stretch and forward_vbc, with a table per run in ``headroom.csv``
+   * - delay (``benches/cml_buf_delay.sp``)
+     - three cml_buf_1 shape the edge into the measured buffer, which drives one like load. Its post script prints the time-constant estimate of ``edrix/time_constant.py`` beside the simulated delay, and no row reads it.
+     - buf_delay_ps for the rising and the falling output, for buffer_delay and its stretch row
+
+With two shaping buffers the rising and falling delays at ss still differ by 0.6 ps from stage to stage, so the bench uses three. The planted fault ``load_lengthened`` makes one load of cml_buf_1 20 % longer in its source, and the swing bench then reads a balance of 72.7 mV at tt and 73.3 mV at ss (the faults check of ``signoff run signoff/cml.toml`` in CI at this state), so swing_balance fails as the plan expects.
 
 Timing views
 ------------

@@ -189,7 +189,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - State
    * - 3.1
      - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
-     - The forward_vbc row stands in ``signoff/pending`` with this reason. A smaller level shift, or less degeneration with a matching bias, moves the tail collector up or VB down, and each trades against the tail's Vce when hot or against the mismatch rows.
+     - The forward_vbc row stands in ``signoff/pending`` with this reason. A smaller level shift moves the tail collector up, and less degeneration with a matching bias moves VB down. A schematic study, kept outside the repository and so not quoted here, pointed at an rppd of about 670 mV drop in place of the level diode, with a small cap_cmim across it so that the buffer keeps its delay. The plan's 300 mV degeneration met the row there with little room and made the tail and the bias reference more sensitive to mismatch. The fix changes the plan's level diode, so it is left for its own change, with a layout and the extracted benches.
      - the forward_vbc row
      - open
 

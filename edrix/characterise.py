@@ -1,17 +1,15 @@
 """Liberty and Verilog views of the library's cells, from the netlists that signoff extract writes."""
 import argparse
-import math
 import multiprocessing
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from edrix import template
+from edrix import spice, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "cml.toml"
@@ -27,12 +25,6 @@ MAX_STEP_PS = 0.2
 AC_HZ = 1e9
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NGSPICE_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-    r"no such command|Unable to open input file|^Undefined parameter|is not a valid .* line, ignored|"
-    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname",
-    re.MULTILINE,
-)
 
 
 class CharacteriseError(Exception):
@@ -225,22 +217,7 @@ def bias_pin_deck(header, netlists, cell, vdd, states) -> str:
 
 def read_columns(path: Path, count: int) -> list:
     """Columns of an ngspice wrdata file written with wr_singlescale."""
-    if not path.is_file():
-        raise CharacteriseError(f"ngspice wrote no {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(value) for value in fields]
-        except ValueError:
-            if number == 1:
-                continue
-            raise CharacteriseError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-        if len(values) != count:
-            raise CharacteriseError(f"{path}:{number}: {len(values)} columns, {count} expected")
-        rows.append(values)
+    rows = spice.read_rows(path, count, CharacteriseError)
     if len(rows) < 10:
         raise CharacteriseError(f"{path}: {len(rows)} time points")
     return [list(column) for column in zip(*rows)]
@@ -292,23 +269,14 @@ def input_charge(time: list, current: list, start: float, length: float) -> floa
 
 
 def run_ngspice(folder: Path, name: str, deck: str) -> str:
-    (folder / f"{name}.sp").write_text(deck)
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"))
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0 or NGSPICE_ERROR.search(output):
-        raise CharacteriseError(f"ngspice failed on {folder / name}.sp, see {name}.log")
-    return output
+    try:
+        return spice.run_ngspice(folder, name, deck, ["*.txt"])
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"ngspice failed on {name}.sp ({error})") from None
 
 
-def printed(output: str, name: str) -> float:
-    values = re.findall(rf"^{name} = ({NUMBER})\s*$", output, re.MULTILINE)
-    if len(values) != 1:
-        raise CharacteriseError(f"ngspice printed {len(values)} values of {name}, one expected")
-    return float(values[0])
+def printed(output: str, name: str, log: Path) -> float:
+    return spice.read_figures(output, {name: 1}, log, CharacteriseError)[name][0]
 
 
 # workers
@@ -346,11 +314,11 @@ def run_job(job: dict) -> dict:
     if kind == "power":
         output = run_ngspice(_folder, name, power_deck(job["header"], job["netlists"], job["cell"], job["vdd"],
                                                        job["states"]))
-        return {"key": job["key"], "power_mw": printed(output, "power_mw")}
+        return {"key": job["key"], "power_mw": printed(output, "power_mw", _folder / f"{name}.log")}
     if kind == "bias_pin":
         output = run_ngspice(_folder, name, bias_pin_deck(job["header"], job["netlists"], job["cell"],
                                                           job["vdd"], job["states"]))
-        return {"key": job["key"], "capacitance_ff": printed(output, "capacitance_ff")}
+        return {"key": job["key"], "capacitance_ff": printed(output, "capacitance_ff", _folder / f"{name}.log")}
     raise CharacteriseError(f"unknown job {kind}")
 
 

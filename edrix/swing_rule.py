@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from edrix import spice
+
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5  # V/K
 ZERO_CELSIUS = 273.15
 DEVICE = "npn13G2"
@@ -45,22 +47,6 @@ class Rule:
 
 # spice text
 
-def logical_lines(text, path):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise RuleError(f"{path}:{number}: continuation line with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
-        else:
-            lines.append((number, stripped))
-    return lines
-
-
 def read_text(path, what):
     path = Path(path)
     if not path.is_file():
@@ -92,7 +78,7 @@ def read_deck(path):
     text = read_text(path, "run deck")
     libraries = []
     temps = []
-    for number, line in logical_lines(text, path):
+    for number, line in spice.logical_lines(text, path, RuleError):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".lib" and len(words) >= 2 and Path(words[1].strip("'\"")).name == CORNER_LIBRARY:
@@ -138,7 +124,7 @@ def read_section(corner_library, section):
     text = read_text(corner_library, "hbt corner library")
     body = None
     current = None
-    for number, line in logical_lines(text, corner_library):
+    for number, line in spice.logical_lines(text, corner_library, RuleError):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".lib" and len(words) == 2:
@@ -176,7 +162,7 @@ def read_card(path):
     inside = False
     found = False
     fields = {}
-    for number, line in logical_lines(text, path):
+    for number, line in spice.logical_lines(text, path, RuleError):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -5,7 +5,6 @@ import os
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import threading
 import tomllib
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from edrix import template
+from edrix import spice, template
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "cml.toml"
@@ -33,13 +32,6 @@ POINTS_PER_PERIOD = 200
 WORKERS = 2
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NGSPICE_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
-    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-    r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit|"
-    r"could not find a valid modelname|unknown subckt",
-    re.MULTILINE,
-)
 
 
 class ToggleError(Exception):
@@ -147,23 +139,14 @@ def run_ngspice(folder: Path, deck: str, name: str) -> dict:
     spiceinit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if spiceinit.is_file():
         shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / f"{name}.sp").write_text(deck)
-    wave = folder / "wave.txt"
-    wave.unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, PDK="ihp-sg13g2"))
-    except FileNotFoundError as error:
-        raise ToggleError("ngspice is not on the PATH") from error
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    return read_output(output, wave, done.returncode, folder / f"{name}.log")
+    output, returncode = spice.run_batch(folder, name, deck, ["wave.txt"], ToggleError)
+    return read_output(output, folder / "wave.txt", returncode, folder / f"{name}.log")
 
 
 def read_output(output: str, wave: Path, returncode: int, log: Path) -> dict:
-    error = NGSPICE_ERROR.search(output)
-    if returncode != 0 or error:
-        said = error.group(0).strip() if error else f"exit {returncode}"
+    errors = spice.error_lines(output)
+    if returncode != 0 or errors:
+        said = errors[0][:120] if errors else f"exit {returncode}"
         raise ToggleError(f"ngspice failed ({said}), see {log}")
     figures = {}
     for name in ("dc_high", "dc_low"):

@@ -9,14 +9,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from edrix import spice  # noqa: E402
+
 CELL = "cml_buf_1"
 PORTS = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
 REPORTED_NETS = ["Y", "Y_N", "A", "common"]
 MAX_NGSPICE = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|measure .* failed|"
-                           r"no such vector|Unable to open", re.IGNORECASE | re.MULTILINE)
 
 
 class ExtractionError(Exception):
@@ -57,13 +59,7 @@ def read_text(path: Path) -> str:
 
 def subckt_lines(text: str, origin: str) -> tuple[list, list]:
     """Header words and body lines of .subckt cml_buf_1, continuation lines joined."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            joined.append(line)
+    joined = [line for _, line in spice.logical_lines(text, origin, ExtractionError)]
     start = next((i for i, line in enumerate(joined) if re.match(rf"\.subckt\s+{CELL}\b", line, re.I)), None)
     if start is None:
         raise ExtractionError(f"{origin}: no .subckt {CELL}")
@@ -196,15 +192,10 @@ def replace_cell(cells_text: str, netlist: str) -> str:
 
 def delays(log: str, origin: str) -> dict:
     """Rise and fall delay from a delay bench's output."""
-    if NGSPICE_ERROR.search(log):
-        raise ExtractionError(f"{origin}: ngspice reported an error")
-    figures = {}
-    for name in ("rise_delay_ps", "fall_delay_ps"):
-        found = re.findall(rf"^{name} = ({NUMBER})\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise ExtractionError(f"{origin}: expected one '{name} = number', found {len(found)}")
-        figures[name.split("_")[0]] = float(found[0])
-    return figures
+    if errors := spice.error_lines(log):
+        raise ExtractionError(f"{origin}: ngspice reported an error: {errors[0][:120]}")
+    figures = spice.read_figures(log, {"rise_delay_ps": 1, "fall_delay_ps": 1}, origin, ExtractionError)
+    return {"rise": figures["rise_delay_ps"][0], "fall": figures["fall_delay_ps"][0]}
 
 
 def worst(figures: dict) -> tuple[str, float]:
@@ -216,17 +207,11 @@ def run_deck(folder: Path, deck: str, cells: str) -> dict:
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "run.sp").write_text(deck)
     (folder / "cells.spice").write_text(cells)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
-                              capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ExtractionError(f"ngspice did not run in {folder}: {error}") from error
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    output, returncode = spice.run_batch(folder, "run", deck, error=ExtractionError)
+    if returncode != 0:
         raise ExtractionError(f"ngspice failed in {folder}, see run.log")
-    return delays(done.stdout, str(folder / "run.log"))
+    return delays(output, str(folder / "run.log"))
 
 
 def extract(kpex: Path, gds: Path, schematic: Path, out: Path) -> Path:
@@ -235,8 +220,8 @@ def extract(kpex: Path, gds: Path, schematic: Path, out: Path) -> Path:
                "--schematic", str(schematic.resolve()), "--cell", CELL, "--2.5D", "--threads", "1",
                "--out-dir", str(run.resolve())]
     try:
-        done = subprocess.run(command, cwd=out, capture_output=True, text=True, timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        done = subprocess.run(command, cwd=out, capture_output=True, text=True)
+    except OSError as error:
         raise ExtractionError(f"klayout-pex did not run: {error}") from error
     (out / "kpex.log").write_text(done.stdout + done.stderr)
     netlist = run / f"{CELL}__{CELL}" / f"{CELL}_k25d_pex_netlist.spice"

@@ -271,7 +271,9 @@ HAND_PAIR_VBC_MV = 382
 
 
 def kit_header(folder):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the hand check cannot find the IHP SG13G2 models")
+    root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     models = root / "models"
     if not (models / "cornerHBT.lib").is_file():
         pytest.fail(f"no IHP SG13G2 models under {models}, so the hand check cannot run")
@@ -296,3 +298,9 @@ def test_hand_check_at_tt(tmp_path):
     rows = {(row[1], row[3]): row for row in (line.split(",") for line in (tmp_path / "headroom.csv").read_text().splitlines())}
     assert float(rows["Xq_tail", "vce_max_v"][4]) == pytest.approx(HAND_TAIL_VCE, abs=0.03)
     assert float(rows["Xq_a", "vbc_max_mv"][4]) == pytest.approx(HAND_PAIR_VBC_MV, abs=15)
+
+
+def test_hand_check_needs_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(pytest.fail.Exception, match="PDK_ROOT is not set"):
+        kit_header(tmp_path)

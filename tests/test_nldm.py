@@ -7,8 +7,14 @@ from edrix import nldm
 from edrix.nldm import LibertyError
 
 CASES = Path(__file__).parent / "cases" / "nldm"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the kit's Liberty folder is not under PDK_ROOT")
+
+
+@pytest.fixture
+def kit():
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set, so the kit's Liberty files cannot be read"
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    assert folder.is_dir(), f"no kit Liberty folder {folder}"
+    return folder
 
 
 # the kit's sg13g2_buf_1, against numbers read by hand from the files
@@ -22,9 +28,8 @@ needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the kit's Liberty folde
 #   slow 1.08 V 125 C: cell_leakage_power 531.712, pin A 0.00211528, cell_rise row 4 0.189508 and 0.295459:
 #     share 0.00111528 / 0.0224 = 0.0497893, 0.189508 + 0.0497893 * 0.105951 = 0.1947832 ns
 
-@needs_kit
-def test_kit_buffer_at_typical():
-    library = nldm.read(KIT / "sg13g2_stdcell_typ_1p20V_25C.lib")
+def test_kit_buffer_at_typical(kit):
+    library = nldm.read(kit / "sg13g2_stdcell_typ_1p20V_25C.lib")
     cell = library.cell("sg13g2_buf_1")
     load = cell.capacitance("A")
 
@@ -38,9 +43,8 @@ def test_kit_buffer_at_typical():
         == pytest.approx(0.1965318e-9, rel=1e-6)
 
 
-@needs_kit
-def test_kit_buffer_at_slow():
-    cell = nldm.read(KIT / "sg13g2_stdcell_slow_1p08V_125C.lib").cell("sg13g2_buf_1")
+def test_kit_buffer_at_slow(kit):
+    cell = nldm.read(kit / "sg13g2_stdcell_slow_1p08V_125C.lib").cell("sg13g2_buf_1")
     load = cell.capacitance("A")
 
     assert cell.leakage == pytest.approx(531.712e-12, rel=1e-9)

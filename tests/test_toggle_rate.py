@@ -9,7 +9,11 @@ from edrix import toggle_rate
 from edrix.toggle_rate import ToggleError
 
 CASES = Path(__file__).parent / "cases" / "toggle_rate"
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the PATH")
+
+
+@pytest.fixture
+def ngspice():
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
 
 
 def clock_wave(amplitudes, period=10e-12, points=200, offset=0.0):
@@ -156,8 +160,7 @@ def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
     assert "no netlist" in capsys.readouterr().err
 
 
-@needs_ngspice
-def test_ngspice_error_fails_the_run(tmp_path):
+def test_ngspice_error_fails_the_run(ngspice, tmp_path):
     deck = toggle_rate.toggle_deck("* broken", "", "x1 in in_n out out_n no_such_cell", 3.0, 20.0)
 
     with pytest.raises(ToggleError, match="ngspice failed"):
@@ -185,14 +188,12 @@ def test_hand_figure_of_the_stand_in():
     assert NINETY_GHZ == pytest.approx(16.981, abs=0.001)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("factor, expected", [(1.0, 0.9000), (2.0, 0.6268), (0.5, 0.9945)])
-def test_rc_stand_in_matches_the_hand_figure(tmp_path, factor, expected):
+def test_rc_stand_in_matches_the_hand_figure(ngspice, tmp_path, factor, expected):
     assert rc_share(tmp_path, NINETY_GHZ * factor) == pytest.approx(expected, abs=0.002)
 
 
-@needs_ngspice
-def test_search_on_the_rc_stand_in(tmp_path):
+def test_search_on_the_rc_stand_in(ngspice, tmp_path):
     # 10 to 30 GHz in 7 steps leaves 20 / 128 = 0.156 GHz, so the highest pass lies within one step below 16.981
     search = toggle_rate.bisect(lambda rate: rc_share(tmp_path, rate), 10, 30, 7, report=lambda line: None)
 
