@@ -1,7 +1,7 @@
 cml_buf_1 delay into one like load, 50 % to 50 % of each node's own swing
 * Three shaping buffers turn the source's straight ramp into a real CML edge at the DUT input.
-* With two, the single-ended rise and fall delays still swap up to 0.6 ps from stage to stage
-* (ss, rise 7.41 ps behind two and 6.77 ps behind three or more), so the third one is needed.
+* With xshape3 taken out of this deck, the ss run gives 7.41 ps rising and 6.51 ps falling,
+* against 6.76 ps and 6.66 ps as it stands, so the third one is needed.
 * The load buffer drives one more buffer, so the Miller charge on its input is the chain's.
 vcc vcc 0 {vdd}
 xbias vb vcc 0 cml_bias

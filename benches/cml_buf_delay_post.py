@@ -19,7 +19,7 @@ EDGES = 2
 
 def read_delays(path):
     """The rising and falling edge's delay, in ps, as the deck printed them."""
-    text = swing_rule.read_text(path, "simulator output")
+    text = spice.read_text(path, "simulator output", RuleError)
     figures = spice.read_figures(text, {DELAY: EDGES}, path, RuleError, lambda value: 0 < value < math.inf,
                                  "a positive delay")
     return figures[DELAY]
@@ -39,8 +39,7 @@ def gate_estimate(folder):
     # the HBT section and temperature as the run used them
     deck = swing_rule.read_deck(folder / "run.sp")
     temp_c = swing_rule.run_temperature(deck)
-    _, includes = swing_rule.read_section(deck.corner_library, deck.section)
-    card = swing_rule.card_of_section(includes)
+    _, card = swing_rule.read_kit(deck.corner_library, deck.section)
 
     cells = folder / "cells.spice"
     nx = pair_nx(cells)

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from edrix import spice  # noqa: E402
-from edrix.swing_rule import RuleError, read_text, rule_of_deck  # noqa: E402
+from edrix.swing_rule import RuleError, rule_of_deck  # noqa: E402
 
 CELL = "cml_buf_1"
 PAIR = ("xq_a", "xq_a_n")
@@ -17,26 +17,27 @@ EXPECTED = {"tail_ma": 2, "swing_y_mv": 1, "swing_y_n_mv": 1}
 
 
 def read_figures(path):
-    return spice.read_figures(read_text(path, "simulator output"), EXPECTED, path, RuleError)
+    return spice.read_figures(spice.read_text(path, "simulator output", RuleError), EXPECTED, path, RuleError)
+
+
+def nx_values(words):
+    return [word.split("=", 1)[1] for word in words if word.lower().startswith("nx=")]
 
 
 def pair_nx(path):
     """Nx of the switching pair of cml_buf_1, which both transistors must share."""
-    text = read_text(path, "cell netlist")
-    inside = False
-    seen = {}
-    for number, line in spice.logical_lines(text, path, RuleError):
+    # a garbled Nx on the pair gets its own message ahead of parse_element's
+    def element(number, line, error):
         words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == CELL
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword in PAIR:
-            nx = [word.split("=", 1)[1] for word in words if word.lower().startswith("nx=")]
-            if len(nx) != 1 or not nx[0].isdigit():
-                raise RuleError(f"{path}:{number}: can't read Nx of {words[0]}")
-            seen[keyword] = int(nx[0])
+        nx = nx_values(words)
+        if words[0].lower() in PAIR and (len(nx) != 1 or not nx[0].isdigit()):
+            raise error(f"{path}:{number}: can't read Nx of {words[0]}")
+        return spice.parse_element(number, line, error)
+
+    cells = spice.read_cells(spice.read_text(path, "cell netlist", RuleError), error=RuleError, element=element)
+    devices = cells[CELL].elements if CELL in cells else []
+    seen = {device.name.lower(): int(nx_values(device.parameters)[0]) for device in devices
+            if device.name.lower() in PAIR}
     missing = [name for name in PAIR if name not in seen]
     if missing:
         raise RuleError(f"{path} has no {' or '.join(missing)} in {CELL}")

@@ -271,7 +271,7 @@ Three more benches hold the electrical standard of every gate. Each runs on the 
      - three cml_buf_1 shape the edge into the measured buffer, which drives one like load. Its post script prints the time-constant estimate of ``edrix/time_constant.py`` beside the simulated delay, and no row reads it.
      - buf_delay_ps for the rising and the falling output, for buffer_delay and its stretch row
 
-With two shaping buffers the rising and falling delays at ss still differ by 0.6 ps from stage to stage, so the bench uses three. The planted fault ``load_lengthened`` makes one load of cml_buf_1 20 % longer in its source, and the swing bench then reads a balance of 72.7 mV at tt and 73.3 mV at ss (the faults check of ``signoff run signoff/cml.toml`` in CI at this state), so swing_balance fails as the plan expects.
+Behind only two shaping buffers the rising and falling delays at ss still swap from stage to stage, so the bench uses three (see the deck's header). The planted fault ``load_lengthened`` makes one load of cml_buf_1 20 % longer in its source, and the swing bench then reads a balance of 72.7 mV at tt and 73.3 mV at ss (the faults check of ``signoff run signoff/cml.toml`` in CI at this state), so swing_balance fails as the plan expects.
 
 Timing views
 ------------
@@ -294,7 +294,7 @@ The input is a straight ramp between the pin's two levels of ``signoff/cml.toml`
    * - cell_leakage_power
      - VCC times the current of the cell's own VCC source in each input state, without the bias cell
 
-The Verilog delays are the typical tables at the middle transition (8 ps) and a load of one A input. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours, within the check's factor of 1.35. We integrate for 300 ps after the edge so that the base current has settled. At ss, 8 % of the charge still arrives later than 7 ps after the input ramp ends.
+The Verilog delays are the typical tables at the middle transition (8 ps) and a load of one A input. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours (7.83 fF against 7.48 fF to 7.52 fF at tt, 9.08 fF against 8.20 fF at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state), within the check's factor of 1.35. We integrate for 300 ps after the edge, so that the charge includes the base current's slow settling.
 
 The cell's static power is its own VCC current, about the tail current, times VCC. signoff's arcs check counts every source of its deck, the bias cell of the fixture included, so its leakage items stand in ``signoff/pending`` with a ``tool:`` reason. ``tests/test_characterise.py`` holds our figure to VCC times the tail current of the bias bench instead.
 

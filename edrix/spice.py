@@ -18,6 +18,8 @@ NGSPICE_ERROR = re.compile(
 )
 ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 # fewest positional words of each element that can hold a device, its name included
 POSITIONAL = {"x": 3, "m": 6, "q": 5, "d": 4, "r": 4, "c": 4, "l": 4}
@@ -44,6 +46,28 @@ class Subckt:
     name: str
     ports: list
     elements: list = field(default_factory=list)
+
+
+# files and numbers
+
+def read_text(path, what, error=SpiceError):
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"cannot read {what}: {path} does not exist")
+    try:
+        return path.read_text(encoding="latin-1")
+    except OSError as problem:
+        raise error(f"cannot read {what} {path}: {problem.strerror}") from None
+
+
+def spice_number(token, error=SpiceError, unit=False):
+    """A number with an optional scale suffix, such as 0.8f or 3meg. With unit, letters after the suffix
+    (10kohm) are passed over, as ngspice does."""
+    pattern = rf"({NUMBER})(meg|[tgkmunpfa])?" + ("[a-z]*" if unit else "")
+    match = re.fullmatch(pattern, token.strip().lower())
+    if not match:
+        raise error(f"not a number: {token}")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
 # netlists
@@ -92,9 +116,10 @@ def parse_element(number, line, error=SpiceError):
     return Element(words[0], nodes, words[len(nodes) + 1], words[len(nodes) + 2:])
 
 
-def read_cells(text, kinds=None, error=SpiceError):
+def read_cells(text, kinds=None, error=SpiceError, element=parse_element):
     """Every subckt of a netlist by lower-case name. ngspice keeps the first of two definitions, and so do we.
-    With kinds, an element whose letter is not among them is an unreadable line."""
+    With kinds, an element whose letter is not among them is an unreadable line. element reads each element
+    line, so that a tool can check its own lines with its own messages before parse_element."""
     cells, current = {}, None
     for number, line in logical_lines(text, error=error):
         words = line.split()
@@ -107,7 +132,7 @@ def read_cells(text, kinds=None, error=SpiceError):
         elif keyword == ".end" and current is None:
             break
         elif current is not None and not keyword.startswith(".") and (kinds is None or keyword[0] in kinds):
-            current.elements.append(parse_element(number, line, error))
+            current.elements.append(element(number, line, error))
         else:
             raise error(f"line {number}: can't read '{line[:80]}'")
     if current is not None:

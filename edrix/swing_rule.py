@@ -1,31 +1,20 @@
 """Minimum CML swing, 6kT/q + 6*Io*Rex, from the kit's npn13G2 model card."""
 import argparse
-import ast
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from edrix import spice
+from edrix import hbt, spice
+from edrix.hbt import CORNER_LIBRARY, DEVICE, KIT_MODELS
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5  # V/K
 ZERO_CELSIUS = 273.15
-DEVICE = "npn13G2"
-CORNER_LIBRARY = "cornerHBT.lib"
-KIT_MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
 
 
 class RuleError(Exception):
     pass
-
-
-@dataclass
-class Card:
-    path: Path
-    re_expression: str
-    xre: float
-    tnom_c: float
 
 
 @dataclass
@@ -45,20 +34,10 @@ class Rule:
         return self.thermal_mv + self.resistive_mv
 
 
-# spice text
-
-def read_text(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{what} {path} does not exist")
-    try:
-        return path.read_text(encoding="latin-1")
-    except OSError as error:
-        raise RuleError(f"can't read {what} {path}: {error}") from None
-
+# numbers
 
 def parse_number(text, where):
-    match = re.fullmatch(r"'?\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*'?", text.strip())
+    match = re.fullmatch(rf"'?\s*({spice.NUMBER})\s*'?", text.strip())
     if not match:
         raise RuleError(f"{where}: '{text}' is not a plain number")
     return float(match.group(1))
@@ -75,7 +54,7 @@ class Deck:
 
 
 def read_deck(path):
-    text = read_text(path, "run deck")
+    text = spice.read_text(path, "run deck", RuleError)
     libraries = []
     temps = []
     for number, line in spice.logical_lines(text, path, RuleError):
@@ -116,123 +95,18 @@ def run_temperature(deck):
     return deck.temp_c if deck.temp_c is not None else environment
 
 
-# cornerHBT.lib section
+# kit
 
-def read_section(corner_library, section):
-    """vbic_re of one section and the model files that it includes."""
-    corner_library = Path(corner_library)
-    text = read_text(corner_library, "hbt corner library")
-    body = None
-    current = None
-    for number, line in spice.logical_lines(text, corner_library, RuleError):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".lib" and len(words) == 2:
-            current = [] if words[1].lower() == section.lower() else None
-            if current is not None:
-                body = current
-        elif keyword == ".endl":
-            current = None
-        elif current is not None:
-            current.append((number, line))
-    if body is None:
-        raise RuleError(f"{corner_library} has no section {section}")
-
-    vbic_re = None
-    includes = []
-    for number, line in body:
-        words = line.split()
-        if words[0].lower() == ".include" and len(words) == 2:
-            includes.append(corner_library.parent / words[1].strip("'\""))
-        elif words[0].lower() == ".param":
-            for name, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line[len(words[0]):]):
-                if name.lower() == "vbic_re":
-                    vbic_re = parse_number(value, f"{corner_library}:{number}")
-    if vbic_re is None:
+def read_kit(corner_library, section):
+    """vbic_re of a cornerHBT.lib section and the npn13G2 card that the section includes."""
+    found = hbt.read_section(corner_library, section, RuleError)
+    if "vbic_re" not in found.parameters:
         raise RuleError(f"section {section} of {corner_library} sets no vbic_re")
-    if not includes:
-        raise RuleError(f"section {section} of {corner_library} includes no model file")
-    return vbic_re, includes
-
-
-# npn13G2 model card
-
-def read_card(path):
-    text = read_text(path, "hbt model file")
-    inside = False
-    found = False
-    fields = {}
-    for number, line in spice.logical_lines(text, path, RuleError):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == DEVICE.lower()
-            found = found or inside
-        elif keyword == ".ends":
-            if inside:
-                inside = False
-                break
-        elif inside and keyword == ".model":
-            for name, value in re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s=]+)", line):
-                fields[name.lower()] = (number, value)
-    if not found:
-        raise RuleError(f"{path} has no .subckt {DEVICE}")
-    if inside:
-        raise RuleError(f"{path} ends inside .subckt {DEVICE}, so the card is cut short")
+    card = hbt.card_of_section(found, RuleError)
     for name in ("re", "xre", "tnom"):
-        if name not in fields:
-            raise RuleError(f"the {DEVICE} model in {path} has no {name}")
-
-    number, expression = fields["re"]
-    return Card(
-        path=Path(path),
-        re_expression=expression.strip("'"),
-        xre=parse_number(fields["xre"][1], f"{path}:{fields['xre'][0]}"),
-        tnom_c=parse_number(fields["tnom"][1], f"{path}:{fields['tnom'][0]}"),
-    )
-
-
-def card_of_section(includes):
-    """The card in the first included file that defines npn13G2."""
-    for path in includes:
-        text = read_text(path, "hbt model file")
-        if re.search(rf"^\s*\.subckt\s+{DEVICE}\s", text, re.MULTILINE | re.IGNORECASE):
-            return read_card(path)
-    names = ", ".join(str(path) for path in includes)
-    raise RuleError(f"none of {names} defines .subckt {DEVICE}")
-
-
-# re expression
-
-OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
-             ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
-
-
-def evaluate(expression, names):
-    """Arithmetic on numbers and the given names, as the kit writes re."""
-    try:
-        tree = ast.parse(expression, mode="eval")
-    except SyntaxError:
-        raise RuleError(f"can't parse the re expression '{expression}'") from None
-
-    def value(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id not in names:
-                raise RuleError(f"the re expression '{expression}' uses {node.id}, which the tool does not know")
-            return float(names[node.id])
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            inner = value(node.operand)
-            return -inner if isinstance(node.op, ast.USub) else inner
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            try:
-                return OPERATORS[type(node.op)](value(node.left), value(node.right))
-            except ZeroDivisionError:
-                raise RuleError(f"the re expression '{expression}' divides by zero") from None
-        raise RuleError(f"can't evaluate '{ast.unparse(node)}' in the re expression '{expression}'")
-
-    return value(tree.body)
+        if name not in card.entries:
+            raise RuleError(f"the {DEVICE} model in {card.path} has no {name}")
+    return found.parameters["vbic_re"], card
 
 
 # rule
@@ -243,11 +117,11 @@ def thermal_voltage(temp_c):
 
 def emitter_resistance(card, nx, vbic_re, temp_c):
     """re at Tnom and Rex at temp_c, in ohms."""
-    at_tnom = evaluate(card.re_expression, {"Nx": nx, "vbic_re": vbic_re})
+    at_tnom = card.value("re", {"Nx": nx, "vbic_re": vbic_re}, RuleError)
     if at_tnom <= 0:
         raise RuleError(f"re of {card.path} is {at_tnom:g} ohm at Nx={nx}")
-    ratio = (temp_c + ZERO_CELSIUS) / (card.tnom_c + ZERO_CELSIUS)
-    return at_tnom, at_tnom * ratio ** card.xre
+    ratio = (temp_c + ZERO_CELSIUS) / (card.value("tnom", {}, RuleError) + ZERO_CELSIUS)
+    return at_tnom, at_tnom * ratio ** card.value("xre", {}, RuleError)
 
 
 def swing_rule(card, section, vbic_re, nx, temp_c, tail_ma):
@@ -264,14 +138,12 @@ def swing_rule(card, section, vbic_re, nx, temp_c, tail_ma):
 def rule_of_deck(deck_path, nx, tail_ma):
     deck = read_deck(deck_path)
     temp_c = run_temperature(deck)
-    vbic_re, includes = read_section(deck.corner_library, deck.section)
-    card = card_of_section(includes)
+    vbic_re, card = read_kit(deck.corner_library, deck.section)
     return swing_rule(card, deck.section, vbic_re, nx, temp_c, tail_ma)
 
 
 def rule_of_kit(kit_models, section, nx, temp_c, tail_ma):
-    vbic_re, includes = read_section(Path(kit_models) / CORNER_LIBRARY, section)
-    card = card_of_section(includes)
+    vbic_re, card = read_kit(Path(kit_models) / CORNER_LIBRARY, section)
     return swing_rule(card, section, vbic_re, nx, temp_c, tail_ma)
 
 

@@ -1,104 +1,21 @@
 """Method-of-time-constants 2T_gate of a single-level CML gate, beside a simulated delay."""
 import argparse
-import ast
 import math
-import operator
-import re
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from edrix import template
+from edrix import hbt, spice, template
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
-DEVICE = "npn13G2"
 IO = 0.7e-3
 SWING = 0.38
 
 
 class TimeConstantError(Exception):
     pass
-
-
-# expressions of the model card
-
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
-             ast.Div: operator.truediv, ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
-
-
-def evaluate(expression: str, names: dict) -> float:
-    """Value of a card expression such as '8.418E-15*(Nx*0.25)**0.975*vbic_cje'."""
-    lowered = {key.lower(): value for key, value in names.items()}
-
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id.lower() not in lowered:
-                raise TimeConstantError(f"unknown name '{node.id}' in '{expression}'")
-            return lowered[node.id.lower()]
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.operand))
-        raise TimeConstantError(f"cannot evaluate '{expression}'")
-
-    # SPICE writes '.00E-04', which Python reads as it is, and never uses '^' for powers
-    try:
-        tree = ast.parse(expression.strip().strip("'\"{}"), mode="eval")
-    except SyntaxError:
-        raise TimeConstantError(f"cannot read the expression '{expression}'") from None
-    return walk(tree)
-
-
-def read_text(path: Path) -> str:
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise TimeConstantError(f"cannot read {path}: {error.strerror}") from error
-
-
-def card_entries(hbt_path: Path) -> dict:
-    """Every 'name = value' of the VBIC .model inside .subckt npn13G2, values as written."""
-    text = read_text(hbt_path)
-    body = re.search(rf"^\s*\.subckt\s+{DEVICE}\s.*?^\s*\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise TimeConstantError(f"{hbt_path}: no .subckt {DEVICE}")
-    lines = body.group(0).splitlines()
-    start = next((i for i, line in enumerate(lines) if re.match(r"\s*\.model\s+\S+\s+npn\b", line, re.I)), None)
-    if start is None:
-        raise TimeConstantError(f"{hbt_path}: no npn .model inside .subckt {DEVICE}")
-
-    entries = {}
-    for line in lines[start + 1:]:
-        stripped = line.strip()
-        if not stripped.startswith("+"):
-            break
-        match = re.fullmatch(r"\+\s*(\w+)\s*=\s*('[^']*'|\S+)\s*", stripped)
-        if not match:
-            raise TimeConstantError(f"{hbt_path}: cannot read the card line '{stripped}'")
-        entries[match.group(1).lower()] = match.group(2)
-    return entries
-
-
-def corner_factors(corner_path: Path, section: str) -> dict:
-    """The vbic_* scale factors of one .LIB section of cornerHBT.lib."""
-    text = read_text(corner_path)
-    match = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise TimeConstantError(f"{corner_path}: no section {section}")
-    factors = {}
-    for line in match.group(1).splitlines():
-        if not line.strip() or line.strip().startswith("*") or re.match(r"\s*\.include\s", line, re.I):
-            continue
-        found = re.fullmatch(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
-        if not found:
-            raise TimeConstantError(f"{corner_path}: cannot read '{line.strip()}' in {section}")
-        factors[found.group(1).lower()] = evaluate(found.group(2), {})
-    return factors
 
 
 # the HBT figures
@@ -143,20 +60,14 @@ class Transistor:
     tnom_c: float
 
 
-def card_value(entries: dict, name: str, names: dict, hbt_path: Path) -> float:
-    if name not in entries:
-        raise TimeConstantError(f"{hbt_path}: the {DEVICE} card has no parameter {name}")
-    return evaluate(entries[name], names)
-
-
 def read_transistor(hbt_path: Path, corner_path: Path, section: str, temp_c: float, nx: float,
                     io: float, swing: float, vcs: float) -> Transistor:
     """Large-signal HBT figures of a switching transistor that steers io over a swing."""
-    entries = card_entries(hbt_path)
-    names = dict(corner_factors(corner_path, section), nx=nx, temper=temp_c)
+    card = hbt.read_card(hbt_path, TimeConstantError)
+    names = dict(hbt.read_section(corner_path, section, TimeConstantError).parameters, nx=nx, temper=temp_c)
 
     def value(name):
-        return card_value(entries, name, names, hbt_path)
+        return card.value(name, names, TimeConstantError)
 
     # VBIC names: CJE/PE/ME/AJE B-E depletion, CBEO B-E overlap, CJC B-C intrinsic and CJEP B-C
     # extrinsic depletion (both with PC/MC/AJC), CBCO B-C overlap, CJCP S-C depletion (PS/MS/AJS),
@@ -189,31 +100,20 @@ def read_transistor(hbt_path: Path, corner_path: Path, section: str, temp_c: flo
 
 # wiring of the extracted cell
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def spice_number(token: str) -> float:
-    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpfa])?", token.strip().lower())
-    if not match:
-        raise TimeConstantError(f"not a number: {token}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
-
-
 def wiring_capacitors(netlist: Path, cell: str = "cml_buf_1") -> list:
     """(net, net, farad) of every capacitor in the cell's subcircuit."""
-    text = read_text(netlist)
-    body = re.search(rf"^\s*\.subckt\s+{cell}\b(.*?)^\s*\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
+    # a capacitor is its name, two nets and a value, and nothing else
+    def element(number, line, error):
+        if line[0] in "cC" and len(line.split()) != 4:
+            raise error(f"{netlist}: cannot read the capacitor '{line}'")
+        return spice.parse_element(number, line, error)
+
+    text = spice.read_text(netlist, "extracted netlist", TimeConstantError)
+    cells = spice.read_cells(text, error=TimeConstantError, element=element)
+    if cell.lower() not in cells:
         raise TimeConstantError(f"{netlist}: no .subckt {cell}")
-    found = []
-    for line in body.group(1).splitlines()[1:]:
-        words = line.split()
-        if not words or words[0][0].upper() != "C":
-            continue
-        if len(words) != 4:
-            raise TimeConstantError(f"{netlist}: cannot read the capacitor '{line.strip()}'")
-        found.append((words[1], words[2], spice_number(words[3])))
+    found = [(capacitor.nodes[0], capacitor.nodes[1], spice.spice_number(capacitor.model, TimeConstantError))
+             for capacitor in cells[cell.lower()].elements if capacitor.name[0] in "cC"]
     if not found:
         raise TimeConstantError(f"{netlist}: no wiring capacitors in {cell}")
     return found
@@ -349,14 +249,13 @@ def main(argv=None) -> int:
 
     try:
         if args.models is None:
-            import os
             if "PDK_ROOT" not in os.environ:
                 raise TimeConstantError("PDK_ROOT is not set and no --models folder was given")
-            args.models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+            args.models = Path(os.environ["PDK_ROOT"]) / hbt.KIT_MODELS
         if args.simulated_ps <= 0 or args.fanout < 1 or args.io_ma <= 0 or args.swing_mv <= 0:
             raise TimeConstantError("the simulated delay, fan-out, current and swing must be positive")
         section, temp_c, vcc = corner_setting(args.corner, args.limits)
-        result = estimate(args.models / "sg13g2_hbt_mod.lib", args.models / "cornerHBT.lib", section, temp_c, vcc,
+        result = estimate(args.models / hbt.MODEL_FILE, args.models / hbt.CORNER_LIBRARY, section, temp_c, vcc,
                           args.extracted, args.nx, args.io_ma * 1e-3, args.swing_mv * 1e-3, args.fanout)
     except TimeConstantError as error:
         print(f"time_constant: {error}", file=sys.stderr)

@@ -15,9 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from edrix import template  # noqa: E402
+from edrix import hbt, spice, swing_rule, template  # noqa: E402
+from edrix.swing_rule import RuleError  # noqa: E402
 
-BOLTZMANN_OVER_Q = 8.617333262e-5
 DRAWN_MA = 0.7
 CURRENTS_MA = (0.6, 0.7, 0.8)
 SWITCH_NX = 1
@@ -58,21 +58,7 @@ class StudyError(Exception):
 def models_folder() -> Path:
     if "PDK_ROOT" not in os.environ:
         raise StudyError("PDK_ROOT is not set")
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-
-
-# swing rule
-
-@dataclass(frozen=True)
-class EmitterModel:
-    re: float
-    nx_exponent: float
-    xre: float
-    tnom: float
-    vbic_re: float
-
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    return Path(os.environ["PDK_ROOT"]) / hbt.KIT_MODELS
 
 
 def _read(path: Path) -> str:
@@ -82,69 +68,24 @@ def _read(path: Path) -> str:
         raise StudyError(f"cannot read {path}: {error.strerror}") from error
 
 
-def _model_value(text: str, name: str, pattern: str, path: Path):
-    lines = [line for line in text.splitlines() if re.match(rf"\+\s*{name}\s*=", line.strip(), re.IGNORECASE)]
-    if len(lines) != 1:
-        raise StudyError(f"{path}: expected one '{name} =' line in npn13G2, found {len(lines)}")
-    match = re.fullmatch(rf"\+\s*{name}\s*=\s*{pattern}\s*", lines[0].strip(), re.IGNORECASE)
-    if not match:
-        raise StudyError(f"{path}: cannot read '{lines[0].strip()}'")
-    return match.groups()
+# swing rule
+
+def read_kits() -> dict:
+    """vbic_re and the npn13G2 card of each corner's HBT section, from the kit's models."""
+    library = models_folder() / hbt.CORNER_LIBRARY
+    return {corner: swing_rule.read_kit(library, values["hbt"]) for corner, values in CORNERS.items()}
 
 
-def read_emitter_model(hbt_path: Path, corner_path: Path, corner_lib: str) -> EmitterModel:
-    text = _read(hbt_path)
-    body = re.search(r"^\.subckt\s+npn13G2\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise StudyError(f"{hbt_path}: no .subckt npn13G2")
-    body = body.group(0)
-    re_value, exponent = _model_value(body, "re", rf"'({NUMBER})\*\(4/Nx\)\*\*({NUMBER})\*vbic_re'", hbt_path)
-    (xre,) = _model_value(body, "xre", f"({NUMBER})", hbt_path)
-    (tnom,) = _model_value(body, "tnom", f"({NUMBER})", hbt_path)
-
-    text = _read(corner_path)
-    section = re.search(rf"^\.LIB\s+{corner_lib}\s*$(.*?)^\.ENDL", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not section:
-        raise StudyError(f"{corner_path}: no section {corner_lib}")
-    lines = [line for line in section.group(1).splitlines() if re.match(r"\.param\s+vbic_re\b", line.strip(), re.I)]
-    if len(lines) != 1:
-        raise StudyError(f"{corner_path}: expected one vbic_re in {corner_lib}, found {len(lines)}")
-    match = re.fullmatch(rf"\.param\s+vbic_re\s*=\s*({NUMBER})", lines[0].strip(), re.IGNORECASE)
-    if not match:
-        raise StudyError(f"{corner_path}: cannot read '{lines[0].strip()}'")
-
-    return EmitterModel(float(re_value), float(exponent), float(xre), float(tnom), float(match.group(1)))
-
-
-def kit_emitter_model(corner: str) -> EmitterModel:
-    folder = models_folder()
-    return read_emitter_model(folder / "sg13g2_hbt_mod.lib", folder / "cornerHBT.lib", CORNERS[corner]["hbt"])
-
-
-def emitter_resistance(model: EmitterModel, nx: int, temp_c: float) -> float:
-    kelvin = temp_c + 273.15
-    return model.re * (4 / nx) ** model.nx_exponent * model.vbic_re * (kelvin / (model.tnom + 273.15)) ** model.xre
-
-
-def thermal_term_mv(temp_c: float) -> float:
-    return 6 * BOLTZMANN_OVER_Q * (temp_c + 273.15) * 1e3
-
-
-def rule_minimum_mv(current_ma: float, model: EmitterModel, nx: int, temp_c: float) -> float:
-    return thermal_term_mv(temp_c) + 6 * current_ma * emitter_resistance(model, nx, temp_c)
+def rule_at(kits: dict, corner: str, current_ma: float) -> swing_rule.Rule:
+    """6kT/q + 6 Io Rex at the corner's temperature, with current_ma through each switching emitter."""
+    vbic_re, card = kits[corner]
+    return swing_rule.swing_rule(card, CORNERS[corner]["hbt"], vbic_re, SWITCH_NX, CORNERS[corner]["temp"],
+                                 current_ma)
 
 
 # resistor scaling
 
 KIT_RESISTORS = {"rppd", "rsil", "rhigh"}
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(token: str) -> float:
-    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", token.strip().lower())
-    if not match:
-        raise StudyError(f"not a number: {token}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
 
 
 @dataclass
@@ -179,9 +120,9 @@ def _parse_element(index: int, line: str) -> Element | None:
         return Element(index, name, positional[:-1], positional[-1].lower(), params, None)
     if kind == "R":
         if len(positional) >= 3:
-            value = spice_number(positional[2])
+            value = spice.spice_number(positional[2], StudyError, unit=True)
         elif "r" in {key.lower() for key in params}:
-            value = spice_number(next(v for k, v in params.items() if k.lower() == "r"))
+            value = spice.spice_number(next(v for k, v in params.items() if k.lower() == "r"), StudyError, unit=True)
         else:
             raise StudyError(f"resistor without a value: {line}")
         return Element(index, name, positional[:2], "", params, value)
@@ -292,7 +233,7 @@ def scale_resistors(text: str, factor: float, cell: str = "cml_buf_1") -> tuple[
             # end resistance's own temperature coefficient in proportion at every corner. Its body
             # capacitance scales with m too, by about 0.1 fF at 0.6 and 0.8 mA.
             key = next((k for k in element.params if k.lower() == "m"), None)
-            multiplier = spice_number(element.params[key]) if key else 1.0
+            multiplier = spice.spice_number(element.params[key], StudyError, unit=True) if key else 1.0
             kept = [token for token in tokens if not token.lower().startswith("m=")]
             rewritten[index] = " ".join(kept + [f"m={multiplier / factor:.8g}"])
         else:
@@ -486,7 +427,7 @@ def run_ngspice(folder: Path, deck: str) -> dict:
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
         raise StudyError(f"ngspice failed in {folder}, see run.log")
-    return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", done.stdout, re.M)}
+    return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({spice.NUMBER})\s*$", done.stdout, re.M)}
 
 
 @dataclass
@@ -537,7 +478,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        models = {corner: kit_emitter_model(corner) for corner in CORNERS}
+        kits = read_kits()
+        nominal = {corner: rule_at(kits, corner, DRAWN_MA) for corner in CORNERS}
         extracted = _read(args.extracted)
         _read(args.bias)
         args.out.mkdir(parents=True, exist_ok=True)
@@ -563,7 +505,9 @@ def main(argv=None) -> int:
                                          netlists[DRAWN_MA], args.bias.resolve()) for corner in CORNERS}
             results = [job.result() for job in jobs]
             ring_delays = {corner: job.result() for corner, job in rings.items()}
-    except StudyError as error:
+        at_tail = {(result.current_ma, result.corner): rule_at(kits, result.corner, result.tail_ma).rule_mv
+                   for result in results}
+    except (StudyError, RuleError) as error:
         print(f"current_density: {error}", file=sys.stderr)
         return 1
 
@@ -580,23 +524,20 @@ def main(argv=None) -> int:
     print(header)
     print("|---" * (header.count("|") - 1) + "|")
     for result in sorted(results, key=lambda r: (r.current_ma, list(CORNERS).index(r.corner))):
-        temp = CORNERS[result.corner]["temp"]
-        minimum = rule_minimum_mv(result.current_ma, models[result.corner], SWITCH_NX, temp)
+        minimum = rule_at(kits, result.corner, result.current_ma).rule_mv
         print(f"| {result.current_ma:.1f} | {result.corner} | {result.delay_ps:.2f} | {result.rise_ps:.2f} "
               f"| {result.fall_ps:.2f} | {result.swing_mv:.1f} | {result.tail_ma:.3f} | {minimum:.1f} "
               f"| {result.swing_mv - minimum:.1f} |")
     print()
     for corner in CORNERS:
-        model = models[corner]
-        temp = CORNERS[corner]["temp"]
-        print(f"{corner}: Rex {emitter_resistance(model, SWITCH_NX, temp):.2f} ohm at Nx = {SWITCH_NX}, "
-              f"6kT/q {thermal_term_mv(temp):.1f} mV, vbic_re {model.vbic_re:g}")
+        rule = nominal[corner]
+        print(f"{corner}: Rex {rule.rex_ohm:.2f} ohm at Nx = {SWITCH_NX}, 6kT/q {rule.thermal_mv:.1f} mV, "
+              f"vbic_re {rule.vbic_re:g}")
     for result in sorted(results, key=lambda r: (r.current_ma, list(CORNERS).index(r.corner))):
-        temp = CORNERS[result.corner]["temp"]
-        at_tail = rule_minimum_mv(result.tail_ma, models[result.corner], SWITCH_NX, temp)
         stages = " ".join(f"{delay:.2f}" for delay in result.stage_means_ps)
+        minimum = at_tail[(result.current_ma, result.corner)]
         print(f"{result.current_ma:.1f} mA {result.corner}: VB {result.vb_v:.4f} V, rule minimum at the measured "
-              f"tail {at_tail:.1f} mV, mean delay of stages 1 to {CHAIN_STAGES}: {stages} ps")
+              f"tail {minimum:.1f} mV, mean delay of stages 1 to {CHAIN_STAGES}: {stages} ps")
     for corner, ring in ring_delays.items():
         chain = next(r for r in results if r.corner == corner and r.current_ma == DRAWN_MA)
         print(f"0.7 mA {corner}: ring of {RING_STAGES} gives {ring:.2f} ps per stage (period / {2 * RING_STAGES}), "

@@ -17,8 +17,6 @@ CELL = "cml_buf_1"
 PORTS = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
 REPORTED_NETS = ["Y", "Y_N", "A", "common"]
 MAX_NGSPICE = 2
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class ExtractionError(Exception):
@@ -42,13 +40,6 @@ class Cell:
 
 
 # netlists
-
-def spice_number(token: str) -> float:
-    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpfa])?", token.strip().lower())
-    if not match:
-        raise ExtractionError(f"not a number: {token}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
-
 
 def read_text(path: Path) -> str:
     try:
@@ -91,10 +82,10 @@ def parse_cell(text: str, origin: str) -> Cell:
         kind = words[0][0].upper()
         if kind == "C" and len(positional) == 4:
             capacitors.append(Element(words[0], [plain_net(n) for n in positional[1:3]], "", parameters,
-                                      spice_number(positional[3])))
-        elif kind == "R" and len(positional) == 4 and re.fullmatch(NUMBER + r"[a-z]*", positional[3].lower()):
+                                      spice.spice_number(positional[3], ExtractionError)))
+        elif kind == "R" and len(positional) == 4 and re.fullmatch(spice.NUMBER + r"[a-z]*", positional[3].lower()):
             # Magic ties floating metal to ground through 1e15 ohm, which is no device
-            if spice_number(re.sub(r"(?<=\d)ohm$", "", positional[3].lower())) < 1e9:
+            if spice.spice_number(re.sub(r"(?<=\d)ohm$", "", positional[3].lower()), ExtractionError) < 1e9:
                 raise ExtractionError(f"{origin}: plain resistor '{line[:80]}' is not a tie")
         elif kind in "XQR" and len(positional) >= 4:
             devices.append(Element(words[0], [plain_net(n) for n in positional[1:-1]], positional[-1].lower(),
@@ -139,12 +130,18 @@ def name_devices(cell: Cell, origin: str) -> tuple[dict, dict]:
 def device_key(device: Element, nets: dict) -> tuple:
     """Model, nodes and size of a device, for comparing two extractions."""
     nodes = tuple(nets.get(node, node).lower() for node in device.nodes)
+
+    def number(name, default=None):
+        value = device.parameters.get(name, default)
+        if value is None:
+            raise ExtractionError(f"{device.name} has no {name}")
+        return spice.spice_number(value, ExtractionError)
+
     if device.model == "rppd":
-        size = (round(spice_number(device.parameters["w"]) * 1e9), round(spice_number(device.parameters["l"]) * 1e9),
-                int(spice_number(device.parameters.get("b", "0"))))
+        size = (round(number("w") * 1e9), round(number("l") * 1e9), int(number("b", "0")))
         nodes = (tuple(sorted(nodes[:2])), nodes[2])
     else:
-        size = (int(spice_number(next(v for k, v in device.parameters.items() if k == "nx"))),)
+        size = (int(number("nx")),)
     return device.model, nodes, size
 
 

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from edrix import hbt, swing_rule
+
 SCRIPT = Path(__file__).parents[1] / "review" / "current_density.py"
 CASES = Path(__file__).parent / "cases" / "current_density"
 
@@ -26,19 +28,18 @@ StudyError = density.StudyError
     ("ss", 32.2, 205.86, 341.0),
 ])
 def test_rule_minimum_matches_hand_figures(corner, rex, thermal, minimum):
-    model = density.kit_emitter_model(corner)
-    temp = density.CORNERS[corner]["temp"]
+    rule = density.rule_at(density.read_kits(), corner, 0.7)
 
-    assert density.emitter_resistance(model, 1, temp) == pytest.approx(rex, abs=0.05)
-    assert density.thermal_term_mv(temp) == pytest.approx(thermal, abs=0.05)
-    assert density.rule_minimum_mv(0.7, model, 1, temp) == pytest.approx(minimum, abs=0.5)
+    assert rule.rex_ohm == pytest.approx(rex, abs=0.05)
+    assert rule.thermal_mv == pytest.approx(thermal, abs=0.05)
+    assert rule.rule_mv == pytest.approx(minimum, abs=0.5)
 
 
 def test_rule_minimum_grows_with_current_at_ss():
-    model = density.kit_emitter_model("ss")
+    kits = density.read_kits()
 
     # 6 * 0.1 mA * 32.17 ohm = 19.3 mV per 0.1 mA per emitter
-    step = density.rule_minimum_mv(0.8, model, 1, 125) - density.rule_minimum_mv(0.7, model, 1, 125)
+    step = density.rule_at(kits, "ss", 0.8).rule_mv - density.rule_at(kits, "ss", 0.7).rule_mv
     assert step == pytest.approx(19.3, abs=0.1)
 
 
@@ -48,37 +49,43 @@ def test_rule_minimum_grows_with_current_at_ss():
 #   wcs at 125 C, Nx = 1: 5 * 4 * 1.5 * (398.15 / 300.15)^-0.5 = 26.048 ohm
 #   typ at 25 C, Nx = 2: 20.067 / 2 = 10.033 ohm
 
-def test_reader_takes_npn13g2_and_not_its_neighbours():
-    typical = density.read_emitter_model(CASES / "hbt_small.lib", CASES / "corner_small.lib", "hbt_typ")
-    worst = density.read_emitter_model(CASES / "hbt_small.lib", CASES / "corner_small.lib", "hbt_wcs")
+def vbic_re(section):
+    return hbt.read_section(CASES / "corner_small.lib", section, StudyError).parameters["vbic_re"]
 
-    assert (typical.re, typical.xre, typical.tnom, typical.vbic_re) == (5.0, -0.5, 27.0, 1.0)
-    assert worst.vbic_re == 1.5
-    assert density.emitter_resistance(typical, 1, 25) == pytest.approx(20.067, abs=0.001)
-    assert density.emitter_resistance(worst, 1, 125) == pytest.approx(26.048, abs=0.001)
-    assert density.emitter_resistance(typical, 2, 25) == pytest.approx(10.033, abs=0.001)
+
+def test_reader_takes_npn13g2_and_not_its_neighbours():
+    card = hbt.read_card(CASES / "hbt_small.lib", StudyError)
+    typical, worst = vbic_re("hbt_typ"), vbic_re("hbt_wcs")
+
+    re_at_four = card.value("re", {"Nx": 4, "vbic_re": 1}, StudyError)
+    assert (re_at_four, card.value("xre", {}, StudyError), card.value("tnom", {}, StudyError), typical) == \
+        (5.0, -0.5, 27.0, 1.0)
+    assert worst == 1.5
+    assert swing_rule.emitter_resistance(card, 1, typical, 25)[1] == pytest.approx(20.067, abs=0.001)
+    assert swing_rule.emitter_resistance(card, 1, worst, 125)[1] == pytest.approx(26.048, abs=0.001)
+    assert swing_rule.emitter_resistance(card, 2, typical, 25)[1] == pytest.approx(10.033, abs=0.001)
 
 
 def test_reader_refuses_a_missing_file():
     with pytest.raises(StudyError, match="cannot read"):
-        density.read_emitter_model(CASES / "no_such.lib", CASES / "corner_small.lib", "hbt_typ")
+        hbt.read_card(CASES / "no_such.lib", StudyError)
     with pytest.raises(StudyError, match="cannot read"):
-        density.read_emitter_model(CASES / "hbt_small.lib", CASES / "no_such.lib", "hbt_typ")
+        hbt.read_section(CASES / "no_such.lib", "hbt_typ", StudyError)
 
 
 def test_reader_refuses_a_garbled_re_line():
     with pytest.raises(StudyError, match="cannot read"):
-        density.read_emitter_model(CASES / "hbt_garbled.lib", CASES / "corner_small.lib", "hbt_typ")
+        hbt.read_card(CASES / "hbt_garbled.lib", StudyError)
 
 
 def test_reader_refuses_a_garbled_vbic_re():
     with pytest.raises(StudyError, match="cannot read"):
-        density.read_emitter_model(CASES / "hbt_small.lib", CASES / "corner_garbled.lib", "hbt_wcs")
+        hbt.read_section(CASES / "corner_garbled.lib", "hbt_wcs", StudyError)
 
 
 def test_reader_refuses_a_missing_corner():
     with pytest.raises(StudyError, match="no section hbt_bcs"):
-        density.read_emitter_model(CASES / "hbt_small.lib", CASES / "corner_small.lib", "hbt_bcs")
+        hbt.read_section(CASES / "corner_small.lib", "hbt_bcs", StudyError)
 
 
 # delay measurement on chain_waveform.txt

@@ -122,6 +122,44 @@ def test_first_definition_wins():
     assert spice.read_cells(text)["cell"].elements[0].name == "R1"
 
 
+def test_own_element_reader_sees_every_element_line():
+    def element(number, line, error):
+        if line.startswith("Cload"):
+            raise error(f"line {number}: no capacitors here")
+        return spice.parse_element(number, line, error)
+
+    with pytest.raises(BenchError, match="line 12: no capacitors here"):
+        spice.read_cells((CASES / "cells.spice").read_text(), error=BenchError, element=element)
+
+
+def test_missing_text_file(tmp_path):
+    with pytest.raises(BenchError, match=f"cannot read run deck: {tmp_path / 'run.sp'} does not exist"):
+        spice.read_text(tmp_path / "run.sp", "run deck", BenchError)
+
+
+# numbers with scale suffixes
+
+@pytest.mark.parametrize("token, value", [
+    ("545", 545.0), ("1.5k", 1.5e3), ("3MEG", 3e6), ("0.8f", 0.8e-15), ("2u", 2e-6), (".5p", 0.5e-12),
+    ("1e-15", 1e-15), ("6a", 6e-18), ("-2m", -2e-3),
+])
+def test_spice_number(token, value):
+    assert spice.spice_number(token) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("token", ["10kohm", "1,5", "f", "1.5.2", ""])
+def test_garbled_spice_number(token):
+    with pytest.raises(BenchError, match="not a number"):
+        spice.spice_number(token, BenchError)
+
+
+def test_spice_number_with_a_unit():
+    # 10kohm is 10 k, and the m of 1mohm is milli, not mega
+    assert spice.spice_number("10kohm", unit=True) == 1e4
+    assert spice.spice_number("1mohm", unit=True) == 1e-3
+    assert spice.spice_number("2megohm", unit=True) == 2e6
+
+
 # ngspice error lines, one for each part of the pattern
 
 @pytest.mark.parametrize("line", [

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from edrix import swing_rule
+from edrix import hbt, swing_rule
 from edrix.swing_rule import RuleError
 
 ROOT = Path(__file__).parents[1]
@@ -110,9 +110,9 @@ def test_garbled_card_fails_on_the_command_line():
 
 def test_bad_expression_is_refused():
     with pytest.raises(RuleError, match="can't parse"):
-        swing_rule.evaluate("7.13*(4/Nx", {"Nx": 1})
+        hbt.evaluate("7.13*(4/Nx", {"Nx": 1}, RuleError)
     with pytest.raises(RuleError, match="can't evaluate"):
-        swing_rule.evaluate("__import__('os')", {"Nx": 1})
+        hbt.evaluate("__import__('os')", {"Nx": 1}, RuleError)
 
 
 # the kit's own card

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from edrix import time_constant
+from edrix import hbt, time_constant
 from edrix.time_constant import Junction, TimeConstantError
 
 CASES = Path(__file__).parent / "cases" / "time_constant"
@@ -199,6 +199,6 @@ def test_simulated_delay_must_be_positive(capsys, flat_models):
 
 def test_expression_refuses_calls():
     with pytest.raises(TimeConstantError):
-        time_constant.evaluate("__import__('os')", {})
-    assert time_constant.evaluate("'2*(Nx*0.25)**2'", {"Nx": 2}) == pytest.approx(0.5)
-    assert math.isclose(time_constant.evaluate(".00E-04", {}), 0.0)
+        hbt.evaluate("__import__('os')", {}, TimeConstantError)
+    assert hbt.evaluate("'2*(Nx*0.25)**2'", {"Nx": 2}, TimeConstantError) == pytest.approx(0.5)
+    assert math.isclose(hbt.evaluate(".00E-04", {}, TimeConstantError), 0.0)
