@@ -1,8 +1,8 @@
-cml_bias VB after VCC steps from 2.85 V to 3.15 V and back in 10 ns
+cml_bias VB after VCC steps from 3.135 V to 3.465 V and back in 10 ns
 * one buffer and 31 more on VB, the most that one bias cell feeds
 * The 31 load buffers are separate instances. An m=31 on one instance would multiply only its
 * resistors, because the kit's npn13G2 subcircuit fixes m=1 on its transistor.
-vcc vcc 0 pwl(0 2.85 2u 2.85 2.01u 3.15 4u 3.15 4.01u 2.85 6u 2.85)
+vcc vcc 0 pwl(0 3.135 2u 3.135 2.01u 3.465 4u 3.465 4.01u 3.135 6u 3.135)
 xbias vb vcc 0 cml_bias
 ba a 0 v = v(vcc)
 ban a_n 0 v = v(vcc) - 0.38

@@ -118,9 +118,9 @@ cml_bias
 
 The bias cell makes VB for one row of at most 32 x1 tails. Its tail current must not follow VCC, so it is set by a bandgap-style loop and not by a resistor from VCC.
 
-The core is a Widlar pair. q_core is diode-connected and fed from VB through r_core, and q_delta shares its base and has r_delta in its emitters, so the current in q_delta is ΔVbe over r_delta and rises with temperature. r_ctat takes Vbe over its value from the sense node and falls with temperature. Their sum flows in r_sense, and its value is chosen so that the sum is flat. The amplifier q_amp has its base on the sense node and holds VB at one Vbe plus the flat drop across r_sense, about 500 mV at tt. VB minus a tail's Vbe is then about 450 mV, and the tail current is that flat voltage over an rppd, so Io·RL is a ratio of rppd values and stays near 380 mV at every corner.
+The core is a Widlar pair. q_core is diode-connected and fed from VB through r_core, and q_delta has its base on q_core's and r_delta in its emitters, so the current in q_delta is ΔVbe over r_delta and rises with temperature. r_ctat takes Vbe over its value from the sense node and falls with temperature. Their sum flows in r_sense, and its value is chosen so that the sum is flat. The amplifier q_amp has its base on the sense node and holds VB at one Vbe plus the flat drop across r_sense, about 500 mV at tt. VB minus a tail's Vbe is then about 450 mV, and the tail current is that flat voltage over an rppd, so Io·RL is a ratio of rppd values and stays near 380 mV at every corner.
 
-One bias cell sets every tail of its row, so its own mismatch moves all of them together. The kit's npn13G2 mismatch does not shrink with Nx, so q_core, q_delta and q_amp are each built from four separate PCells, and the reference resistors are 2 µm wide.
+One bias cell sets every tail of its row, so its own mismatch moves all of them together. The kit's npn13G2 mismatch does not shrink with Nx, so q_core, q_delta and q_amp are each built from four separate PCells, and the reference resistors are 2 µm wide. The core is four pairs side by side. Each q_core_i has its own r_core_i and its own node n1_i, and drives the base of q_delta_i alone. The four pairs are the same circuit as one pair of four times the size, but their ΔVbe errors average, and ``signoff extract`` keeps them as four devices. It merged the four parallel q_core into one npn13G2 of Nx = 4, as it still does for q_amp, and the sign-off benches then drew one mismatch sample where the layout has four (see Mismatch below).
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +137,12 @@ One bias cell sets every tail of its row, so its own mismatch moves all of them 
    * - q_amp_1 to q_amp_4
      - npn13G2
      - Nx = 1 each
-   * - r_core, r_sense, r_delta
+   * - r_core_1 to r_core_4
      - rppd
-     - w = 2 µm, l = 9.72, 16.77 and 5.82 µm
+     - w = 0.5 µm, l = 9.72 µm each
+   * - r_sense, r_delta
+     - rppd
+     - w = 2 µm, l = 16.77 and 5.82 µm
    * - r_ctat_1, r_ctat_2
      - rppd in series
      - w = 2 µm, l = 15.33 µm each
@@ -161,7 +164,7 @@ One bias cell sets every tail of its row, so its own mismatch moves all of them 
 
 q_amp pulls on the gate node, which r_pullup lifts from VCC, and the gate drives the follower q_follower whose emitter is VB. The follower's collector hangs from VCC through the diode q_follower_diode, so the follower never sees more than about 1.3 V. q_amp_diode does the same for q_amp. The current through r_pullup still moves with VCC and pulls q_amp's Vbe with it, so r_supply feeds a small VCC-proportional current into the sense node to cancel it. c_comp is a Miller capacitor from the gate to the sense node, across the amplifier. It makes the gate the loop's dominant pole, well below the follower's pole with 2 pF on VB.
 
-The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The bias strap is a Via2 on r_pulldown's VB trunk. The cell is 82.08 µm wide (171 sites), about twice its first width, because of the parallel reference devices.
+The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The upper tier's Nx = 4 emitters leave few columns free for Metal2, so n1_1 and n1_2 cross the upper tier (at q_delta_1's base column and beside q_core_2) to tracks above it, n1_3 uses the track between the tiers, and n1_4 runs on a track under the lower tier, clear of the VEE rail band. The bias strap is a Via2 on r_pulldown's VB trunk. The cell is 85.44 µm wide (178 sites), because of the parallel reference devices.
 
 The bias benches load VB with 32 cml_buf_1, the most that one bias cell feeds, as separate instances. An ``m=31`` on one instance would multiply only its resistors, because the kit's npn13G2 subcircuit fixes m=1 on its transistor. The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 2.85 V and 3.15 V (the load step also at 25 °C and 3.00 V).
 

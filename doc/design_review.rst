@@ -143,6 +143,76 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - the vb_load_step and bias_phase_margin rows
      - met, −0.14 % at worst and 84.5° at least with 32 tails of the 0.7 mA buffer in ``signoff run signoff/cml.toml`` at this state. The earlier load-step figure came from a bench whose ``m=31`` multiplied only the load buffers' resistors, and the bench now has 31 separate instances
 
+Third round, the supply
+-----------------------
+
+The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1), and schematic studies of a series-gated latch showed that every two-level cell would miss it too. The plan moved to VCC 3.3 V ±5 % with the 450 mV degeneration kept, and a new lock came with it. The same round found two faults in our flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 25 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - DR-19
+     - A series-gated x1 latch with 450 mV of degeneration reaches about 499 mV of forward Vbc on its tail at ss, −40 °C and 2.85 V while the clock crosses, like the extracted buffer's 548 mV.
+     - serious
+     - VCC 3.3 V ±5 %, with the corners tt 3.30 V and ss 3.135 V and sweeps over 3.135 V, 3.30 V and 3.465 V. cml_buf_1 keeps its level diode and its 450 mV degeneration.
+     - the forward_vbc and hbt_vce rows on every cell
+     - met for cml_buf_1 and cml_bias: @@DR19@@. Open for the two-level cells, which are not built
+   * - DR-20
+     - A D edge while the latch holds lifts Q above VCC through the off data transistor's Cbc, so the hold pair reaches 425 mV to 442 mV of forward Vbc.
+     - serious
+     - The latch cuts the feedthrough without giving up the swing rule's margin, for example with neutralising capacitance equal to the data pair's Cbc.
+     - the forward_vbc row on cml_dff_1 and every two-level cell
+     - open, cml_dff_1 is not built
+   * - DR-21
+     - The AND's lower-tier transistor whose collector goes straight to an output sees 1.82 V to 2.02 V.
+     - serious
+     - A common-base npn13G2 with its base on VCC between that collector and the output.
+     - the hbt_vce and forward_vbc rows on cml_and2_1
+     - open, cml_and2_1 is not built
+   * - DR-22
+     - With its gate at 1.08 V the input cell's NMOS holds its source near 0.33 V when cold, about 1.04 V below a VB tail's base.
+     - serious
+     - The input cell's tail is an sg13_lv NMOS mirrored from a VB-driven npn13G2, without a level diode.
+     - the forward_vbc and mos_voltage rows on cml_in_cmos
+     - open, cml_in_cmos is not built
+   * - DR-23
+     - The E²CL latch needs its clock at C level, which puts its tail collector below its own emitter when cold.
+     - serious
+     - Its stack gets its own review before its issue is filed, and the divider's stretch rate does not count on it.
+     - that review
+     - open
+   * - DR-24
+     - Metal1 carries 44 % of a rail's current, more than was counted.
+     - moderate
+     - Supply straps at most 22 µm apart, and the current-density tool splits each band by conductance.
+     - the current-density tool on the routed block
+     - open, no routed block yet
+   * - DR-25
+     - Two lines of the plan kept the old 300 mV degeneration and a level diode in the EF pull-down.
+     - moderate
+     - 450 mV everywhere, and cml_ef_1 pulls down with a resistor or a level resistor of 0.72 V to 0.88 V.
+     - the headroom rows on cml_ef_1
+     - open, cml_ef_1 is not built
+   * - DR-26
+     - The arcs check counts the sources on the cell's own ports, and our fixture hung cml_bias on the cell's VCC, so VCC carried 7.505 mW at tt against the cell's 2.097 mW.
+     - moderate
+     - The fixture in ``signoff/cml.toml`` gives cml_bias its own supply, a voltage-controlled copy of VCC.
+     - the arcs check's leakage items
+     - met. @@DR26@@
+   * - DR-27
+     - Two builds that drew PCells at once collided in the kit's temp file NAME_pre.py, and a clean-clone CI run ended SIGNOFF FAIL.
+     - serious
+     - ``edrix/kit.py`` points the kit's loader at a temp folder of its own while it imports SG13_dev.
+     - ``tests/test_kit.py``, which builds cml_buf_1 in two processes at once and also with every NAME_pre.py name blocked in the shared temp folder
+     - met. The blocked case fails without the fix and passes with it
+
 Cases from a reading of the plan
 --------------------------------
 

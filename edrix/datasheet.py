@@ -324,8 +324,8 @@ def render(figures: list, arguments) -> str:
         "Datasheet",
         "=========",
         "",
-        "The figures below come from the "
-        "extracted netlists at the two corners of the specification, tt (3.00 V, 25 °C) and ss (2.85 V, 125 °C, "
+        "The figures below come from the extracted netlists at the two corners of the specification, "
+        f"tt ({tt.corner.vcc:g} V, {tt.corner.temp:g} °C) and ss ({ss.corner.vcc:g} V, {ss.corner.temp:g} °C, "
         "with the worst-case resistor, capacitor and HBT models). Every row names the run that made it.",
         "",
         CELL,

@@ -1,6 +1,8 @@
 """IHP SG13G2 paths, layers and the SG13_dev PCell library."""
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -72,7 +74,17 @@ def pcell_library() -> db.Library:
     for folder in (klayout / "pycell4klayout-api" / "source" / "python", klayout):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's loader writes each module to NAME_pre.py in the temp folder and deletes it after the
+    # import, so two processes that load SG13_dev at once collide there. Each load gets its own folder.
+    private = tempfile.mkdtemp(prefix="sg13_dev-")
+    shared = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     _library = db.Library.library_by_name("SG13_dev")
     if _library is None:

@@ -4,7 +4,7 @@ MACRO cml_bias
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cml_bias 0 0 ;
-  SIZE 82.08 BY 22.68 ;
+  SIZE 85.44 BY 22.68 ;
   SYMMETRY X Y ;
   SITE cml_site ;
   PIN VB
@@ -12,7 +12,7 @@ MACRO cml_bias
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2.21 82.08 2.41 ;
+        RECT 0 2.21 85.44 2.41 ;
     END
   END VB
   PIN VCC
@@ -21,9 +21,9 @@ MACRO cml_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 21.68 82.08 23.68 ;
+        RECT 0 21.68 85.44 23.68 ;
       LAYER Metal2 ;
-        RECT 0 21.68 82.08 23.68 ;
+        RECT 0 21.68 85.44 23.68 ;
     END
   END VCC
   PIN VEE
@@ -32,9 +32,9 @@ MACRO cml_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -1 82.08 1 ;
+        RECT 0 -1 85.44 1 ;
       LAYER Metal2 ;
-        RECT 0 -1 82.08 1 ;
+        RECT 0 -1 85.44 1 ;
     END
   END VEE
   OBS
@@ -44,139 +44,154 @@ MACRO cml_bias
       RECT 3.58 1.37 5.54 1.67 ;
       RECT 6.46 1.37 8.42 1.67 ;
       POLYGON 6.46 18.7 6.46 19 7.77 19 7.77 19.42 8.07 19.42 8.07 19 8.42 19 8.42 18.7 ;
-      RECT 9.34 1.37 11.3 1.67 ;
-      POLYGON 9.34 11.65 9.34 11.95 10.65 11.95 10.65 12.37 10.95 12.37 10.95 11.95 11.3 11.95 11.3 11.65 ;
-      POLYGON 12.17 12.24 12.17 13.37 14.18 13.37 14.18 13.07 13.27 13.07 13.27 12.24 ;
-      RECT 12.22 1 14.18 1.67 ;
-      RECT 12.22 7.75 14.18 8.05 ;
-      RECT 12.22 21.09 14.18 21.68 ;
-      RECT 15.37 1 15.83 1.67 ;
-      RECT 15.37 10.7 15.83 11 ;
-      RECT 16.81 1.37 18.71 1.67 ;
-      RECT 16.81 16.38 17.27 21.68 ;
-      RECT 18.25 16.38 20.15 16.68 ;
-      RECT 19.69 1.37 21.59 1.67 ;
-      RECT 21.13 16.38 21.59 16.68 ;
-      RECT 24.57 2.19 27.135 2.43 ;
-      RECT 24.57 4.46 27.085 4.7 ;
-      RECT 24.57 8.9 32.685 9.14 ;
-      RECT 25.235 11.18 33.51 11.62 ;
-      RECT 25.81 2.665 26.51 4.22 ;
-      RECT 25.81 9.375 26.51 10.93 ;
-      RECT 27.66 9.375 28.36 10.93 ;
-      RECT 29.51 9.375 30.21 10.93 ;
-      RECT 30.81 2.19 33.375 2.43 ;
-      RECT 30.81 4.46 33.325 4.7 ;
-      RECT 31.36 9.375 32.06 10.93 ;
-      RECT 32.05 2.665 32.75 4.22 ;
-      RECT 36.09 8.9 44.205 9.14 ;
-      RECT 36.755 11.18 45.03 11.62 ;
-      RECT 37.05 2.19 39.615 2.43 ;
-      RECT 37.05 4.46 39.565 4.7 ;
-      RECT 37.33 9.375 38.03 10.93 ;
-      RECT 38.29 2.665 38.99 4.22 ;
-      RECT 39.18 9.375 39.88 10.93 ;
-      RECT 41.03 9.375 41.73 10.93 ;
-      RECT 42.88 9.375 43.58 10.93 ;
-      RECT 43.29 2.19 45.855 2.43 ;
-      RECT 43.29 4.46 45.805 4.7 ;
-      RECT 44.53 2.665 45.23 4.22 ;
-      RECT 47.61 8.9 55.725 9.14 ;
-      RECT 48.275 11.18 56.55 11.62 ;
-      RECT 48.85 9.375 49.55 10.93 ;
-      RECT 49.53 2.19 52.095 2.43 ;
-      POLYGON 50.195 4.46 50.195 4.7 52.41 4.7 52.41 5.18 52.71 5.18 52.71 4.46 ;
-      RECT 50.7 9.375 51.4 10.93 ;
-      RECT 50.77 2.665 51.47 4.22 ;
-      RECT 52.55 9.375 53.25 10.93 ;
-      RECT 54.4 9.375 55.1 10.93 ;
-      RECT 55.77 2.19 58.335 2.43 ;
-      POLYGON 56.435 4.46 56.435 4.7 58.65 4.7 58.65 5.18 58.95 5.18 58.95 4.46 ;
-      RECT 57.01 2.665 57.71 4.22 ;
-      RECT 59.13 8.9 67.245 9.14 ;
-      RECT 59.795 11.18 68.07 11.62 ;
-      RECT 60.37 9.375 61.07 10.93 ;
-      RECT 62.01 2.19 64.575 2.43 ;
-      RECT 62.22 9.375 62.92 10.93 ;
-      POLYGON 62.675 4.46 62.675 4.7 64.89 4.7 64.89 5.18 65.19 5.18 65.19 4.46 ;
-      RECT 63.25 2.665 63.95 4.22 ;
-      RECT 64.07 9.375 64.77 10.93 ;
-      RECT 65.92 9.375 66.62 10.93 ;
-      RECT 68.25 2.19 70.815 2.43 ;
-      POLYGON 68.915 4.46 68.915 4.7 71.13 4.7 71.13 5.18 71.43 5.18 71.43 4.46 ;
-      RECT 69.49 2.665 70.19 4.22 ;
-      RECT 70.65 8.9 73.215 9.14 ;
-      POLYGON 70.65 11.17 70.65 11.41 71.315 11.41 71.315 21.68 73.165 21.68 73.165 11.17 ;
-      RECT 71.89 9.375 72.59 10.93 ;
-      RECT 74.49 2.19 77.055 2.43 ;
-      POLYGON 74.49 4.46 74.49 4.7 76.01 4.7 76.01 5.59 77.11 5.59 77.11 4.46 ;
-      POLYGON 74.57 10.69 74.57 11.41 79.405 11.41 79.405 11.17 75.67 11.17 75.67 10.69 ;
-      RECT 75.73 2.665 76.43 4.22 ;
-      POLYGON 76.01 8.01 76.01 9.14 79.455 9.14 79.455 8.9 77.11 8.9 77.11 8.01 ;
-      RECT 78.13 9.375 78.83 10.93 ;
+      RECT 9.21 1.37 10.07 1.67 ;
+      RECT 9.61 11.65 10.47 11.95 ;
+      RECT 10.65 1.37 11.51 1.67 ;
+      RECT 11.05 11.65 11.91 11.95 ;
+      RECT 12.09 1.37 12.95 1.67 ;
+      RECT 12.49 11.65 13.35 11.95 ;
+      RECT 13.53 1.37 14.39 1.67 ;
+      RECT 13.93 11.65 14.79 11.95 ;
+      POLYGON 15.53 12.24 15.53 13.37 17.54 13.37 17.54 13.07 16.63 13.07 16.63 12.24 ;
+      RECT 15.58 1 17.54 1.67 ;
+      RECT 15.58 7.75 17.54 8.05 ;
+      RECT 15.58 21.09 17.54 21.68 ;
+      RECT 18.73 1 19.19 1.67 ;
+      RECT 18.73 10.7 19.19 11 ;
+      RECT 20.17 1.37 22.07 1.67 ;
+      RECT 20.17 16.38 20.63 21.68 ;
+      RECT 21.61 16.38 23.51 16.68 ;
+      RECT 23.05 1.37 24.95 1.67 ;
+      RECT 24.49 16.38 24.95 16.68 ;
+      RECT 27.93 2.19 30.495 2.43 ;
+      RECT 27.93 4.46 30.445 4.7 ;
+      RECT 27.93 8.9 36.045 9.14 ;
+      RECT 28.595 11.18 36.87 11.62 ;
+      RECT 29.17 2.665 29.87 4.22 ;
+      RECT 29.17 9.375 29.87 10.93 ;
+      RECT 31.02 9.375 31.72 10.93 ;
+      RECT 32.87 9.375 33.57 10.93 ;
+      RECT 34.72 9.375 35.42 10.93 ;
+      RECT 34.785 2.19 37.35 2.43 ;
+      RECT 34.835 4.46 37.35 4.7 ;
+      RECT 35.41 2.665 36.11 4.22 ;
+      RECT 39.45 8.9 47.565 9.14 ;
+      RECT 40.115 11.18 48.39 11.62 ;
+      RECT 40.41 2.19 42.975 2.43 ;
+      RECT 40.41 4.46 42.925 4.7 ;
+      RECT 40.69 9.375 41.39 10.93 ;
+      RECT 41.65 2.665 42.35 4.22 ;
+      RECT 42.54 9.375 43.24 10.93 ;
+      RECT 44.39 9.375 45.09 10.93 ;
+      RECT 46.24 9.375 46.94 10.93 ;
+      RECT 46.65 2.19 49.215 2.43 ;
+      RECT 46.65 4.46 49.165 4.7 ;
+      RECT 47.89 2.665 48.59 4.22 ;
+      RECT 50.97 8.9 59.085 9.14 ;
+      RECT 51.635 11.18 59.91 11.62 ;
+      RECT 52.21 9.375 52.91 10.93 ;
+      RECT 52.89 2.19 55.455 2.43 ;
+      POLYGON 53.555 4.46 53.555 4.7 55.77 4.7 55.77 5.18 56.07 5.18 56.07 4.46 ;
+      RECT 54.06 9.375 54.76 10.93 ;
+      RECT 54.13 2.665 54.83 4.22 ;
+      RECT 55.91 9.375 56.61 10.93 ;
+      RECT 57.76 9.375 58.46 10.93 ;
+      RECT 59.13 2.19 61.695 2.43 ;
+      POLYGON 59.795 4.46 59.795 4.7 62.01 4.7 62.01 5.18 62.31 5.18 62.31 4.46 ;
+      RECT 60.37 2.665 61.07 4.22 ;
+      RECT 62.49 8.9 70.605 9.14 ;
+      RECT 63.155 11.18 71.43 11.62 ;
+      RECT 63.73 9.375 64.43 10.93 ;
+      RECT 65.37 2.19 67.935 2.43 ;
+      RECT 65.58 9.375 66.28 10.93 ;
+      POLYGON 66.035 4.46 66.035 4.7 68.25 4.7 68.25 5.18 68.55 5.18 68.55 4.46 ;
+      RECT 66.61 2.665 67.31 4.22 ;
+      RECT 67.43 9.375 68.13 10.93 ;
+      RECT 69.28 9.375 69.98 10.93 ;
+      RECT 71.61 2.19 74.175 2.43 ;
+      POLYGON 72.275 4.46 72.275 4.7 74.49 4.7 74.49 5.18 74.79 5.18 74.79 4.46 ;
+      RECT 72.85 2.665 73.55 4.22 ;
+      RECT 74.01 8.9 76.575 9.14 ;
+      POLYGON 74.01 11.17 74.01 11.41 74.675 11.41 74.675 21.68 76.525 21.68 76.525 11.17 ;
+      RECT 75.25 9.375 75.95 10.93 ;
+      RECT 77.85 2.19 80.415 2.43 ;
+      POLYGON 77.85 4.46 77.85 4.7 79.37 4.7 79.37 5.59 80.47 5.59 80.47 4.46 ;
+      POLYGON 77.93 10.69 77.93 11.41 82.765 11.41 82.765 11.17 79.03 11.17 79.03 10.69 ;
+      RECT 79.09 2.665 79.79 4.22 ;
+      POLYGON 79.37 8.01 79.37 9.14 82.815 9.14 82.815 8.9 80.47 8.9 80.47 8.01 ;
+      RECT 81.49 9.375 82.19 10.93 ;
     LAYER Metal2 ;
       POLYGON 3.98 1.375 3.98 4.15 3.73 4.15 3.73 4.85 3.98 4.85 3.98 7.13 4.18 7.13 4.18 4.85 4.43 4.85 4.43 4.15 4.18 4.15 4.18 1.375 ;
       RECT 6.86 1.375 7.06 7.13 ;
       RECT 7.82 7.37 8.02 19.41 ;
-      RECT 9.74 1.375 9.94 6.29 ;
-      RECT 10.7 7.37 10.9 12.36 ;
-      RECT 12.22 8.48 13.22 13.36 ;
-      RECT 13.58 7.755 13.78 12.59 ;
-      POLYGON 15.5 2.06 15.5 2.11 15.4 2.11 15.4 2.51 15.5 2.51 15.5 10.995 15.7 10.995 15.7 2.51 15.8 2.51 15.8 2.11 15.7 2.11 15.7 2.06 ;
-      RECT 21.26 6.73 21.46 16.675 ;
-      POLYGON 22.22 8.48 22.22 8.68 21.97 8.68 21.97 9.38 22.22 9.38 22.22 9.58 22.42 9.58 22.42 9.38 22.67 9.38 22.67 8.68 22.42 8.68 22.42 8.48 ;
-      RECT 24.62 2.165 24.82 9.165 ;
-      POLYGON 25.415 1 25.415 2.665 25.235 2.665 25.235 4.22 27.085 4.22 27.085 2.665 26.905 2.665 26.905 1 ;
-      POLYGON 25.235 9.375 25.235 10.93 28.94 10.93 28.94 12.59 29.14 12.59 29.14 10.93 32.635 10.93 32.635 9.375 ;
-      RECT 30.86 2.165 31.06 6.29 ;
-      POLYGON 31.655 1 31.655 2.665 31.475 2.665 31.475 4.22 33.325 4.22 33.325 2.665 33.145 2.665 33.145 1 ;
-      RECT 33.26 6.73 33.46 11.545 ;
-      RECT 36.14 5.89 36.34 9.165 ;
-      POLYGON 36.755 9.375 36.755 10.93 40.46 10.93 40.46 12.59 40.66 12.59 40.66 10.93 44.155 10.93 44.155 9.375 ;
-      RECT 37.1 2.165 37.3 6.29 ;
-      POLYGON 37.895 1 37.895 2.665 37.715 2.665 37.715 4.22 39.565 4.22 39.565 2.665 39.385 2.665 39.385 1 ;
-      RECT 43.34 2.165 43.54 6.29 ;
-      POLYGON 44.135 1 44.135 2.665 43.955 2.665 43.955 4.22 45.805 4.22 45.805 2.665 45.625 2.665 45.625 1 ;
-      RECT 44.78 6.73 44.98 11.545 ;
-      RECT 47.66 5.89 47.86 9.165 ;
-      POLYGON 48.275 9.375 48.275 10.93 51.98 10.93 51.98 12.59 52.18 12.59 52.18 10.93 55.675 10.93 55.675 9.375 ;
-      RECT 49.58 2.165 49.78 7.13 ;
-      POLYGON 50.375 1 50.375 2.665 50.195 2.665 50.195 4.22 52.045 4.22 52.045 2.665 51.865 2.665 51.865 1 ;
-      RECT 52.46 4.22 52.66 5.44 ;
-      RECT 55.82 2.165 56.02 7.13 ;
-      RECT 56.3 6.73 56.5 11.545 ;
-      POLYGON 56.615 1 56.615 2.665 56.435 2.665 56.435 4.22 58.285 4.22 58.285 2.665 58.105 2.665 58.105 1 ;
-      RECT 58.7 4.22 58.9 5.44 ;
-      RECT 59.18 5.89 59.38 9.165 ;
-      POLYGON 59.795 9.375 59.795 10.93 63.5 10.93 63.5 12.59 63.7 12.59 63.7 10.93 67.195 10.93 67.195 9.375 ;
-      RECT 62.06 2.165 62.26 7.13 ;
-      POLYGON 62.855 1 62.855 2.665 62.675 2.665 62.675 4.22 64.525 4.22 64.525 2.665 64.345 2.665 64.345 1 ;
-      RECT 64.94 4.22 65.14 5.44 ;
-      RECT 67.82 6.73 68.02 11.545 ;
-      RECT 68.3 2.165 68.5 7.13 ;
-      POLYGON 69.095 1 69.095 2.665 68.915 2.665 68.915 4.22 70.765 4.22 70.765 2.665 70.585 2.665 70.585 1 ;
-      RECT 70.7 8.875 70.9 11.435 ;
-      RECT 71.18 4.22 71.38 5.44 ;
-      POLYGON 71.315 9.375 71.315 10.93 73.165 10.93 73.165 10.65 74.62 10.65 74.62 11.4 75.62 11.4 75.62 9.6 74.62 9.6 74.62 9.65 73.165 9.65 73.165 9.375 ;
-      RECT 74.54 2.165 74.74 4.725 ;
-      POLYGON 75.155 2.665 75.155 4.22 77.005 4.22 77.005 3.94 77.5 3.94 77.5 5.44 78.5 5.44 78.5 2.895 77.5 2.895 77.5 2.94 77.005 2.94 77.005 2.665 ;
-      RECT 76.06 4.47 77.06 9.58 ;
-      POLYGON 77.98 7.37 77.98 9.375 77.555 9.375 77.555 10.93 79.405 10.93 79.405 9.375 78.98 9.375 78.98 7.37 ;
+      RECT 9.26 1.375 9.46 10.49 ;
+      RECT 10.22 7.37 10.42 11.945 ;
+      RECT 10.7 1.375 10.9 11.33 ;
+      RECT 11.66 7.37 11.86 11.945 ;
+      RECT 12.14 1.375 12.34 6.29 ;
+      RECT 13.1 7.37 13.3 11.945 ;
+      RECT 13.58 1.27 13.78 2.86 ;
+      RECT 14.54 7.37 14.74 11.945 ;
+      RECT 15.58 8.48 16.58 13.36 ;
+      RECT 16.94 7.755 17.14 12.59 ;
+      POLYGON 18.86 2.06 18.86 2.11 18.76 2.11 18.76 2.51 18.86 2.51 18.86 10.995 19.06 10.995 19.06 2.51 19.16 2.51 19.16 2.11 19.06 2.11 19.06 2.06 ;
+      RECT 24.62 6.73 24.82 16.675 ;
+      POLYGON 25.58 8.48 25.58 8.68 25.33 8.68 25.33 9.38 25.58 9.38 25.58 9.58 25.78 9.58 25.78 9.38 26.03 9.38 26.03 8.68 25.78 8.68 25.78 8.48 ;
+      RECT 27.98 2.165 28.18 10.49 ;
+      POLYGON 28.775 1 28.775 2.665 28.595 2.665 28.595 4.22 30.445 4.22 30.445 2.665 30.265 2.665 30.265 1 ;
+      POLYGON 28.595 9.375 28.595 10.93 32.3 10.93 32.3 12.59 32.5 12.59 32.5 10.93 35.995 10.93 35.995 9.375 ;
+      POLYGON 35.015 1 35.015 2.665 34.835 2.665 34.835 4.22 36.685 4.22 36.685 2.665 36.505 2.665 36.505 1 ;
+      RECT 36.62 6.73 36.82 11.545 ;
+      RECT 37.1 2.165 37.3 11.33 ;
+      RECT 39.5 8.875 39.7 11.33 ;
+      POLYGON 40.115 9.375 40.115 10.93 43.82 10.93 43.82 12.59 44.02 12.59 44.02 10.93 47.515 10.93 47.515 9.375 ;
+      RECT 40.46 2.165 40.66 6.29 ;
+      POLYGON 41.255 1 41.255 2.665 41.075 2.665 41.075 4.22 42.925 4.22 42.925 2.665 42.745 2.665 42.745 1 ;
+      RECT 46.7 1.27 46.9 4.725 ;
+      POLYGON 47.495 1 47.495 2.665 47.315 2.665 47.315 4.22 49.165 4.22 49.165 2.665 48.985 2.665 48.985 1 ;
+      RECT 48.14 6.73 48.34 11.545 ;
+      RECT 51.02 5.89 51.22 9.165 ;
+      POLYGON 51.635 9.375 51.635 10.93 55.34 10.93 55.34 12.59 55.54 12.59 55.54 10.93 59.035 10.93 59.035 9.375 ;
+      RECT 52.94 2.165 53.14 7.13 ;
+      POLYGON 53.735 1 53.735 2.665 53.555 2.665 53.555 4.22 55.405 4.22 55.405 2.665 55.225 2.665 55.225 1 ;
+      RECT 55.82 4.22 56.02 5.44 ;
+      RECT 59.18 2.165 59.38 7.13 ;
+      RECT 59.66 6.73 59.86 11.545 ;
+      POLYGON 59.975 1 59.975 2.665 59.795 2.665 59.795 4.22 61.645 4.22 61.645 2.665 61.465 2.665 61.465 1 ;
+      RECT 62.06 4.22 62.26 5.44 ;
+      RECT 62.54 1.27 62.74 9.165 ;
+      POLYGON 63.155 9.375 63.155 10.93 66.86 10.93 66.86 12.59 67.06 12.59 67.06 10.93 70.555 10.93 70.555 9.375 ;
+      RECT 65.42 2.165 65.62 7.13 ;
+      POLYGON 66.215 1 66.215 2.665 66.035 2.665 66.035 4.22 67.885 4.22 67.885 2.665 67.705 2.665 67.705 1 ;
+      RECT 68.3 4.22 68.5 5.44 ;
+      RECT 71.18 6.73 71.38 11.545 ;
+      RECT 71.66 2.165 71.86 7.13 ;
+      POLYGON 72.455 1 72.455 2.665 72.275 2.665 72.275 4.22 74.125 4.22 74.125 2.665 73.945 2.665 73.945 1 ;
+      RECT 74.06 8.875 74.26 11.435 ;
+      RECT 74.54 4.22 74.74 5.44 ;
+      POLYGON 74.675 9.375 74.675 10.93 76.525 10.93 76.525 10.65 77.98 10.65 77.98 11.4 78.98 11.4 78.98 9.6 77.98 9.6 77.98 9.65 76.525 9.65 76.525 9.375 ;
+      RECT 77.9 2.165 78.1 4.725 ;
+      POLYGON 78.515 2.665 78.515 4.22 80.365 4.22 80.365 3.94 80.86 3.94 80.86 5.44 81.86 5.44 81.86 2.895 80.86 2.895 80.86 2.94 80.365 2.94 80.365 2.665 ;
+      RECT 79.42 4.47 80.42 9.58 ;
+      POLYGON 81.34 7.37 81.34 9.375 80.915 9.375 80.915 10.93 82.765 10.93 82.765 9.375 82.34 9.375 82.34 7.37 ;
     LAYER Metal3 ;
       RECT 3.73 4.15 4.43 4.85 ;
-      RECT 3.93 6.78 68.55 7.08 ;
-      RECT 7.77 7.42 79.03 8.12 ;
-      RECT 9.69 5.94 59.43 6.24 ;
-      RECT 12.17 8.53 77.11 9.53 ;
-      RECT 13.53 12.24 63.75 12.54 ;
-      RECT 52.41 4.27 78.55 5.39 ;
+      RECT 3.93 6.78 71.91 7.08 ;
+      RECT 7.77 7.42 82.39 8.12 ;
+      RECT 9.21 10.14 28.23 10.44 ;
+      RECT 10.65 10.98 39.75 11.28 ;
+      RECT 12.09 5.94 51.27 6.24 ;
+      RECT 13.53 1.32 62.79 1.62 ;
+      RECT 15.53 8.53 80.47 9.53 ;
+      RECT 16.89 12.24 67.11 12.54 ;
+      RECT 55.77 4.27 81.91 5.39 ;
     LAYER Metal4 ;
       RECT 3.73 4.15 4.43 4.85 ;
-      RECT 21.97 8.68 22.67 9.38 ;
+      RECT 25.33 8.68 26.03 9.38 ;
     LAYER Metal5 ;
       RECT 0.3 1.4 13.05 14.15 ;
-      RECT 21.82 8.53 22.82 9.53 ;
+      RECT 25.18 8.53 26.18 9.53 ;
     LAYER TopMetal1 ;
-      POLYGON 1.005 2.105 1.005 13.445 12.345 13.445 12.345 9.85 22.95 9.85 22.95 8.21 12.345 8.21 12.345 2.105 ;
+      POLYGON 1.005 2.105 1.005 13.445 12.345 13.445 12.345 9.85 26.31 9.85 26.31 8.21 12.345 8.21 12.345 2.105 ;
   END
 END cml_bias

@@ -10,8 +10,8 @@ library (edrix_cml_ss) {
   capacitive_load_unit (1, pf);
   nom_process : 1;
   nom_temperature : 125;
-  nom_voltage : 2.85;
-  voltage_map (VCC, 2.85);
+  nom_voltage : 3.135;
+  voltage_map (VCC, 3.135);
   voltage_map (VEE, 0);
   input_threshold_pct_rise : 50;
   output_threshold_pct_rise : 50;
@@ -25,7 +25,7 @@ library (edrix_cml_ss) {
   operating_conditions (ss) {
     process : 1;
     temperature : 125;
-    voltage : 2.85;
+    voltage : 3.135;
   }
   default_operating_conditions : ss;
   lu_table_template (delay_3x3) {
@@ -36,14 +36,14 @@ library (edrix_cml_ss) {
   }
   cell (cml_buf_1) {
     area : 479.0016;
-    cell_leakage_power : 1789.84;
+    cell_leakage_power : 1992.57;
     leakage_power () {
       when : "!A";
-      value : 1789.84;
+      value : 1992.57;
     }
     leakage_power () {
       when : "A";
-      value : 1789.84;
+      value : 1992.57;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -55,15 +55,15 @@ library (edrix_cml_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0090826;
+      capacitance : 0.0091274;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.009127;
+      capacitance : 0.0091722;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.0053816;
+      capacitance : 0.0052273;
     }
     pin (Y) {
       direction : output;
@@ -74,30 +74,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-            "0.0041568, 0.0066178, 0.011623", \
-            "0.0035804, 0.006155, 0.010934", \
-            "0.0048063, 0.007028, 0.011593"\
+            "0.0041456, 0.0066065, 0.011612", \
+            "0.0036234, 0.0061878, 0.010962", \
+            "0.0048461, 0.0070719, 0.011643"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.0041714, 0.0059392, 0.010924", \
-            "0.0047578, 0.0062692, 0.0093959", \
-            "0.005448, 0.0075585, 0.011345"\
+            "0.0041443, 0.0059084, 0.01092", \
+            "0.004728, 0.0062493, 0.0094154", \
+            "0.0054316, 0.0075507, 0.011359"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.0069846, 0.011628, 0.021637", \
-            "0.0097013, 0.013227, 0.0222", \
-            "0.014192, 0.016527, 0.023862"\
+            "0.0069616, 0.011608, 0.021618", \
+            "0.0096596, 0.013177, 0.022164", \
+            "0.0138, 0.016329, 0.023776"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.003473, 0.0094299, 0.020854", \
-            "0.0036018, 0.0059624, 0.018212", \
-            "0.0068715, 0.0090711, 0.015267"\
+            "0.0034636, 0.0094712, 0.020876", \
+            "0.0036248, 0.0060573, 0.018333", \
+            "0.006918, 0.0091458, 0.015499"\
           );
         }
       }
@@ -111,38 +111,38 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-            "0.00413, 0.0065895, 0.011594", \
-            "0.0035393, 0.0061098, 0.010894", \
-            "0.0047769, 0.0069963, 0.011555"\
+            "0.0041188, 0.0065785, 0.011583", \
+            "0.0035821, 0.0061425, 0.010923", \
+            "0.0048173, 0.0070406, 0.011605"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.0041391, 0.0058815, 0.010847", \
-            "0.0047345, 0.0062414, 0.0093441", \
-            "0.0054277, 0.0075361, 0.011315"\
+            "0.004112, 0.0058503, 0.010844", \
+            "0.0047047, 0.0062212, 0.0093632", \
+            "0.0054114, 0.0075285, 0.01133"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.0069775, 0.011615, 0.021622", \
-            "0.0096981, 0.013222, 0.022186", \
-            "0.014294, 0.01655, 0.023857"\
+            "0.0069541, 0.011595, 0.021602", \
+            "0.0096583, 0.013174, 0.022151", \
+            "0.013896, 0.016348, 0.023771"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.0034019, 0.0093438, 0.020798", \
-            "0.0035868, 0.0059049, 0.018142", \
-            "0.0068576, 0.0090471, 0.015187"\
+            "0.0033924, 0.0093868, 0.020822", \
+            "0.0036094, 0.0059933, 0.018266", \
+            "0.0069044, 0.0091207, 0.015418"\
           );
         }
       }
     }
   }
   cell (cml_bias) {
-    area : 1861.5744;
-    cell_leakage_power : 4591.32;
+    area : 1937.7792;
+    cell_leakage_power : 5890.10;
     dont_use : true;
     pg_pin (VCC) {
       voltage_name : VCC;

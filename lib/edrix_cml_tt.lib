@@ -10,8 +10,8 @@ library (edrix_cml_tt) {
   capacitive_load_unit (1, pf);
   nom_process : 1;
   nom_temperature : 25;
-  nom_voltage : 3;
-  voltage_map (VCC, 3);
+  nom_voltage : 3.3;
+  voltage_map (VCC, 3.3);
   voltage_map (VEE, 0);
   input_threshold_pct_rise : 50;
   output_threshold_pct_rise : 50;
@@ -25,7 +25,7 @@ library (edrix_cml_tt) {
   operating_conditions (tt) {
     process : 1;
     temperature : 25;
-    voltage : 3;
+    voltage : 3.3;
   }
   default_operating_conditions : tt;
   lu_table_template (delay_3x3) {
@@ -36,14 +36,14 @@ library (edrix_cml_tt) {
   }
   cell (cml_buf_1) {
     area : 479.0016;
-    cell_leakage_power : 2096.82;
+    cell_leakage_power : 2298.96;
     leakage_power () {
       when : "!A";
-      value : 2096.82;
+      value : 2298.96;
     }
     leakage_power () {
       when : "A";
-      value : 2096.82;
+      value : 2298.96;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -55,15 +55,15 @@ library (edrix_cml_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007827;
+      capacitance : 0.0078182;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0078717;
+      capacitance : 0.0078629;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.0048063;
+      capacitance : 0.0047109;
     }
     pin (Y) {
       direction : output;
@@ -74,30 +74,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-            "0.0030555, 0.0051984, 0.0096545", \
-            "0.0027139, 0.0048339, 0.0092003", \
-            "0.0040383, 0.0059259, 0.0099085"\
+            "0.0030519, 0.0051941, 0.00965", \
+            "0.0027283, 0.004846, 0.009211", \
+            "0.0040415, 0.0059318, 0.0099188"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.0032143, 0.0045282, 0.0090787", \
-            "0.0036969, 0.0050992, 0.0078557", \
-            "0.0043979, 0.0062885, 0.0097795"\
+            "0.0032017, 0.0045127, 0.0090808", \
+            "0.0036836, 0.0050896, 0.0078606", \
+            "0.0043884, 0.0062816, 0.0097809"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.0062766, 0.010377, 0.019144", \
-            "0.0093298, 0.011983, 0.019695", \
-            "0.010335, 0.013372, 0.020774"\
+            "0.0062642, 0.010363, 0.019129", \
+            "0.0093215, 0.011958, 0.019677", \
+            "0.010222, 0.013313, 0.020745"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.0021885, 0.0077392, 0.018205", \
-            "0.0030534, 0.0049309, 0.015859", \
-            "0.0057427, 0.0079164, 0.013404"\
+            "0.0021743, 0.0077518, 0.018207", \
+            "0.0030528, 0.0049479, 0.015894", \
+            "0.0057425, 0.0079275, 0.013446"\
           );
         }
       }
@@ -111,38 +111,38 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-            "0.0030281, 0.0051712, 0.0096266", \
-            "0.0026778, 0.0047942, 0.0091612", \
-            "0.0040167, 0.0059009, 0.0098759"\
+            "0.0030243, 0.0051668, 0.0096219", \
+            "0.0026921, 0.0048059, 0.0091716", \
+            "0.00402, 0.0059069, 0.0098862"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.00319, 0.0044801, 0.0090079", \
-            "0.0036786, 0.005076, 0.0078168", \
-            "0.0043816, 0.0062702, 0.0097542"\
+            "0.0031785, 0.0044639, 0.0090099", \
+            "0.0036653, 0.0050663, 0.0078214", \
+            "0.0043721, 0.0062632, 0.0097555"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.0062659, 0.010367, 0.01913", \
-            "0.00933, 0.011991, 0.019683", \
-            "0.010402, 0.013386, 0.020764"\
+            "0.0062534, 0.010352, 0.019115", \
+            "0.0093233, 0.011967, 0.019664", \
+            "0.010284, 0.013325, 0.020734"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.002147, 0.0076561, 0.018151", \
-            "0.0030393, 0.0048945, 0.015796", \
-            "0.0057298, 0.0078932, 0.013352"\
+            "0.0021318, 0.0076692, 0.018153", \
+            "0.0030383, 0.0049112, 0.015831", \
+            "0.0057294, 0.0079041, 0.013392"\
           );
         }
       }
     }
   }
   cell (cml_bias) {
-    area : 1861.5744;
-    cell_leakage_power : 5402.69;
+    area : 1937.7792;
+    cell_leakage_power : 6976.04;
     dont_use : true;
     pg_pin (VCC) {
       voltage_name : VCC;

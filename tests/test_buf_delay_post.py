@@ -34,7 +34,7 @@ def stand_in(tmp_path, deck="run.sp", log="run_log.txt", cells="cells.spice"):
 
 def post(folder, **extra):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    environment |= {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "2.85", "SIGNOFF_TEMP": "125"}
+    environment |= {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "3.135", "SIGNOFF_TEMP": "125"}
     environment |= extra
     for name in [name for name, value in environment.items() if value is None]:
         del environment[name]

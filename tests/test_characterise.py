@@ -86,14 +86,14 @@ def test_pin_capacitance_is_the_charge_over_the_swing(stand_in_library):
 
 
 def test_static_power_is_the_cells_own_supply(stand_in_library):
-    # 3.0 V across 4.2 kohm is 2.1429 mW; the stand-in bias divider draws 4.5 mW, which must not count
-    assert stand_in_library.cell("cml_buf_1").leakage == pytest.approx(3.0 ** 2 / 4.2e3, rel=1e-3)
+    # 3.3 V (tt) across 4.2 kohm is 2.5929 mW; the stand-in bias divider draws 4.5 mW, which must not count
+    assert stand_in_library.cell("cml_buf_1").leakage == pytest.approx(3.3 ** 2 / 4.2e3, rel=1e-3)
 
 
 def test_committed_static_power_is_vcc_times_the_tail_current():
-    # The bias bench of `signoff sim signoff/cml.toml bias` gives tail_ma = 0.701 at tt and 0.6335 at
-    # ss (125 C, 2.85 V). The cell's VCC current is the pair's collector current, a little under the tail.
-    for corner, vcc, tail in (("tt", 3.00, 0.701e-3), ("ss", 2.85, 0.6335e-3)):
+    # The bias bench of `signoff run signoff/cml.toml` gives tail_ma = 0.6986 at tt (3.3 V) and 0.6412 at
+    # ss (125 C, 3.135 V). The cell's VCC current is the pair's collector current, a little under the tail.
+    for corner, vcc, tail in (("tt", 3.30, 0.6986e-3), ("ss", 3.135, 0.6412e-3)):
         leakage = nldm.read(ROOT / "lib" / f"edrix_cml_{corner}.lib").cell("cml_buf_1").leakage
         assert leakage == pytest.approx(vcc * tail, rel=0.015)
         assert leakage < vcc * tail

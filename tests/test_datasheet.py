@@ -69,7 +69,7 @@ def row_named(text, name):
 #       Y_N rise 4.8/6.8 -> 5.8, Y_N fall 5.2/7.2 -> 6.2 ps; the slowest is the last arc, Y_N fall
 #     ss, 6 fF, two thirds from 2 to 8 fF: Y rise 6.0 + 2/3 * 3.0 = 8.0 (the first arc, the slowest),
 #       Y fall 5.5 + 2/3 * 2.4 = 7.1, Y_N rise 6.6, Y_N fall 6.8 ps
-#   power: 3.00 V * 0.701 mA (the larger of 0.701 and 0.699) = 2.103 mW, 2.85 V * 0.633 mA = 1.804 mW
+#   power: 3.30 V * 0.701 mA (the larger of 0.701 and 0.699) = 2.313 mW, 3.135 V * 0.633 mA = 1.984 mW
 #   kit buffer at 100 ps and 2.5 fF, one sixth from 1 to 10 fF:
 #     typ rise 50 + 30 / 6 = 55, fall 40 + 30 / 6 = 45, mean 50 ps
 #     typ energy 4.0 + 0.6 / 6 = 4.1 and 5.0 + 0.6 / 6 = 5.1 fJ, C V^2 = 2.5 fF * 1.44 = 3.6 fJ
@@ -83,13 +83,13 @@ def test_figures_match_the_hand_calculation(inputs, tmp_path, capsys):
     assert code == 0, error
     buffer, kit = section(text, "cml_buf_1"), section(text, "Against the kit's buffer")
     assert row_named(buffer, "Delay at one like load (ps)")[1:3] == ["6.20", "8.00"]
-    assert row_named(buffer, "Power (mW)")[1:3] == ["2.10", "1.80"]
+    assert row_named(buffer, "Power (mW)")[1:3] == ["2.31", "1.98"]
     assert row_named(kit, "Delay, mean of both edges (ps)")[1:] == ["5.75", "50.0", "7.55", "75.0"]
-    assert row_named(kit, "Power at a 1 GHz clock (µW)")[1:] == ["2103", "12.80", "1804", "16.72"]
+    assert row_named(kit, "Power at a 1 GHz clock (µW)")[1:] == ["2313", "12.80", "1984", "16.72"]
     assert row_named(kit, "Energy per clock period, rising edge + falling edge + C·V² (fJ)")[1:] == [
         "none", "4.10 + 5.10 + 3.60", "none", "6.15 + 7.65 + 2.92"]
     assert row_named(kit, "Area (µm²)")[1:] == ["479.0", "7.00", "479.0", "7.00"]
-    assert row_named(section(text, "cml_bias"), "Area (µm²)")[1:3] == ["1861.6", "1861.6"]
+    assert row_named(section(text, "cml_bias"), "Area (µm²)")[1:3] == ["1937.8", "1937.8"]
     assert row_named(buffer, "Tail current (mA)")[1:3] == ["0.699 to 0.701", "0.633"]
 
 
@@ -165,19 +165,19 @@ def replace_in(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-SWING_TT = "signoff/cml.sim.swing/spec/swing/tt_temp_25_vdd_3.0"
-BIAS_SS = "signoff/cml.sim.bias/spec/bias/ss_temp_125_vdd_2.85"
+SWING_TT = "signoff/cml.sim.swing/spec/swing/tt_temp_25_vdd_3.3"
+BIAS_SS = "signoff/cml.sim.bias/spec/bias/ss_temp_125_vdd_3.135"
 SWING_SS = "signoff/cml.sim.swing/spec/swing/ss"
 DELAY_TT = "signoff/cml.sim.delay/spec/delay/tt"
 
 BREAKS = {
     "no tt Liberty": (lambda f: remove(f / "lib/edrix_cml_tt.lib"), "cannot read"),
-    "Liberty at another supply": (lambda f: replace_in(f / "lib/edrix_cml_ss.lib", "nom_voltage : 2.85",
-                                                       "nom_voltage : 3"), "not 2.85 V and 125 C"),
+    "Liberty at another supply": (lambda f: replace_in(f / "lib/edrix_cml_ss.lib", "nom_voltage : 3.135",
+                                                       "nom_voltage : 3.3"), "not 3.135 V and 125 C"),
     "no pin A capacitance": (lambda f: replace_in(f / "lib/edrix_cml_tt.lib", "capacitance : 0.005;\n    }\n    pin (A_N)",
                                                   "\n    }\n    pin (A_N)"), "pin A capacitance is missing"),
     "no swing runs": (lambda f: remove(f / "signoff/cml.sim.swing"), "no bench runs"),
-    "no ss bias run": (lambda f: remove(f / BIAS_SS), "no run at ss, 2.85 V, 125 C"),
+    "no ss bias run": (lambda f: remove(f / BIAS_SS), "no run at ss, 3.135 V, 125 C"),
     "ss swing runs that disagree": (lambda f: replace_in(f / SWING_SS / "run.log", "swing_mv = 380.2\n",
                                                          "swing_mv = 380.3\n"), "print different figures"),
     "no margin": (lambda f: replace_in(f / SWING_TT / "post.log", "margin_mv = 104.8\n", ""),
@@ -185,7 +185,7 @@ BREAKS = {
     "no post script output": (lambda f: remove(f / SWING_TT / "post.log"), "no 'margin_mv = ' line in run.log"),
     "garbled margin": (lambda f: replace_in(f / SWING_TT / "post.log", "margin_mv = 104.8", "margin_mv = nan"),
                        "margin_mv = nan is not a number"),
-    "garbled deck": (lambda f: replace_in(f / SWING_TT / "run.sp", "* run at tt, 3 V", "* ran at tt, 3 V"),
+    "garbled deck": (lambda f: replace_in(f / SWING_TT / "run.sp", "* run at tt, 3.3 V", "* ran at tt, 3.3 V"),
                      "can't read its first line"),
     "no toggle results": (lambda f: remove(f / "toggle/toggle_rate.csv"), "cannot read"),
     "no ss toggle result": (lambda f: replace_in(f / "toggle/toggle_rate.csv", "ss,", "ff,"), "no result for ss"),
@@ -194,7 +194,7 @@ BREAKS = {
     "toggle searches that differ": (lambda f: replace_in(f / "toggle/toggle_rate.csv", "ss,17.0312,18.2031,0.9018,10,160",
                                                          "ss,17.0312,18.2031,0.9018,5,160"), "differ in their bounds"),
     "no delay runs": (lambda f: remove(f / "signoff/cml.sim.delay"), "no bench runs"),
-    "no ss delay run": (lambda f: remove(f / "signoff/cml.sim.delay/spec/delay/ss"), "no run at ss, 2.85 V, 125 C"),
+    "no ss delay run": (lambda f: remove(f / "signoff/cml.sim.delay/spec/delay/ss"), "no run at ss, 3.135 V, 125 C"),
     "delay run without its post script": (lambda f: remove(f / DELAY_TT / "post.log"),
                                           "no 'tgate_ps = ' line in run.log"),
     "one edge of the delay": (lambda f: replace_in(f / DELAY_TT / "run.log", "buf_delay_ps = 5.11\n", ""),

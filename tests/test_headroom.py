@@ -247,7 +247,7 @@ def test_transient_too_short():
         headroom.switching_part([0, 1e-9, 2.1e-9], {"tail": [1, 1, 1]}, 2e-9)
 
 
-# One point of the kit's cells against a hand calculation: tt, 25 C, VCC = 3.00 V, on the schematic netlists.
+# One point of the kit's cells against a hand calculation: tt, 25 C, VCC = 3.30 V, on the schematic netlists.
 #
 # Vbe of one Nx = 1 npn13G2 at 0.7 mA, from the kit's model card (is = 4.81e-17 * Nx/4, nf = 1.018, xis = 2.3,
 # ea = 1.056 eV, ikf = 0.009 * Nx/4, re = 7.13 * 4/Nx ohm with xre = -0.42, rth = 3260 * (4/Nx)^0.9 K/W, tnom 27 C):
@@ -262,11 +262,11 @@ def test_transient_too_short():
 # Io * Re = 0.701 mA (the bias bench's tail_ma at tt) * 640 ohm (rppd, w = 3 um, l = 7.16 um) = 448.6 mV
 #
 # With A high the pair's emitters sit one Vbe under A = VCC, and the level diode drops another:
-#   tail Vce = VCC - Vbe(pair) - Vbe(level) - Io Re = 3.000 - 0.860 - 0.857 - 0.449 = 0.834 V
+#   tail Vce = VCC - Vbe(pair) - Vbe(level) - Io Re = 3.300 - 0.860 - 0.857 - 0.449 = 1.134 V
 # The conducting pair device has its base at VCC and its collector at VCC - Io RL:
 #   pair forward Vbc = Io RL = 0.701 mA * 545 ohm = 382 mV
 # The architecture's headroom table gives the same expressions, with 300 mV of degeneration in place of our 449 mV.
-HAND_TAIL_VCE = 0.834
+HAND_TAIL_VCE = 1.134
 HAND_PAIR_VBC_MV = 382
 
 
@@ -280,7 +280,7 @@ def kit_header(folder):
     libraries = [("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ")]
     lines = [f".lib {models / name} {section}" for name, section in libraries]
     header = folder / "header.spice"
-    header.write_text("\n".join(lines + [".option rshunt=1e12", ".temp 25", ".param vdd=3.0"]) + "\n")
+    header.write_text("\n".join(lines + [".option rshunt=1e12", ".temp 25", ".param vdd=3.3"]) + "\n")
     spice = folder / "spice"
     spice.mkdir()
     (spice / ".spiceinit").write_text("set ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in sorted((root / "osdi").glob("*.osdi"))))

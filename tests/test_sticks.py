@@ -120,4 +120,4 @@ def test_bias_cell_gds(tmp_path):
     top = layout.top_cell()
     labels = {shape.text_string for layer in layout.layer_indexes() for shape in top.shapes(layer).each(db.Shapes.STexts)}
     assert {"VB", "VCC", "VEE"} <= labels
-    assert top.dbbox().width() == pytest.approx(82.08)
+    assert top.dbbox().width() == pytest.approx(85.44)

@@ -279,7 +279,7 @@ def kit_models():
 
 
 def simulate(tmp_path, buffer_netlist):
-    """The swing bench and its post script at tt, 3.0 V, 25 C, laid out as signoff lays out a run."""
+    """The swing bench and its post script at tt, 3.3 V, 25 C, laid out as signoff lays out a run."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     osdi = kit_models().parents[1] / "ngspice" / "osdi" / "r3_cmc.osdi"
     assert osdi.is_file(), f"{osdi} is missing"
@@ -291,13 +291,13 @@ def simulate(tmp_path, buffer_netlist):
     (folder / "cells.spice").write_text(buffer_netlist + "\n" + (ROOT / "netlist" / "cml_bias.spice").read_text())
     body = BENCH.read_text().split("\n", 1)[1]
     (folder / "run.sp").write_text("\n".join([
-        "* run at tt, 3 V, 25 C",
+        "* run at tt, 3.3 V, 25 C",
         f".lib {models / 'cornerRES.lib'} res_typ",
         f".lib {models / 'cornerCAP.lib'} cap_typ",
         f".lib {models / 'cornerHBT.lib'} hbt_typ",
         ".option seed=1 rshunt=1e12",
         ".temp 25",
-        ".param vdd=3.0",
+        ".param vdd=3.3",
         ".include cells.spice",
         body,
     ]))

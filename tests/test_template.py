@@ -46,9 +46,9 @@ def test_corners_from_locked_specification():
     assert sorted(corners) == ["ss", "tt"]
 
     typical, slow = corners["tt"], corners["ss"]
-    assert (typical.vcc, typical.temp, typical.vdd_core) == (3.00, 25.0, 1.20)
+    assert (typical.vcc, typical.temp, typical.vdd_core) == (3.30, 25.0, 1.20)
     assert (typical.res, typical.cap, typical.hbt) == ("typ", "typ", "typ")
-    assert (slow.vcc, slow.temp, slow.vdd_core) == (2.85, 125.0, 1.08)
+    assert (slow.vcc, slow.temp, slow.vdd_core) == (3.135, 125.0, 1.08)
     assert (slow.process, slow.res, slow.cap, slow.hbt) == ("ss", "wcs", "wcs", "wcs")
 
 

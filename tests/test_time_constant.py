@@ -92,7 +92,7 @@ def test_terms_one_by_one():
 def test_kit_card_term_matches_hand_figure():
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     transistor = time_constant.read_transistor(models / "sg13g2_hbt_mod.lib", models / "cornerHBT.lib",
-                                               "hbt_typ", 25, 1, 0.7e-3, 0.38, 3.0)
+                                               "hbt_typ", 25, 1, 0.7e-3, 0.38, 3.3)
     assert transistor.rbb == pytest.approx(107.32, abs=0.05)
     assert transistor.tau_f == pytest.approx(0.20703e-12, rel=1e-4)
     parts = time_constant.terms(transistor, 0.7e-3, 0.38, 1, 0)

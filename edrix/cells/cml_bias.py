@@ -7,6 +7,7 @@ from ..sticks import Device, Net, Sticks, Stack, Track, Trunk
 # Matched devices are parallel instances, because the kit's npn13G2 mismatch does not shrink with Nx.
 REFERENCE_COPIES = 4
 REFERENCE_W = 2.0
+CORE_W = REFERENCE_W / REFERENCE_COPIES
 SUPPLY_SEGMENTS = 4
 
 
@@ -15,7 +16,6 @@ class cml_bias:
     VB = h.Output()
     VCC = h.Inout()
     VEE = h.Inout()
-    n1 = h.Signal()
     n2 = h.Signal()
     n3 = h.Signal()
     e2 = h.Signal()
@@ -24,7 +24,6 @@ class cml_bias:
     follower = h.Signal()
 
     # bandgap core: I(r_sense) = dVbe/r_delta + Vbe/r_ctat, flat in temperature
-    r_core = rppd(REFERENCE_W, 9.72)(p=n1, n=VB, b=VEE)
     r_sense = rppd(REFERENCE_W, 16.77)(p=n2, n=VB, b=VEE)
     r_delta = rppd(REFERENCE_W, 5.82)(p=VEE, n=e2, b=VEE)
     r_ctat_1 = rppd(REFERENCE_W, 15.33)(p=VEE, n=ctat, b=VEE)
@@ -42,10 +41,15 @@ class cml_bias:
     r_pulldown = rppd(0.5, 8.77)(p=VEE, n=VB, b=VEE)
 
 
+# Each q_core has its own feed and drives one q_delta, so the four core pairs stay four devices in the
+# extracted netlist, which would otherwise merge parallel copies and lose their averaging.
 def reference_copies(module):
     for index in range(1, REFERENCE_COPIES + 1):
-        setattr(module, f"q_core_{index}", npn13g2(1)(c=module.n1, b=module.n1, e=module.VEE, bn=module.VEE))
-        setattr(module, f"q_delta_{index}", npn13g2(4)(c=module.n2, b=module.n1, e=module.e2, bn=module.VEE))
+        core = h.Signal()
+        setattr(module, f"n1_{index}", core)
+        setattr(module, f"r_core_{index}", rppd(CORE_W, 9.72)(p=core, n=module.VB, b=module.VEE))
+        setattr(module, f"q_core_{index}", npn13g2(1)(c=core, b=core, e=module.VEE, bn=module.VEE))
+        setattr(module, f"q_delta_{index}", npn13g2(4)(c=module.n2, b=core, e=module.e2, bn=module.VEE))
         setattr(module, f"q_amp_{index}", npn13g2(1)(c=module.n3, b=module.n2, e=module.VEE, bn=module.VEE))
 
 
@@ -72,9 +76,10 @@ def column(track: float, width: float = REFERENCE_W) -> float:
 
 
 # resistor columns on the left, HBTs on both tiers to the right
-CTAT_1, CTAT_2, SENSE, CORE, DELTA, PULLDOWN = 1.68, 4.56, 7.44, 10.32, 13.2, 15.6
-SUPPLY_TRACKS = (17.04, 18.48, 19.92, 21.36)
-LOWER = 26.16
+CTAT_1, CTAT_2, SENSE, DELTA, PULLDOWN = 1.68, 4.56, 7.44, 16.56, 18.96
+CORE_COLUMNS = (9.84, 11.28, 12.72, 14.16)
+SUPPLY_TRACKS = (20.4, 21.84, 23.28, 24.72)
+LOWER = 29.52
 LOWER_PITCH = 6.24
 UPPER_PITCH = 11.52
 HALF_PCELL = 3.35
@@ -89,12 +94,13 @@ devices = [
     Device("r_ctat_1", "res", column(CTAT_1), y=RESISTOR_Y),
     Device("r_ctat_2", "res", column(CTAT_2), y=RESISTOR_Y),
     Device("r_sense", "res", column(SENSE), y=RESISTOR_Y),
-    Device("r_core", "res", column(CORE), y=RESISTOR_Y),
     Device("r_delta", "res", column(DELTA), y=RESISTOR_Y),
     Device("r_pullup", "res", column(DELTA), y=13.5),
     Device("r_pulldown", "res", column(PULLDOWN, 0.5), y=RESISTOR_Y),
     Device("c_comp", "res", 0.3, y=2.0),
 ]
+devices += [Device(f"r_core_{index + 1}", "res", column(track, CORE_W), y=RESISTOR_Y)
+            for index, track in enumerate(CORE_COLUMNS)]
 devices += [Device(f"r_supply_{index + 1}", "res", column(track, 0.5), y=RESISTOR_Y) for index, track in enumerate(SUPPLY_TRACKS)]
 devices += [Device(name, "hbt0", round(centre - HALF_PCELL, 2)) for name, centre in lower.items()]
 devices += [Device(name, "hbt1", round(centre - HALF_PCELL, 2)) for name, centre in upper.items()]
@@ -105,13 +111,17 @@ supply_links = tuple(
 )
 
 N3_TRACK = 4.83
-N1_TRACK = 6.09
 N2_TRACK = 6.93
 VB_BUS = 7.77
 GATE_BUS = 9.03
 E2_TRACK = 12.39
 RAIL = 2.31
-COMP_STACK = 22.32
+COMP_STACK = 25.68
+
+# The upper tier's emitter Metal2 leaves room for few trunks, so n1_1 and n1_2 cross it at a base column and
+# beside q_core_2, and n1_4 runs under the lower tier, clear of the VEE rail band.
+N1_TRACKS = (10.29, 11.13, 6.09, 1.47)
+CORE_SIDES = (-1.44, 1.44, -1.44, -1.44)
 
 
 def offset(name: str, shift: float) -> float:
@@ -122,8 +132,6 @@ core = [f"q_core_{index}" for index in range(1, 5)]
 amp = [f"q_amp_{index}" for index in range(1, 5)]
 delta = [f"q_delta_{index}" for index in range(1, 5)]
 
-n1_trunks = [Trunk(CORE - 0.48, (("r_core", "p"),))]
-n1_trunks += [Trunk(offset(name, -1.44), ((name, "b"), (name, "c"))) for name in core]
 n2_trunks = [Trunk(CTAT_2 - 0.48, (("r_ctat_2", "p"),)), Trunk(SENSE - 0.48, (("r_sense", "p"),)),
              Trunk(SUPPLY_TRACKS[-1], (("r_supply_4", "n"),))]
 n2_trunks += [Trunk(offset(name, -1.44), ((name, "b"),)) for name in amp]
@@ -138,8 +146,14 @@ def join(trunks, name, terminal, x):
     trunks.append(Trunk(x, ((name, terminal),)))
 
 
-for name in delta:
-    join(n1_trunks, name, "b", offset(name, -1.44))
+n1_trunks = []
+for index, name in enumerate(delta):
+    # the stub down to the lowest track would fall short of Metal2's minimum area
+    high = RAIL + 0.5 if N1_TRACKS[index] < RESISTOR_Y else None
+    trunks = [Trunk(CORE_COLUMNS[index] - 0.48, ((f"r_core_{index + 1}", "p"),), high=high),
+              Trunk(offset(core[index], CORE_SIDES[index]), ((core[index], "b"), (core[index], "c")))]
+    join(trunks, name, "b", offset(name, -1.44))
+    n1_trunks.append(trunks)
     join(n2_trunks, name, "c", offset(name, 7.2))
 
 n3_trunks = [Trunk(offset(name, 1.44), ((name, "c"),), cuts=2) for name in amp]
@@ -148,7 +162,7 @@ e2_trunks = [Trunk(DELTA + 0.48, (("r_delta", "n"),))]
 e2_trunks += [Trunk(offset(name, 2.88), ((name, "e"),)) for name in delta]
 vb_trunks = [
     Trunk(SENSE + 0.48, (("r_sense", "n"),), cuts=2),
-    Trunk(CORE + 0.48, (("r_core", "n"),), cuts=2),
+    *(Trunk(track + 0.48, ((f"r_core_{index + 1}", "n"),)) for index, track in enumerate(CORE_COLUMNS)),
     Trunk(PULLDOWN, (("r_pulldown", "n"),), low=RAIL - 0.2),
     Trunk(upper["q_follower"], (("q_follower", "e"),), width=1.0),
 ]
@@ -166,11 +180,12 @@ def track(y, trunks, **options):
 
 sticks = Sticks(
     cell="cml_bias",
-    sites=171,
+    sites=178,
     devices=tuple(devices),
     nets=(
         Net("VB", trunks=tuple(vb_trunks), tracks=(track(VB_BUS, vb_trunks, width=0.7),)),
-        Net("n1", trunks=tuple(n1_trunks), tracks=(track(N1_TRACK, n1_trunks, width=0.3),)),
+        *(Net(f"n1_{index + 1}", trunks=tuple(trunks), tracks=(track(N1_TRACKS[index], trunks, width=0.3),))
+          for index, trunks in enumerate(n1_trunks)),
         Net("n2", trunks=tuple(n2_trunks), tracks=(track(N2_TRACK, n2_trunks, width=0.3),),
             stacks=(Stack(CTAT_2 - 0.48, 4.5, ("c_comp", "n")),)),
         Net("n3", trunks=tuple(n3_trunks), tracks=(track(N3_TRACK, n3_trunks, width=1.12),)),

@@ -2,4 +2,4 @@
 [[corner]]
 name = "tt"
 process = "tt
-vdd = 3.00
+vdd = 3.30

@@ -8,7 +8,7 @@ library (edrix_cml_ss) {
   capacitive_load_unit (1, pf);
   nom_process : 1;
   nom_temperature : 125;
-  nom_voltage : 2.85;
+  nom_voltage : 3.135;
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

@@ -8,7 +8,7 @@ library (edrix_cml_tt) {
   capacitive_load_unit (1, pf);
   nom_process : 1;
   nom_temperature : 25;
-  nom_voltage : 3;
+  nom_voltage : 3.3;
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

@@ -3,7 +3,7 @@
 .lib ../kit/cornerHBT.lib hbt_typ
 .option seed=1 rshunt=1e12
 .temp 25
-.param vdd=3.0
+.param vdd=3.3
 .include cells.spice
 vcc vcc 0 {vdd}
 .end

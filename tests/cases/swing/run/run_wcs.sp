@@ -4,7 +4,7 @@
 + hbt_wcs
 .option seed=1 rshunt=1e12
 .temp 125
-.param vdd=3.0
+.param vdd=3.3
 .include cells.spice
 vcc vcc 0 {vdd}
 .end

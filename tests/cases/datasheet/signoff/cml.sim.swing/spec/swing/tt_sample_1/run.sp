@@ -1,7 +1,7 @@
-* run at tt, 3 V, 25 C
+* run at tt, 3.3 V, 25 C
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
 .lib cornerHBT.lib hbt_typ_mismatch
 .temp 25
-.param vdd=3
+.param vdd=3.3

@@ -1,7 +1,7 @@
-* run at tt, 2.85 V, -40 C
+* run at tt, 3.465 V, 125 C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.temp -40
-.param vdd=2.85
+.temp 125
+.param vdd=3.465
