@@ -70,48 +70,48 @@ Gate delay follows the current per emitter, so we checked the choice of 0.7 mA o
      - Margin (mV)
    * - 0.6
      - tt
-     - 5.52
-     - 385.5
-     - 0.609
+     - 5.50
+     - 384.1
+     - 0.607
      - 257.1
-     - 128.4
+     - 126.9
    * - 0.6
      - ss
-     - 7.45
-     - 386.8
-     - 0.552
+     - 7.41
+     - 391.3
+     - 0.559
      - 321.7
-     - 65.1
+     - 69.7
    * - 0.7
      - tt
-     - 4.95
-     - 380.0
-     - 0.701
+     - 4.94
+     - 378.8
+     - 0.699
      - 274.3
-     - 105.7
+     - 104.5
    * - 0.7
      - ss
-     - 6.71
-     - 380.1
-     - 0.633
+     - 6.68
+     - 384.7
+     - 0.641
      - 341.0
-     - 39.1
+     - 43.7
    * - 0.8
      - tt
-     - 4.53
-     - 375.0
-     - 0.791
+     - 4.51
+     - 373.9
+     - 0.788
      - 291.4
-     - 83.6
+     - 82.5
    * - 0.8
      - ss
-     - 6.16
-     - 374.0
-     - 0.712
+     - 6.13
+     - 378.7
+     - 0.721
      - 360.3
-     - 13.7
+     - 18.4
 
-The rule minimum is computed at the nominal current. 0.7 mA leaves 39 mV over the rule at ss for mismatch, while 0.8 mA would leave only 14 mV, and 0.6 mA is 0.74 ps slower at ss. We keep 0.7 mA. The 7 ps buffer_delay row has 0.29 ps to spare at ss without wiring, which at about 0.4 ps per fF is less than 1 fF of routed wire, and the 4 ps stretch figure at tt is missed at every density. As a second method, a five-stage ring of the same cell reads 2.9 % faster than the chain at tt and 2.8 % at ss, because its swing does not settle fully.
+The figures come from ``make density`` at 3.3 V (tt) and 3.135 V (ss). The rule minimum is computed at the nominal current. 0.7 mA leaves 44 mV over the rule at ss for mismatch, while 0.8 mA would leave only 18 mV, and 0.6 mA is 0.73 ps slower at ss. We keep 0.7 mA. The 7 ps buffer_delay row has 0.28 ps to spare at ss without wiring in the delay bench (6.72 ps), which at about 0.4 ps per fF is less than 1 fF of routed wire, and the 4 ps stretch figure at tt is missed at every density. As a second method, a five-stage ring of the same cell reads 3.0 % faster than the chain at tt and 2.9 % at ss, because its swing does not settle fully.
 
 cml_bias
 --------
@@ -166,7 +166,7 @@ q_amp pulls on the gate node, which r_pullup lifts from VCC, and the gate drives
 
 The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The upper tier's Nx = 4 emitters leave few columns free for Metal2, so n1_1 and n1_2 cross the upper tier (at q_delta_1's base column and beside q_core_2) to tracks above it, n1_3 uses the track between the tiers, and n1_4 runs on a track under the lower tier, clear of the VEE rail band. The bias strap is a Via2 on r_pulldown's VB trunk. The cell is 85.44 µm wide (178 sites), because of the parallel reference devices.
 
-The bias benches load VB with 32 cml_buf_1, the most that one bias cell feeds, as separate instances. An ``m=31`` on one instance would multiply only its resistors, because the kit's npn13G2 subcircuit fixes m=1 on its transistor. The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 2.85 V and 3.15 V (the load step also at 25 °C and 3.00 V).
+The bias benches load VB with 32 cml_buf_1, the most that one bias cell feeds, as separate instances. An ``m=31`` on one instance would multiply only its resistors, because the kit's npn13G2 subcircuit fixes m=1 on its transistor. The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 3.135 V and 3.465 V (the load step also at 25 °C and 3.30 V).
 
 .. list-table::
    :header-rows: 1
@@ -177,41 +177,41 @@ The bias benches load VB with 32 cml_buf_1, the most that one bias cell feeds, a
      - ss
    * - Tail current change when 31 more x1 tails join VB
      - within ±1 %
-     - −0.07 % at worst
-     - −0.14 % at worst
+     - −0.06 % at worst
+     - −0.12 % at worst
    * - Phase margin with 0.3 pF on VB
      - at least 45°
-     - 92.9° at least
-     - 93.1° at least
+     - 92.4° at least
+     - 92.5° at least
    * - Phase margin with 2 pF on VB
      - at least 45°
-     - 84.5° at least
-     - 85.0° at least
+     - 83.8° at least
+     - 84.4° at least
    * - VB settled within 1 % after a 1 µs VCC ramp from 0 V
      - 2 µs
-     - 0.87 µs at worst
-     - 0.89 µs at worst
+     - 0.85 µs at worst
+     - 0.83 µs at worst
    * - VB settled within 1 % after a 10 ns VCC ramp from 0 V
      - 1.01 µs
-     - 10.2 ns at worst
-     - 10.2 ns at worst
-   * - Largest VB deviation after VCC steps between 2.85 V and 3.15 V
+     - 10.5 ns at worst
+     - 10.5 ns at worst
+   * - Largest VB deviation after VCC steps between 3.135 V and 3.465 V
      - 20 mV
-     - 5.0 mV at worst
-     - 5.0 mV at worst
+     - 10.2 mV at worst (−40 °C)
+     - 8.8 mV at worst (−40 °C)
    * - Sigma over mean of Io·RL of one x1 buffer, 30 mismatch samples
      - 2.5 %
-     - 2.03 %
-     - 2.49 %
+     - 1.95 %
+     - 2.39 %
 
-The last row is our own, in ``signoff/cml.toml``, and holds the plan's mismatch budget. The loop bench (``benches/cml_bias_loop.py``) finds the follower in the extracted netlist by its connections, breaks the loop at its emitter and measures the loop gain by Middlebrook's double injection, with 32 x1 tails on VB. The crossover lies between 181 MHz and 261 MHz with 2 pF on VB. As a second method, ``benches/cml_bias_loop.py --step`` steps 15 µA into VB and converts the overshoot into a margin with the second-order relations. On the run folders of the eight points, schematic and extracted, the overshoot stays below 0.1 %, which says only that the margin is 74° or more, in line with the AC figures. On the two-pole loop of the bench's tests the two methods give 45.06° and 45.02°.
+The last row is our own, in ``signoff/cml.toml``, and holds the plan's mismatch budget. The loop bench (``benches/cml_bias_loop.py``) finds the follower in the extracted netlist by its connections, breaks the loop at its emitter and measures the loop gain by Middlebrook's double injection, with 32 x1 tails on VB. The crossover lies between 186 MHz and 259 MHz with 2 pF on VB. As a second method, ``benches/cml_bias_loop.py --step`` steps 15 µA into VB and converts the overshoot into a margin with the second-order relations. On the run folders of the eight points, schematic and extracted, the overshoot stays below 0.1 %, which says only that the margin is 74° or more, in line with the AC figures. On the two-pole loop of the bench's tests the two methods give 45.06° and 45.02°.
 
-VB is 1.311 V at tt, 25 °C and 3.00 V, the drop across r_sense (``reference_mv``) is 498 mV, and the cell draws 1.80 mA from VCC. The bias bench also prints the tail current and the swing Io·RL of one cml_buf_1 (``tail_ma`` and ``swing_mv``). At that point they are 0.701 mA and 380.0 mV. At ss the tail current is about 9 % lower, because the bias holds Io·RL and the loads are 9 % higher there, and the swing stays at 380 mV. The locked tail_current and swing rows judge every cell through the swing bench (see Electrical benches).
+VB is 1.307 V at tt, 25 °C and 3.30 V, the drop across r_sense (``reference_mv``) is 484 mV, and the cell draws 2.11 mA from VCC. The bias bench also prints the tail current and the swing Io·RL of one cml_buf_1 (``tail_ma`` and ``swing_mv``). At that point they are 0.699 mA and 378.8 mV. At ss the tail current is about 8 % lower (0.641 mA at 125 °C and 3.135 V), because the bias holds Io·RL and the loads are 9 % higher there, and the swing is 384.8 mV. The step deviation is largest when cold, about twice the 3.0 V figure, and the step deck at tt and −40 °C gives 9.84 mV with this cell's extraction and 9.85 mV with the earlier cell's, so it comes from the wider supply range and not from the split core. The cell draws about 0.3 mA more than at 3.0 V, because r_pullup's current follows VCC. A narrower r_pullup that kept the 3.0 V current raised the Io·RL sigma at ss to 2.62 % (``signoff sim signoff/cml.toml bias --samples 30 --corner ss``, with the core still one node), so we kept it. The locked tail_current and swing rows judge every cell through the swing bench (see Electrical benches).
 
 Mismatch
 ~~~~~~~~
 
-The sigma row above is measured on the extracted netlists. Note that ``signoff extract`` merges parallel devices, so the four q_core and the four q_amp each become one npn13G2 with Nx = 4 in the extracted netlist, and the kit's mismatch model then draws one device where the layout has four. The extracted figures are therefore pessimistic. The schematic keeps the four instances, and the same 30 samples (``signoff sim signoff/cml.toml bias --samples 30``, with and without ``--schematic``) give:
+The sigma row above is measured on the extracted netlists. ``signoff extract`` merges parallel devices with the same nodes, so the four q_amp become one npn13G2 with Nx = 4 in the extracted netlist, and the kit's mismatch model then draws one device where the layout has four. With the core as one node the same happened to the four q_core, and at 3.3 V the extracted sigma at ss rose to 2.53 %, over the budget (``signoff sim signoff/cml.toml bias --samples 30 --corner ss`` on that layout with the new lock). A sensitivity run on the extracted netlist put the merged q_core and the merged q_amp first among the contributors, ahead of the tail's own Vbe and the loads, so the core was split into four pairs. The schematic keeps every instance, and the same 30 samples (``signoff run signoff/cml.toml`` for the extracted rows, ``signoff sim signoff/cml.toml bias --samples 30 --schematic`` for the schematic rows) give:
 
 .. list-table::
    :header-rows: 1
@@ -224,34 +224,36 @@ The sigma row above is measured on the extracted netlists. Note that ``signoff e
      - Tail current range
    * - extracted
      - tt
-     - 381.0 mV
-     - 2.03 %
-     - 366.6 mV to 405.1 mV
-     - 0.676 mA to 0.744 mA
+     - 377.6 mV
+     - 1.95 %
+     - 360.6 mV to 394.8 mV
+     - 0.664 mA to 0.725 mA
    * - extracted
      - ss
-     - 381.4 mV
-     - 2.49 %
-     - 364.2 mV to 410.5 mV
-     - 0.607 mA to 0.681 mA
+     - 383.4 mV
+     - 2.39 %
+     - 361.9 mV to 404.2 mV
+     - 0.602 mA to 0.671 mA
    * - schematic
      - tt
-     - 380.1 mV
-     - 1.50 %
-     - 367.9 mV to 394.0 mV
-     - 0.676 mA to 0.720 mA
+     - 376.4 mV
+     - 1.87 %
+     - 356.3 mV to 388.8 mV
+     - 0.658 mA to 0.718 mA
    * - schematic
      - ss
-     - 379.8 mV
-     - 1.77 %
-     - 364.8 mV to 395.5 mV
-     - 0.605 mA to 0.652 mA
+     - 381.7 mV
+     - 2.22 %
+     - 358.2 mV to 397.7 mV
+     - 0.598 mA to 0.663 mA
 
-The first cml_bias gave a tail-current sigma of 3.8 %.
+Thirty samples give a sigma to within about 13 % of itself, and the seeds fall on other devices once the device list changes, so the schematic rows cannot be compared one for one with the 3.0 V figures (1.50 % and 1.77 %). The first cml_bias gave a tail-current sigma of 3.8 %.
 
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.
 
-Every simulation runs with ``rshunt=1e12`` (1 TΩ from every node to ground, set in ``signoff/cml.toml``). Without it the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step.
+Every simulation runs with ``rshunt=1e12 pivrel=1e-2``, set in ``signoff/cml.toml``. The 1 TΩ from every node to ground is there because the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step. With rshunt alone, the step bench's transient on the split-core cml_bias crawled at tt and 125 °C (0.6 ns of simulated time in three minutes) while every node stayed at its operating point, and it finished normally without rshunt, with the larger relative pivot threshold, or with KLU. Removing the attofarad couplings between the four n1 nodes from the extracted netlist also freed it, so we read it as a pivoting fault of Sparse 1.3 and not as a fault of the circuit. The step figure of the earlier cml_bias and the swing bench's figures at ss stay the same to the last printed digit with ``pivrel=1e-2``. An absolute threshold (``pivtol=1e-10``) freed the step bench too, but brought the self-heating NaN back into the swing bench's operating point at ss.
+
+The ss runs print many r3_cmc warnings of the form "V(i1,c) voltage is greater than specified by vmax" on rppd instances. V(i1,c) and V(i2,c) are the voltages from the two ends of the resistor body to its control node, which is the rppd's substrate terminal on VEE. The kit sets no vmax for rppd, so the model's default of 9.9e9 V applies, and only a Newton iterate far from any solution reaches it. In the runs of ``signoff run signoff/cml.toml`` every such warning falls inside ngspice's dynamic gmin stepping of an operating point (672 of them in the bias bench at ss, 125 °C and 3.135 V, all before "Dynamic gmin stepping failed"), and none after it converges or during a transient. At the converged points the largest voltage from an rppd terminal to its substrate is VCC itself, 3.465 V at most, so the model is not out of its range at 3.465 V. The stalled runs above were the exception, where the warnings repeated in every time step.
 
 Electrical benches
 ------------------
@@ -274,7 +276,7 @@ Three more benches hold the electrical standard of every gate. Each runs on the 
      - three cml_buf_1 shape the edge into the measured buffer, which drives one like load. Its post script prints the time-constant estimate of ``edrix/time_constant.py`` beside the simulated delay, and no row reads it.
      - buf_delay_ps for the rising and the falling output, for buffer_delay and its stretch row
 
-Behind only two shaping buffers the rising and falling delays at ss still swap from stage to stage, so the bench uses three (see the deck's header). The planted fault ``load_lengthened`` makes one load of cml_buf_1 20 % longer in its source, and the swing bench then reads a balance of 72.7 mV at tt and 73.3 mV at ss (the faults check of ``signoff run signoff/cml.toml`` in CI at this state), so swing_balance fails as the plan expects.
+Behind only two shaping buffers the rising and falling delays at ss still swap from stage to stage, so the bench uses three (see the deck's header). The planted fault ``load_lengthened`` makes one load of cml_buf_1 20 % longer in its source, and the swing bench then reads a balance of 72.4 mV at tt and 74.2 mV at ss (the faults check of ``signoff run signoff/cml.toml`` at this state), so swing_balance fails as the plan expects.
 
 Timing views
 ------------
@@ -297,9 +299,9 @@ The input is a straight ramp between the pin's two levels of ``signoff/cml.toml`
    * - cell_leakage_power
      - VCC times the current of the cell's own VCC source in each input state, without the bias cell
 
-The Verilog delays are the typical tables at the middle transition (8 ps) and a load of one A input. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours (7.83 fF against 7.48 fF to 7.52 fF at tt, 9.08 fF against 8.20 fF at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state), within the check's factor of 1.35. We integrate for 300 ps after the edge, so that the charge includes the base current's slow settling.
+The Verilog delays are the typical tables at the middle transition (8 ps) and a load of one A input. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours (7.82 fF against 7.47 fF to 7.51 fF at tt, 9.13 fF against 8.23 fF at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state), within the check's factor of 1.35. We integrate for 300 ps after the edge, so that the charge includes the base current's slow settling.
 
-The cell's static power is its own VCC current, about the tail current, times VCC. signoff's arcs check counts every source of its deck, the bias cell of the fixture included, so its leakage items stand in ``signoff/pending`` with a ``tool:`` reason. ``tests/test_characterise.py`` holds our figure to VCC times the tail current of the bias bench instead.
+The cell's static power is its own VCC current, about the tail current, times VCC. signoff's arcs check counts the sources on the cell's own ports, so the fixture in ``signoff/cml.toml`` feeds cml_bias from a voltage-controlled copy of VCC (``ebias``), and the cell's VCC source carries only the cell's current. The leakage items then agree within 0.4 % (2.299 mW in our Liberty against 2.302 mW in signoff's ngspice at tt, 1.993 mW against 2.001 mW at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state). ``tests/test_characterise.py`` also holds our figure to VCC times the tail current of the bias bench.
 
 We check the extraction once with a second extractor. ``make second-extraction`` extracts cml_buf_1 again with klayout-pex's 2.5D engine (in its own venv under ``build/pex/``, because it needs a newer protobuf than vlsir allows) and runs the delay bench on both netlists. klayout-pex's own LVS step reads our schematic as having no devices, so ``review/second_extraction.py`` compares the seven devices with those of signoff's extraction instead and stops if they differ. Its technology file leaves out 8 of the cell's 56 contacts.
 
@@ -316,11 +318,11 @@ We check the extraction once with a second extractor. ``make second-extraction``
      - 0.795 fF, 3.580 fF
      - 0.707 fF, 3.046 fF
    * - Delay at tt, rise and fall
-     - 4.986 ps, 4.910 ps
-     - 4.962 ps, 4.883 ps
+     - 4.973 ps, 4.895 ps
+     - 4.949 ps, 4.868 ps
    * - Delay at ss, rise and fall
-     - 6.762 ps, 6.657 ps
-     - 6.728 ps, 6.621 ps
+     - 6.725 ps, 6.622 ps
+     - 6.692 ps, 6.586 ps
 
 The two agree within 0.5 % on every delay (``make second-extraction`` at this state).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work and again after cml_buf_1 and cml_bias landed, and a further set of cases came from a reading of the plan and the specification. These tables keep each finding with its fix and with the test or run that covers it. A finding stays open until that test or run exists in CI and passes.
+The plan was reviewed before any design work, again after cml_buf_1 and cml_bias landed, and a third time when the supply moved to 3.3 V. Further cases came from a reading of the plan and the specification and from our own benches. These tables keep each finding with its fix and with the test or run that covers it. A finding stays open until that test or run exists in CI and passes.
 
 The limits that the fixes rely on are rows of the locked specification, ``signoff/cml.limits.toml`` for the library and ``signoff/demo.limits.toml`` for the demonstrator. A row named below is a row of one of those files.
 
@@ -19,17 +19,17 @@ Before design
      - Covered by
      - State
    * - DR-1
-     - A single-level tail sits one Vbe below VCC and sees Vce = 1.85 V at tt and 2.06 V hot at 3.15 V, past breakdown.
+     - A single-level tail sits one Vbe below VCC and sees Vce = 1.85 V at tt and 2.06 V hot at 3.15 V (the first plan's highest supply), past breakdown.
      - serious
      - Every tail sits at VCC − 2Vbe. cml_buf_1 has a level diode (q_level, npn13G2 Nx = 1) between its pair and its tail.
      - the headroom bench's Vce row on each cell
-     - met for cml_buf_1 and cml_bias. The largest Vce in cml_buf_1 is 1.16 V (q_tail at tt, 125 °C, 3.15 V), with its inputs switching, in ``signoff run signoff/cml.toml`` at this state
+     - met for cml_buf_1 and cml_bias. The largest Vce in cml_buf_1 is 1.477 V (q_tail at tt, 125 °C, 3.465 V), with its inputs switching, in ``signoff run signoff/cml.toml`` at this state
    * - DR-2
      - The VB follower has its collector on VCC and an open base, so it sees about 1.85 V to 2.08 V in the open-base breakdown case.
      - serious
      - cml_bias drops the follower's collector one Vbe through a diode-connected npn13G2, and the follower's base is held by the reference loop.
      - the headroom bench on cml_bias
-     - met. q_follower reaches 1.14 V at most (tt, 125 °C, 3.15 V) and the cell's largest Vce is 1.40 V on q_amp (ss, −40 °C, 2.85 V), in ``signoff run signoff/cml.toml`` at this state
+     - met. q_follower reaches 1.453 V at most (tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state
    * - DR-3
      - A latch pair at Nx = 2 and 1 mA divides only up to 30 GHz at ss.
      - serious
@@ -45,7 +45,7 @@ Before design
    * - DR-5
      - An analog configuration with only tt and ss is refused by ``signoff validate``.
      - serious
-     - signoff/demo.limits.toml holds an ff corner (bcs, −40 °C, VCC 3.15 V, vdd_core 1.32 V) beside tt and ss.
+     - signoff/demo.limits.toml holds an ff corner (bcs, −40 °C, VCC 3.465 V, vdd_core 1.32 V) beside tt and ss.
      - ``signoff validate signoff/demo.toml``
      - open, the demonstrator is not built
    * - DR-6
@@ -63,15 +63,15 @@ Before design
    * - DR-8
      - A 450 mV swing lets the upper tier saturate when hot.
      - moderate
-     - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool recomputes it for every run from the run's own HBT model section and temperature and the measured tail current (274.3 mV at tt, 327.6 mV at ss, where the tail is 10 % low).
+     - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool recomputes it for every run from the run's own HBT model section and temperature and the measured tail current (273.9 mV at tt, 329.1 mV at ss, where the tail is 9 % low, in ``signoff run signoff/cml.toml`` at this state).
      - the swing, swing_mismatch and forward_vbc rows
-     - open. The swing rows are met, 383.7 mV at most over the sweep and 410.5 mV in the worst of 30 mismatch samples, and the switching pair's forward Vbc is 394 mV at most. The tail's forward Vbc reaches 548 mV while the inputs cross (case 3.1), so forward_vbc stands in ``signoff/pending``. Figures from ``signoff run signoff/cml.toml`` at this state
+     - met. The swing is 385.3 mV at most over the sweep and 404.2 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any HBT is 395.6 mV, on the switching pair at ss, 125 °C and 3.465 V. Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-9
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
      - Budget β = 200, one bias cell per 300 µm of row or the rail fed from both ends, tail currents along a row within 5 %.
      - the demonstrator's tail_agreement row, and the vb_load_step row (1 to 32 tails on one cml_bias)
-     - open, the load step is met (−0.28 % at worst in ``signoff run signoff/cml.toml`` at this state) but the demonstrator is not built
+     - open, the load step is met (−0.12 % at worst in ``signoff run signoff/cml.toml`` at this state) but the demonstrator is not built
    * - DR-10
      - The platform's tracks miss our pins.
      - moderate
@@ -99,13 +99,13 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - Every switching pair runs at 0.7 mA per emitter, x1 at Nx = 1 and 0.7 mA, x2 at Nx = 2 and 1.4 mA.
      - the resizing's study and the buffer_delay row (7 ps)
-     - met, 4.99 ps at tt and 6.76 ps at ss (the slower edge) from the delay bench in ``signoff run signoff/cml.toml`` at this state. The 4 ps stretch figure at tt is missed
+     - met, 4.97 ps at tt and 6.72 ps at ss (the slower edge) from the delay bench in ``signoff run signoff/cml.toml`` at this state. The 4 ps stretch figure at tt is missed
    * - DR-12
      - The first bias cell gives a tail-current sigma of 3.8 % under the kit's mismatch models, and 2 of 30 samples at ss fall below 0.85 mA.
      - serious
      - Tail current, swing and rule margin are judged in each of 30 mismatch samples at tt and ss. The bias reference is built from parallel instances and wider resistors, with a sigma budget of 2.5 % for Io·RL.
      - the tail_current_mismatch, swing_mismatch and swing_margin_mismatch rows, and our own bias_swing_sigma row
-     - met. In 30 samples at tt and ss the tail current stays within −13.7 % and +6.1 % of 0.7 mA, the swing within 363.5 mV and 410.5 mV, and the rule margin at or above 41.1 mV. bias_swing_sigma is 2.03 % at tt and 2.49 % at ss. Figures from ``signoff run signoff/cml.toml`` at this state
+     - met. In 30 samples at tt and ss the tail current stays within −14.4 % and +3.4 % of 0.7 mA, the swing within 360.6 mV and 404.2 mV, and the rule margin at or above 40.4 mV. bias_swing_sigma is 1.95 % at tt and 2.39 % at ss, after the bias core was split into four pairs (case 3.2). Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-13
      - At 0.8 mA per emitter and a 390 mV aim, one of 30 samples passes 420 mV with a probability near one half at tt alone.
      - serious
@@ -117,13 +117,13 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - serious
      - The 2.5 % mismatch budget fits ±2.2 sigma beside the 8 % shift. The shift is stated in the plan so that no one trims it away.
      - the tail_current and tail_current_mismatch rows
-     - met. Over the sweep the tail current is −9.9 % at worst (ss, 125 °C, 2.85 V), and in 30 mismatch samples −13.7 % at worst (ss). Figures from ``signoff run signoff/cml.toml`` at this state
+     - met, with little room under mismatch. Over the sweep the tail current is −9.4 % at worst (ss, −40 °C, 3.465 V), and in 30 mismatch samples −14.4 % at worst (ss), 0.6 % inside the row. Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-15
      - The bias loop's phase margin falls to 40° with 600 fF on VB and to 20° with 5 pF.
      - moderate
-     - Phase margin at least 45° with 32 x1 tails and with 0.3 pF and 2 pF on VB, over −40 °C and 125 °C at 2.85 V and 3.15 V.
+     - Phase margin at least 45° with 32 x1 tails and with 0.3 pF and 2 pF on VB, over −40 °C and 125 °C at 3.135 V and 3.465 V.
      - the bias_phase_margin row
-     - met, 84.5° at least in ``signoff run signoff/cml.toml`` at this state
+     - met, 83.8° at least in ``signoff run signoff/cml.toml`` at this state
    * - DR-16
      - Driven differentially, the termination's centre tap is a virtual ground, so a missing decoupling capacitor still gives 99 Ω at 40 GHz.
      - moderate
@@ -141,7 +141,7 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - One bias cell feeds at most 32 x1 tails (16 x2) and at most 300 µm of row.
      - the vb_load_step and bias_phase_margin rows
-     - met, −0.14 % at worst and 84.5° at least with 32 tails of the 0.7 mA buffer in ``signoff run signoff/cml.toml`` at this state. The earlier load-step figure came from a bench whose ``m=31`` multiplied only the load buffers' resistors, and the bench now has 31 separate instances
+     - met, −0.12 % at worst and 83.8° at least with 32 tails of the 0.7 mA buffer in ``signoff run signoff/cml.toml`` at this state. The earlier load-step figure came from a bench whose ``m=31`` multiplied only the load buffers' resistors, and the bench now has 31 separate instances
 
 Third round, the supply
 -----------------------
@@ -163,7 +163,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - serious
      - VCC 3.3 V ±5 %, with the corners tt 3.30 V and ss 3.135 V and sweeps over 3.135 V, 3.30 V and 3.465 V. cml_buf_1 keeps its level diode and its 450 mV degeneration.
      - the forward_vbc and hbt_vce rows on every cell
-     - met for cml_buf_1 and cml_bias: @@DR19@@. Open for the two-level cells, which are not built
+     - met for cml_buf_1 and cml_bias: q_tail reaches 263.8 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.477 V (cml_buf_1's q_tail at tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there and on cml_bias's q_follower (1.453 V). Open for the two-level cells, which are not built
    * - DR-20
      - A D edge while the latch holds lifts Q above VCC through the off data transistor's Cbc, so the hold pair reaches 425 mV to 442 mV of forward Vbc.
      - serious
@@ -205,7 +205,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - moderate
      - The fixture in ``signoff/cml.toml`` gives cml_bias its own supply, a voltage-controlled copy of VCC.
      - the arcs check's leakage items
-     - met. @@DR26@@
+     - met. Every leakage item passes at tt and ss. Our Liberty gives 2.299 mW at tt and 1.993 mW at ss, and signoff's ngspice 2.302 mW and 2.001 mW, in ``signoff run signoff/cml.toml`` at this state
    * - DR-27
      - Two builds that drew PCells at once collided in the kit's temp file NAME_pre.py, and a clean-clone CI run ended SIGNOFF FAIL.
      - serious
@@ -229,12 +229,12 @@ These cases were found by reading the plan, without simulation.
      - State
    * - 2.1
      - A reference resistor from VCC makes the bias current follow VCC − 2Vbe, which the two sign-off corners hide because supply and temperature cancel there.
-     - The case held. With a replica tail fed from VCC through one rppd (``make review``, review/naive_bias.sp, schematic level at tt) the tail current is 0.92 mA cold at 2.85 V and 1.15 mA hot at 3.15 V, and the swing reaches 426 mV. cml_bias sets the tail current from a bandgap-style loop instead, and the tail_current row runs over −40 °C to 125 °C and VCC 2.85 V to 3.15 V with VB made by cml_bias.
+     - The case held. With a replica of cml_buf_1's tail fed from VCC through one rppd sized for 0.7 mA at 3.3 V (``make review``, review/naive_bias.sp, schematic level at tt), the tail current is 0.589 mA cold at 3.135 V and 0.836 mA hot at 3.465 V, and the swing reaches 459 mV. The deck's first version set the temperature before a ``reset``, which reloads it, so its earlier figures were all taken at 27 °C. cml_bias sets the tail current from a bandgap-style loop instead, and the tail_current row runs over −40 °C to 125 °C and VCC 3.135 V to 3.465 V with VB made by cml_bias.
      - the tail_current row
-     - met, −9.9 % to +0.4 % of 0.7 mA over the row's sweep from the swing bench in ``signoff run signoff/cml.toml`` at this state
+     - met, −9.4 % to +0.1 % of 0.7 mA over the row's sweep from the swing bench in ``signoff run signoff/cml.toml`` at this state
    * - 2.2
      - Start-up and the response to a supply step have no row, so a reference with a zero-current state would pass every bench.
-     - The case held for the plan, which had no such row. The start-up bench ramps VCC from 0 V in 1 µs and in 10 ns with every node discharged, and the step bench moves VCC between 2.85 V and 3.15 V in 10 ns, at both temperature extremes.
+     - The case held for the plan, which had no such row. The start-up bench ramps VCC from 0 V in 1 µs and in 10 ns with every node discharged, and the step bench moves VCC between 3.135 V and 3.465 V in 10 ns, at both temperature extremes.
      - the startup_slow, startup_fast and supply_step rows
      - met
    * - 2.3
@@ -259,7 +259,17 @@ These cases came from the characterisation benches, on the extracted cells.
      - State
    * - 3.1
      - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
-     - The forward_vbc row stands in ``signoff/pending`` with this reason. A smaller level shift moves the tail collector up, and less degeneration with a matching bias moves VB down. A schematic study, kept outside the repository and so not quoted here, pointed at an rppd of about 670 mV drop in place of the level diode, with a small cap_cmim across it so that the buffer keeps its delay. The plan's 300 mV degeneration met the row there with little room and made the tail and the bias reference more sensitive to mismatch. The fix changes the plan's level diode, so it is left for its own change, with a layout and the extracted benches.
+     - The plan moved the supply to 3.3 V ±5 % (DR-19), which the two-level cells need too, and cml_buf_1 keeps its level diode and its 450 mV degeneration. Nothing in the cell changed.
      - the forward_vbc row
-     - open
+     - met. q_tail reaches 263.8 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1 or cml_bias passes 395.6 mV, in ``signoff run signoff/cml.toml`` at this state
+   * - 3.2
+     - At 3.3 V our bias_swing_sigma row missed at ss, 2.53 % against 2.5 %. ``signoff extract`` merged the four parallel q_core and the four parallel q_amp into one Nx = 4 device each, so the extracted netlist drew one mismatch sample where the layout has four, and those two devices led the contributions.
+     - Each q_core now has its own r_core and its own node, and drives one q_delta (see the cml_bias description in the cell documentation). The four pairs stay four devices in the extracted netlist, and nothing else in the circuit changed.
+     - the bias_swing_sigma row and the three locked mismatch rows
+     - met, 1.95 % at tt and 2.39 % at ss in ``signoff run signoff/cml.toml`` at this state
+   * - 3.3
+     - The split core made the step bench's transient at tt and 125 °C crawl (0.6 ns of simulated time in three minutes) with every node at rest, and sign-off would have stopped it at its time-out. Runs without rshunt, with KLU, or without the attofarad couplings between the n1 nodes went through, so the fault lies in the pivoting of ngspice's Sparse 1.3.
+     - ``signoff/cml.toml`` sets ``pivrel=1e-2`` beside ``rshunt=1e12`` for every simulation. The earlier cml_bias gives the same step figure to the last printed digit with it, and so does the swing bench at ss. An absolute threshold (``pivtol=1e-10``) freed the step bench but broke the swing bench's operating point at ss, so we did not keep it.
+     - the step and swing benches in every sign-off run
+     - met, every bench ran to its end in ``signoff run signoff/cml.toml`` at this state
 

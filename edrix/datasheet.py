@@ -350,7 +350,8 @@ def render(figures: list, arguments) -> str:
         f"pass mark. It reads low ({figure(tt.delay['tgate_ratio'], digits=2)} of the mean of both edges at tt, "
         f"{figure(ss.delay['tgate_ratio'], digits=2)} at ss). The method keeps only the first-order terms "
         "of the gate's transfer function and charges each node linearly in time, and it uses the nominal Io "
-        "and ΔV, while the ss tail runs about 10 % low. The sum also has no term for "
+        f"and ΔV, while the ss tail runs {100 * (1 - max(ss.swing['tail_ma']) / (time_constant.IO * 1e3)):.0f} % "
+        "low. The sum also has no term for "
         "the common emitter node or for the collector-substrate capacitance, which alone would add "
         f"{figure(tt.delay['tgate_substrate_ps'], digits=2)} ps at tt and "
         f"{figure(ss.delay['tgate_substrate_ps'], digits=2)} ps at ss. "
@@ -425,8 +426,8 @@ def render(figures: list, arguments) -> str:
         f"{BIAS_TAILS} x1 tails ({tt.corner.vcc * max(tt.bias['bias_ma']) / BIAS_TAILS:.2f} mW each at tt).",
         "",
         *table(["Figure", f"{CELL} tt", f"{KIT_CELL} typ", f"{CELL} ss", f"{KIT_CELL} slow"], [
-            ["Supply (V)", f"{tt.corner.vcc:.2f}", f"{tt.kit.voltage:.2f}", f"{ss.corner.vcc:.2f}",
-             f"{ss.kit.voltage:.2f}"],
+            ["Supply (V)", f"{tt.corner.vcc:g}", f"{tt.kit.voltage:g}", f"{ss.corner.vcc:g}",
+             f"{ss.kit.voltage:g}"],
             ["Load (fF)", f"{tt.load * 1e15:.2f}", f"{tt.kit.load * 1e15:.2f}", f"{ss.load * 1e15:.2f}",
              f"{ss.kit.load * 1e15:.2f}"],
             ["Input transition (ps)", f"{tt.slew * 1e12:g}", f"{tt.kit.slew * 1e12:.1f}", f"{ss.slew * 1e12:g}",
@@ -443,7 +444,9 @@ def render(figures: list, arguments) -> str:
              *sum(([f"{power_mw(c) * 1e3:.0f}", f"{c.kit.power(KIT_RATE_HZ) * 1e6:.2f}"] for c in figures), [])],
             ["Area (µm²)", f"{buffer_area:.1f}", f"{tt.kit.area:.2f}", f"{buffer_area:.1f}", f"{ss.kit.area:.2f}"],
         ]),
-        f"The {CELL} columns repeat the rows above for the output Y. The {KIT_CELL} columns are made by "
+        f"The {CELL} columns repeat the rows above for the output Y. Their supply and power come from "
+        f"``{swing_run}`` (VCC times the tail current), and their load, transition and delay from {libraries}, "
+        f"read by ``{COMMAND}``. The {KIT_CELL} columns are made by "
         f"``{COMMAND}`` from {' and '.join(f'``{c.kit.source.name}``' for c in figures)} in the kit's "
         "libs.ref/sg13g2_stdcell/lib folder.",
         "",
