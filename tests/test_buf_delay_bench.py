@@ -9,6 +9,8 @@ BENCH = ROOT / "benches" / "cml_buf_delay.sp"
 CASES = Path(__file__).parent / "cases" / "buf_delay"
 
 
+# The made-up cells hold ngspice's transient at 24 ps with vdd=3.3, so the deck keeps 3.0 V. Their delays
+# do not depend on the supply.
 def run_bench(tmp_path, cells):
     """The bench deck as signoff runs it, with made-up cells in place of the extracted ones."""
     title, *body = BENCH.read_text().splitlines()
