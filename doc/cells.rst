@@ -211,7 +211,7 @@ VB is 1.307 V at tt, 25 °C and 3.30 V, the drop across r_sense (``reference_mv`
 Mismatch
 ~~~~~~~~
 
-The sigma row above is measured on the extracted netlists. ``signoff extract`` merges parallel devices with the same nodes, so the four q_amp become one npn13G2 with Nx = 4 in the extracted netlist, and the kit's mismatch model then draws one device where the layout has four. With the core as one node the same happened to the four q_core, and at 3.3 V the extracted sigma at ss rose to 2.53 %, over the budget (``signoff sim signoff/cml.toml bias --samples 30 --corner ss`` on that layout with the new lock). A sensitivity run on the extracted netlist put the merged q_core and the merged q_amp first among the contributors, ahead of the tail's own Vbe and the loads, so the core was split into four pairs. The schematic keeps every instance, and the same 30 samples (``signoff run signoff/cml.toml`` for the extracted rows, ``signoff sim signoff/cml.toml bias --samples 30 --schematic`` for the schematic rows) give:
+The sigma row above is measured on the extracted netlists. ``signoff extract`` merges parallel devices with the same nodes, so the four q_amp become one npn13G2 with Nx = 4 in the extracted netlist, and the kit's mismatch model then draws one device where the layout has four. With the core as one node the same happened to the four q_core, and at 3.3 V the extracted sigma at ss rose to 2.53 %, over the budget (``signoff sim signoff/cml.toml bias --samples 30 --corner ss`` on that layout with the new lock). A sensitivity study on the extracted netlist, kept outside the repository (1 mV on each HBT's base, 1 % on each resistor's length), put the merged q_core and the merged q_amp first among the contributors, ahead of the tail's own Vbe and the loads, so the core was split into four pairs. The schematic keeps every instance, and the same 30 samples (``signoff run signoff/cml.toml`` for the extracted rows, ``signoff sim signoff/cml.toml bias --samples 30 --schematic`` for the schematic rows) give:
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +251,7 @@ Thirty samples give a sigma to within about 13 % of itself, and the seeds fall o
 
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.
 
-Every simulation runs with ``rshunt=1e12 pivrel=1e-2``, set in ``signoff/cml.toml``. The 1 TΩ from every node to ground is there because the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step. With rshunt alone, the step bench's transient on the split-core cml_bias crawled at tt and 125 °C (0.6 ns of simulated time in three minutes) while every node stayed at its operating point, and it finished normally without rshunt, with the larger relative pivot threshold, or with KLU. Removing the attofarad couplings between the four n1 nodes from the extracted netlist also freed it, so we read it as a pivoting fault of Sparse 1.3 and not as a fault of the circuit. The step figure of the earlier cml_bias and the swing bench's figures at ss stay the same to the last printed digit with ``pivrel=1e-2``. An absolute threshold (``pivtol=1e-10``) freed the step bench too, but brought the self-heating NaN back into the swing bench's operating point at ss.
+Every simulation runs with ``rshunt=1e12 pivrel=1e-2``, set in ``signoff/cml.toml``. The 1 TΩ from every node to ground is there because the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step. With rshunt alone, the step bench's transient on the split-core cml_bias crawled at tt and 125 °C (a rerun of its deck with 2 ps steps reached 0.6 ns of simulated time in about three minutes) while every node stayed at its operating point, and it finished normally without rshunt, with the larger relative pivot threshold, or with KLU. Removing the attofarad couplings between the four n1 nodes from the extracted netlist also freed it, so we read it as a pivoting fault of Sparse 1.3 and not as a fault of the circuit. The step figure of the earlier cml_bias and the swing bench's figures at ss stay the same to the last printed digit with ``pivrel=1e-2``. An absolute threshold (``pivtol=1e-10``) freed the step bench too, but brought the self-heating NaN back into the swing bench's operating point at ss.
 
 The ss runs print many r3_cmc warnings of the form "V(i1,c) voltage is greater than specified by vmax" on rppd instances. V(i1,c) and V(i2,c) are the voltages from the two ends of the resistor body to its control node, which is the rppd's substrate terminal on VEE. The kit sets no vmax for rppd, so the model's default of 9.9e9 V applies, and only a Newton iterate far from any solution reaches it. In the runs of ``signoff run signoff/cml.toml`` every such warning falls inside ngspice's dynamic gmin stepping of an operating point (672 of them in the bias bench at ss, 125 °C and 3.135 V, all before "Dynamic gmin stepping failed"), and none after it converges or during a transient. At the converged points the largest voltage from an rppd terminal to its substrate is VCC itself, 3.465 V at most, so the model is not out of its range at 3.465 V. The stalled runs above were the exception, where the warnings repeated in every time step.
 

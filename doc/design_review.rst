@@ -268,7 +268,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - the bias_swing_sigma row and the three locked mismatch rows
      - met, 1.95 % at tt and 2.39 % at ss in ``signoff run signoff/cml.toml`` at this state
    * - 3.3
-     - The split core made the step bench's transient at tt and 125 °C crawl (0.6 ns of simulated time in three minutes) with every node at rest, and sign-off would have stopped it at its time-out. Runs without rshunt, with KLU, or without the attofarad couplings between the n1 nodes went through, so the fault lies in the pivoting of ngspice's Sparse 1.3.
+     - The split core made the step bench's transient at tt and 125 °C crawl with every node at rest. In ``signoff run signoff/cml.toml`` that run had used 17 minutes of CPU when we stopped it, and a rerun of its deck with 2 ps steps reached 0.6 ns of simulated time in about three minutes. Runs without rshunt, with KLU, or without the attofarad couplings between the n1 nodes went through, so the fault lies in the pivoting of ngspice's Sparse 1.3.
      - ``signoff/cml.toml`` sets ``pivrel=1e-2`` beside ``rshunt=1e12`` for every simulation. The earlier cml_bias gives the same step figure to the last printed digit with it, and so does the swing bench at ss. An absolute threshold (``pivtol=1e-10``) freed the step bench but broke the swing bench's operating point at ss, so we did not keep it.
      - the step and swing benches in every sign-off run
      - met, every bench ran to its end in ``signoff run signoff/cml.toml`` at this state

@@ -44,30 +44,32 @@ def test_two_builds_at_once(buffer_netlist, tmp_path):
 
 
 # A folder under each NAME_pre.py name makes the kit's loader fail wherever it writes into the shared temp folder.
-def test_shared_temp_folder_unused(buffer_netlist, tmp_path):
+@pytest.fixture
+def blocked_temp(tmp_path):
     temp = tmp_path / "temp"
     temp.mkdir()
     modules = sorted(path.stem for path in KIT_MODULES.glob("*_code.py"))
     assert "npn13G2_code" in modules and "rppd_code" in modules
     for module in modules:
         (temp / f"{module}_pre.py").mkdir()
-    code, output = finish(start_build(buffer_netlist, tmp_path / "gds", temp))
+    return temp
+
+
+def test_shared_temp_folder_unused(buffer_netlist, blocked_temp, tmp_path):
+    code, output = finish(start_build(buffer_netlist, tmp_path / "gds", blocked_temp))
     assert code == 0, output
     assert (tmp_path / "gds" / "cml_buf_1.gds").stat().st_size > 0
 
 
-def test_blocked_folder_fails_without_own_folder(buffer_netlist, tmp_path):
+def test_blocked_folder_fails_without_own_folder(blocked_temp):
     """The same blocker stops a bare import of the kit's library, so the case above tests something."""
-    temp = tmp_path / "temp"
-    temp.mkdir()
-    for path in KIT_MODULES.glob("*_code.py"):
-        (temp / f"{path.stem}_pre.py").mkdir()
     klayout = kit.kit_root() / "libs.tech" / "klayout" / "python"
     script = (f"import sys; sys.path[:0] = [{str(klayout / 'pycell4klayout-api' / 'source' / 'python')!r}, "
               f"{str(klayout)!r}]; import klayout.db; import sg13g2_pycell_lib")
-    result = subprocess.run([sys.executable, "-c", script], env=os.environ | {"TMPDIR": str(temp)},
+    result = subprocess.run([sys.executable, "-c", script], env=os.environ | {"TMPDIR": str(blocked_temp)},
                             capture_output=True, text=True, timeout=600)
     assert result.returncode != 0
+    assert f"Is a directory: '{blocked_temp}" in result.stdout + result.stderr
 
 
 def test_no_kit(monkeypatch, tmp_path):
