@@ -1,6 +1,6 @@
 # Edrix: every view of every cell from source, then the tests and sign-off
-CELLS := cml_buf_1 cml_bias
-LOGIC_CELLS := cml_buf_1
+CELLS := cml_buf_1 cml_ef_1 cml_term_100 cml_bias
+LOGIC_CELLS := cml_buf_1 cml_ef_1
 PYTHON312 ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) python3.12)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -69,6 +69,8 @@ datasheet: extract
 	signoff sim signoff/cml.toml swing -j 2 --samples 0
 	signoff sim signoff/cml.toml bias -j 2 --samples 0
 	signoff sim signoff/cml.toml delay -j 2
+	signoff sim signoff/cml.toml ringing -j 2
+	signoff sim signoff/cml.toml termination -j 2
 	$(PYTHON) -m edrix.toggle_rate
 	$(PYTHON) -m edrix.datasheet
 

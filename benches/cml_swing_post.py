@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Swing rule and margin of cml_buf_1 after each run of benches/cml_swing.sp."""
+"""Swing rule and margin of cml_buf_1 and cml_ef_1 after each run of benches/cml_swing.sp."""
 import argparse
 import os
 import sys
@@ -12,8 +12,11 @@ from edrix.swing_rule import RuleError, rule_of_deck  # noqa: E402
 
 CELL = "cml_buf_1"
 PAIR = ("xq_a", "xq_a_n")
+# cml_ef_1 has no switching pair of its own; its outputs drive the x1 clock pairs of the lower tier
+CLOCK_PAIR_NX = 1
 # figure and how many times one run prints it
-EXPECTED = {"tail_ma": 2, "swing_y_mv": 1, "swing_y_n_mv": 1}
+EXPECTED = {"tail_ma": 2, "swing_y_mv": 1, "swing_y_n_mv": 1, "ef_tail_ma": 4, "ef_swing_y_mv": 1,
+            "ef_swing_y_n_mv": 1}
 
 
 def read_figures(path):
@@ -51,12 +54,14 @@ def margins(folder):
     figures = read_figures(folder / "run.log")
     nx = pair_nx(folder / "cells.spice")
 
-    # the larger of the two tail readings gives the higher rule, so the smaller margin
-    tail_ma = max(figures["tail_ma"])
-    rule = rule_of_deck(folder / "run.sp", nx, tail_ma)
-    swing_y = figures["swing_y_mv"][0]
-    swing_y_n = figures["swing_y_n_mv"][0]
-    return rule, swing_y - rule.rule_mv, swing_y_n - rule.rule_mv
+    # the largest tail reading gives the highest rule, so the smallest margin
+    rule = rule_of_deck(folder / "run.sp", nx, max(figures["tail_ma"]))
+    follower_rule = rule_of_deck(folder / "run.sp", CLOCK_PAIR_NX, max(figures["ef_tail_ma"]))
+    return {
+        "": (rule, figures["swing_y_mv"][0] - rule.rule_mv, figures["swing_y_n_mv"][0] - rule.rule_mv),
+        "ef_": (follower_rule, figures["ef_swing_y_mv"][0] - follower_rule.rule_mv,
+                figures["ef_swing_y_n_mv"][0] - follower_rule.rule_mv),
+    }
 
 
 def main(argv=None):
@@ -68,18 +73,19 @@ def main(argv=None):
         folder = options.dir or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise RuleError("no run folder: SIGNOFF_DIR is not set and --dir is not given")
-        rule, margin_y, margin_y_n = margins(folder)
+        found = margins(folder)
     except RuleError as error:
         print(f"cml_swing_post: {error}", file=sys.stderr)
         return 1
 
-    print(f"rex_ohm = {rule.rex_ohm:.4f}")
-    print(f"thermal_mv = {rule.thermal_mv:.3f}")
-    print(f"rule_mv = {rule.rule_mv:.3f}")
-    print(f"margin_y_mv = {margin_y:.3f}")
-    print(f"margin_y_n_mv = {margin_y_n:.3f}")
-    print(f"margin_mv = {margin_y:.3f}")
-    print(f"margin_mv = {margin_y_n:.3f}")
+    for prefix, (rule, margin_y, margin_y_n) in found.items():
+        print(f"{prefix}rex_ohm = {rule.rex_ohm:.4f}")
+        print(f"{prefix}thermal_mv = {rule.thermal_mv:.3f}")
+        print(f"{prefix}rule_mv = {rule.rule_mv:.3f}")
+        print(f"{prefix}margin_y_mv = {margin_y:.3f}")
+        print(f"{prefix}margin_y_n_mv = {margin_y_n:.3f}")
+        print(f"margin_mv = {margin_y:.3f}")
+        print(f"margin_mv = {margin_y_n:.3f}")
     return 0
 
 

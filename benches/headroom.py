@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Largest Vce and forward Vbc of every HBT, and terminal voltage of every MOS, in cml_buf_1 and cml_bias."""
+"""Largest Vce and forward Vbc of every HBT, and terminal voltage of every MOS, in cml_buf_1, cml_ef_1 and cml_bias."""
 import argparse
 import csv
 import os
@@ -13,9 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from edrix import spice  # noqa: E402
 
 BUFFER = "cml_buf_1"
+FOLLOWER = "cml_ef_1"
 BIAS = "cml_bias"
-CELLS = (BUFFER, BIAS)
-PORTS = {BUFFER: ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"], BIAS: ["VB", "VCC", "VEE"]}
+CELLS = (BUFFER, FOLLOWER, BIAS)
+PORTS = {BUFFER: ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"], FOLLOWER: ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"],
+         BIAS: ["VB", "VCC", "VEE"]}
+# the follower drives as many clock pairs as its Liberty index allows
+CLOCK_PAIRS = 4
 
 HBT = "npn13g2"
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.IGNORECASE)
@@ -111,10 +115,21 @@ def find_devices(cells, instances):
 
 DUT = "xdut"
 BIAS_INSTANCE = "xbias"
+FOLLOWER_INSTANCE = "xef"
 INSTANCES = {
     BUFFER: (DUT, {"A": "da", "A_N": "da_n", "Y": "y", "Y_N": "y_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
+    FOLLOWER: (FOLLOWER_INSTANCE, {"A": "y", "A_N": "y_n", "Y": "ey", "Y_N": "ey_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
     BIAS: (BIAS_INSTANCE, {"VB": "vb", "VCC": "vcc", "VEE": "0"}),
 }
+# the lower tier of a series-gated latch, its upper pair conducting from VCC
+CLOCK_PAIR = """.subckt clock_pair ck ck_n vb vcc vee
+xq_upper vcc vcc upper vee npn13G2 Nx=1
+xq_upper_n vcc vcc upper_n vee npn13G2 Nx=1
+xq_clock upper ck common vee npn13G2 Nx=1
+xq_clock_n upper_n ck_n common vee npn13G2 Nx=1
+xq_tail common vb degeneration vee npn13G2 Nx=1
+xr_tail vee degeneration vee rppd w=3u l=7.16u
+.ends clock_pair"""
 INPUTS = ("da", "da_n")
 
 
@@ -127,9 +142,10 @@ def probes(devices):
 
 
 def deck(header, netlist, cells, devices):
-    """One cml_bias on VB, and the buffer under test between a like driver and a like load. We take the
-    operating point with A high and with A low, then the transient. The parameter flip swaps the sources'
-    first and second levels, and the operating point takes the first."""
+    """One cml_bias on VB, and the buffer under test between a like driver and a like load. The follower
+    takes the buffer's outputs and drives four clock pairs. We take the operating point with A high and
+    with A low, then the transient. The parameter flip swaps the sources' first and second levels, and the
+    operating point takes the first."""
     buffer = cells[BUFFER]
     drive = {"A": "pa", "A_N": "pa_n", "Y": "da", "Y_N": "da_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
     load = {"A": "y", "A_N": "y_n", "Y": "yl", "Y_N": "yl_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
@@ -140,6 +156,7 @@ def deck(header, netlist, cells, devices):
         f"{BUFFER} and {BIAS} headroom, inputs switching at {1e-9 / PERIOD:g} GHz",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        CLOCK_PAIR,
         ".param flip=0",
         "vcc vcc 0 {vdd}",
         placed(cells[BIAS], *INSTANCES[BIAS]),
@@ -148,6 +165,8 @@ def deck(header, netlist, cells, devices):
         placed(buffer, "xdrive", drive),
         placed(buffer, *INSTANCES[BUFFER]),
         placed(buffer, "xload", load),
+        placed(cells[FOLLOWER], *INSTANCES[FOLLOWER]),
+        *(f"xpair{index} ey ey_n vb vcc 0 clock_pair" for index in range(1, CLOCK_PAIRS + 1)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -113,6 +113,168 @@ Gate delay follows the current per emitter, so we checked the choice of 0.7 mA o
 
 The figures come from ``make density`` at 3.3 V (tt) and 3.135 V (ss). The rule minimum is computed at the nominal current. 0.7 mA leaves 44 mV over the rule at ss for mismatch, while 0.8 mA would leave only 18 mV, and 0.6 mA is 0.73 ps slower at ss. We keep 0.7 mA. The 7 ps buffer_delay row has 0.28 ps to spare at ss without wiring in the delay bench (6.72 ps), which at about 0.4 ps per fF is less than 1 fF of routed wire, and the 4 ps stretch figure at tt is missed at every density. As a second method, a five-stage ring of the same cell reads 3.0 % faster than the chain at tt and 2.9 % at ss, because its swing does not settle fully.
 
+cml_ef_1
+--------
+
+The level shifter takes an A-level pair and gives it back one Vbe lower, at B level, for the lower-tier inputs (a latch's clock, the AND's B). Each side is an emitter follower, q_follower (npn13G2, Nx = 1) with its collector on VCC, pulled down by a source q_source on VB through the level resistor r_level. The source is a tail like every other in the library, with the 450 mV degeneration r_source, so it carries 0.7 mA and Io tracks the loads' rppd as the bias intends. The follower runs at the library's 0.7 mA per emitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Layer
+   * - A, A_N
+     - input
+     - A (VCC high, VCC − 380 mV low)
+     - Metal2 at x = 2.16 µm and 13.20 µm
+   * - Y, Y_N
+     - output
+     - B (VCC − Vbe high, one swing lower low)
+     - Metal2 at x = 5.52 µm and 16.56 µm
+   * - VB
+     - input
+     - bias
+     - Metal3 rail
+   * - VCC, VEE
+     - supply
+     -
+     - Metal1 and Metal2 rails
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - Size
+   * - q_follower, q_follower_n
+     - npn13G2
+     - Nx = 1
+   * - r_level, r_level_n
+     - rppd
+     - w = 1.3 µm, l = 5.5 µm (about 1150 Ω, 0.80 V at 0.7 mA)
+   * - q_source, q_source_n
+     - npn13G2
+     - Nx = 1
+   * - r_source, r_source_n
+     - rppd
+     - w = 3 µm, l = 7.16 µm (about 640 Ω), as r_tail of cml_buf_1
+
+A source straight under the follower would see about 2.3 V of Vce at 3.465 V when hot, and a diode in its place would forward-bias the source's collector when cold, because a diode's drop grows just as the follower's output falls (DR-25). The level resistor drops a fixed share of the degeneration's 450 mV, 0.80 V, so the source's Vce stays under 1.6 V when hot and its forward Vbc under 420 mV when cold (figures below). r_level is 1.3 µm wide to carry 0.7 mA at half the kit's 1.2 mA/µm for rppd (SG13G2 Process Specification, section 2.8), and 5.5 µm long so that its upper head stays clear of the VCC rail with four Via1 cuts.
+
+The output's high level is VCC less the follower's Vbe at 0.7 mA, about 0.86 V at tt and 0.79 V at ss, so ``signoff/cml.toml`` states Y and Y_N as "highest 0" at VCC − 1.1 V and "lowest 1" at VCC − 0.95 V. ``tests/test_ef_term_benches.py`` checks the shift against the kit's model: a lone npn13G2 with its collector and base on VCC, drawn at the follower's own emitter current, gives the same Vbe within 0.5 mV at tt.
+
+Each half is a column 23 sites wide: the follower on the upper tier with its collector strapped straight up to VCC on Metal1, the source under it on the lower tier with its base on the VB rail, r_level on the resistor tier beside the strap, and r_source as a column beside the source. The second half repeats the first 11.04 µm to the right, and the cell is 22.56 µm wide (47 sites). Every path of the 0.7 mA uses a Metal2 trunk of 0.8 µm or more with four Via1 cuts.
+
+An emitter follower has an inductive output, about RL/(2π fT) with the driving gate's load RL, and a clock pair is a capacitive load (High Speed Mixed Signal IC Design, Notes set 5, "Driving Interconnects: EF associated with gate outputs"), so the output rings. The ringing bench (``benches/cml_ef_ringing.sp``) drives one cml_ef_1 into one clock pair and one into four from a cml_buf_1 each. A clock pair there is the lower tier of a series-gated latch, two npn13G2 on a VB tail, with their collectors on two diodes from VCC where a conducting upper pair would hold them. It prints the overshoot past the settled level on each edge as a share of the swing (overshoot_pct, four values for the ef_overshoot row), the level shift, and the input charge of one clock pair over its swing (clock_pair_ff). The Liberty index of cml_ef_1 takes 7 fF for one clock pair from that figure.
+
+The clock pairs of the bench are schematic devices without wiring of their own, which signoff notes for this deck. The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells (the headroom figures over −40 °C and 125 °C at 3.135 V and 3.465 V, with the follower behind the headroom bench's buffer and into four clock pairs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Row
+   * - Overshoot into one clock pair, rising and falling edge (%)
+     - 0.02 and 9.41
+     - 0.02 and 7.91
+     - ef_overshoot, at most 15
+   * - Overshoot into four clock pairs, rising and falling edge (%)
+     - 4.70 and 9.56
+     - 4.70 and 7.98
+     - ef_overshoot, at most 15
+   * - Level shift, VCC to the settled high output (mV)
+     - 859.0
+     - 786.7
+     -
+   * - Input charge of one clock pair over its swing (fF)
+     - 6.77
+     - 7.73
+     -
+   * - Swing of Y and Y_N behind a cml_buf_1 (mV)
+     - 376.1
+     - 382.2
+     - swing, at most 420
+   * - Source current (mA)
+     - 0.695 to 0.698
+     - 0.635 to 0.638
+     - tail_current, within 15 % of 0.7 mA
+
+Over the sweep the sources reach 1.456 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 333.8 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 12.5 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
+
+The falling edge's figure barely follows the load (9.41 % into one pair and 9.56 % into four at tt), so most of it is not the follower's own ringing. In a study deck like the bench, kept outside the repository and run at tt on the extracted cells, the driving cml_buf_1's output dips 10.9 % of its swing below its low level on the falling edge, and the follower passes 8.8 % on. The rising edge shows the follower's ringing alone, which grows from 0.02 % into one clock pair to 4.7 % into four.
+
+cml_term_100
+------------
+
+The termination ends a 100 Ω differential line: r_p from P and r_n from N to the centre tap CT, each 50 Ω of rppd, and c_tap, 1.2 pF of cap_cmim, from CT to VEE. Driven differentially, CT is a virtual ground, so a missing or cut capacitor would not show in the differential resistance, and its own row holds the impedance that P and N see together at 10 GHz (DR-16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Layer
+   * - P, N
+     - inout
+     - analog
+     - Metal2 at x = 3.12 µm and 20.40 µm, 4 µm wide
+   * - CT
+     - inout
+     - analog
+     - Metal2 at x = 11.76 µm
+   * - VCC, VEE
+     - supply
+     -
+     - Metal1 and Metal2 rails
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - Size
+   * - r_p, r_n
+     - rppd
+     - w = 10 µm, l = 1.655 µm: 260 Ω/sq over 0.165 squares plus two 3.5 Ω heads, 50.0 Ω at tt
+   * - c_tap
+     - cap_cmim
+     - w = 40 µm, l = 20 µm, 1.205 pF at tt
+
+The halves are short and wide so that their heads are a small share of their value, and P and N carry 4 mA, the current of a 400 mV differential amplitude, on 4 µm trunks with 20 Via1 cuts. With both halves in parallel, 25 Ω at tt and about 27 Ω when hot at ss, the capacitor's reactance must stay under about 22 Ω at 10 GHz for the 35 Ω row, which needs 0.72 pF. The kit's wcs capacitor is 10 % larger and its bcs capacitor, which the demonstrator's ff corner uses, 10 % smaller, so 1.2 pF leaves room for that corner and for the plates' wiring. The capacitor lies over both resistors on Metal5 and TopMetal1, its Metal5 plate on VEE through eight Metal2-to-Metal5 stacks from the VEE rail, and CT reaches its TopMetal1 plate through a Metal3 track and a stack beside it. The cell is 45.12 µm wide (94 sites). It has no VB port, so it draws no VB rail, and a row that holds it puts it at the row's end, where the line arrives.
+
+The termination bench (``benches/cml_term.sp``) drives one copy with 100 mV across P and N at DC, CT left to itself, and a second with P and N tied to one AC source against VEE. ``tests/test_ef_term_benches.py`` compares its schematic readings at tt with sheet resistance times squares plus heads (50.00 Ω a side from the kit's rsh_rppd, weff and rzspec) and with |R/2 + 55 mΩ + 1/(jωC)| = 28.33 Ω at 10 GHz from the kit's cap_carea and perimeter term. The copy without c_tap reads 100 Ω at DC and more than 1 kΩ at 10 GHz.
+
+The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Row
+   * - Differential resistance at DC (Ω)
+     - 99.96
+     - 109.19
+     - termination, 85 to 115
+   * - P to CT and CT to N (Ω)
+     - 49.98 and 49.98
+     - 54.59 and 54.59
+     -
+   * - Common-mode impedance at 10 GHz (Ω)
+     - 28.02 (−28.3°)
+     - 29.61 (−24.3°)
+     - termination_common_mode, at most 35
+
+At ss the resistors are 9 % higher in sheet resistance and 1.7 % higher again at 125 °C, which brings the differential figure to within 6 Ω of the row's 115 Ω. The resistive part then dominates the common-mode figure, and a larger capacitor would buy little.
+
+The termination has no HBT or MOS and no switching pair, so the headroom bench, the swing rule and the balance row have nothing in it to judge; the bench's half_p_ohm and half_n_ohm give the balance of its two halves.
+
 cml_bias
 --------
 
@@ -258,7 +420,7 @@ The ss runs print many r3_cmc warnings of the form "V(i1,c) voltage is greater t
 Electrical benches
 ------------------
 
-Three more benches hold the electrical standard of every gate. Each runs on the extracted cells with VB from one cml_bias, and signoff runs each over the corners, the sweeps and the mismatch samples that its rows ask for.
+Five more benches hold the electrical standard of every gate and the two analog cells. Each runs on the extracted cells, with VB from one cml_bias where a cell has a tail, and signoff runs each over the corners, the sweeps and the mismatch samples that its rows ask for.
 
 .. list-table::
    :header-rows: 1
@@ -267,14 +429,20 @@ Three more benches hold the electrical standard of every gate. Each runs on the 
      - What it does
      - Figures and rows
    * - swing (``benches/cml_swing.sp``)
-     - cml_buf_1 at DC with A high and then A low. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current.
-     - swing_mv of Y and of Y_N, balance_mv, tail_ma and tail_error_pct against 0.7 mA, rule_mv and margin_mv, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows
+     - cml_buf_1 at DC with A high and then A low, and a cml_ef_1 on its outputs. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current: the buffer's own pair for its outputs, and an x1 clock pair at the follower's larger source current for the follower's.
+     - swing_mv of each output, balance_mv of each cell, tail_error_pct of every tail and source against 0.7 mA, rule_mv and margin_mv of each cell, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows; the same figures under the names swing_y_mv, buf_balance_mv, ef_swing_y_mv, ef_margin_y_mv and so on for each cell alone
    * - headroom (``benches/headroom.py``)
-     - finds every npn13G2 of cml_buf_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and over a 5 GHz transient with real CML edges
+     - finds every npn13G2 of cml_buf_1, cml_ef_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and over a 5 GHz transient with real CML edges. The follower takes the measured buffer's outputs and drives four clock pairs
      - vce_max_v and vbc_max_mv of every device, for hbt_vce, hbt_vce_stretch and forward_vbc, with a table per run in ``headroom.csv``
    * - delay (``benches/cml_buf_delay.sp``)
      - three cml_buf_1 shape the edge into the measured buffer, which drives one like load. Its post script prints the time-constant estimate of ``edrix/time_constant.py`` beside the simulated delay, and no row reads it.
      - buf_delay_ps for the rising and the falling output, for buffer_delay and its stretch row
+   * - ringing (``benches/cml_ef_ringing.sp``)
+     - a cml_ef_1 into one clock pair and one into four, each behind a cml_buf_1 (see cml_ef_1 above)
+     - overshoot_pct of each edge and load, for ef_overshoot; level_shift_mv and clock_pair_ff, which no row reads
+   * - termination (``benches/cml_term.sp``)
+     - cml_term_100 driven differentially at DC, and with P and N driven together at 10 GHz
+     - resistance_ohm, for termination, and common_mode_ohm, for termination_common_mode; half_p_ohm and half_n_ohm
 
 Behind only two shaping buffers the rising and falling delays at ss still swap from stage to stage, so the bench uses three (see the deck's header). The planted fault ``load_lengthened`` makes one load of cml_buf_1 20 % longer in its source, and the swing bench then reads a balance of 72.4 mV at tt and 74.2 mV at ss (the faults check of ``signoff run signoff/cml.toml`` at this state), so swing_balance fails as the plan expects.
 
@@ -291,15 +459,17 @@ The input is a straight ramp between the pin's two levels of ``signoff/cml.toml`
    * - Figure
      - How it is measured
    * - Delay and transition
-     - 3 input transitions (3, 8 and 20 ps) by 3 loads (2, 8 and 20 fF on each output)
+     - 3 input transitions (3, 8 and 20 ps) by 3 loads on each output: 2, 8 and 20 fF for cml_buf_1, and for cml_ef_1 one clock pair (7 fF), four (28 fF) and 45 fF, four with about 80 µm of Metal3
    * - Input capacitance
      - charge into the pin over each edge of the grid, less its base current before and after, divided by the swing, averaged over the grid
    * - VB capacitance
      - small-signal at 1 GHz, with VB held at the bias cell's voltage
+   * - P, N and CT capacitance of cml_term_100
+     - small-signal at 1 GHz on one pin, the others open, so P and N read their 50 Ω in series with the centre tap's capacitor
    * - cell_leakage_power
      - VCC times the current of the cell's own VCC source in each input state, without the bias cell
 
-The Verilog delays are the typical tables at the middle transition (8 ps) and a load of one A input. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours (7.82 fF against 7.47 fF to 7.51 fF at tt, 9.13 fF against 8.23 fF at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state), within the check's factor of 1.35. We integrate for 300 ps after the edge, so that the charge includes the base current's slow settling.
+The Verilog delays are the typical tables at the middle transition (8 ps) and a like load: one A input for cml_buf_1 and one clock pair for cml_ef_1. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours (7.82 fF against 7.47 fF to 7.51 fF at tt, 9.13 fF against 8.23 fF at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state), within the check's factor of 1.35. We integrate for 300 ps after the edge, so that the charge includes the base current's slow settling. For cml_ef_1 the same check reads 2.35 fF for A at tt against our 2.38 fF, and 2.64 fF at ss against 2.74 fF, and its leakage items agree within 0.4 % (4.590 mW against 4.597 mW at tt).
 
 The cell's static power is its own VCC current, about the tail current, times VCC. signoff's arcs check counts the sources on the cell's own ports, so the fixture in ``signoff/cml.toml`` feeds cml_bias from a voltage-controlled copy of VCC (``ebias``), and the cell's VCC source carries only the cell's current. The leakage items then agree within 0.4 % (2.299 mW in our Liberty against 2.302 mW in signoff's ngspice at tt, 1.993 mW against 2.001 mW at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state). ``tests/test_characterise.py`` also holds our figure to VCC times the tail current of the bias bench.
 

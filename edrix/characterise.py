@@ -17,6 +17,8 @@ CONFIG = ROOT / "signoff" / "cml.toml"
 # index_1 is the input's 20-80 % transition, index_2 the load on each output of the pair
 SLEWS_NS = (0.003, 0.008, 0.020)
 LOADS_PF = (0.002, 0.008, 0.020)
+# cml_ef_1 drives clock pairs: one, four, and four with about 80 um of Metal3
+FOLLOWER_LOADS_PF = (template.CLOCK_PAIR_PF, 4 * template.CLOCK_PAIR_PF, 0.045)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 SETTLE_PS = 40.0
@@ -48,6 +50,9 @@ class CellModel:
     fixture: str = ""
     bias_pin: str = "VB"
     logic: bool = True
+    loads: tuple = LOADS_PF
+    template: str = "delay_3x3"
+    analog_pins: tuple = ()
 
 
 @dataclass
@@ -63,6 +68,24 @@ CELLS = {
         pairs={"A": "A_N"},
         outputs=(Output("Y", "A", "A", "positive_unate"), Output("Y_N", "!A", "A", "negative_unate")),
         fixture="xbias VB vcc_bias 0 cml_bias",
+    ),
+    "cml_ef_1": CellModel(
+        name="cml_ef_1",
+        ports=("A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"),
+        pairs={"A": "A_N"},
+        outputs=(Output("Y", "A", "A", "positive_unate"), Output("Y_N", "!A", "A", "negative_unate")),
+        fixture="xbias VB vcc_bias 0 cml_bias",
+        loads=FOLLOWER_LOADS_PF,
+        template="follower_3x3",
+    ),
+    "cml_term_100": CellModel(
+        name="cml_term_100",
+        ports=("P", "N", "CT", "VCC", "VEE"),
+        pairs={},
+        outputs=(),
+        bias_pin="",
+        logic=False,
+        analog_pins=("P", "N", "CT"),
     ),
     "cml_bias": CellModel(
         name="cml_bias",
@@ -200,6 +223,16 @@ def power_deck(header, netlists, cell, vdd, states) -> str:
     return "\n".join(lines)
 
 
+def analog_pin_deck(header, netlists, cell, vdd, pin) -> str:
+    """Capacitance at one analog pin at AC_HZ, the others left open."""
+    lines = [header, *[f".include {path}" for path in netlists],
+             instance(cell, {pin: "pin_dut"}), supplies(cell, vdd),
+             f"vprobe pin_dut 0 dc {vdd - 0.19:g} ac 1", ".control", "set num_threads=1", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+             f"let capacitance_ff = -imag(i(vprobe)) / (2 * pi * {AC_HZ:g}) * 1e15",
+             "echo capacitance_ff = $&capacitance_ff", ".endc", ".end"]
+    return "\n".join(lines)
+
+
 def bias_pin_deck(header, netlists, cell, vdd, states) -> str:
     lines = [header, *[f".include {path}" for path in netlists],
              instance(cell, {cell.bias_pin: "vb_dut"}), supplies(cell, vdd),
@@ -319,6 +352,10 @@ def run_job(job: dict) -> dict:
         output = run_ngspice(_folder, name, bias_pin_deck(job["header"], job["netlists"], job["cell"],
                                                           job["vdd"], job["states"]))
         return {"key": job["key"], "capacitance_ff": printed(output, "capacitance_ff", _folder / f"{name}.log")}
+    if kind == "analog_pin":
+        output = run_ngspice(_folder, name, analog_pin_deck(job["header"], job["netlists"], job["cell"], job["vdd"],
+                                                            job["pin"]))
+        return {"key": job["key"], "capacitance_ff": printed(output, "capacitance_ff", _folder / f"{name}.log")}
     raise CharacteriseError(f"unknown job {kind}")
 
 
@@ -343,6 +380,8 @@ def plan(cell: CellModel, corner: template.Corner, levels: dict, netlists: list)
     for state in input_states(cell, levels, corner.vcc):
         bits = "".join(str(state[key]) for key in sorted(state) if key.startswith("_")) or "none"
         jobs.append(dict(base, kind="power", states=state, key=(corner.name, cell.name, "power", bits)))
+    for pin in cell.analog_pins:
+        jobs.append(dict(base, kind="analog_pin", pin=pin, key=(corner.name, cell.name, "analog_pin", pin)))
     if cell.bias_pin:
         state = input_states(cell, levels, corner.vcc)[0]
         jobs.append(dict(base, kind="bias_pin", states=state, key=(corner.name, cell.name, "bias_pin")))
@@ -350,7 +389,7 @@ def plan(cell: CellModel, corner: template.Corner, levels: dict, netlists: list)
         swing = pin_swing(levels, pin, corner.vcc)
         for rising in (True, False):
             for slew_index, slew in enumerate(SLEWS_NS):
-                for load_index, load in enumerate(LOADS_PF):
+                for load_index, load in enumerate(cell.loads):
                     jobs.append(dict(base, kind="arc", pin=pin, rising=rising, slew=slew, load=load, swing=swing,
                                      key=(corner.name, cell.name, pin, "rise" if rising else "fall",
                                           slew_index, load_index)))
@@ -403,6 +442,8 @@ def collect(cell: CellModel, corner: str, results: dict, area: float) -> CellTab
             arcs[(pin, output.pin)] = arc
     if cell.bias_pin:
         capacitance[cell.bias_pin] = results[(corner, cell.name, "bias_pin")]["capacitance_ff"] / 1000
+    for pin in cell.analog_pins:
+        capacitance[pin] = results[(corner, cell.name, "analog_pin", pin)]["capacitance_ff"] / 1000
     return CellTables(cell, area, leakage, capacitance, arcs)
 
 
@@ -412,14 +453,14 @@ def numbers(values) -> str:
     return ", ".join(f"{value:.5g}" for value in values)
 
 
-def table(name: str, values: dict, direction: str) -> list:
+def table(name: str, values: dict, direction: str, cell: CellModel) -> list:
     rows = []
     for slew_index in range(len(SLEWS_NS)):
-        row = [values[(direction, slew_index, load_index)] for load_index in range(len(LOADS_PF))]
+        row = [values[(direction, slew_index, load_index)] for load_index in range(len(cell.loads))]
         if any(value <= 0 for value in row):
             raise CharacteriseError(f"{name} holds {row}, a value of zero or less")
         rows.append(f'"{numbers(row)}"')
-    return [f"        {name} (delay_3x3) {{",
+    return [f"        {name} ({cell.template}) {{",
             "          values ( \\",
             *[f"            {row}{', ' if index < len(rows) - 1 else ''}\\" for index, row in enumerate(rows)],
             "          );",
@@ -447,6 +488,10 @@ def cell_group(tables: CellTables) -> list:
     if cell.bias_pin:
         lines += [f"    pin ({cell.bias_pin}) {{", "      direction : input;",
                   f"      capacitance : {tables.capacitance_pf[cell.bias_pin]:.5g};", "    }"]
+    elif cell.analog_pins:
+        for name in cell.analog_pins:
+            lines += [f"    pin ({name}) {{", "      direction : inout;",
+                      f"      capacitance : {tables.capacitance_pf[name]:.5g};", "    }"]
     else:
         lines += ["    pin (VB) {", "      direction : output;", "    }"]
     for output in cell.outputs:
@@ -454,9 +499,9 @@ def cell_group(tables: CellTables) -> list:
         lines += [f"    pin ({output.pin}) {{", "      direction : output;", f'      function : "{output.function}";',
                   "      timing () {", f'        related_pin : "{output.related}";',
                   f"        timing_sense : {output.sense};", "        timing_type : combinational;",
-                  *table("cell_rise", arc.delay, "rise"), *table("cell_fall", arc.delay, "fall"),
-                  *table("rise_transition", arc.transition, "rise"),
-                  *table("fall_transition", arc.transition, "fall"),
+                  *table("cell_rise", arc.delay, "rise", cell), *table("cell_fall", arc.delay, "fall", cell),
+                  *table("rise_transition", arc.transition, "rise", cell),
+                  *table("fall_transition", arc.transition, "fall", cell),
                   "      }", "    }"]
     lines.append("  }")
     return lines
@@ -485,13 +530,18 @@ def liberty(corner: template.Corner, cells: list) -> str:
     lines += ["  slew_derate_from_library : 1;",
               f"  operating_conditions ({corner.name}) {{",
               f"    process : 1;", f"    temperature : {corner.temp:g};", f"    voltage : {corner.vcc:g};", "  }",
-              f"  default_operating_conditions : {corner.name};",
-              "  lu_table_template (delay_3x3) {",
-              "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;",
-              f'    index_1 ("{numbers(SLEWS_NS)}");',
-              f'    index_2 ("{numbers(LOADS_PF)}");',
-              "  }"]
+              f"  default_operating_conditions : {corner.name};"]
+    templates = {}
+    for tables in cells:
+        if tables.cell.outputs and templates.setdefault(tables.cell.template, tables.cell.loads) != tables.cell.loads:
+            raise CharacteriseError(f"template {tables.cell.template} is given two load indexes")
+    for name, loads in templates.items():
+        lines += [f"  lu_table_template ({name}) {{",
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{numbers(SLEWS_NS)}");',
+                  f'    index_2 ("{numbers(loads)}");',
+                  "  }"]
     for tables in cells:
         lines += cell_group(tables)
     lines.append("}")

@@ -314,11 +314,13 @@ class Drawing:
                 for offset in template.RAIL_VIA_ROWS:
                     self.box("Via1", x - VIA / 2, y + offset - VIA / 2, x + VIA / 2, y + offset + VIA / 2)
 
-        rail_y = template.vb_rail_y()
-        half = template.VB_WIDTH / 2
-        self.box("Metal3", 0, rail_y - half, self.width, rail_y + half)
-        self.box("Metal3.pin", 0, rail_y - half, self.width, rail_y + half)
-        self.label("Metal3", "VB", snap(self.width / 2), rail_y)
+        # a cell with no VB port, such as the termination, leaves the bias rail out
+        if "VB" in self.ports:
+            rail_y = template.vb_rail_y()
+            half = template.VB_WIDTH / 2
+            self.box("Metal3", 0, rail_y - half, self.width, rail_y + half)
+            self.box("Metal3.pin", 0, rail_y - half, self.width, rail_y + half)
+            self.label("Metal3", "VB", snap(self.width / 2), rail_y)
 
         self.box("prBoundary", 0, 0, self.width, self.height)
 

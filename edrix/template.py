@@ -78,6 +78,10 @@ OTHER_PINS = {
 }
 OUTPUTS = {"Y", "Y_N", "Q", "Q_N"}
 
+# input capacitance of one x1 clock pair, the load of a B-level output: 6.8 fF at tt and 7.7 fF at ss
+# (clock_pair_ff of the ringing bench)
+CLOCK_PAIR_PF = 0.007
+
 
 def pin_levels(cell: str) -> dict[str, str]:
     """Every pin of a planned cell with its level."""

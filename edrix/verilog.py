@@ -3,11 +3,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from edrix import nldm
+from edrix import nldm, template
 
 FUNCTIONS = {
     "cml_buf_1": ["assign Y = A;", "assign Y_N = ~A;"],
+    "cml_ef_1": ["assign Y = A;", "assign Y_N = ~A;"],
 }
+# the load that a cell's outputs meet in use, where it is not one of its own inputs
+LIKE_LOADS = {"cml_ef_1": ("one clock pair", template.CLOCK_PAIR_PF * 1e-12)}
 PORT_ORDER = ("A", "A_N", "B", "B_N", "D", "D_N", "CK", "CK_N", "Y", "Y_N", "Q", "Q_N")
 
 
@@ -22,7 +25,7 @@ def model(library: nldm.Library, cell_name: str, source: str) -> str:
     if not inputs or not outputs:
         raise nldm.LibertyError(f"{cell_name} has {len(inputs)} logic inputs and {len(outputs)} outputs")
 
-    like_load = cell.capacitance(inputs[0])
+    load_name, like_load = LIKE_LOADS.get(cell_name, (f"one {inputs[0]} input", cell.capacitance(inputs[0])))
     arcs = []
     transitions = set()
     for pin in outputs:
@@ -39,7 +42,7 @@ def model(library: nldm.Library, cell_name: str, source: str) -> str:
 
     ports = [port for port in PORT_ORDER if port in inputs + outputs] + ["VB", "VCC", "VEE"]
     lines = [f"// {cell_name}: written by python -m edrix.verilog from {source}, delays at a",
-             f"// {transition * 1e12:g} ps input transition and {like_load * 1e15:.2f} fF (one {inputs[0]} input) per output",
+             f"// {transition * 1e12:g} ps input transition and {like_load * 1e15:.2f} fF ({load_name}) per output",
              "`timescale 1ps/1fs",
              f"module {cell_name} ({', '.join(ports)});",
              f"  input {', '.join(inputs)};",

@@ -34,6 +34,12 @@ library (edrix_cml_ss) {
     index_1 ("0.003, 0.008, 0.02");
     index_2 ("0.002, 0.008, 0.02");
   }
+  lu_table_template (follower_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.003, 0.008, 0.02");
+    index_2 ("0.007, 0.028, 0.045");
+  }
   cell (cml_buf_1) {
     area : 479.0016;
     cell_leakage_power : 1992.57;
@@ -138,6 +144,137 @@ library (edrix_cml_ss) {
           );
         }
       }
+    }
+  }
+  cell (cml_ef_1) {
+    area : 511.6608;
+    cell_leakage_power : 3974.99;
+    leakage_power () {
+      when : "!A";
+      value : 3974.99;
+    }
+    leakage_power () {
+      when : "A";
+      value : 3974.99;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0027384;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 0.0027455;
+    }
+    pin (VB) {
+      direction : input;
+      capacitance : 0.015225;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (follower_3x3) {
+          values ( \
+            "0.0009574, 0.0021063, 0.0027881", \
+            "0.0011657, 0.0026191, 0.0035932", \
+            "0.0014175, 0.0031337, 0.0043768"\
+          );
+        }
+        cell_fall (follower_3x3) {
+          values ( \
+            "0.0015883, 0.0072993, 0.012539", \
+            "0.0015467, 0.0055216, 0.010054", \
+            "0.0016079, 0.0044998, 0.0075192"\
+          );
+        }
+        rise_transition (follower_3x3) {
+          values ( \
+            "0.0030609, 0.0037631, 0.0047386", \
+            "0.0081945, 0.0082977, 0.0086727", \
+            "0.020235, 0.020269, 0.020384"\
+          );
+        }
+        fall_transition (follower_3x3) {
+          values ( \
+            "0.0044871, 0.013458, 0.020606", \
+            "0.0084623, 0.013331, 0.019833", \
+            "0.020314, 0.021003, 0.023149"\
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (follower_3x3) {
+          values ( \
+            "0.00095644, 0.0021055, 0.0027872", \
+            "0.0011634, 0.0026173, 0.0035915", \
+            "0.0014133, 0.0031302, 0.0043736"\
+          );
+        }
+        cell_fall (follower_3x3) {
+          values ( \
+            "0.0015851, 0.0072812, 0.012514", \
+            "0.0015426, 0.0055114, 0.010033", \
+            "0.0016024, 0.0044921, 0.0075087"\
+          );
+        }
+        rise_transition (follower_3x3) {
+          values ( \
+            "0.0030601, 0.0037618, 0.0047366", \
+            "0.0081928, 0.0082964, 0.0086712", \
+            "0.020233, 0.020267, 0.020383"\
+          );
+        }
+        fall_transition (follower_3x3) {
+          values ( \
+            "0.004476, 0.013433, 0.02058", \
+            "0.008458, 0.01331, 0.019807", \
+            "0.02031, 0.020997, 0.023136"\
+          );
+        }
+      }
+    }
+  }
+  cell (cml_term_100) {
+    area : 1023.3216;
+    cell_leakage_power : 0.00;
+    dont_use : true;
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pin (P) {
+      direction : inout;
+      capacitance : 1.1145;
+    }
+    pin (N) {
+      direction : inout;
+      capacitance : 1.1145;
+    }
+    pin (CT) {
+      direction : inout;
+      capacitance : 1.3522;
     }
   }
   cell (cml_bias) {

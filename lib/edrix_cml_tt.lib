@@ -34,6 +34,12 @@ library (edrix_cml_tt) {
     index_1 ("0.003, 0.008, 0.02");
     index_2 ("0.002, 0.008, 0.02");
   }
+  lu_table_template (follower_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.003, 0.008, 0.02");
+    index_2 ("0.007, 0.028, 0.045");
+  }
   cell (cml_buf_1) {
     area : 479.0016;
     cell_leakage_power : 2298.96;
@@ -138,6 +144,137 @@ library (edrix_cml_tt) {
           );
         }
       }
+    }
+  }
+  cell (cml_ef_1) {
+    area : 511.6608;
+    cell_leakage_power : 4590.43;
+    leakage_power () {
+      when : "!A";
+      value : 4590.43;
+    }
+    leakage_power () {
+      when : "A";
+      value : 4590.43;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0023804;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 0.0023878;
+    }
+    pin (VB) {
+      direction : input;
+      capacitance : 0.013456;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (follower_3x3) {
+          values ( \
+            "0.00071564, 0.0016625, 0.0022379", \
+            "0.00088748, 0.0020352, 0.0028342", \
+            "0.0010525, 0.0023842, 0.0033655"\
+          );
+        }
+        cell_fall (follower_3x3) {
+          values ( \
+            "0.0012654, 0.0063991, 0.011172", \
+            "0.0011402, 0.0044088, 0.0083676", \
+            "0.0011717, 0.0032642, 0.0055505"\
+          );
+        }
+        rise_transition (follower_3x3) {
+          values ( \
+            "0.0030336, 0.003381, 0.0040107", \
+            "0.0081537, 0.0081948, 0.0083525", \
+            "0.020144, 0.020161, 0.020217"\
+          );
+        }
+        fall_transition (follower_3x3) {
+          values ( \
+            "0.0039367, 0.011789, 0.018106", \
+            "0.0082966, 0.01171, 0.017431", \
+            "0.020186, 0.020499, 0.02164"\
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (follower_3x3) {
+          values ( \
+            "0.00071475, 0.0016617, 0.0022371", \
+            "0.00088544, 0.0020336, 0.0028327", \
+            "0.001049, 0.0023811, 0.0033628"\
+          );
+        }
+        cell_fall (follower_3x3) {
+          values ( \
+            "0.0012623, 0.0063814, 0.011147", \
+            "0.0011367, 0.0043995, 0.0083487", \
+            "0.0011673, 0.0032582, 0.0055421"\
+          );
+        }
+        rise_transition (follower_3x3) {
+          values ( \
+            "0.0030329, 0.0033801, 0.0040093", \
+            "0.0081522, 0.0081937, 0.0083515", \
+            "0.020142, 0.020159, 0.020216"\
+          );
+        }
+        fall_transition (follower_3x3) {
+          values ( \
+            "0.0039278, 0.011765, 0.01808", \
+            "0.0082933, 0.011692, 0.017407", \
+            "0.020183, 0.020495, 0.021633"\
+          );
+        }
+      }
+    }
+  }
+  cell (cml_term_100) {
+    area : 1023.3216;
+    cell_leakage_power : 0.00;
+    dont_use : true;
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pin (P) {
+      direction : inout;
+      capacitance : 1.0727;
+    }
+    pin (N) {
+      direction : inout;
+      capacitance : 1.0727;
+    }
+    pin (CT) {
+      direction : inout;
+      capacitance : 1.2317;
     }
   }
   cell (cml_bias) {

@@ -52,7 +52,8 @@ def hand_transition(slew, load):
 def stand_in_library(tmp_path_factory):
     folder = tmp_path_factory.mktemp("characterise")
     status = characterise.main(["--extracted", str(CASES), "--lef", str(ROOT / "lef"), "--lib", str(folder / "lib"),
-                                "--runs", str(folder / "runs"), "--workers", "2", "--corner", "tt", "cml_buf_1"])
+                                "--runs", str(folder / "runs"), "--workers", "2", "--corner", "tt", "cml_buf_1",
+                                "cml_ef_1", "cml_term_100"])
     assert status == 0
     return nldm.read(folder / "lib" / "edrix_cml_tt.lib")
 
@@ -67,6 +68,37 @@ def test_delay_and_transition_match_the_hand_calculation(stand_in_library):
             for edge in ("rise", "fall"):
                 assert cell.delay("Y", "A", edge, s, c) == pytest.approx(hand_delay(s, c), rel=0.01, abs=0.05e-12)
                 assert cell.transition("Y", "A", edge, s, c) == pytest.approx(hand_transition(s, c), rel=0.01)
+
+
+def test_follower_tables_are_taken_at_one_and_four_clock_pairs(stand_in_library):
+    cell = stand_in_library.cell("cml_ef_1")
+    table = cell.table(cell.timing("Y", "A"), "cell_rise", stand_in_library.time, "cml_ef_1 A to Y")
+    assert [load * 1e12 for load in table.loads] == pytest.approx([0.007, 0.028, 0.045])
+    assert characterise.FOLLOWER_LOADS_PF[:2] == (0.007, 0.028)
+    for load in characterise.FOLLOWER_LOADS_PF:
+        s, c = 0.008e-9, load * 1e-12
+        for edge in ("rise", "fall"):
+            assert cell.delay("Y", "A", edge, s, c) == pytest.approx(hand_delay(s, c), rel=0.01, abs=0.05e-12)
+
+
+def test_two_load_indexes_under_one_template_fail():
+    buffer = characterise.CELLS["cml_buf_1"]
+    other = characterise.CellModel(name="other", ports=buffer.ports, pairs=buffer.pairs, outputs=buffer.outputs,
+                                   loads=(0.001, 0.002, 0.003))
+    tables = [characterise.CellTables(cell, 1.0, {"1": 1.0}, {}, {}) for cell in (buffer, other)]
+    with pytest.raises(characterise.CharacteriseError, match="two load indexes"):
+        characterise.liberty(characterise.template.corners()[0], tables)
+
+
+def test_termination_pins_are_their_admittance_at_one_gigahertz(stand_in_library):
+    # P sees 50 ohm in series with 1 pF, N left open: C / (1 + (w R C)^2) with w R C = 0.31416 is 0.91020 pF.
+    # CT sees the 1 pF alone, because both resistors end on open pins.
+    cell = stand_in_library.cell("cml_term_100")
+    assert cell.capacitance("P") == pytest.approx(0.91020e-12, rel=1e-3)
+    assert cell.capacitance("N") == pytest.approx(0.91020e-12, rel=1e-3)
+    assert cell.capacitance("CT") == pytest.approx(1e-12, rel=1e-3)
+    assert cell.leakage == pytest.approx(0, abs=1e-9)
+    assert cell.group.attributes["dont_use"] == "true"
 
 
 def test_inverted_output_keeps_its_edges(stand_in_library):
@@ -202,6 +234,18 @@ def test_verilog_refuses_a_broken_liberty(case, tmp_path, capsys):
     assert verilog.main([str(CASES / case), str(tmp_path), "cml_buf_1"]) == 1
     assert capsys.readouterr().err.startswith("verilog:")
     assert not (tmp_path / "cml_buf_1.v").exists()
+
+
+def test_follower_verilog_is_taken_at_one_clock_pair():
+    # the committed typical Liberty at 8 ps and 7 fF, the first load of its index
+    library = nldm.read(ROOT / "lib" / "edrix_cml_tt.lib")
+    cell = library.cell("cml_ef_1")
+    rise = cell.delay("Y", "A", "rise", 8e-12, 7e-15) * 1e12
+    fall = cell.delay("Y", "A", "fall", 8e-12, 7e-15) * 1e12
+    text = verilog.model(library, "cml_ef_1", "lib/edrix_cml_tt.lib")
+    assert f"(A => Y) = ({rise:.2f}, {fall:.2f});" in text
+    assert "7.00 fF (one clock pair)" in text
+    assert (ROOT / "verilog" / "cml_ef_1.v").read_text() == text
 
 
 def test_verilog_refuses_a_cell_it_has_no_function_for():

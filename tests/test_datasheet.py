@@ -26,6 +26,8 @@ def arguments(folder, tmp_path):
             "--swing", str(folder / "signoff/cml.sim.swing/spec/swing"),
             "--bias", str(folder / "signoff/cml.sim.bias/spec/bias"),
             "--delay", str(folder / "signoff/cml.sim.delay/spec/delay"),
+            "--ringing", str(folder / "signoff/cml.sim.ringing/spec/ringing"),
+            "--termination", str(folder / "signoff/cml.sim.termination/spec/termination"),
             "--toggle", str(folder / "toggle/toggle_rate.csv"),
             "--out", str(tmp_path / "doc/datasheet.rst"), "--plots", str(tmp_path / "plots")]
 
@@ -123,12 +125,55 @@ def test_figures_come_from_the_corner_runs(inputs, tmp_path, capsys):
 
     assert code == 0, error
     # the other points and the mismatch samples carry figures 100 or more away
-    assert row_named(text, "Swing of Y and Y_N (mV)") == ["Swing of Y and Y_N (mV)", "379.1 to 380.4", "380.2",
-                                                          "``signoff sim signoff/cml.toml swing``"]
-    assert row_named(text, "Swing over 6kT/q + 6·Io·Rex (mV)")[1:3] == ["104.8", "38.6"]
+    buffer = section(text, "cml_buf_1")
+    assert row_named(buffer, "Swing of Y and Y_N (mV)") == ["Swing of Y and Y_N (mV)", "379.1 to 380.4", "380.2",
+                                                            "``signoff sim signoff/cml.toml swing``"]
+    assert row_named(buffer, "Swing over 6kT/q + 6·Io·Rex (mV)")[1:3] == ["104.8 to 105.3", "38.6 to 39.1"]
     assert row_named(text, "VB (V)") == ["VB (V)", "1.3108", "1.2245", "``signoff sim signoff/cml.toml bias``"]
     assert row_named(text, "Highest toggle rate (GHz)") == ["Highest toggle rate (GHz)", "21.7", "17.0",
                                                             "``python -m edrix.toggle_rate``"]
+
+
+# cml_ef_1 stand-ins, middle slew 8 ps, one clock pair 7 fF and four 28 fF (the first two loads of its index):
+#   tt: slowest edge into one pair is Y_N fall 1.60 ps, into four Y_N fall 4.60 ps; the slowest transition into
+#       four is a fall, 11.70 ps; Y's mean into one pair (1.0 + 1.5) / 2 = 1.25 ps
+#   ss: 2.50, 7.00 and 17.60 ps; Y's mean (1.4 + 2.4) / 2 = 1.90 ps
+#   overshoot: the larger edge of each load, tt one 8.5 and four 9.4 %, ss one 7.1 (a rise) and four 8.0 %
+#   the swing runs print each follower output 2.5 mV under the buffer's, and the margins 2.5 and 2.0 mV under
+#   the buffer's Y
+
+def test_follower_and_termination_figures(inputs, tmp_path, capsys):
+    code, error, text = generate(inputs, tmp_path, capsys)
+
+    assert code == 0, error
+    follower = section(text, "cml_ef_1")
+    ringing = "``signoff sim signoff/cml.toml ringing``"
+    assert row_named(follower, "Delay into one clock pair (ps)")[1:3] == ["1.60", "2.50"]
+    assert row_named(follower, "Delay into four clock pairs (ps)")[1:3] == ["4.60", "7.00"]
+    assert row_named(follower, "Slowest transition into four clock pairs (ps)")[1:3] == ["11.70", "17.60"]
+    assert row_named(follower, "Overshoot into one clock pair (% of the swing)") == [
+        "Overshoot into one clock pair (% of the swing)", "8.5", "7.1", ringing]
+    assert row_named(follower, "Overshoot into four clock pairs (% of the swing)")[1:3] == ["9.4", "8.0"]
+    assert row_named(follower, "Level shift, VCC to Y high (mV)")[1:3] == ["859.0", "786.7"]
+    assert row_named(follower, "Input capacitance of one clock pair (fF)")[1:3] == ["6.8", "7.7"]
+    assert row_named(follower, "Swing of Y and Y_N (mV)")[1:3] == ["376.6 to 377.9", "377.7"]
+    assert row_named(follower, "Swing over the x1 clock pair's 6kT/q + 6·Io·Rex (mV)")[1:3] == [
+        "102.3 to 102.8", "36.1 to 36.6"]
+    assert row_named(follower, "Source current (mA)")[1:3] == ["0.697 to 0.698", "0.630 to 0.631"]
+    assert row_named(follower, "Power (mW)")[1:3] == ["4.59", "4.00"]
+    assert row_named(follower, "Pin A capacitance (fF)")[1:3] == ["2.40", "2.60"]
+    assert row_named(follower, "Delay, mean of both edges (ps)")[1:] == ["1.25", "50.0", "1.90", "75.0"]
+    areas = [row for row in rows(follower) if row[0] == "Area (µm²)"]
+    assert [row[1:] for row in areas] == [["511.7", "511.7", "``lef/cml_ef_1.lef``"], ["511.7", "7.00", "511.7", "7.00"]]
+
+    termination = section(text, "cml_term_100")
+    made_by = "``signoff sim signoff/cml.toml termination``"
+    assert row_named(termination, "Differential resistance at DC (Ω)") == [
+        "Differential resistance at DC (Ω)", "100.0", "109.2", made_by]
+    assert row_named(termination, "P to CT and CT to N (Ω)")[1:3] == ["49.97 to 49.98", "54.59 to 54.60"]
+    assert row_named(termination, "Common-mode impedance at 10 GHz (Ω)")[1:3] == ["28.0", "29.6"]
+    assert row_named(termination, "CT capacitance (pF)")[1:3] == ["1.232", "1.109"]
+    assert row_named(termination, "Area (µm²)")[1:3] == ["1023.3", "1023.3"]
 
 
 def test_header_and_no_blank_cells(inputs, tmp_path, capsys):
@@ -169,6 +214,8 @@ SWING_TT = "signoff/cml.sim.swing/spec/swing/tt_temp_25_vdd_3.3"
 BIAS_SS = "signoff/cml.sim.bias/spec/bias/ss_temp_125_vdd_3.135"
 SWING_SS = "signoff/cml.sim.swing/spec/swing/ss"
 DELAY_TT = "signoff/cml.sim.delay/spec/delay/tt"
+RINGING_SS = "signoff/cml.sim.ringing/spec/ringing/ss"
+TERMINATION_TT = "signoff/cml.sim.termination/spec/termination/tt"
 
 BREAKS = {
     "no tt Liberty": (lambda f: remove(f / "lib/edrix_cml_tt.lib"), "cannot read"),
@@ -178,13 +225,28 @@ BREAKS = {
                                                   "\n    }\n    pin (A_N)"), "pin A capacitance is missing"),
     "no swing runs": (lambda f: remove(f / "signoff/cml.sim.swing"), "no bench runs"),
     "no ss bias run": (lambda f: remove(f / BIAS_SS), "no run at ss, 3.135 V, 125 C"),
-    "ss swing runs that disagree": (lambda f: replace_in(f / SWING_SS / "run.log", "swing_mv = 380.2\n",
-                                                         "swing_mv = 380.3\n"), "print different figures"),
-    "no margin": (lambda f: replace_in(f / SWING_TT / "post.log", "margin_mv = 104.8\n", ""),
-                  "no 'margin_mv = ' line in run.log or post.log"),
-    "no post script output": (lambda f: remove(f / SWING_TT / "post.log"), "no 'margin_mv = ' line in run.log"),
-    "garbled margin": (lambda f: replace_in(f / SWING_TT / "post.log", "margin_mv = 104.8", "margin_mv = nan"),
-                       "margin_mv = nan is not a number"),
+    "ss swing runs that disagree": (lambda f: replace_in(f / SWING_SS / "run.log", "swing_y_mv = 380.2\n",
+                                                         "swing_y_mv = 380.3\n"), "print different figures"),
+    "no margin": (lambda f: replace_in(f / SWING_TT / "post.log", "margin_y_mv = 104.8\n", ""),
+                  "no 'margin_y_mv = ' line in run.log or post.log"),
+    "no post script output": (lambda f: remove(f / SWING_TT / "post.log"), "no 'margin_y_mv = ' line in run.log"),
+    "garbled margin": (lambda f: replace_in(f / SWING_TT / "post.log", "margin_y_mv = 104.8", "margin_y_mv = nan"),
+                       "margin_y_mv = nan is not a number"),
+    "no follower swing": (lambda f: replace_in(f / SWING_TT / "run.log", "ef_swing_y_n_mv = 377.9\n", ""),
+                          "no 'ef_swing_y_n_mv = ' line"),
+    "no ringing runs": (lambda f: remove(f / "signoff/cml.sim.ringing"), "no bench runs"),
+    "no ss ringing run": (lambda f: remove(f / RINGING_SS), "no run at ss, 3.135 V, 125 C"),
+    "no four-pair overshoot": (lambda f: replace_in(f / RINGING_SS / "run.log", "four_fall_pct = 4.7\n", ""),
+                               "no 'four_fall_pct = ' line"),
+    "garbled level shift": (lambda f: replace_in(f / RINGING_SS / "run.log", "level_shift_mv = 786.7",
+                                                 "level_shift_mv = 786,7"), "level_shift_mv = 786,7 is not a number"),
+    "no termination runs": (lambda f: remove(f / "signoff/cml.sim.termination"), "no bench runs"),
+    "no common mode": (lambda f: replace_in(f / TERMINATION_TT / "run.log", "common_mode_ohm = 28.02\n", ""),
+                       "no 'common_mode_ohm = ' line"),
+    "no follower in the Liberty": (lambda f: replace_in(f / "lib/edrix_cml_ss.lib", "cell (cml_ef_1)",
+                                                        "cell (cml_ef_2)"), "cml_ef_1"),
+    "no centre-tap capacitance": (lambda f: replace_in(f / "lib/edrix_cml_tt.lib", "capacitance : 1.2317;", ""),
+                                  "pin CT capacitance is missing"),
     "garbled deck": (lambda f: replace_in(f / SWING_TT / "run.sp", "* run at tt, 3.3 V", "* ran at tt, 3.3 V"),
                      "can't read its first line"),
     "no toggle results": (lambda f: remove(f / "toggle/toggle_rate.csv"), "cannot read"),

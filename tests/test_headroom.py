@@ -14,8 +14,9 @@ spec = importlib.util.spec_from_file_location("headroom", BENCH)
 headroom = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(headroom)
 
-# ideal.spice: tail Vce = tail_v - degeneration_v, tail forward Vbc = vb_v - tail_v
-IDEAL = {"tail_v": 1.2, "a_v": 2.0, "vb_v": 1.3, "degeneration_v": 0.4}
+# ideal.spice: tail Vce = tail_v - degeneration_v, tail forward Vbc = vb_v - tail_v; the source of
+# cml_ef_1 has Vce = level_v - degeneration_v and forward Vbc = vb_v - level_v
+IDEAL = {"tail_v": 1.2, "a_v": 2.0, "vb_v": 1.3, "degeneration_v": 0.4, "level_v": 1.0}
 
 
 def write_header(folder, values):
@@ -70,12 +71,15 @@ def test_reverse_junction_is_negative(tmp_path):
 def test_every_device_named_with_its_cell(tmp_path):
     done = run_bench(tmp_path, CASES / "ideal.spice")
     figures = by_device(done)
-    assert set(figures) == {("cml_buf_1", "Xq_a"), ("cml_buf_1", "Xq_tail"), ("cml_bias", "Xq_follower")}
+    assert set(figures) == {("cml_buf_1", "Xq_a"), ("cml_buf_1", "Xq_tail"), ("cml_ef_1", "Xq_source"),
+                            ("cml_bias", "Xq_follower")}
+    assert figures["cml_ef_1", "Xq_source"]["vce_max_v"] == pytest.approx(IDEAL["level_v"] - IDEAL["degeneration_v"], abs=1e-4)
+    assert figures["cml_ef_1", "Xq_source"]["vbc_max_mv"] == pytest.approx(1e3 * (IDEAL["vb_v"] - IDEAL["level_v"]), abs=0.05)
     # the pair's base sits 380 mV above its collector when A is high, and 380 mV below when A is low
     assert figures["cml_buf_1", "Xq_a"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
     assert figures["cml_buf_1", "Xq_a"]["vce_max_v"] == pytest.approx(3.0 - IDEAL["a_v"], abs=1e-3)
     assert figures["cml_bias", "Xq_follower"]["vce_max_v"] == pytest.approx(3.0, abs=1e-4)
-    assert "no MOS in cml_buf_1 or cml_bias" in done.stdout
+    assert "no MOS in cml_buf_1 or cml_ef_1 or cml_bias" in done.stdout
     table = (tmp_path / "headroom.csv").read_text().splitlines()
     assert table[0] == "cell,device,instance,figure,dc A high,dc A low,switching,largest,where"
     assert any(line.startswith("cml_buf_1,Xq_a,xdut.xq_a,vbc_max_mv,380,-380,") for line in table)
@@ -154,7 +158,7 @@ def test_missing_netlist(tmp_path):
 
 @pytest.mark.parametrize("case, says", [
     ("unreadable.spice", "can't read 'Zq_tail"),
-    ("no_hbt.spice", "no npn13G2 in cml_buf_1 or cml_bias"),
+    ("no_hbt.spice", "no npn13G2 in cml_buf_1 or cml_ef_1 or cml_bias"),
     ("three_terminals.spice", "Xq_a has 3 terminals, not c b e bn"),
     ("other_bipolar.spice", "Xq_follower is a npn13G2v"),
 ])
@@ -167,7 +171,7 @@ def test_bad_netlist(tmp_path, case, says):
 
 def test_netlist_without_the_bias_cell(tmp_path):
     text = (CASES / "ideal.spice").read_text()
-    (tmp_path / "buffer_only.spice").write_text(text[: text.index(".subckt cml_bias")])
+    (tmp_path / "buffer_only.spice").write_text(text[: text.index(".subckt cml_bias")] + text[text.index(".ends cml_bias") + 14:])
     done = run_bench(tmp_path, tmp_path / "buffer_only.spice")
     assert done.returncode != 0
     assert "holds no subckt cml_bias" in done.stderr
@@ -178,7 +182,7 @@ def test_netlist_cut_short(tmp_path):
     (tmp_path / "cut.spice").write_text(text[: text.rindex(".ends")])
     done = run_bench(tmp_path, tmp_path / "cut.spice")
     assert done.returncode != 0
-    assert "subckt cml_bias has no .ends" in done.stderr
+    assert "subckt cml_ef_1 has no .ends" in done.stderr
 
 
 @pytest.mark.parametrize("values, extra, says", [
@@ -268,6 +272,10 @@ def test_transient_too_short():
 # The architecture's headroom table gives the same expressions, with 300 mV of degeneration in place of our 449 mV.
 HAND_TAIL_VCE = 1.134
 HAND_PAIR_VBC_MV = 382
+# The follower's source, with A high: its collector sits one Vbe (0.861 V at 0.7 mA) and one level drop
+# (0.7 mA * 1149 ohm = 0.804 V) below VCC, and its emitter on the 0.449 V of its degeneration:
+#   source Vce = 3.3 - 0.861 - 0.804 - 0.449 = 1.186 V
+HAND_SOURCE_VCE = 1.186
 
 
 def kit_header(folder):
@@ -290,7 +298,7 @@ def kit_header(folder):
 def test_hand_check_at_tt(tmp_path):
     header, spice = kit_header(tmp_path)
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in ("cml_buf_1", "cml_bias")))
+    netlist.write_text("".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in ("cml_buf_1", "cml_ef_1", "cml_bias")))
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment["SPICE_USERINIT_DIR"] = str(spice)
     done = run_bench(tmp_path, netlist, header=header, environment=environment)
@@ -298,6 +306,7 @@ def test_hand_check_at_tt(tmp_path):
     rows = {(row[1], row[3]): row for row in (line.split(",") for line in (tmp_path / "headroom.csv").read_text().splitlines())}
     assert float(rows["Xq_tail", "vce_max_v"][4]) == pytest.approx(HAND_TAIL_VCE, abs=0.03)
     assert float(rows["Xq_a", "vbc_max_mv"][4]) == pytest.approx(HAND_PAIR_VBC_MV, abs=15)
+    assert float(rows["Xq_source", "vce_max_v"][4]) == pytest.approx(HAND_SOURCE_VCE, abs=0.03)
 
 
 def test_hand_check_needs_pdk_root(tmp_path, monkeypatch):

@@ -121,3 +121,36 @@ def test_bias_cell_gds(tmp_path):
     labels = {shape.text_string for layer in layout.layer_indexes() for shape in top.shapes(layer).each(db.Shapes.STexts)}
     assert {"VB", "VCC", "VEE"} <= labels
     assert top.dbbox().width() == pytest.approx(85.44)
+
+
+def labels_and_metal3(module, sticks, tmp_path):
+    path = netlist.write(getattr(module, sticks.cell), f"edrix/cells/{sticks.cell}.py", tmp_path)
+    layout = db.Layout()
+    layout.read(str(build(sticks, path, tmp_path / f"{sticks.cell}.gds")))
+    top = layout.top_cell()
+    labels = {shape.text_string for layer in layout.layer_indexes() for shape in top.shapes(layer).each(db.Shapes.STexts)}
+    metal3 = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.find_layer(30, 0))).each()]
+    return top.dbbox().width(), labels, metal3
+
+
+def test_follower_gds_carries_the_bias_rail(tmp_path):
+    from edrix.cells import cml_ef_1
+
+    width, labels, metal3 = labels_and_metal3(cml_ef_1, cml_ef_1.sticks, tmp_path)
+    assert PORTS <= labels
+    assert width == pytest.approx(22.56)
+    # the VB rail spans the cell at y = 2.31 um
+    rail = [box for box in metal3 if box.bottom == 2210 and box.top == 2410]
+    assert len(rail) == 1 and rail[0].width() == 22560
+
+
+def test_termination_gds_has_no_bias_rail(tmp_path):
+    from edrix.cells import cml_term_100
+
+    width, labels, metal3 = labels_and_metal3(cml_term_100, cml_term_100.sticks, tmp_path)
+    assert {"P", "N", "CT", "VCC", "VEE"} <= labels
+    assert "VB" not in labels
+    # Metal3 only in the centre tap's track and the via stacks, none at the rail's height
+    assert metal3
+    assert not [box for box in metal3 if box.bottom < 2370 and box.top > 2250]
+    assert width == pytest.approx(45.12)

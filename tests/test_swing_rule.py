@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+import kit_files
 from edrix import hbt, swing_rule
 from edrix.swing_rule import RuleError
 
@@ -223,7 +224,8 @@ def test_post_margins(tmp_path):
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
-    assert found["margin_mv"] == [pytest.approx(105.845, abs=1e-3), pytest.approx(104.845, abs=1e-3)]
+    assert found["ef_rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
+    assert found["margin_mv"] == [pytest.approx(105.845, abs=1e-3), pytest.approx(104.845, abs=1e-3)] * 2
 
 
 def test_post_margin_just_past_the_rule_is_negative(tmp_path):
@@ -234,6 +236,25 @@ def test_post_margin_just_past_the_rule_is_negative(tmp_path):
     assert found["margin_y_mv"] == [pytest.approx(-0.055, abs=1e-3)]
     assert found["margin_y_n_mv"] == [pytest.approx(0.045, abs=1e-3)]
     assert min(found["margin_mv"]) < 0 < max(found["margin_mv"])
+
+
+def test_post_follower_margin_just_past_the_rule_is_negative(tmp_path):
+    done = post(copy_run(tmp_path, log="run_ef_just_past.log"))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["ef_margin_y_mv"] == [pytest.approx(-0.055, abs=1e-3)]
+    assert found["ef_margin_y_n_mv"] == [pytest.approx(0.045, abs=1e-3)]
+    assert found["margin_y_mv"] == [pytest.approx(105.845, abs=1e-3)]
+
+
+@pytest.mark.parametrize("log", ["run_ef_tail_rising.log", "run_ef_tail_falling.log"])
+def test_post_follower_rule_takes_its_largest_source_in_either_order(tmp_path, log):
+    # sources 0.5 and 0.6 mA, at the x1 clock pair's Nx = 1: 154.155 + 6 * 0.6 * 40 = 298.155 mV
+    done = post(copy_run(tmp_path, log=log))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["ef_rule_mv"] == [pytest.approx(298.155, abs=1e-3)]
+    assert found["rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
 
 
 @pytest.mark.parametrize("log", ["run_tail_rising.log", "run_tail_falling.log"])
@@ -256,6 +277,8 @@ def test_post_reads_nx_of_the_pair(tmp_path):
     ({"log": "run_one_tail.log"}, "prints tail_ma 1 times, not 2"),
     ({"log": "run_nan.log"}, "'swing_y_mv = nan' is not a finite number"),
     ({"log": "run_empty.log"}, "prints tail_ma 0 times"),
+    ({"log": "run_ef_missing_swing.log"}, "prints ef_swing_y_n_mv 0 times, not 1"),
+    ({"log": "run_ef_three_tails.log"}, "prints ef_tail_ma 3 times, not 4"),
     ({"log": None}, "simulator output"),
     ({"cells": None}, "cell netlist"),
     ({"deck": None}, "run deck"),
@@ -288,7 +311,8 @@ def simulate(tmp_path, buffer_netlist):
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / ".spiceinit").write_text(f"osdi '{osdi}'\n")
-    (folder / "cells.spice").write_text(buffer_netlist + "\n" + (ROOT / "netlist" / "cml_bias.spice").read_text())
+    (folder / "cells.spice").write_text("\n".join([buffer_netlist, (ROOT / "netlist" / "cml_ef_1.spice").read_text(),
+                                                  (ROOT / "netlist" / "cml_bias.spice").read_text()]))
     body = BENCH.read_text().split("\n", 1)[1]
     (folder / "run.sp").write_text("\n".join([
         "* run at tt, 3.3 V, 25 C",
@@ -314,16 +338,7 @@ def simulate(tmp_path, buffer_netlist):
 
 
 def hand_load_resistance(w_um, l_um):
-    """rppd by sheet resistance and heads, from the kit's files."""
-    corners = (kit_models() / "cornerRES.lib").read_text(encoding="latin-1")
-    typical = corners[corners.index(".LIB res_typ"):]
-    sheet = float(re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", typical[:typical.index(".ENDL")]).group(1))
-    body = (kit_models() / "resistors_mod.lib").read_text(encoding="latin-1")
-    body = body[body.index(".subckt rppd"):]
-    body = body[:body.index(".ends")]
-    width_offset = float(re.search(r"weff=w\+([0-9.eE+-]+)", body).group(1)) * 1e6
-    rzspec = float(re.search(r"rzspec=([0-9.eE+-]+)", body).group(1))
-    return sheet * l_um / (w_um + width_offset) + 2 * rzspec / (w_um * 1e-6)
+    return kit_files.rppd_ohm(kit_models(), w_um, l_um)
 
 
 def test_swing_against_io_rl(tmp_path):
@@ -343,7 +358,7 @@ def test_swing_against_io_rl(tmp_path):
     assert tail_high == pytest.approx(0.7, rel=0.02)
     assert found["swing_y_mv"][0] == pytest.approx(tail_low * load, rel=0.01)
     assert found["swing_y_n_mv"][0] == pytest.approx(tail_high * load, rel=0.01)
-    assert found["swing_mv"] == [found["swing_y_mv"][0], found["swing_y_n_mv"][0]]
+    assert found["swing_mv"][:2] == [found["swing_y_mv"][0], found["swing_y_n_mv"][0]]
     assert found["tail_error_pct"][0] == pytest.approx(100 * (tail_high - 0.7) / 0.7, abs=1e-3)
 
     # the @-probe against emitter current less base current, from the two sense sources
@@ -369,5 +384,5 @@ def test_balance_in_both_orders(tmp_path, longer, shorter):
     step = hand_load_resistance(3.0, 7.236) - hand_load_resistance(3.0, 6.03)
     assert step == pytest.approx(104.31, abs=0.01)
     assert swings[longer] - swings[shorter] == pytest.approx(max(found["tail_ma"]) * step, rel=0.02)
-    assert found["balance_mv"] == [pytest.approx(abs(swings["Y"] - swings["Y_N"]), abs=1e-3)]
-    assert found["balance_mv"][0] > 10
+    assert found["buf_balance_mv"] == [pytest.approx(abs(swings["Y"] - swings["Y_N"]), abs=1e-3)]
+    assert found["balance_mv"][0] == found["buf_balance_mv"][0] > 10

@@ -1,5 +1,5 @@
 * Buffer and bias cells made of ideal sources. The buffer's outputs copy its inputs, so a buffer driven
-* from pulses passes them on. The header sets tail_v, a_v, vb_v and degeneration_v.
+* from pulses passes them on. The header sets tail_v, a_v, vb_v, degeneration_v and level_v.
 .subckt cml_buf_1 A A_N Y Y_N VB VCC VEE
 Ey Y VEE A VEE 1
 Ey_n Y_N VEE A_N VEE 1
@@ -15,3 +15,12 @@ Vvb VB VEE {vb_v}
 Rload VB VEE 1k
 Xq_follower VCC VB VEE VEE npn13G2 Nx=1
 .ends cml_bias
+
+* the follower copies its inputs too; its source sits at level_v over the buffer's degeneration_v
+.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE
+Ey Y VEE A VEE 1
+Ey_n Y_N VEE A_N VEE 1
+Vlevel level VEE {level_v}
+Vdegeneration degeneration VEE {degeneration_v}
+Xq_source level VB degeneration VEE npn13G2 Nx=1
+.ends cml_ef_1

@@ -12,3 +12,8 @@ Vgate gate VEE 1.25
 Vsource source VEE 0.1
 Xm_switch VB gate source VEE sg13_lv_nmos w=1u l=130n
 .ends cml_bias
+
+.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE
+Ey Y VEE A VEE 1
+Ey_n Y_N VEE A_N VEE 1
+.ends cml_ef_1

@@ -13,3 +13,8 @@ Rtail degeneration VEE 640
 .subckt cml_bias VB VCC VEE
 Xq_follower VCC VB VEE VEE npn13G2 Nx=1
 .ends cml_bias
+
+.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE
+Ey Y VEE A VEE 1
+Ey_n Y_N VEE A_N VEE 1
+.ends cml_ef_1

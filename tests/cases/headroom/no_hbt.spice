@@ -8,3 +8,8 @@ Rload_n Y_N VCC 545
 Rtop VCC VB 2k
 Rbottom VB VEE 1k
 .ends cml_bias
+
+.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE
+Rlevel Y VEE 1k
+Rlevel_n Y_N VEE 1k
+.ends cml_ef_1

@@ -11,3 +11,7 @@ Rd d b 1g
 Rg g b 1g
 Rs s b 1g
 .ends sg13_lv_nmos
+
+.subckt rppd p n bn w=1u l=1u
+R1 p n 1k
+.ends rppd

@@ -6,3 +6,8 @@ Xq_a Y_N A common npn13G2 Nx=1
 .subckt cml_bias VB VCC VEE
 Xq_follower VCC VB VEE VEE npn13G2 Nx=1
 .ends cml_bias
+
+.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE
+Rlevel Y VEE 1k
+Rlevel_n Y_N VEE 1k
+.ends cml_ef_1

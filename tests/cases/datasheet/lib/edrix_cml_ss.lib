@@ -15,6 +15,119 @@ library (edrix_cml_ss) {
     index_1 ("0.003, 0.008, 0.02");
     index_2 ("0.002, 0.008, 0.02");
   }
+  lu_table_template (follower_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.003, 0.008, 0.02");
+    index_2 ("0.007, 0.028, 0.045");
+  }
+  cell (cml_ef_1) {
+    area : 511.6608;
+    cell_leakage_power : 4000.00;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0026;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 0.0026;
+    }
+    pin (VB) {
+      direction : input;
+      capacitance : 0.013;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (follower_3x3) {
+          values ( \
+            "0.0012, 0.0028, 0.0043", \
+            "0.0014, 0.0030, 0.0045", \
+            "0.0017, 0.0033, 0.0048" \
+          );
+        }
+        cell_fall (follower_3x3) {
+          values ( \
+            "0.0022, 0.0067, 0.0103", \
+            "0.0024, 0.0069, 0.0105", \
+            "0.0027, 0.0072, 0.0108" \
+          );
+        }
+        rise_transition (follower_3x3) {
+          values ( \
+            "0.0119, 0.0121, 0.0124", \
+            "0.0121, 0.0123, 0.0126", \
+            "0.0124, 0.0126, 0.0129" \
+          );
+        }
+        fall_transition (follower_3x3) {
+          values ( \
+            "0.0123, 0.0174, 0.0259", \
+            "0.0125, 0.0176, 0.0261", \
+            "0.0128, 0.0179, 0.0264" \
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (follower_3x3) {
+          values ( \
+            "0.0013, 0.0029, 0.0044", \
+            "0.0015, 0.0031, 0.0046", \
+            "0.0018, 0.0034, 0.0049" \
+          );
+        }
+        cell_fall (follower_3x3) {
+          values ( \
+            "0.0023, 0.0068, 0.0104", \
+            "0.0025, 0.0070, 0.0106", \
+            "0.0028, 0.0073, 0.0109" \
+          );
+        }
+        rise_transition (follower_3x3) {
+          values ( \
+            "0.0119, 0.0121, 0.0124", \
+            "0.0121, 0.0123, 0.0126", \
+            "0.0124, 0.0126, 0.0129" \
+          );
+        }
+        fall_transition (follower_3x3) {
+          values ( \
+            "0.0123, 0.0174, 0.0259", \
+            "0.0125, 0.0176, 0.0261", \
+            "0.0128, 0.0179, 0.0264" \
+          );
+        }
+      }
+    }
+  }
+  cell (cml_term_100) {
+    area : 1023.3216;
+    cell_leakage_power : 0.00;
+    dont_use : true;
+    pin (P) {
+      direction : inout;
+      capacitance : 1.0727;
+    }
+    pin (N) {
+      direction : inout;
+      capacitance : 1.0727;
+    }
+    pin (CT) {
+      direction : inout;
+      capacitance : 1.1086;
+    }
+  }
   cell (cml_bias) {
     area : 1861.5744;
     cell_leakage_power : 5400.00;

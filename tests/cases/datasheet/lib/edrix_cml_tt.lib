@@ -15,6 +15,119 @@ library (edrix_cml_tt) {
     index_1 ("0.003, 0.008, 0.02");
     index_2 ("0.002, 0.008, 0.02");
   }
+  lu_table_template (follower_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.003, 0.008, 0.02");
+    index_2 ("0.007, 0.028, 0.045");
+  }
+  cell (cml_ef_1) {
+    area : 511.6608;
+    cell_leakage_power : 4590.00;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0024;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 0.0024;
+    }
+    pin (VB) {
+      direction : input;
+      capacitance : 0.013;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (follower_3x3) {
+          values ( \
+            "0.0008, 0.0018, 0.0028", \
+            "0.0010, 0.0020, 0.0030", \
+            "0.0013, 0.0023, 0.0033" \
+          );
+        }
+        cell_fall (follower_3x3) {
+          values ( \
+            "0.0013, 0.0043, 0.0068", \
+            "0.0015, 0.0045, 0.0070", \
+            "0.0018, 0.0048, 0.0073" \
+          );
+        }
+        rise_transition (follower_3x3) {
+          values ( \
+            "0.0078, 0.0080, 0.0082", \
+            "0.0080, 0.0082, 0.0084", \
+            "0.0083, 0.0085, 0.0087" \
+          );
+        }
+        fall_transition (follower_3x3) {
+          values ( \
+            "0.0081, 0.0115, 0.0172", \
+            "0.0083, 0.0117, 0.0174", \
+            "0.0086, 0.0120, 0.0177" \
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (follower_3x3) {
+          values ( \
+            "0.0009, 0.0019, 0.0029", \
+            "0.0011, 0.0021, 0.0031", \
+            "0.0014, 0.0024, 0.0034" \
+          );
+        }
+        cell_fall (follower_3x3) {
+          values ( \
+            "0.0014, 0.0044, 0.0069", \
+            "0.0016, 0.0046, 0.0071", \
+            "0.0019, 0.0049, 0.0074" \
+          );
+        }
+        rise_transition (follower_3x3) {
+          values ( \
+            "0.0078, 0.0080, 0.0082", \
+            "0.0080, 0.0082, 0.0084", \
+            "0.0083, 0.0085, 0.0087" \
+          );
+        }
+        fall_transition (follower_3x3) {
+          values ( \
+            "0.0081, 0.0115, 0.0172", \
+            "0.0083, 0.0117, 0.0174", \
+            "0.0086, 0.0120, 0.0177" \
+          );
+        }
+      }
+    }
+  }
+  cell (cml_term_100) {
+    area : 1023.3216;
+    cell_leakage_power : 0.00;
+    dont_use : true;
+    pin (P) {
+      direction : inout;
+      capacitance : 1.0727;
+    }
+    pin (N) {
+      direction : inout;
+      capacitance : 1.0727;
+    }
+    pin (CT) {
+      direction : inout;
+      capacitance : 1.2317;
+    }
+  }
   cell (cml_bias) {
     area : 1861.5744;
     cell_leakage_power : 5400.00;

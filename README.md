@@ -7,6 +7,8 @@ The cells are built from source. Each cell is a Python module in `edrix/cells/` 
 | Cell | Function | Pins |
 |---|---|---|
 | cml_buf_1 | buffer, Y = A, at 0.7 mA | A A_N Y Y_N VB VCC VEE |
+| cml_ef_1 | emitter-follower level shifter, A level in, B level out, at 0.7 mA a side | A A_N Y Y_N VB VCC VEE |
+| cml_term_100 | 100 Ω differential termination, its centre tap decoupled to VEE | P N CT VCC VEE |
 | cml_bias | tail bias for a row | VB VCC VEE |
 
 ## Commands
