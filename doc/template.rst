@@ -31,7 +31,7 @@ Site and rails
      - Metal3
      - one 0.2 µm track at y = 2.31 µm (Metal1 track 5), across the full width
 
-The rail bands and the ptap strip are symmetric about the boundary line and every rail via sits on the site grid, so a row flipped onto ours puts its shapes exactly on top of our own. The pSD of the ptap strip encloses its Activ by 0.2 µm, because the strip merges with the substrate rings of the lower HBT tier and the kit's deck then treats it as an npn substrate tie.
+The rail bands and the ptap strip are symmetric about the boundary line and every rail via sits on the site grid, so a row flipped onto ours puts its shapes exactly on top of our own. The pSD of the ptap strip encloses its Activ by 0.2 µm, because the strip merges with the substrate rings of the lower HBT tier and the kit's deck then treats it as an npn substrate tie. A cell without a VB port, such as cml_term_100, draws no bias rail, because a labelled rail there would be a net that its schematic lacks. Its neighbours' VB rails end at its sides, so it stands at the end of a row.
 
 Tracks
 ------
