@@ -132,7 +132,7 @@ The level shifter takes an A-level pair and gives it back one Vbe lower, at B le
    * - Y, Y_N
      - output
      - B (VCC − Vbe high, one swing lower low)
-     - Metal2 at x = 5.52 µm and 16.56 µm
+     - Metal2 at x = 6.00 µm and 17.04 µm
    * - VB
      - input
      - bias
@@ -165,7 +165,7 @@ A source straight under the follower would see about 2.3 V of Vce at 3.465 V whe
 
 The output's high level is VCC less the follower's Vbe at 0.7 mA, about 0.86 V at tt and 0.79 V at ss, so ``signoff/cml.toml`` states Y and Y_N as "highest 0" at VCC − 1.1 V and "lowest 1" at VCC − 0.95 V. ``tests/test_ef_term_benches.py`` checks the shift against the kit's model: a lone npn13G2 with its collector and base on VCC, drawn at the follower's own emitter current, gives the same Vbe within 0.5 mV at tt.
 
-Each half is a column 23 sites wide: the follower on the upper tier with its collector strapped straight up to VCC on Metal1, the source under it on the lower tier with its base on the VB rail, r_level on the resistor tier beside the strap, and r_source as a column beside the source. The second half repeats the first 11.04 µm to the right, and the cell is 22.56 µm wide (47 sites). Every path of the 0.7 mA uses a Metal2 trunk of 0.8 µm or more with four Via1 cuts.
+Each half is a column 23 sites wide: the follower on the upper tier with its collector strapped straight up to VCC on Metal1, the source under it on the lower tier with its base on the VB rail, r_level on the resistor tier beside the strap, and r_source as a column beside the source. The second half repeats the first 11.04 µm to the right, and the cell is 22.56 µm wide (47 sites). Every path of the 0.7 mA uses a Metal2 trunk of 0.8 µm or more with four or more Via1 cuts. The level net runs from r_level's upper head down to the source's collector on three trunks joined by two Metal3 tracks, round the follower's emitter, and its trunks cover all but 0.2 µm of the collector bar and of the head, because a bar or head is only 0.24 µm or 0.3 µm of Metal1 and a current along it would pass the halved 0.5 mA/µm.
 
 An emitter follower has an inductive output, about RL/(2π fT) with the driving gate's load RL, and a clock pair is a capacitive load (High Speed Mixed Signal IC Design, Notes set 5, "Driving Interconnects: EF associated with gate outputs"), so the output rings. The ringing bench (``benches/cml_ef_ringing.sp``) drives one cml_ef_1 into one clock pair and one into four from a cml_buf_1 each. A clock pair there is the lower tier of a series-gated latch, two npn13G2 on a VB tail, with their collectors on two diodes from VCC where a conducting upper pair would hold them. It prints the overshoot past the settled level on each edge as a share of the swing (overshoot_pct, four values for the ef_overshoot row), the level shift, and the input charge of one clock pair over its swing (clock_pair_ff). The Liberty index of cml_ef_1 takes 7 fF for one clock pair from that figure.
 
@@ -179,12 +179,12 @@ The clock pairs of the bench are schematic devices without wiring of their own, 
      - ss
      - Row
    * - Overshoot into one clock pair, rising and falling edge (%)
-     - 0.02 and 9.41
-     - 0.02 and 7.91
+     - 0.02 and 9.16
+     - 0.02 and 7.67
      - ef_overshoot, at most 15
    * - Overshoot into four clock pairs, rising and falling edge (%)
-     - 4.70 and 9.56
-     - 4.70 and 7.98
+     - 4.52 and 9.30
+     - 4.50 and 7.73
      - ef_overshoot, at most 15
    * - Level shift, VCC to the settled high output (mV)
      - 859.0
@@ -203,9 +203,9 @@ The clock pairs of the bench are schematic devices without wiring of their own, 
      - 0.635 to 0.638
      - tail_current, within 15 % of 0.7 mA
 
-Over the sweep the sources reach 1.456 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 333.8 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 12.5 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
+Over the sweep the sources reach 1.455 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 333.7 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 12.5 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
 
-The falling edge's figure barely follows the load (9.41 % into one pair and 9.56 % into four at tt), so most of it is not the follower's own ringing. In a study deck like the bench, kept outside the repository and run at tt on the extracted cells, the driving cml_buf_1's output dips 10.9 % of its swing below its low level on the falling edge, and the follower passes 8.8 % on. The rising edge shows the follower's ringing alone, which grows from 0.02 % into one clock pair to 4.7 % into four.
+The falling edge's figure barely follows the load (9.16 % into one pair and 9.30 % into four at tt), so most of it is not the follower's own ringing. In a study deck like the bench, kept outside the repository and run at tt on the extracted cells of the first draft of cml_ef_1, the driving cml_buf_1's output dips 10.9 % of its swing below its low level on the falling edge, and the follower passes 8.8 % on. The rising edge shows the follower's ringing alone, which grows from 0.02 % into one clock pair to 4.5 % into four.
 
 cml_term_100
 ------------

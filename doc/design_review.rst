@@ -23,7 +23,7 @@ Before design
      - serious
      - Every tail sits at VCC − 2Vbe. cml_buf_1 has a level diode (q_level, npn13G2 Nx = 1) between its pair and its tail.
      - the headroom bench's Vce row on each cell
-     - met for cml_buf_1, cml_ef_1 and cml_bias. The largest Vce in cml_buf_1 is 1.476 V (q_tail at tt, 125 °C, 3.465 V), and in cml_ef_1 1.456 V (q_source_n at the same point), with the inputs switching, in ``signoff run signoff/cml.toml`` at this state
+     - met for cml_buf_1, cml_ef_1 and cml_bias. The largest Vce in cml_buf_1 is 1.476 V (q_tail at tt, 125 °C, 3.465 V), and in cml_ef_1 1.455 V (q_source_n at the same point), with the inputs switching, in ``signoff run signoff/cml.toml`` at this state
    * - DR-2
      - The VB follower has its collector on VCC and an open base, so it sees about 1.85 V to 2.08 V in the open-base breakdown case.
      - serious
@@ -65,7 +65,7 @@ Before design
      - moderate
      - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool recomputes it for every run from the run's own HBT model section and temperature and the measured tail current (273.9 mV at tt, 329.1 mV at ss, where the tail is 9 % low, in ``signoff run signoff/cml.toml`` at this state).
      - the swing, swing_mismatch and forward_vbc rows
-     - met. The swing is 385.3 mV at most over the sweep and 404.2 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any HBT is 397.9 mV, on cml_buf_1's switching pair at ss, 125 °C and 3.465 V, where the measured buffer drives a cml_ef_1 as well as a buffer. Figures from ``signoff run signoff/cml.toml`` at this state
+     - met. The swing is 385.3 mV at most over the sweep and 404.2 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any HBT is 398.0 mV, on cml_buf_1's switching pair at ss, 125 °C and 3.465 V, where the measured buffer drives a cml_ef_1 as well as a buffer. Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-9
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
@@ -163,7 +163,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - serious
      - VCC 3.3 V ±5 %, with the corners tt 3.30 V and ss 3.135 V and sweeps over 3.135 V, 3.30 V and 3.465 V. cml_buf_1 keeps its level diode and its 450 mV degeneration.
      - the forward_vbc and hbt_vce rows on every cell
-     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 263.3 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.476 V (cml_buf_1's q_tail at tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.456 V) and on cml_bias's q_follower (1.455 V). Open for the two-level cells, which are not built
+     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 263.3 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.476 V (cml_buf_1's q_tail at tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.455 V) and on cml_bias's q_follower (1.455 V). Open for the two-level cells, which are not built
    * - DR-20
      - A D edge while the latch holds lifts Q above VCC through the off data transistor's Cbc, so the hold pair reaches 425 mV to 442 mV of forward Vbc.
      - serious
@@ -199,7 +199,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - moderate
      - 450 mV everywhere, and cml_ef_1 pulls down with a resistor or a level resistor of 0.72 V to 0.88 V.
      - the headroom rows on cml_ef_1
-     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.456 V of Vce (tt, 125 °C, 3.465 V) and 333.8 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
+     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.455 V of Vce (tt, 125 °C, 3.465 V) and 333.7 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
    * - DR-26
      - The arcs check counts the sources on the cell's own ports, and our fixture hung cml_bias on the cell's VCC, so VCC carried 7.505 mW at tt against the cell's 2.097 mW.
      - moderate
@@ -261,7 +261,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
      - The plan moved the supply to 3.3 V ±5 % (DR-19), which the two-level cells need too, and cml_buf_1 keeps its level diode and its 450 mV degeneration. Nothing in the cell changed.
      - the forward_vbc row
-     - met. q_tail reaches 263.3 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 397.9 mV, in ``signoff run signoff/cml.toml`` at this state
+     - met. q_tail reaches 263.3 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 398.0 mV, in ``signoff run signoff/cml.toml`` at this state
    * - 3.2
      - At 3.3 V our bias_swing_sigma row missed at ss, 2.53 % against 2.5 %. ``signoff extract`` merged the four parallel q_core and the four parallel q_amp into one Nx = 4 device each, so the extracted netlist drew one mismatch sample where the layout has four, and those two devices led the contributions.
      - Each q_core now has its own r_core and its own node, and drives one q_delta (see the cml_bias description in the cell documentation). The four pairs stay four devices in the extracted netlist, and nothing else in the circuit changed.
@@ -273,3 +273,23 @@ These cases came from the characterisation benches, on the extracted cells.
      - the step and swing benches in every sign-off run
      - met, every bench ran to its end in ``signoff run signoff/cml.toml`` at this state
 
+
+Cases from reading the layouts
+------------------------------
+
+These cases were found by reading the drawn layouts and working the currents by hand, without a check that computes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 18 12
+
+   * - Case
+     - Failing case
+     - What we did
+     - Covered by
+     - State
+   * - 4.1
+     - A trunk's Via1 pad is as wide as the trunk, and the rest of an HBT bar (0.24 µm of Metal1) or of a resistor head (0.3 µm) carries its share of the current along itself. In cml_bias the follower's collector reaches its trunk through 1.9 µm of its 0.24 µm bar extended, carrying the follower's 0.94 mA at tt with 32 x1 tails on VB (a study deck kept outside the repository, on the extracted cells): 3.9 mA/µm, against the kit's 1 mA/µm for Metal1 and our half of it. The first draft of cml_ef_1 did the same with 0.7 mA at both ends of its level net. In the 3 µm heads of cml_buf_1's loads and r_tail and of cml_ef_1's r_source, a 1.0 µm trunk leaves about a third of the head on each side, which carries up to 0.78 mA/µm.
+     - cml_ef_1's level net now lands on trunks that cover its collector bar and resistor head (see the cell documentation). cml_bias and the 3 µm heads are unchanged in this change.
+     - no check yet; the current-density tool of the plan covers the routed block's rails and vias, not the wiring inside a cell
+     - open for cml_bias's follower and the 3 µm heads

@@ -28,7 +28,7 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.02 9.6 6.02 14.87 ;
+        RECT 5.5 9.6 6.5 14.87 ;
     END
   END Y
   PIN Y_N
@@ -36,7 +36,7 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 16.06 9.6 17.06 14.87 ;
+        RECT 16.54 9.6 17.54 14.87 ;
     END
   END Y_N
   PIN VB
@@ -72,33 +72,42 @@ MACRO cml_ef_1
   OBS
     LAYER Metal1 ;
       RECT 2.01 8.9 4.805 9.14 ;
+      RECT 2.65 4.46 4.755 4.7 ;
       RECT 2.855 2.19 5.72 2.43 ;
-      POLYGON 2.905 4.46 2.905 4.7 6.51 4.7 6.51 5.18 7.41 5.18 7.41 4.46 ;
       RECT 2.905 11.17 4.755 21.68 ;
       RECT 3.48 2.665 4.18 4.22 ;
       RECT 3.48 9.375 4.18 10.93 ;
-      POLYGON 4.97 14.16 4.97 14.88 6.4 14.88 6.4 14.58 6.07 14.58 6.07 14.16 ;
-      POLYGON 5.14 20.64 5.14 20.94 6.51 20.94 6.51 21.36 7.41 21.36 7.41 20.64 ;
+      RECT 5.25 20.64 6.75 21.36 ;
+      POLYGON 5.45 14.16 5.45 14.58 5.38 14.58 5.38 14.88 6.64 14.88 6.64 14.58 6.55 14.58 6.55 14.16 ;
       RECT 7.82 1 10.78 1.57 ;
       POLYGON 7.82 8.99 7.82 9.29 8.81 9.29 8.81 9.71 9.91 9.71 9.91 9.29 10.78 9.29 10.78 8.99 ;
       RECT 13.05 8.9 15.845 9.14 ;
+      RECT 13.69 4.46 15.795 4.7 ;
       RECT 13.895 2.19 16.76 2.43 ;
-      POLYGON 13.945 4.46 13.945 4.7 17.55 4.7 17.55 5.18 18.45 5.18 18.45 4.46 ;
       RECT 13.945 11.17 15.795 21.68 ;
       RECT 14.52 2.665 15.22 4.22 ;
       RECT 14.52 9.375 15.22 10.93 ;
-      POLYGON 16.01 14.16 16.01 14.88 17.44 14.88 17.44 14.58 17.11 14.58 17.11 14.16 ;
-      POLYGON 16.18 20.64 16.18 20.94 17.55 20.94 17.55 21.36 18.45 21.36 18.45 20.64 ;
+      RECT 16.29 20.64 17.79 21.36 ;
+      POLYGON 16.49 14.16 16.49 14.58 16.42 14.58 16.42 14.88 17.68 14.88 17.68 14.58 17.59 14.58 17.59 14.16 ;
       RECT 18.86 1 21.82 1.57 ;
       POLYGON 18.86 8.99 18.86 9.29 19.85 9.29 19.85 9.71 20.95 9.71 20.95 9.29 21.82 9.29 21.82 8.99 ;
     LAYER Metal2 ;
+      RECT 2.7 4.435 4.5 6.54 ;
       POLYGON 2.905 2.665 2.905 4.22 4.755 4.22 4.755 3.94 8.86 3.94 8.86 9.7 9.86 9.7 9.86 2.895 8.86 2.895 8.86 2.94 4.755 2.94 4.755 2.665 ;
-      POLYGON 2.905 9.375 2.905 10.93 4.755 10.93 4.755 10.65 5.02 10.65 5.02 9.65 4.755 9.65 4.755 9.375 ;
+      POLYGON 2.905 9.375 2.905 10.93 4.755 10.93 4.755 10.65 5.5 10.65 5.5 9.65 4.755 9.65 4.755 9.375 ;
+      RECT 5.3 17.4 6.7 21.35 ;
       RECT 5.32 2.11 5.72 2.51 ;
-      RECT 6.56 4.47 7.36 21.35 ;
+      RECT 7.04 5.64 7.84 18.3 ;
+      RECT 13.74 4.435 15.54 6.54 ;
       POLYGON 13.945 2.665 13.945 4.22 15.795 4.22 15.795 3.94 19.9 3.94 19.9 9.7 20.9 9.7 20.9 2.895 19.9 2.895 19.9 2.94 15.795 2.94 15.795 2.665 ;
-      POLYGON 13.945 9.375 13.945 10.93 15.795 10.93 15.795 10.65 16.06 10.65 16.06 9.65 15.795 9.65 15.795 9.375 ;
+      POLYGON 13.945 9.375 13.945 10.93 15.795 10.93 15.795 10.65 16.54 10.65 16.54 9.65 15.795 9.65 15.795 9.375 ;
+      RECT 16.34 17.4 17.74 21.35 ;
       RECT 16.36 2.11 16.76 2.51 ;
-      RECT 17.6 4.47 18.4 21.35 ;
+      RECT 18.08 5.64 18.88 18.3 ;
+    LAYER Metal3 ;
+      RECT 2.65 5.69 7.89 6.49 ;
+      RECT 5.25 17.45 7.89 18.25 ;
+      RECT 13.69 5.69 18.93 6.49 ;
+      RECT 16.29 17.45 18.93 18.25 ;
   END
 END cml_ef_1

@@ -167,15 +167,15 @@ library (edrix_cml_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0027384;
+      capacitance : 0.0027422;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0027455;
+      capacitance : 0.0027507;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.015225;
+      capacitance : 0.015317;
     }
     pin (Y) {
       direction : output;
@@ -186,30 +186,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.0009574, 0.0021063, 0.0027881", \
-            "0.0011657, 0.0026191, 0.0035932", \
-            "0.0014175, 0.0031337, 0.0043768"\
+            "0.00095148, 0.0021026, 0.002785", \
+            "0.0011648, 0.0026173, 0.0035916", \
+            "0.0014343, 0.0031463, 0.004387"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0015883, 0.0072993, 0.012539", \
-            "0.0015467, 0.0055216, 0.010054", \
-            "0.0016079, 0.0044998, 0.0075192"\
+            "0.001574, 0.0072917, 0.012552", \
+            "0.001544, 0.0055192, 0.010065", \
+            "0.0016301, 0.0045217, 0.0075437"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030609, 0.0037631, 0.0047386", \
-            "0.0081945, 0.0082977, 0.0086727", \
-            "0.020235, 0.020269, 0.020384"\
+            "0.0030623, 0.0037613, 0.0047376", \
+            "0.0082072, 0.0083052, 0.0086795", \
+            "0.020265, 0.020295, 0.020407"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0044871, 0.013458, 0.020606", \
-            "0.0084623, 0.013331, 0.019833", \
-            "0.020314, 0.021003, 0.023149"\
+            "0.0044708, 0.013505, 0.020694", \
+            "0.0084813, 0.013379, 0.019919", \
+            "0.020353, 0.021054, 0.023225"\
           );
         }
       }
@@ -223,30 +223,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00095644, 0.0021055, 0.0027872", \
-            "0.0011634, 0.0026173, 0.0035915", \
-            "0.0014133, 0.0031302, 0.0043736"\
+            "0.00095052, 0.0021018, 0.0027841", \
+            "0.0011625, 0.0026155, 0.0035899", \
+            "0.00143, 0.0031426, 0.0043837"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0015851, 0.0072812, 0.012514", \
-            "0.0015426, 0.0055114, 0.010033", \
-            "0.0016024, 0.0044921, 0.0075087"\
+            "0.0015709, 0.0072734, 0.012526", \
+            "0.0015398, 0.0055089, 0.010044", \
+            "0.0016243, 0.0045137, 0.0075327"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030601, 0.0037618, 0.0047366", \
-            "0.0081928, 0.0082964, 0.0086712", \
-            "0.020233, 0.020267, 0.020383"\
+            "0.0030616, 0.0037599, 0.0047357", \
+            "0.0082054, 0.008304, 0.0086779", \
+            "0.020263, 0.020293, 0.020405"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.004476, 0.013433, 0.02058", \
-            "0.008458, 0.01331, 0.019807", \
-            "0.02031, 0.020997, 0.023136"\
+            "0.0044596, 0.013478, 0.020664", \
+            "0.0084768, 0.013357, 0.01989", \
+            "0.02035, 0.021047, 0.02321"\
           );
         }
       }

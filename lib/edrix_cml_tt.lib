@@ -167,15 +167,15 @@ library (edrix_cml_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0023804;
+      capacitance : 0.0023827;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0023878;
+      capacitance : 0.0023915;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.013456;
+      capacitance : 0.013547;
     }
     pin (Y) {
       direction : output;
@@ -186,30 +186,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00071564, 0.0016625, 0.0022379", \
-            "0.00088748, 0.0020352, 0.0028342", \
-            "0.0010525, 0.0023842, 0.0033655"\
+            "0.00071135, 0.0016594, 0.0022354", \
+            "0.00088845, 0.002035, 0.0028338", \
+            "0.0010689, 0.0023973, 0.0033768"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0012654, 0.0063991, 0.011172", \
-            "0.0011402, 0.0044088, 0.0083676", \
-            "0.0011717, 0.0032642, 0.0055505"\
+            "0.001253, 0.0063939, 0.011186", \
+            "0.001141, 0.0044088, 0.0083798", \
+            "0.0011923, 0.0032863, 0.0055751"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030336, 0.003381, 0.0040107", \
-            "0.0081537, 0.0081948, 0.0083525", \
-            "0.020144, 0.020161, 0.020217"\
+            "0.0030359, 0.0033806, 0.0040101", \
+            "0.0081658, 0.0082029, 0.0083591", \
+            "0.020167, 0.020182, 0.020237"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0039367, 0.011789, 0.018106", \
-            "0.0082966, 0.01171, 0.017431", \
-            "0.020186, 0.020499, 0.02164"\
+            "0.0039247, 0.011831, 0.018183", \
+            "0.0083155, 0.011752, 0.017507", \
+            "0.020216, 0.020541, 0.021695"\
           );
         }
       }
@@ -223,30 +223,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00071475, 0.0016617, 0.0022371", \
-            "0.00088544, 0.0020336, 0.0028327", \
-            "0.001049, 0.0023811, 0.0033628"\
+            "0.00071046, 0.0016587, 0.0022347", \
+            "0.0008864, 0.0020333, 0.0028322", \
+            "0.0010652, 0.0023941, 0.0033739"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0012623, 0.0063814, 0.011147", \
-            "0.0011367, 0.0043995, 0.0083487", \
-            "0.0011673, 0.0032582, 0.0055421"\
+            "0.0012499, 0.006376, 0.01116", \
+            "0.0011374, 0.0043994, 0.0083605", \
+            "0.0011876, 0.00328, 0.0055663"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030329, 0.0033801, 0.0040093", \
-            "0.0081522, 0.0081937, 0.0083515", \
-            "0.020142, 0.020159, 0.020216"\
+            "0.0030352, 0.0033797, 0.0040089", \
+            "0.0081642, 0.0082018, 0.0083581", \
+            "0.020166, 0.020181, 0.020236"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0039278, 0.011765, 0.01808", \
-            "0.0082933, 0.011692, 0.017407", \
-            "0.020183, 0.020495, 0.021633"\
+            "0.0039158, 0.011806, 0.018155", \
+            "0.0083121, 0.011733, 0.017481", \
+            "0.020213, 0.020536, 0.021686"\
           );
         }
       }

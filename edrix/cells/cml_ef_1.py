@@ -2,7 +2,7 @@
 import hdl21 as h
 
 from ..netlist import npn13g2, rppd
-from ..sticks import Device, Net, Sticks, Trunk
+from ..sticks import Device, Net, Sticks, Track, Trunk
 
 FOLLOWER_NX = 1
 # The level resistor drops about 0.8 V above the source, so the source stays under 1.6 V of Vce when hot
@@ -49,16 +49,25 @@ def half(suffix: str, shift: float):
     devices = (
         Device(names["q_follower"], "hbt1", x(0.48)),
         Device(names["q_source"], "hbt0", x(0.48)),
-        Device(names["r_level"], "res", x(4.92)),
+        Device(names["r_level"], "res", x(5.16)),
         Device(names["r_source"], "hbt0", x(7.6), y=1.7),
     )
     level, degeneration = "level" + suffix, "degeneration" + suffix
     signal_in, signal_out = ("A", "Y") if not suffix else ("A_N", "Y_N")
     nets = (
         Net(signal_in, trunks=(Trunk(x(2.16), ((names["q_follower"], "b"),), pin=True, low=7.6, high=12.4),)),
-        Net(signal_out, trunks=(Trunk(x(5.52), ((names["q_follower"], "e"), (names["r_level"], "p")),
+        Net(signal_out, trunks=(Trunk(x(6.0), ((names["q_follower"], "e"), (names["r_level"], "p")),
                                       pin=True, width=1.0, cuts=4),)),
-        Net(level, trunks=(Trunk(x(6.96), ((names["r_level"], "n"), (names["q_source"], "c")), width=0.8, cuts=4),)),
+        # The level net's trunks cover most of the source's collector bar and of the resistor head, so that
+        # no thin Metal1 carries the 0.7 mA, and the net jogs round the follower's emitter on Metal3.
+        Net(level, trunks=(
+            Trunk(x(3.6), ((names["q_source"], "c"),), width=1.8, cuts=4),
+            Trunk(x(7.44), (), width=0.8),
+            Trunk(x(6.0), ((names["r_level"], "n"),), width=1.4, cuts=4),
+        ), tracks=(
+            Track(6.09, (x(3.6), x(7.44)), layer="Metal3", width=0.8),
+            Track(17.85, (x(6.0), x(7.44)), layer="Metal3", width=0.8),
+        )),
         Net(degeneration, trunks=(Trunk(x(9.36), ((names["q_source"], "e"), (names["r_source"], "n")),
                                         width=1.0, cuts=4),)),
     )
