@@ -53,7 +53,7 @@ Before design
      - serious
      - 45 minutes of wall time with two cores, measured at each review, with three by three grids.
      - a timed two-core run at each review
-     - met at this state: 1086 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone beside the shared folder with an empty HOME, venv install and characterisation included. The test step takes 948 s, of which the spec group takes 842 s and logic 283 s. The slowest single runs are the step bench at tt, 125 °C (182 s) and at ss, 125 °C (101 s)
+     - met at this state: 1329 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of a625bdb beside the shared folder with an empty HOME, venv install and characterisation included, with cml_ef_1 and cml_term_100 in the library. The test step takes 1152 s, of which the spec group takes 1011 s and logic 340 s. The slowest single runs are the step bench at tt, 125 °C (182 s) and at ss, 125 °C (84 s)
    * - DR-7
      - Shared rails carry twice the current that was counted, at a hotter corner than the specification's limits assume.
      - moderate
