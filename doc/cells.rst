@@ -163,7 +163,7 @@ The level shifter takes an A-level pair and gives it back one Vbe lower, at B le
 
 A source straight under the follower would see about 2.3 V of Vce at 3.465 V when hot, and a diode in its place would forward-bias the source's collector when cold, because a diode's drop grows just as the follower's output falls (DR-25). The level resistor drops a fixed share of the degeneration's 450 mV, 0.80 V, so the source's Vce stays under 1.6 V when hot and its forward Vbc under 420 mV when cold (figures below). r_level is 1.3 µm wide to carry 0.7 mA at half the kit's 1.2 mA/µm for rppd (SG13G2 Process Specification, section 2.8), and 5.5 µm long so that its upper head stays clear of the VCC rail with four Via1 cuts.
 
-The output's high level is VCC less the follower's Vbe at 0.7 mA, about 0.86 V at tt and 0.79 V at ss, so ``signoff/cml.toml`` states Y and Y_N as "highest 0" at VCC − 1.1 V and "lowest 1" at VCC − 0.95 V. ``tests/test_ef_term_benches.py`` checks the shift against the kit's model: a lone npn13G2 with its collector and base on VCC, drawn at the follower's own emitter current, gives the same Vbe within 0.5 mV at tt.
+The output's high level is VCC less the follower's Vbe at 0.7 mA, 859.0 mV at tt and 786.7 mV at ss (the ringing bench's level_shift_mv in ``signoff run signoff/cml.toml`` at this state), so ``signoff/cml.toml`` states Y and Y_N as "highest 0" at VCC − 1.1 V and "lowest 1" at VCC − 0.95 V. ``tests/test_ef_term_benches.py`` checks the shift against the kit's model: a lone npn13G2 with its collector and base on VCC, drawn at the follower's own emitter current, gives the same Vbe within 0.5 mV at tt.
 
 Each half is a column 23 sites wide: the follower on the upper tier with its collector strapped straight up to VCC on Metal1, the source under it on the lower tier with its base on the VB rail, r_level on the resistor tier beside the strap, and r_source as a column beside the source. The second half repeats the first 11.04 µm to the right, and the cell is 22.56 µm wide (47 sites). Every path of the 0.7 mA uses a Metal2 trunk of 0.8 µm or more with four or more Via1 cuts. The level net runs from r_level's upper head down to the source's collector on three trunks joined by two Metal3 tracks, round the follower's emitter, and its trunks cover all but 0.2 µm of the collector bar and of the head, because a bar or head is only 0.24 µm or 0.3 µm of Metal1 and a current along it would pass the halved 0.5 mA/µm.
 
@@ -245,7 +245,7 @@ The termination ends a 100 Ω differential line: r_p from P and r_n from N to th
      - cap_cmim
      - w = 40 µm, l = 20 µm, 1.205 pF at tt
 
-The halves are short and wide so that their heads are a small share of their value, and P and N carry 4 mA, the current of a 400 mV differential amplitude, on 4 µm trunks with 20 Via1 cuts. With both halves in parallel, 25 Ω at tt and about 27 Ω when hot at ss, the capacitor's reactance must stay under about 22 Ω at 10 GHz for the 35 Ω row, which needs 0.72 pF. The kit's wcs capacitor is 10 % larger and its bcs capacitor, which the demonstrator's ff corner uses, 10 % smaller, so 1.2 pF leaves room for that corner and for the plates' wiring. The capacitor lies over both resistors on Metal5 and TopMetal1, its Metal5 plate on VEE through eight Metal2-to-Metal5 stacks from the VEE rail, and CT reaches its TopMetal1 plate through a Metal3 track and a stack beside it. The cell is 45.12 µm wide (94 sites). It has no VB port, so it draws no VB rail, and a row that holds it puts it at the row's end, where the line arrives.
+The halves are short and wide so that their heads are a small share of their value, and P and N carry 4 mA, the current of a 400 mV differential amplitude, on 4 µm trunks with 20 Via1 cuts. With both halves in parallel, 25 Ω at tt and 27.3 Ω when hot at ss (half of each half's figure below), the capacitor's reactance must stay under about 22 Ω at 10 GHz for the 35 Ω row, which needs 0.72 pF. The kit's wcs capacitor is 10 % larger and its bcs capacitor, which the demonstrator's ff corner uses, 10 % smaller, so 1.2 pF leaves room for that corner and for the plates' wiring. The capacitor lies over both resistors on Metal5 and TopMetal1, its Metal5 plate on VEE through eight Metal2-to-Metal5 stacks from the VEE rail, and CT reaches its TopMetal1 plate through a Metal3 track and a stack beside it. The cell is 45.12 µm wide (94 sites). It has no VB port, so it draws no VB rail, and a row that holds it puts it at the row's end, where the line arrives.
 
 The termination bench (``benches/cml_term.sp``) drives one copy with 100 mV across P and N at DC, CT left to itself, and a second with P and N tied to one AC source against VEE. ``tests/test_ef_term_benches.py`` compares its schematic readings at tt with sheet resistance times squares plus heads (50.00 Ω a side from the kit's rsh_rppd, weff and rzspec) and with |R/2 + 55 mΩ + 1/(jωC)| = 28.33 Ω at 10 GHz from the kit's cap_carea and perimeter term. The copy without c_tap reads 100 Ω at DC and more than 1 kΩ at 10 GHz.
 
