@@ -1,6 +1,6 @@
 # Edrix: every view of every cell from source, then the tests and sign-off
-CELLS := cml_buf_1 cml_ef_1 cml_term_100 cml_bias
-LOGIC_CELLS := cml_buf_1 cml_ef_1
+CELLS := cml_buf_1 cml_ef_1 cml_term_100 cml_dff_1 cml_bias
+LOGIC_CELLS := cml_buf_1 cml_ef_1 cml_dff_1
 PYTHON312 ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) python3.12)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -63,7 +63,7 @@ test: pytest signoff
 clean:
 	rm -rf $(BUILD)
 
-# doc/datasheet.rst from the swing, bias and delay benches, the toggle-rate search and the kit's Liberty;
+# doc/datasheet.rst from the swing, bias and delay benches, the toggle-rate searches and the kit's Liberty;
 # plots in build/doc. Both corners run in one signoff sim, because each run empties its folder.
 datasheet: extract
 	signoff sim signoff/cml.toml swing -j 2 --samples 0
@@ -72,6 +72,7 @@ datasheet: extract
 	signoff sim signoff/cml.toml ringing -j 2
 	signoff sim signoff/cml.toml termination -j 2
 	$(PYTHON) -m edrix.toggle_rate
+	$(PYTHON) -m edrix.flip_flop_rate
 	$(PYTHON) -m edrix.datasheet
 
 # design-review cases that are run by hand, not in CI

@@ -1,4 +1,4 @@
-cml_swing: swing, balance and tail current of cml_buf_1 and cml_ef_1 at DC, with VB from cml_bias
+cml_swing: swing, balance and tail current of cml_buf_1, cml_ef_1 and cml_dff_1, with VB from cml_bias
 * The inputs hang from VCC, so the same two sources give A high and then A low by alter.
 * vb_sense and vee_return carry the tail base and emitter currents, a second reading of the tail.
 * cml_ef_1 follows the buffer's outputs, so its swing is that of a real A-level pair one Vbe down.
@@ -10,6 +10,14 @@ van a_n vcc -0.38
 vee_return vee_buffer 0 0
 xbuf a a_n y y_n vb_buffer vcc vee_buffer cml_buf_1
 xef y y_n ey ey_n vb vcc 0 cml_ef_1
+
+* cml_dff_1 holds whatever it powers up in, so one rising clock edge at 100 ps loads D, and its levels
+* are read at the end of a 300 ps transient, once with D high and once with D low.
+vd d vcc 0
+vdn d_n vcc -0.38
+vck ck vcc pulse(-1.22 -0.84 100p 10p 10p 1u 2u)
+vckn ck_n vcc pulse(-0.84 -1.22 100p 10p 10p 1u 2u)
+xdff d d_n ck ck_n q q_n vb vcc 0 cml_dff_1
 
 .control
 set num_threads=1
@@ -79,5 +87,42 @@ echo swing_mv = $&swing_ey
 echo swing_mv = $&swing_ey_n
 echo balance_mv = $&balance
 echo ef_balance_mv = $&balance
+
+* cml_dff_1, D high then D low
+tran 0.5p 300p
+let last = length(time) - 1
+let q_high = v(q)[last]
+let q_n_low = v(q_n)[last]
+set q_high = $&q_high
+set q_n_low = $&q_n_low
+let master = @q.xdff.xmaster_q_tail.qnpn13g2[ic] * 1000
+let slave = @q.xdff.xslave_q_tail.qnpn13g2[ic] * 1000
+let error = 100 * (master - 0.7) / 0.7
+let error_n = 100 * (slave - 0.7) / 0.7
+echo dff_tail_ma = $&master
+echo dff_tail_ma = $&slave
+echo tail_error_pct = $&error
+echo tail_error_pct = $&error_n
+alter vd dc = -0.38
+alter vdn dc = 0
+tran 0.5p 300p
+let last = length(time) - 1
+let master = @q.xdff.xmaster_q_tail.qnpn13g2[ic] * 1000
+let slave = @q.xdff.xslave_q_tail.qnpn13g2[ic] * 1000
+let error = 100 * (master - 0.7) / 0.7
+let error_n = 100 * (slave - 0.7) / 0.7
+echo dff_tail_ma = $&master
+echo dff_tail_ma = $&slave
+echo tail_error_pct = $&error
+echo tail_error_pct = $&error_n
+let swing_q = ($q_high - v(q)[last]) * 1000
+let swing_q_n = (v(q_n)[last] - $q_n_low) * 1000
+let balance = abs(swing_q - swing_q_n)
+echo dff_swing_q_mv = $&swing_q
+echo dff_swing_q_n_mv = $&swing_q_n
+echo swing_mv = $&swing_q
+echo swing_mv = $&swing_q_n
+echo balance_mv = $&balance
+echo dff_balance_mv = $&balance
 .endc
 .end

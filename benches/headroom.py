@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Largest Vce and forward Vbc of every HBT, and terminal voltage of every MOS, in cml_buf_1, cml_ef_1 and cml_bias."""
+"""Largest Vce and forward Vbc of every HBT, and terminal voltage of every MOS, in cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias."""
 import argparse
 import csv
 import os
@@ -14,10 +14,11 @@ from edrix import spice  # noqa: E402
 
 BUFFER = "cml_buf_1"
 FOLLOWER = "cml_ef_1"
+FLIP_FLOP = "cml_dff_1"
 BIAS = "cml_bias"
-CELLS = (BUFFER, FOLLOWER, BIAS)
+CELLS = (BUFFER, FOLLOWER, FLIP_FLOP, BIAS)
 PORTS = {BUFFER: ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"], FOLLOWER: ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"],
-         BIAS: ["VB", "VCC", "VEE"]}
+         FLIP_FLOP: ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VB", "VCC", "VEE"], BIAS: ["VB", "VCC", "VEE"]}
 # the follower drives as many clock pairs as its Liberty index allows
 CLOCK_PAIRS = 4
 
@@ -29,6 +30,10 @@ GROUND = {"0", "gnd"}
 
 SWING = 0.38
 PERIOD = 200e-12
+# The flip-flop's clock runs at 10 GHz, as in the plan's headroom study, and its data every 165 ps, so
+# that over the run the data edges fall at every phase of the clock in 5 ps steps.
+CLOCK_PERIOD = 100e-12
+DATA_PERIOD = 330e-12
 EDGE = 20e-12
 STEP = 0.5e-12
 SETTLE = 2e-9
@@ -119,6 +124,8 @@ FOLLOWER_INSTANCE = "xef"
 INSTANCES = {
     BUFFER: (DUT, {"A": "da", "A_N": "da_n", "Y": "y", "Y_N": "y_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
     FOLLOWER: (FOLLOWER_INSTANCE, {"A": "y", "A_N": "y_n", "Y": "ey", "Y_N": "ey_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
+    FLIP_FLOP: ("xdff", {"D": "fd", "D_N": "fd_n", "CK": "fck", "CK_N": "fck_n", "Q": "fq", "Q_N": "fq_n",
+                         "VB": "vb", "VCC": "vcc", "VEE": "0"}),
     BIAS: (BIAS_INSTANCE, {"VB": "vb", "VCC": "vcc", "VEE": "0"}),
 }
 # the lower tier of a series-gated latch, its upper pair conducting from VCC
@@ -131,6 +138,8 @@ xq_tail common vb degeneration vee npn13G2 Nx=1
 xr_tail vee degeneration vee rppd w=3u l=7.16u
 .ends clock_pair"""
 INPUTS = ("da", "da_n")
+# pairs that must cross while switching: the buffer's input, and the flip-flop's data and clock
+SWITCHING = {BUFFER: INPUTS, f"{FLIP_FLOP} D": ("fd", "fd_n"), f"{FLIP_FLOP} CK": ("fck", "fck_n")}
 
 
 def placed(cell, instance, nodes):
@@ -138,19 +147,26 @@ def placed(cell, instance, nodes):
 
 
 def probes(devices):
-    return sorted({*INPUTS, *(node for device in devices for node in device.terminals.values() if node != "0")})
+    inputs = {node for pair in SWITCHING.values() for node in pair}
+    return sorted({*inputs, *(node for device in devices for node in device.terminals.values() if node != "0")})
 
 
 def deck(header, netlist, cells, devices):
     """One cml_bias on VB, and the buffer under test between a like driver and a like load. The follower
-    takes the buffer's outputs and drives four clock pairs. We take the operating point with A high and
-    with A low, then the transient. The parameter flip swaps the sources' first and second levels, and the
-    operating point takes the first."""
+    takes the buffer's outputs and drives four clock pairs. The flip-flop takes D from a buffer and CK from
+    a buffer and a follower, and drives a buffer. We take the operating point with A high and with A low,
+    then the transient. The parameter flip swaps the sources' first and second levels, and the operating
+    point takes the first."""
     buffer = cells[BUFFER]
     drive = {"A": "pa", "A_N": "pa_n", "Y": "da", "Y_N": "da_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
     load = {"A": "y", "A_N": "y_n", "Y": "yl", "Y_N": "yl_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
     high, low = "{vdd - %g * flip}" % SWING, "{vdd - %g * (1 - flip)}" % SWING
     width = PERIOD / 2 - EDGE
+    clock_width, data_width = CLOCK_PERIOD / 2 - EDGE, DATA_PERIOD / 2 - EDGE
+    flip_flop = {"D": "fpd", "D_N": "fpd_n", "Y": "fd", "Y_N": "fd_n"}
+    clock = {"A": "fpc", "A_N": "fpc_n", "Y": "fca", "Y_N": "fca_n"}
+    follower = {"A": "fca", "A_N": "fca_n", "Y": "fck", "Y_N": "fck_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
+    flip_flop_load = {"A": "fq", "A_N": "fq_n", "Y": "fl", "Y_N": "fl_n"}
     vectors = " ".join(f"v({node})" for node in probes(devices))
     lines = [
         f"{BUFFER} and {BIAS} headroom, inputs switching at {1e-9 / PERIOD:g} GHz",
@@ -167,6 +183,16 @@ def deck(header, netlist, cells, devices):
         placed(buffer, "xload", load),
         placed(cells[FOLLOWER], *INSTANCES[FOLLOWER]),
         *(f"xpair{index} ey ey_n vb vcc 0 clock_pair" for index in range(1, CLOCK_PAIRS + 1)),
+        f"vfpd fpd 0 pulse({high} {low} 0 {EDGE:g} {EDGE:g} {data_width:g} {DATA_PERIOD:g})",
+        f"vfpd_n fpd_n 0 pulse({low} {high} 0 {EDGE:g} {EDGE:g} {data_width:g} {DATA_PERIOD:g})",
+        placed(buffer, "xfdrive", dict(drive, A=flip_flop["D"], A_N=flip_flop["D_N"], Y=flip_flop["Y"],
+                                       Y_N=flip_flop["Y_N"])),
+        f"vfpc fpc 0 pulse({high} {low} 0 {EDGE:g} {EDGE:g} {clock_width:g} {CLOCK_PERIOD:g})",
+        f"vfpc_n fpc_n 0 pulse({low} {high} 0 {EDGE:g} {EDGE:g} {clock_width:g} {CLOCK_PERIOD:g})",
+        placed(buffer, "xfclock", dict(drive, **clock)),
+        placed(cells[FOLLOWER], "xfclock_follower", follower),
+        placed(cells[FLIP_FLOP], *INSTANCES[FLIP_FLOP]),
+        placed(buffer, "xfload", dict(load, **flip_flop_load)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -216,13 +242,16 @@ def switching_part(times, voltages, start):
 
 
 def check_inputs(label, voltages):
-    """The buffer's inputs must sit in the run's state, or cross at least four times while switching."""
-    difference = [a - a_n for a, a_n in zip(voltages[INPUTS[0]], voltages[INPUTS[1]])]
+    """The buffer's inputs must sit in the run's state, and every switching pair cross at least four times
+    while switching."""
     if label == "switching":
-        crossings = sum((one > 0) != (other > 0) for one, other in zip(difference, difference[1:]))
-        if crossings < 4:
-            raise HeadroomError(f"the inputs of {BUFFER} cross {crossings} times while switching, not 4 or more")
+        for name, (one, other) in SWITCHING.items():
+            difference = [a - a_n for a, a_n in zip(voltages[one], voltages[other])]
+            crossings = sum((first > 0) != (second > 0) for first, second in zip(difference, difference[1:]))
+            if crossings < 4:
+                raise HeadroomError(f"the inputs of {name} cross {crossings} times while switching, not 4 or more")
         return
+    difference = [a - a_n for a, a_n in zip(voltages[INPUTS[0]], voltages[INPUTS[1]])]
     sense = 1 if label == HIGH else -1
     if sense * difference[0] < SWING / 2:
         raise HeadroomError(f"{label}: A - A_N of {BUFFER} is {difference[0] * 1e3:.0f} mV")

@@ -207,6 +207,110 @@ Over the sweep the sources reach 1.455 V of Vce at most (q_source_n at tt, 125 �
 
 The falling edge's figure barely follows the load (9.16 % into one pair and 9.30 % into four at tt), so most of it is not the follower's own ringing. In a study deck like the bench, kept outside the repository and run at tt on the extracted cells of the first draft of cml_ef_1, the driving cml_buf_1's output dips 10.9 % of its swing below its low level on the falling edge, and the follower passes 8.8 % on. The rising edge shows the follower's ringing alone, which grows from 0.02 % into one clock pair to 4.5 % into four.
 
+cml_dff_1
+---------
+
+The flip-flop is two series-gated CML latches at x1 drive, 0.7 mA each. In each latch a data pair (q_data, q_data_n) and a cross-coupled hold pair (q_hold, q_hold_n) share the latch's two rppd loads and sit on a clock pair (q_sample, q_keep), which sits on a tail q_tail like every other in the library. The master follows D while CK is low and holds while CK is high, and the slave follows the master's outputs (stored and stored_n) while CK is high, so Q takes D at the rising edge of CK. D is at A level and drives the upper tier, CK is at B level from a cml_ef_1 and drives the lower tier, and the stack puts the tail at VCC − 2Vbe without a level diode. Every switching transistor is an npn13G2 with Nx = 1 at 0.7 mA, the library's density, and the loads and the degeneration are those of cml_buf_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Layer
+   * - D, D_N
+     - input
+     - A
+     - Metal2 at x = 2.16 µm and 11.28 µm
+   * - CK, CK_N
+     - input
+     - B (VCC − Vbe high, 380 mV below it low)
+     - Metal2 at x = 13.68 µm and 1.68 µm
+   * - Q, Q_N
+     - output
+     - A
+     - Metal2 at x = 37.2 µm and 30.96 µm
+   * - VB
+     - input
+     - bias
+     - Metal3 rail
+   * - VCC, VEE
+     - supply
+     -
+     - Metal1 and Metal2 rails
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices in each latch
+     - Kit device
+     - Size
+   * - q_data, q_data_n, q_hold, q_hold_n, q_sample, q_keep, q_tail
+     - npn13G2
+     - Nx = 1
+   * - r_load, r_load_n
+     - rppd
+     - w = 3 µm, l = 6.03 µm (about 545 Ω)
+   * - r_tail, r_tail_2 in series
+     - rppd
+     - w = 3 µm, l = 3.44 µm each (about 640 Ω together, as cml_buf_1's r_tail)
+   * - c_neutral, c_neutral_n
+     - cap_cmim
+     - 1.15 µm by 1.15 µm (about 2.2 fF)
+
+While a latch holds, its data pair carries no current, and a D edge couples through the off data transistor's Cbc into its collector. In the plan's study this lifted Q 30 mV to 60 mV above VCC and took the hold pair past 420 mV of forward Vbc (DR-20). Each data collector therefore also has c_neutral from the opposite data input: c_neutral from D_N to the collector of q_data, c_neutral_n from D to that of q_data_n. The smallest MIM the kit allows, 1.3 µm², gives about 2.2 fF against the 1.8 fF to 2.1 fF of an Nx = 1 npn13G2's Cbc (an AC run from 0.4 V of reverse to 0.4 V of forward bias, at tt), so the two couplings cancel within about a tenth. In a schematic study kept outside the repository (a cml_dff_1 with D from a cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1, CK at 10 GHz), they brought the hold pair from 427 mV to 434 mV down to 399 mV to 407 mV at tt and at ss over −40 °C and 125 °C. The data pairs stay over the limit (case 5.1 of the design review).
+
+The devices stand in four columns per latch at a pitch of 6.24 µm (13 Metal2 tracks), so that every column's centre lies on a Metal2 track, as in cml_bias: the data pair and the hold pair on the upper tier, the clock pair and the tail under the data pair on the lower tier, and the two degeneration segments side by side under the hold pair, 0.42 µm apart for the SalBlock rule. The buffer's 7.16 µm r_tail would reach the upper tier, so the latch folds it in two segments joined at their upper heads. The loads stand on the resistor tier over the data pair, and the capacitors on Metal5 and TopMetal1 over the loads and the hold pair. The slave repeats the master 27.36 µm to the right, and the cell is 54.72 µm wide (114 sites). Every collector, emitter and resistor head that carries the tail current has a 1.0 µm Metal2 trunk over it with four Via1 cuts, and the trunks join on 0.8 µm Metal3 tracks with four Via2 cuts, so no thin Metal1 carries it sideways (case 4.1 of the design review). The 3 µm heads of the loads and of r_tail_2 keep the buffer's 1.0 µm trunks, with the same open point as cml_buf_1 there. The master's outputs reach the slave's data pair on two Metal3 tracks above the slave's own. The layout passes the kit's DRC deck, abutment with every earlier cell in every flip, LVS, the LEF and original checks of ``signoff run signoff/cml.toml``.
+
+The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells. The swing bench loads D into Q with one rising clock edge and reads Q and Q_N at the end of a 300 ps transient, once with D high and once with D low. The headroom bench drives D from a cml_buf_1 every 165 ps, and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, so that over the run the D edges fall at every phase of the clock in 5 ps steps, and Q drives a cml_buf_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over the sweep
+     - In 30 mismatch samples
+     - Limit
+   * - Swing of Q and Q_N
+     - 373.0 mV to 388.5 mV
+     - 369.3 mV to 398.3 mV
+     - ≤ 420 mV
+   * - Swing over 6kT/q + 6·Io·Rex
+     - 58.1 mV at least (ss)
+     - 47.2 mV at least (ss, sample 12)
+     - ≥ 0 mV
+   * - Swing difference, Q against Q_N
+     - 0.02 mV at most
+     - 3.1 mV at most
+     - ≤ 10 mV
+   * - Tail current of each latch
+     - 0.636 mA to 0.702 mA
+     - 0.613 mA to 0.717 mA
+     - 0.595 mA to 0.805 mA
+   * - Largest Vce
+     - 1.4815 V (q_tail at tt, 125 °C, 3.465 V)
+     -
+     - ≤ 1.6 V
+   * - Forward Vbc of the master's data pair
+     - 438.0 mV (q_data_n at ss, 125 °C, 3.465 V)
+     -
+     - ≤ 420 mV, missed
+   * - Forward Vbc of the master's hold pair
+     - 398.3 mV (ss, 125 °C, 3.465 V)
+     -
+     - ≤ 420 mV
+   * - Forward Vbc of the slave's data and hold pairs
+     - 410.9 mV and 411.8 mV (ss, 125 °C, 3.465 V)
+     -
+     - ≤ 420 mV
+   * - Forward Vbc of the tails
+     - 225.4 mV (ss, −40 °C, 3.135 V)
+     -
+     - ≤ 420 mV
+
+The master's data pair misses forward_vbc at every point of the sweep, by 15 mV to 18 mV, and the row stands in ``signoff/pending``. Its largest value comes when a D edge arrives shortly after CK rises, which is where the Q of a preceding flip-flop puts it: the hold pair turns on and pulls both outputs down through its Cbe, and the driving buffer lifts D_N above VCC as it begins to fall (case 5.1 of the design review). The slave's data pair, driven by the master's outputs, stays under the limit. The tails miss the 1.4 V stretch figure, as the buffer's does.
+
 cml_term_100
 ------------
 
@@ -469,7 +573,9 @@ The input is a straight ramp between the pin's two levels of ``signoff/cml.toml`
    * - cell_leakage_power
      - VCC times the current of the cell's own VCC source in each input state, without the bias cell
 
-The Verilog delays are the typical tables at the middle transition (8 ps) and a like load: one A input for cml_buf_1 and one clock pair for cml_ef_1. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours (7.82 fF against 7.47 fF to 7.51 fF at tt, 9.13 fF against 8.23 fF at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state), within the check's factor of 1.35. We integrate for 300 ps after the edge, so that the charge includes the base current's slow settling. For cml_ef_1 the same check reads 2.35 fF for A at tt against our 2.38 fF, and 2.64 fF at ss against 2.74 fF, and its leakage items agree within 0.4 % (4.590 mW against 4.597 mW at tt).
+The Verilog delays are the typical tables at the middle transition (8 ps) and a like load: one A input for cml_buf_1, one clock pair for cml_ef_1 and one D input for cml_dff_1. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours (7.82 fF against 7.47 fF to 7.51 fF at tt, 9.13 fF against 8.23 fF at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state), within the check's factor of 1.35. We integrate for 300 ps after the edge, so that the charge includes the base current's slow settling. For cml_ef_1 the same check reads 2.35 fF for A at tt against our 2.38 fF, and 2.64 fF at ss against 2.74 fF, and its leakage items agree within 0.4 % (4.590 mW against 4.597 mW at tt).
+
+cml_dff_1 has an ff group clocked on CK, clock-to-Q arcs from CK to Q and Q_N, setup and hold tables on D, and CK's least high and low pulse. Every run first stores the opposite of the bit under test at a clock edge, opens the master and moves D to the bit. Clock-to-Q is measured at the 3 by 3 grid of CK transitions and loads, from 50 % of CK's swing to 50 % of Q's, with D settled for 2 ns before the edge, because Q is later the longer the switched-off pairs have floated (case 5.2 of the design review). Setup and hold are searched at the 3 by 3 grid of D and CK transitions, rising and falling D, and the pulse widths at the middle clock transition, each by six halvings between an offset that passes and one that fails, both checked first. A run passes when Q takes the bit no more than 10 % later than with D long settled and holds it to the end of the run. The table takes the least passing offset, within 0.47 ps for setup, 0.63 ps for hold and 0.73 ps for the pulses. signoff's arcs check simulates the delay, transition and constraint tables again. It works the cell 2 ps past a setup and a hold of the tables and disturbs it short of them (for D rising at tt, a setup of 14.53 ps works at 16.53 ps and is disturbed at 10.17 ps), and every such item passes, as do the capacitance items (D 9.77 fF in our Liberty against 9.31 fF to 9.50 fF of charge over swing in signoff's ngspice at tt), in the arcs check of ``signoff run signoff/cml.toml`` at this state. It does not simulate min_pulse_width, so ``tests/test_flip_flop.py`` runs the extracted cell at tt with a CK high pulse of the Liberty's width, where Q takes D, and of half of it, where it does not. The Verilog model holds the setup and hold of the middle transitions in ``$setuphold``, and both widths in ``$width``.
 
 The cell's static power is its own VCC current, about the tail current, times VCC. signoff's arcs check counts the sources on the cell's own ports, so the fixture in ``signoff/cml.toml`` feeds cml_bias from a voltage-controlled copy of VCC (``ebias``), and the cell's VCC source carries only the cell's current. The leakage items then agree within 0.4 % (2.299 mW in our Liberty against 2.302 mW in signoff's ngspice at tt, 1.993 mW against 2.001 mW at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state). ``tests/test_characterise.py`` also holds our figure to VCC times the tail current of the bias bench.
 

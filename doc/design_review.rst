@@ -163,13 +163,13 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - serious
      - VCC 3.3 V ±5 %, with the corners tt 3.30 V and ss 3.135 V and sweeps over 3.135 V, 3.30 V and 3.465 V. cml_buf_1 keeps its level diode and its 450 mV degeneration.
      - the forward_vbc and hbt_vce rows on every cell
-     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 263.3 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.476 V (cml_buf_1's q_tail at tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.455 V) and on cml_bias's q_follower (1.455 V). Open for the two-level cells, which are not built
+     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 263.3 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.476 V (cml_buf_1's q_tail at tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.455 V) and on cml_bias's q_follower (1.455 V). The tails of cml_dff_1 reach 225.4 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.4815 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
    * - DR-20
      - A D edge while the latch holds lifts Q above VCC through the off data transistor's Cbc, so the hold pair reaches 425 mV to 442 mV of forward Vbc.
      - serious
      - The latch cuts the feedthrough without giving up the swing rule's margin, for example with neutralising capacitance equal to the data pair's Cbc.
      - the forward_vbc row on cml_dff_1 and every two-level cell
-     - open, cml_dff_1 is not built
+     - met for the hold pairs of cml_dff_1, which have cap_cmim of about the data pair's Cbc from each data input to the opposite data collector: 398.3 mV in the master and 411.8 mV in the slave at most (ss, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. Open for its master's data pair (case 5.1) and for the two-level gates, which are not built
    * - DR-21
      - The AND's lower-tier transistor whose collector goes straight to an output sees 1.82 V to 2.02 V.
      - serious
@@ -292,4 +292,29 @@ These cases were found by reading the drawn layouts and working the currents by 
      - A trunk's Via1 pad is as wide as the trunk, and the rest of an HBT bar (0.24 µm of Metal1) or of a resistor head (0.3 µm) carries its share of the current along itself. In cml_bias the follower's collector reaches its trunk through 1.9 µm of its 0.24 µm bar extended, carrying the follower's 0.94 mA at tt with 32 x1 tails on VB (a study deck kept outside the repository, on the extracted cells): 3.9 mA/µm, against the kit's 1 mA/µm for Metal1 and our half of it. The first draft of cml_ef_1 did the same with 0.7 mA at both ends of its level net. In the 3 µm heads of cml_buf_1's loads and r_tail and of cml_ef_1's r_source, a 1.0 µm trunk leaves about a third of the head on each side, which carries up to 0.78 mA/µm.
      - cml_ef_1's level net now lands on trunks that cover its collector bar and resistor head (see the cell documentation). cml_bias and the 3 µm heads are unchanged in this change.
      - no check yet; the current-density tool of the plan covers the routed block's rails and vias, not the wiring inside a cell
-     - open for cml_bias's follower and the 3 µm heads
+     - open for cml_bias's follower and the 3 µm heads, which cml_dff_1's loads and degeneration segments share
+
+Cases from the flip-flop
+------------------------
+
+These cases came from cml_dff_1's benches and characterisation, on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 18 12
+
+   * - Case
+     - Failing case
+     - What we did
+     - Covered by
+     - State
+   * - 5.1
+     - The master's data pair reaches 437.98 mV of forward Vbc at ss, 125 °C and 3.465 V, and more than 420 mV at every point of the sweep, when a D edge from a cml_buf_1 arrives just after CK rises. When the master's hold pair turns on, its common node, which floated up by about 0.2 V while the pair was off, falls and pulls both outputs 40 mV to 80 mV down through the hold transistors' Cbe. At the same moment the driving buffer lifts D_N 20 mV to 27 mV above VCC as D begins to rise, through its own pair's Cbc. The plan's study gave the data pair 420 mV to 427 mV with D from a buffer (DR-20). The slave's data pair, whose inputs are the master's outputs, reaches 410.9 mV.
+     - Nothing in the cell yet. A schematic study kept outside the repository tried three remedies at ss. A cap_cmim from CK to each of the master's outputs and from CK_N to each of the slave's brought the master's data pair to 424 mV to 435 mV with 2 fF, and to 414 mV to 420 mV with 4 fF, but raised the slave's to 431 mV to 440 mV. A 2 kΩ resistor between each latch's two common nodes, which keeps the off pair from floating, gave 426 mV at tt with D from an ideal source and 441 mV at ss, 125 °C and 3.465 V with D from a buffer. A 20 µA or 40 µA sink on each hold pair's common node raised the swing with the loads unchanged and made it worse. A keep-alive current with loads resized for it, or a smaller swing in the master, whose outputs drive only the slave's data pair, are the next candidates.
+     - the forward_vbc row, which stands in ``signoff/pending``
+     - open
+   * - 5.2
+     - Clock-to-Q depends on how long the switched-off pairs have floated. Hand runs of the characteriser's deck (tt, 8 ps clock transition, 2 fF, Q falling) with the measured edge moved gave 10.9 ps with D settled for 85 ps, 12.1 ps for 285 ps, 12.7 ps for 885 ps and 13.5 ps for 2.9 ns. The first tables, taken 85 ps after the D edge, were up to 16 % faster than signoff's arcs check, which settles longer.
+     - The characteriser measures clock-to-Q with D settled for 2 ns. In a design clocked at the rates the cell is meant for, its clock-to-Q is shorter than the tables say.
+     - the arcs check
+     - met, every arcs item of cml_dff_1 passes in ``signoff run signoff/cml.toml`` at this state

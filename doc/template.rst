@@ -90,3 +90,51 @@ Before a second cell was drawn we placed every device of cml_dff_1 on the templa
 The resistor sizes are read from cml_buf_1's constants, so the dry placement follows the buffer's sizing. The buffer's r_tail (7.16 µm long) would reach the upper tier if an HBT stood above it, as one does in the latch, so the latch folds its degeneration into two segments side by side. Side by side the PCells stand 6.3 µm apart, as in cml_buf_1. The lower tier with the two segments is 26.72 µm long and sets the width. The devices are centred, which keeps every pSD at least 0.16 µm inside the boundary like the ptap strip.
 
 The 22 devices fit in the 22.68 µm height in a cell 54.24 µm wide (113 sites), and the deck reports no violation (``make dryplace``). The height therefore stays at 22.68 µm. The placement leaves the space between the tiers and beside each emitter for the Metal2 trunks, as in cml_buf_1.
+
+The drawn cell keeps the two tiers and the height but not every detail of this placement. It stands its columns 6.24 µm apart, so that every column's centre lies on a Metal2 track, puts the two degeneration segments under the hold pair 0.42 µm apart, because signoff's DRC flags the SalBlock rule (Sal.b) at the dry placement's 0.31 µm, and adds the neutralising capacitors on Metal5 and TopMetal1. It is 54.72 µm wide (114 sites); see the cell documentation.
+
+The latch's stack against the plan
+----------------------------------
+
+The plan's headroom table comes from a schematic study of a series-gated x1 latch with its clock from emitter followers at 10 GHz. The headroom bench runs the extracted cml_dff_1 in the same way, with D from a cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1. Its figures below are the largest over the run at the two points of the plan's table (``signoff run signoff/cml.toml`` at this state). The clock-follower row is the cml_ef_1 that drives four clock pairs in the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Plan, ss, −40 °C, 3.135 V
+     - cml_dff_1
+     - Plan, ss, 125 °C, 3.465 V
+     - cml_dff_1
+   * - Latch tail, Vbc at rest and at the crossing
+     - 52 mV and 219 mV
+     - 74.8 mV and 225.4 mV
+     - −526 mV
+     - −500.1 mV
+   * - Latch tail, Vce
+     - 0.89 V
+     - 0.868 V
+     - 1.49 V
+     - 1.453 V
+   * - Latch clock pair, Vce
+     - 1.23 V
+     - 1.284 V
+     - 1.13 V
+     - 1.171 V
+   * - Latch data pair, Vbc
+     - 418 mV
+     - 435.6 mV (master), 401.8 mV (slave)
+     - 416 mV
+     - 438.0 mV (master), 410.9 mV (slave)
+   * - Latch hold pair, Vbc
+     - 429 mV
+     - 395.4 mV (master), 407.1 mV (slave)
+     - 425 mV
+     - 398.3 mV (master), 411.8 mV (slave)
+   * - Clock followers, Vce
+     - 1.29 V
+     - 1.302 V
+     - 1.16 V
+     - 1.176 V
+
+The tail sits within 40 mV of the plan's figures and the clock pair within 60 mV. The hold pairs are lower than the plan's, because of the neutralising capacitors. The master's data pair is higher, because the bench's D edges also meet the hold pair's turn-on just after CK rises (case 5.1 of the design review), and it misses the forward_vbc row.

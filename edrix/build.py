@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import template
 
-CELLS = ("cml_buf_1", "cml_ef_1", "cml_term_100", "cml_bias")
+CELLS = ("cml_buf_1", "cml_ef_1", "cml_term_100", "cml_dff_1", "cml_bias")
 
 
 def cell_module(name: str):

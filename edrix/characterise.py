@@ -21,6 +21,11 @@ LOADS_PF = (0.002, 0.008, 0.020)
 FOLLOWER_LOADS_PF = (template.CLOCK_PAIR_PF, 4 * template.CLOCK_PAIR_PF, 0.045)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
+# A flip-flop's constraints are searched with a fixed number of halvings between a passing and a failing
+# offset. A run passes when Q takes the new value no more than PUSHOUT times later than with the data
+# long settled, and holds it to the end.
+SEARCH_STEPS = 6
+PUSHOUT = 1.1
 SETTLE_PS = 40.0
 TAIL_PS = 300.0
 MAX_STEP_PS = 0.2
@@ -42,6 +47,14 @@ class Output:
 
 
 @dataclass(frozen=True)
+class Clocked:
+    """A flip-flop that stores its data pin at the clock's rising edge."""
+
+    clock: str
+    data: str
+
+
+@dataclass(frozen=True)
 class CellModel:
     name: str
     ports: tuple
@@ -53,6 +66,7 @@ class CellModel:
     loads: tuple = LOADS_PF
     template: str = "delay_3x3"
     analog_pins: tuple = ()
+    clocked: Clocked | None = None
 
 
 @dataclass
@@ -77,6 +91,14 @@ CELLS = {
         fixture="xbias VB vcc_bias 0 cml_bias",
         loads=FOLLOWER_LOADS_PF,
         template="follower_3x3",
+    ),
+    "cml_dff_1": CellModel(
+        name="cml_dff_1",
+        ports=("D", "D_N", "CK", "CK_N", "Q", "Q_N", "VB", "VCC", "VEE"),
+        pairs={"D": "D_N", "CK": "CK_N"},
+        outputs=(Output("Q", "IQ", "CK", "non_unate"), Output("Q_N", "IQN", "CK", "non_unate")),
+        fixture="xbias VB vcc_bias 0 cml_bias",
+        clocked=Clocked("CK", "D"),
     ),
     "cml_term_100": CellModel(
         name="cml_term_100",
@@ -285,15 +307,17 @@ def edge(time: list, values: list, start: float) -> dict:
             "rising": swing > 0}
 
 
-def input_charge(time: list, current: list, start: float, length: float) -> float:
-    """Charge into an input over its edge, less its steady base current before and after."""
+def input_charge(time: list, current: list, start: float, length: float, end: float | None = None) -> float:
+    """Charge into an input over its edge, up to end, less its steady base current before and after."""
     middle = start + length / 2
     initial = [i for t, i in zip(time, current) if t <= start][-1]
-    final = current[-1]
+    final = current[-1] if end is None else [i for t, i in zip(time, current) if t <= end][-1]
     charge = 0.0
     for index in range(1, len(time)):
         if time[index] <= start:
             continue
+        if end is not None and time[index] > end:
+            break
         t0, t1 = max(time[index - 1], start), time[index]
         average = (current[index - 1] + current[index]) / 2
         baseline = initial if (t0 + t1) / 2 < middle else final
@@ -310,6 +334,162 @@ def run_ngspice(folder: Path, name: str, deck: str) -> str:
 
 def printed(output: str, name: str, log: Path) -> float:
     return spice.read_figures(output, {name: 1}, log, CharacteriseError)[name][0]
+
+
+# flip-flops
+
+# Every run stores the opposite of the bit under test at a first clock edge, opens the master, moves D to
+# the bit and measures Q at the rising edge that starts at MEASURED_EDGE_PS, or at ARC_EDGE_PS for the
+# delay tables.
+FIRST_EDGE_PS = 30.0
+CLOCK_LOW_PS = 100.0
+DATA_EDGE_PS = 115.0
+MEASURED_EDGE_PS = 200.0
+# A clock-to-Q arc is measured after 2 ns with D settled, because the off pair's common node floats up
+# for nanoseconds and Q is slower the longer it has floated (design review, case 5.2).
+ARC_EDGE_PS = 2000.0
+ARC_MAX_STEP_PS = 0.5
+SEARCH_MAX_STEP_PS = 0.5
+FIXED_RAMP_PS = 10.0
+AFTER_PS = 100.0
+# offsets that pass and that fail, in ps: setup is CK before D, hold is D after CK, both at 50 %
+SETUP_RANGE = (30.0, 0.0)
+HOLD_RANGE = (20.0, -20.0)
+PULSE_PASSES = 60.0
+PULSE_SLEW_NS = SLEWS_NS[1]
+SEARCH_LOAD_PF = LOADS_PF[1]
+
+
+def ramp_ps(slew_ns: float) -> float:
+    return slew_ns * 1000 / (SLEW_HIGH - SLEW_LOW)
+
+
+def levels_pwl(first: float, edges: list) -> str:
+    """A PWL source from its first level and (start_ps, length_ps, level) edges in time order."""
+    points = [(0.0, first)]
+    level = first
+    for start, length, new in edges:
+        if start < points[-1][0] - 1e-6:
+            raise CharacteriseError(f"an edge at {start:g} ps starts before the last one ends")
+        if start > points[-1][0] + 1e-6:
+            points.append((start, level))
+        points.append((start + length, new))
+        level = new
+    return "pwl(" + " ".join(f"{time:.4f}p {value:.6g}" for time, value in points) + ")"
+
+
+def clocked_sequence(kind: str, bit: int, offset_ps: float, data_ramp: float, clock_ramp: float) -> dict:
+    """Clock and data edges of one run as (start, length, bit), and the measured clock edge's 50 % time.
+    kind is arc, setup, hold, high or low; offset_ps is the setup, hold or pulse width under test."""
+    measured = ARC_EDGE_PS if kind == "arc" else MEASURED_EDGE_PS
+    measured_middle = measured + clock_ramp / 2
+    clock = [(FIRST_EDGE_PS, FIXED_RAMP_PS, 1), (CLOCK_LOW_PS, FIXED_RAMP_PS, 0), (measured, clock_ramp, 1)]
+    data = [(DATA_EDGE_PS, data_ramp, bit)]
+    stop = measured + clock_ramp + AFTER_PS
+    if kind == "setup":
+        data = [(measured_middle - offset_ps - data_ramp / 2, data_ramp, bit)]
+    elif kind == "hold":
+        data.append((measured_middle + offset_ps - data_ramp / 2, data_ramp, 1 - bit))
+    elif kind == "high":
+        clock.append((measured_middle + offset_ps - clock_ramp / 2, clock_ramp, 0))
+        stop += offset_ps
+    elif kind == "low":
+        clock = [(FIRST_EDGE_PS, FIXED_RAMP_PS, 1), (measured_middle - offset_ps - clock_ramp / 2, clock_ramp, 0),
+                 (MEASURED_EDGE_PS, clock_ramp, 1)]
+        data = [(FIRST_EDGE_PS + FIXED_RAMP_PS + 20.0, data_ramp, bit)]
+    elif kind != "arc":
+        raise CharacteriseError(f"unknown flip-flop run {kind}")
+    return {"clock": clock, "data": data, "start": measured, "middle": measured_middle, "stop": stop,
+            "step": ARC_MAX_STEP_PS if kind == "arc" else SEARCH_MAX_STEP_PS}
+
+
+def clocked_deck(header, netlists, cell, vdd, levels, bit, sequence, load_pf) -> str:
+    clocked = cell.clocked
+    clock_low, clock_high = pin_swing(levels, clocked.clock, vdd)
+    data_low, data_high = pin_swing(levels, clocked.data, vdd)
+
+    def pair(pin, low, high, first, edges):
+        partner = cell.pairs[pin]
+        level = {1: high, 0: low}
+        other = {1: low, 0: high}
+        return [f"v{pin.lower()} {pin.lower()} 0 "
+                + levels_pwl(level[first], [(start, length, level[b]) for start, length, b in edges]),
+                f"v{partner.lower()} {partner.lower()} 0 "
+                + levels_pwl(other[first], [(start, length, other[b]) for start, length, b in edges])]
+
+    loads = "\n".join(f"cload_{out.pin.lower()} {out.pin.lower()} 0 {load_pf:g}p" for out in cell.outputs)
+    data, partner = clocked.data.lower(), cell.pairs[clocked.data].lower()
+    clock, clock_n = clocked.clock.lower(), cell.pairs[clocked.clock].lower()
+    saved = " ".join(f"v({out.pin.lower()})" for out in cell.outputs)
+    lines = [header, *[f".include {path}" for path in netlists], instance(cell, {}), supplies(cell, vdd),
+             *pair(clocked.clock, clock_low, clock_high, 0, sequence["clock"]),
+             *pair(clocked.data, data_low, data_high, 1 - bit, sequence["data"]),
+             loads, ".option method=gear", ".control", "set num_threads=1", "set wr_singlescale",
+             f"tran {sequence['step'] / 2:g}p {sequence['stop']:g}p 0 {sequence['step']:g}p",
+             f"wrdata arc.txt v({clock}) i(v{clock}) i(v{clock_n}) i(v{data}) i(v{partner}) {saved}",
+             ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def differential_edge(time: list, out: list, out_n: list, bit: int, after: float) -> dict:
+    """When Q - Q_N crosses zero towards the bit after a time, and whether it holds the bit to the end."""
+    sign = 1 if bit else -1
+    difference = [sign * (q - q_n) for q, q_n in zip(out, out_n)]
+    before = [value for t, value in zip(time, difference) if t <= after]
+    if not before or before[-1] > 0:
+        raise CharacteriseError("Q does not hold the opposite of the bit before the measured clock edge")
+    swing = -before[-1]
+    try:
+        middle = crossing(time, difference, 0.0, after)
+    except CharacteriseError:
+        return {"middle": None, "holds": False}
+    return {"middle": middle, "holds": difference[-1] > 0.5 * swing}
+
+
+def run_clocked(job: dict, kind: str, offset_ps: float) -> dict:
+    sequence = clocked_sequence(kind, job["bit"], offset_ps, ramp_ps(job["data_slew"]), ramp_ps(job["clock_slew"]))
+    deck = clocked_deck(job["header"], job["netlists"], job["cell"], job["vdd"], job["levels"], job["bit"],
+                        sequence, job["load"])
+    name = "_".join(str(part) for part in job["key"]) + f"_{offset_ps:.3f}"
+    run_ngspice(_folder, name, deck)
+    outputs = job["cell"].outputs
+    columns = read_columns(_folder / "arc.txt", 6 + len(outputs))
+    time = columns[0]
+    result = differential_edge(time, columns[6], columns[7], job["bit"], sequence["start"] * 1e-12)
+    result.update(time=time, columns=columns, sequence=sequence)
+    return result
+
+
+def passes(run: dict, reference: float, sequence: dict) -> bool:
+    if run["middle"] is None or not run["holds"]:
+        return False
+    return run["middle"] - sequence["middle"] * 1e-12 <= PUSHOUT * reference
+
+
+def search(job: dict) -> float:
+    """The least passing offset, in ns, found by halving between a passing and a failing offset."""
+    kind = job["constraint"]
+    if kind == "setup":
+        good, bad = SETUP_RANGE
+    elif kind == "hold":
+        good, bad = HOLD_RANGE
+    else:
+        good, bad = PULSE_PASSES, ramp_ps(job["clock_slew"])
+
+    first = run_clocked(job, kind, good)
+    if first["middle"] is None or not first["holds"]:
+        raise CharacteriseError(f"{job['key']}: Q does not take D at the passing offset {good:g} ps")
+    reference = first["middle"] - first["sequence"]["middle"] * 1e-12
+    if passes(run_clocked(job, kind, bad), reference, first["sequence"]):
+        raise CharacteriseError(f"{job['key']}: Q still takes D at the failing offset {bad:g} ps")
+    for _ in range(SEARCH_STEPS):
+        middle = (good + bad) / 2
+        run = run_clocked(job, kind, middle)
+        if passes(run, reference, run["sequence"]):
+            good = middle
+        else:
+            bad = middle
+    return good / 1000
 
 
 # workers
@@ -344,6 +524,36 @@ def run_job(job: dict) -> dict:
         for index, output in enumerate(outputs):
             result[output.pin] = edge(time, columns[4 + index], start)
         return {"key": job["key"], **result}
+    if kind == "clocked_arc":
+        run = run_clocked(job, "arc", 0.0)
+        time, columns, sequence = run["time"], run["columns"], run["sequence"]
+        clocked = job["cell"].clocked
+        clock_swing = job["clock_levels"][1] - job["clock_levels"][0]
+        data_swing = job["data_levels"][1] - job["data_levels"][0]
+        data_step = data_swing if job["bit"] else -data_swing
+        measured = sequence["start"] * 1e-12
+        falling = CLOCK_LOW_PS * 1e-12
+        data_start = sequence["data"][0][0] * 1e-12
+        result = {
+            "clock_rise_ff": input_charge(time, [-i for i in columns[2]], measured, ramp_ps(job["clock_slew"]) * 1e-12)
+                             / clock_swing * 1e15,
+            "clock_n_fall_ff": input_charge(time, [-i for i in columns[3]], measured,
+                                            ramp_ps(job["clock_slew"]) * 1e-12) / -clock_swing * 1e15,
+            "clock_fall_ff": input_charge(time, [-i for i in columns[2]], falling, FIXED_RAMP_PS * 1e-12,
+                                          data_start) / -clock_swing * 1e15,
+            "clock_n_rise_ff": input_charge(time, [-i for i in columns[3]], falling, FIXED_RAMP_PS * 1e-12,
+                                            data_start) / clock_swing * 1e15,
+            "data_ff": input_charge(time, [-i for i in columns[4]], data_start, FIXED_RAMP_PS * 1e-12, measured)
+                       / data_step * 1e15,
+            "data_n_ff": input_charge(time, [-i for i in columns[5]], data_start, FIXED_RAMP_PS * 1e-12, measured)
+                         / -data_step * 1e15,
+            "input_middle": sequence["middle"] * 1e-12,
+        }
+        for index, output in enumerate(job["cell"].outputs):
+            result[output.pin] = edge(time, columns[6 + index], measured)
+        return {"key": job["key"], **result}
+    if kind == "search":
+        return {"key": job["key"], "value_ns": search(job)}
     if kind == "power":
         output = run_ngspice(_folder, name, power_deck(job["header"], job["netlists"], job["cell"], job["vdd"],
                                                        job["states"]))
@@ -385,6 +595,8 @@ def plan(cell: CellModel, corner: template.Corner, levels: dict, netlists: list)
     if cell.bias_pin:
         state = input_states(cell, levels, corner.vcc)[0]
         jobs.append(dict(base, kind="bias_pin", states=state, key=(corner.name, cell.name, "bias_pin")))
+    if cell.clocked:
+        return jobs + clocked_jobs(cell, corner, levels, base)
     for pin in cell.pairs:
         swing = pin_swing(levels, pin, corner.vcc)
         for rising in (True, False):
@@ -393,6 +605,31 @@ def plan(cell: CellModel, corner: template.Corner, levels: dict, netlists: list)
                     jobs.append(dict(base, kind="arc", pin=pin, rising=rising, slew=slew, load=load, swing=swing,
                                      key=(corner.name, cell.name, pin, "rise" if rising else "fall",
                                           slew_index, load_index)))
+    return jobs
+
+
+def clocked_jobs(cell: CellModel, corner: template.Corner, levels: dict, base: dict) -> list:
+    clocked = cell.clocked
+    base = dict(base, levels=levels, clock_levels=pin_swing(levels, clocked.clock, corner.vcc),
+                data_levels=pin_swing(levels, clocked.data, corner.vcc))
+    fixed_slew = FIXED_RAMP_PS * (SLEW_HIGH - SLEW_LOW) / 1000
+    jobs = []
+    for bit in (1, 0):
+        direction = "rise" if bit else "fall"
+        for slew_index, slew in enumerate(SLEWS_NS):
+            for load_index, load in enumerate(cell.loads):
+                jobs.append(dict(base, kind="clocked_arc", bit=bit, clock_slew=slew, data_slew=fixed_slew, load=load,
+                                 key=(corner.name, cell.name, clocked.clock, direction, slew_index, load_index)))
+        for constraint in ("setup", "hold"):
+            for data_index, data_slew in enumerate(SLEWS_NS):
+                for clock_index, clock_slew in enumerate(SLEWS_NS):
+                    jobs.append(dict(base, kind="search", constraint=constraint, bit=bit, clock_slew=clock_slew,
+                                     data_slew=data_slew, load=SEARCH_LOAD_PF,
+                                     key=(corner.name, cell.name, constraint, direction, data_index, clock_index)))
+        for pulse in ("high", "low"):
+            jobs.append(dict(base, kind="search", constraint=pulse, bit=bit, clock_slew=PULSE_SLEW_NS,
+                             data_slew=fixed_slew, load=SEARCH_LOAD_PF,
+                             key=(corner.name, cell.name, pulse, direction)))
     return jobs
 
 
@@ -417,6 +654,7 @@ class CellTables:
     leakage_mw: dict
     capacitance_pf: dict
     arcs: dict
+    constraints: dict = field(default_factory=dict)
 
 
 def collect(cell: CellModel, corner: str, results: dict, area: float) -> CellTables:
@@ -424,6 +662,8 @@ def collect(cell: CellModel, corner: str, results: dict, area: float) -> CellTab
                if key[:3] == (corner, cell.name, "power")}
     capacitance = {}
     arcs = {}
+    if cell.clocked:
+        return collect_clocked(cell, corner, results, area, leakage)
     for pin, partner in cell.pairs.items():
         runs = [result for key, result in results.items() if key[:3] == (corner, cell.name, pin)]
         capacitance[pin] = sum(run["capacitance_ff"] for run in runs) / len(runs) / 1000
@@ -447,6 +687,46 @@ def collect(cell: CellModel, corner: str, results: dict, area: float) -> CellTab
     return CellTables(cell, area, leakage, capacitance, arcs)
 
 
+def collect_clocked(cell: CellModel, corner: str, results: dict, area: float, leakage: dict) -> CellTables:
+    clocked = cell.clocked
+    clock_n, data_n = cell.pairs[clocked.clock], cell.pairs[clocked.data]
+    runs = [result for key, result in results.items() if key[:3] == (corner, cell.name, clocked.clock)]
+    if not runs:
+        raise CharacteriseError(f"no clock-to-Q runs of {cell.name} at {corner}")
+
+    def average(*names):
+        values = [run[name] for run in runs for name in names]
+        return sum(values) / len(values) / 1000
+
+    capacitance = {clocked.clock: average("clock_rise_ff", "clock_fall_ff"),
+                   clock_n: average("clock_n_rise_ff", "clock_n_fall_ff"),
+                   clocked.data: average("data_ff"), data_n: average("data_n_ff")}
+    if cell.bias_pin:
+        capacitance[cell.bias_pin] = results[(corner, cell.name, "bias_pin")]["capacitance_ff"] / 1000
+
+    arcs = {}
+    for output in cell.outputs:
+        arc = Arc()
+        for key, result in results.items():
+            if key[:3] != (corner, cell.name, clocked.clock):
+                continue
+            measured = result[output.pin]
+            direction = "rise" if measured["rising"] else "fall"
+            arc.delay[(direction, key[4], key[5])] = (measured["middle"] - result["input_middle"]) * 1e9
+            arc.transition[(direction, key[4], key[5])] = measured["transition"] * 1e9
+        arcs[(clocked.clock, output.pin)] = arc
+    constraints = {}
+    for kind in ("setup", "hold"):
+        constraints[kind] = {(key[3], key[4], key[5]): result["value_ns"] for key, result in results.items()
+                             if key[:3] == (corner, cell.name, kind)}
+    for pulse in ("high", "low"):
+        widths = [result["value_ns"] for key, result in results.items() if key[:3] == (corner, cell.name, pulse)]
+        if len(widths) != 2:
+            raise CharacteriseError(f"{cell.name} at {corner} has {len(widths)} {pulse} pulse searches, not 2")
+        constraints[pulse] = max(widths)
+    return CellTables(cell, area, leakage, capacitance, arcs, constraints)
+
+
 # Liberty
 
 def numbers(values) -> str:
@@ -467,6 +747,48 @@ def table(name: str, values: dict, direction: str, cell: CellModel) -> list:
             "        }"]
 
 
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+
+
+def constraint_table(name: str, values: dict, direction: str) -> list:
+    """A setup or hold table: rows by the data pin's transition, columns by the clock's. Values may be negative."""
+    rows = []
+    for data_index in range(len(SLEWS_NS)):
+        row = [values[(direction, data_index, clock_index)] for clock_index in range(len(SLEWS_NS))]
+        rows.append(f'"{numbers(row)}"')
+    return [f"        {name} ({CONSTRAINT_TEMPLATE}) {{",
+            "          values ( \\",
+            *[f"            {row}{', ' if index < len(rows) - 1 else ''}\\" for index, row in enumerate(rows)],
+            "          );",
+            "        }"]
+
+
+def clocked_pins(tables: CellTables) -> list:
+    cell, clocked = tables.cell, tables.cell.clocked
+    constraints = tables.constraints
+    lines = []
+    for name in (clocked.clock, cell.pairs[clocked.clock]):
+        lines += [f"    pin ({name}) {{", "      direction : input;",
+                  f"      capacitance : {tables.capacitance_pf[name]:.5g};"]
+        if name == clocked.clock:
+            lines += ["      clock : true;",
+                      f"      min_pulse_width_high : {constraints['high']:.5g};",
+                      f"      min_pulse_width_low : {constraints['low']:.5g};"]
+        lines.append("    }")
+    for name in (clocked.data, cell.pairs[clocked.data]):
+        lines += [f"    pin ({name}) {{", "      direction : input;",
+                  f"      capacitance : {tables.capacitance_pf[name]:.5g};"]
+        if name == clocked.data:
+            for kind in ("setup", "hold"):
+                lines += ["      timing () {", f'        related_pin : "{clocked.clock}";',
+                          f"        timing_type : {kind}_rising;",
+                          *constraint_table("rise_constraint", constraints[kind], "rise"),
+                          *constraint_table("fall_constraint", constraints[kind], "fall"),
+                          "      }"]
+        lines.append("    }")
+    return lines
+
+
 def cell_group(tables: CellTables) -> list:
     cell = tables.cell
     leakage_mw = sum(tables.leakage_mw.values()) / len(tables.leakage_mw)
@@ -481,10 +803,14 @@ def cell_group(tables: CellTables) -> list:
             lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value * 1000:.2f};", "    }"]
     lines += ["    pg_pin (VCC) {", "      voltage_name : VCC;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VEE) {", "      voltage_name : VEE;", "      pg_type : primary_ground;", "    }"]
-    for pin, partner in cell.pairs.items():
-        for name in (pin, partner):
-            lines += [f"    pin ({name}) {{", "      direction : input;",
-                      f"      capacitance : {tables.capacitance_pf[name]:.5g};", "    }"]
+    if cell.clocked:
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{cell.clocked.clock}";',
+                  f'      next_state : "{cell.clocked.data}";', "    }", *clocked_pins(tables)]
+    else:
+        for pin, partner in cell.pairs.items():
+            for name in (pin, partner):
+                lines += [f"    pin ({name}) {{", "      direction : input;",
+                          f"      capacitance : {tables.capacitance_pf[name]:.5g};", "    }"]
     if cell.bias_pin:
         lines += [f"    pin ({cell.bias_pin}) {{", "      direction : input;",
                   f"      capacitance : {tables.capacitance_pf[cell.bias_pin]:.5g};", "    }"]
@@ -498,7 +824,8 @@ def cell_group(tables: CellTables) -> list:
         arc = tables.arcs[(output.related, output.pin)]
         lines += [f"    pin ({output.pin}) {{", "      direction : output;", f'      function : "{output.function}";',
                   "      timing () {", f'        related_pin : "{output.related}";',
-                  f"        timing_sense : {output.sense};", "        timing_type : combinational;",
+                  f"        timing_sense : {output.sense};",
+                  f"        timing_type : {'rising_edge' if cell.clocked else 'combinational'};",
                   *table("cell_rise", arc.delay, "rise", cell), *table("cell_fall", arc.delay, "fall", cell),
                   *table("rise_transition", arc.transition, "rise", cell),
                   *table("fall_transition", arc.transition, "fall", cell),
@@ -535,6 +862,13 @@ def liberty(corner: template.Corner, cells: list) -> str:
     for tables in cells:
         if tables.cell.outputs and templates.setdefault(tables.cell.template, tables.cell.loads) != tables.cell.loads:
             raise CharacteriseError(f"template {tables.cell.template} is given two load indexes")
+    if any(tables.cell.clocked for tables in cells):
+        lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{numbers(SLEWS_NS)}");',
+                  f'    index_2 ("{numbers(SLEWS_NS)}");',
+                  "  }"]
     for name, loads in templates.items():
         lines += [f"  lu_table_template ({name}) {{",
                   "    variable_1 : input_net_transition;",

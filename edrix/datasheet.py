@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from edrix import nldm, template, time_constant, toggle_rate
+from edrix import hbt, nldm, template, time_constant, toggle_rate
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "make datasheet"
@@ -17,6 +17,10 @@ KIT_RATE_HZ = 1e9
 CELL = "cml_buf_1"
 FOLLOWER = "cml_ef_1"
 TERMINATION = "cml_term_100"
+FLIP_FLOP = "cml_dff_1"
+KIT_FLIP_FLOP = "sg13g2_dfrbp_1"
+FLIP_FLOP_FIGURES = ("dff_swing_q_mv", "dff_swing_q_n_mv", "dff_balance_mv", "dff_margin_y_mv", "dff_margin_y_n_mv",
+                     "dff_tail_ma")
 BIAS = "cml_bias"
 SWING_FIGURES = ("swing_y_mv", "swing_y_n_mv", "buf_balance_mv", "margin_y_mv", "margin_y_n_mv", "tail_ma",
                  "ef_swing_y_mv", "ef_swing_y_n_mv", "ef_balance_mv", "ef_margin_y_mv", "ef_margin_y_n_mv",
@@ -149,6 +153,31 @@ def read_steps(path: Path) -> dict:
     return steps
 
 
+@dataclass
+class FlipFlopRate:
+    rate_ghz: float
+    first_fail_ghz: float
+    share: float
+    low_ghz: float
+    high_ghz: float
+    steps: int
+    command: str
+
+
+def read_flip_flop_rate(path: Path) -> dict:
+    results = {}
+    for row in csv.DictReader(read_text(path).splitlines()):
+        try:
+            results[row["corner"]] = FlipFlopRate(float(row["max_rate_ghz"]), float(row["first_fail_ghz"]),
+                                                  float(row["share"]), float(row["low_ghz"]), float(row["high_ghz"]),
+                                                  int(row["steps"]), row["command"])
+            if not row["command"]:
+                raise ValueError("no command")
+        except (KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{path}: can't read row {row}") from error
+    return results
+
+
 # Liberty and LEF
 
 def lef_area(path: Path) -> float:
@@ -224,6 +253,83 @@ def follower_figures(library: nldm.Library) -> Follower:
 
 
 @dataclass
+class Clocked:
+    """A flip-flop read from its Liberty: clock-to-Q at one D input of load and the clock's middle
+    transition, setup and hold with D and CK at that transition, and the toggle rate that the tables allow
+    at their first transition."""
+    slew: float
+    load: float
+    clock_capacitance: float
+    delays: dict
+    setup: float
+    hold: float
+    high: float
+    low: float
+    leakage: float
+    bound_delay: float
+    bound_setup: float
+
+    @property
+    def delay(self) -> float:
+        return max(self.delays.values())
+
+    @property
+    def bound_hz(self) -> float:
+        """One clock period holds a clock-to-Q and a setup, and a high and a low pulse."""
+        return 1 / max(self.bound_delay + self.bound_setup, self.high + self.low)
+
+
+def clocked_figures(cell: nldm.Cell, clock: str, data: str, output: str) -> Clocked:
+    table = cell.table(cell.timing(output, clock), "cell_rise", cell.library.time, cell.where)
+    slew, first = table.slews[len(table.slews) // 2], table.slews[0]
+    load = cell.capacitance(data)
+    delays = {edge: cell.delay(output, clock, edge, slew, load) for edge in ("rise", "fall")}
+    setup = max(cell.constraint(data, clock, "setup", edge, at=slew) for edge in ("rise", "fall"))
+    hold = max(cell.constraint(data, clock, "hold", edge, at=slew) for edge in ("rise", "fall"))
+    bound_delay = max(cell.delay(output, clock, edge, first, load) for edge in ("rise", "fall"))
+    bound_setup = max(cell.constraint(data, clock, "setup", edge, first=True) for edge in ("rise", "fall"))
+    return Clocked(slew, load, cell.capacitance(clock), delays, setup, hold, cell.pulse_width(clock, "high"),
+                   cell.pulse_width(clock, "low"), cell.leakage, bound_delay, bound_setup)
+
+
+@dataclass
+class KitFlipFlop:
+    figures: Clocked
+    voltage: float
+    first_slew: float
+    clock_energy: float
+    output_energy: float
+    area: float
+
+    def power(self, rate_hz: float) -> float:
+        """Toggling at rate_hz: the clock's two edges every period, and one Q edge with C·V² every period."""
+        load_energy = self.figures.load * self.voltage ** 2
+        return self.figures.leakage + rate_hz * (self.clock_energy + (self.output_energy + load_energy) / 2)
+
+
+def kit_flip_flop(folder: Path, corner: template.Corner) -> KitFlipFlop:
+    library = nldm.read(kit_file(folder, corner))
+    cell = library.cell(KIT_FLIP_FLOP)
+    figures = clocked_figures(cell, "CLK", "D", "Q")
+    first = cell.table(cell.timing("Q", "CLK"), "cell_rise", library.time, cell.where).slews[0]
+    clock_energy = sum(cell.pin_energy("CLK", edge, figures.slew) for edge in ("rise", "fall"))
+    output_energy = sum(cell.energy("Q", "CLK", edge, figures.slew, figures.load) for edge in ("rise", "fall"))
+    return KitFlipFlop(figures, library.nom_voltage, first, clock_energy, output_energy, cell.area)
+
+
+def latch_estimate(corner: template.Corner) -> time_constant.LatchEstimate:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the HBT card for the time-constant estimate can't be found")
+    models = Path(root) / hbt.KIT_MODELS
+    try:
+        return time_constant.latch_estimate(models / hbt.MODEL_FILE, models / hbt.CORNER_LIBRARY,
+                                            f"hbt_{corner.hbt}", corner.temp, corner.vcc)
+    except time_constant.TimeConstantError as error:
+        raise DatasheetError(str(error)) from error
+
+
+@dataclass
 class KitFigures:
     source: Path
     voltage: float
@@ -274,6 +380,11 @@ class CornerFigures:
     ringing: dict
     termination: dict
     tap_capacitance: float
+    flip_flop: Clocked
+    flip_flop_swing: dict
+    flip_flop_rate: FlipFlopRate
+    kit_flip_flop: KitFlipFlop
+    latch: time_constant.LatchEstimate
 
     @property
     def worst_delay(self) -> float:
@@ -303,13 +414,19 @@ def collect(corner: template.Corner, arguments) -> CornerFigures:
     if len(delay["buf_delay_ps"]) != 2:
         raise DatasheetError(f"{arguments.delay}: the {corner.name} run prints buf_delay_ps "
                              f"{len(delay['buf_delay_ps'])} times, not once for each edge")
+    rates = read_flip_flop_rate(arguments.flip_flop_rate)
+    if corner.name not in rates:
+        raise DatasheetError(f"{arguments.flip_flop_rate} has no result for {corner.name}")
     return CornerFigures(corner, path, slew, cell.capacitance("A"), arcs,
                          bench_figures(arguments.swing, corner, SWING_FIGURES),
                          bench_figures(arguments.bias, corner, BIAS_FIGURES), delay,
                          toggle[corner.name], kit_figures(arguments.kit, corner), follower_figures(library),
                          bench_figures(arguments.ringing, corner, RINGING_FIGURES),
                          bench_figures(arguments.termination, corner, TERMINATION_FIGURES),
-                         library.cell(TERMINATION).capacitance("CT"))
+                         library.cell(TERMINATION).capacitance("CT"),
+                         clocked_figures(library.cell(FLIP_FLOP), "CK", "D", "Q"),
+                         bench_figures(arguments.swing, corner, FLIP_FLOP_FIGURES), rates[corner.name],
+                         kit_flip_flop(arguments.kit, corner), latch_estimate(corner))
 
 
 # text
@@ -356,6 +473,10 @@ def render(figures: list, arguments) -> str:
     bias_area = lef_area(Path(arguments.lef) / f"{BIAS}.lef")
     follower_area = lef_area(Path(arguments.lef) / f"{FOLLOWER}.lef")
     termination_area = lef_area(Path(arguments.lef) / f"{TERMINATION}.lef")
+    flip_flop_area = lef_area(Path(arguments.lef) / f"{FLIP_FLOP}.lef")
+    rate_runs = sorted({corner.flip_flop_rate.command for corner in figures})
+    if len({(c.flip_flop_rate.low_ghz, c.flip_flop_rate.high_ghz, c.flip_flop_rate.steps) for c in figures}) != 1:
+        raise DatasheetError("the flip-flop rate searches at tt and ss differ in their bounds or steps")
     libraries = " and ".join(f"``{relative(corner.liberty)}``" for corner in figures)
 
     def per_corner(make):
@@ -369,6 +490,19 @@ def render(figures: list, arguments) -> str:
 
     def slowest(arcs):
         return f"{max(arc.delay for arc in arcs) * 1e12:.2f}"
+
+    def flip_flop_power_mw(corner):
+        tails = corner.flip_flop_swing["dff_tail_ma"]
+        if len(tails) != 4:
+            raise DatasheetError(f"the swing run prints dff_tail_ma {len(tails)} times, not 4")
+        return corner.corner.vcc * max(tails[0] + tails[1], tails[2] + tails[3])
+
+    def flip_flop_both(corner, name):
+        return corner.flip_flop_swing[name] + corner.flip_flop_swing[name.replace("_q_", "_q_n_").replace(
+            "_y_", "_y_n_")]
+
+    def picoseconds(value, digits=2):
+        return f"{value * 1e12:.{digits}f}"
 
     def overshoot(corner, pairs):
         return f"{max(corner.ringing[pairs + '_rise_pct'] + corner.ringing[pairs + '_fall_pct']):.1f}"
@@ -504,6 +638,102 @@ def render(figures: list, arguments) -> str:
                                         for c in figures), [])],
             ["Area (µm²)", f"{follower_area:.1f}", f"{tt.kit.area:.2f}", f"{follower_area:.1f}",
              f"{ss.kit.area:.2f}"],
+        ]),
+        FLIP_FLOP,
+        "-" * len(FLIP_FLOP),
+        "",
+        "The x1 flip-flop is two series-gated latches. In each, a data pair and a cross-coupled hold pair sit "
+        "on a clock pair, which sits on a tail like every other. The master follows D while CK is low and the "
+        "slave follows the master while CK is high, so Q takes D at the rising edge of CK. Each data collector "
+        "also has a 2.2 fF cap_cmim from the opposite data input, about the data pair's Cbc, so that a D edge "
+        "while the latch holds does not lift its outputs past VCC (DR-20). Its swing, tail currents and rule "
+        "margin come from the swing testbench, which loads D with one rising clock edge and reads Q at rest. "
+        f"The timing is read from {libraries}: clock-to-Q into one D input of load at the middle clock "
+        f"transition ({tt.flip_flop.slew * 1e12:g} ps), and setup and hold at the middle transitions of D and "
+        "CK, each the slowest of both edges. Clock-to-Q is taken after D has settled for 2 ns, because the "
+        "common node of each pair that is switched off floats up for nanoseconds, and the longer it has "
+        "floated the later Q moves: in the clock pattern of a running design the cell is faster than its "
+        "tables.",
+        "",
+        "The toggle rate comes from a search on the extracted cell with Q_N fed back to D and one "
+        f"{CELL} on Q, clocked at B level by ideal sources with edges of "
+        f"{toggle_rate.EDGE_SHARE * 100:g} % of the period. It is the highest clock at which Q changes at every "
+        "edge of the last periods and Q - Q_N keeps half the peak-to-peak it has at "
+        f"{tt.flip_flop_rate.low_ghz:g} GHz; the search checks that {tt.flip_flop_rate.high_ghz:g} GHz fails and "
+        f"halves the range {tt.flip_flop_rate.steps} times (the first rate that failed was "
+        f"{tt.flip_flop_rate.first_fail_ghz:.1f} GHz at tt and {ss.flip_flop_rate.first_fail_ghz:.1f} GHz at ss). "
+        "The rate that the tables allow is the clock whose period holds the larger of clock-to-Q plus setup "
+        "and the least high plus the least low pulse, at the first transition of the tables.",
+        "",
+        "The time-constant estimate takes the document's delay coefficients for an ECL master-slave flip-flop "
+        "(High Speed Mixed Signal IC Design, Notes set 5, Logic Speed), T_gate = Σ a_ij r_i c_j with the device "
+        "figures of one switching npn13G2 at 0.7 mA and 380 mV in the corner's HBT section, and the document's "
+        "highest clock 1 / (2 T_gate). The coefficients leave out wiring and the load, so the estimate reads "
+        "fast. It is printed beside the simulated clock-to-Q and is never a pass mark; "
+        "``python -m edrix.time_constant --latch --corner tt --simulated-ps DELAY`` lists every term.",
+        "",
+        *table(["Figure", "tt", "ss", "Made by"], [
+            ["Swing of Q and Q_N (mV)", *per_corner(lambda c: figure(flip_flop_both(c, "dff_swing_q_mv"))),
+             f"``{swing_run}``"],
+            ["Swing difference, Q against Q_N (mV)",
+             *per_corner(lambda c: figure(c.flip_flop_swing["dff_balance_mv"], digits=3)), f"``{swing_run}``"],
+            ["Swing over 6kT/q + 6·Io·Rex (mV)", *per_corner(lambda c: figure(flip_flop_both(c, "dff_margin_y_mv"))),
+             f"``{swing_run}``"],
+            ["Tail current of each latch (mA)",
+             *per_corner(lambda c: figure(c.flip_flop_swing["dff_tail_ma"], digits=3)), f"``{swing_run}``"],
+            ["Power (mW)", *per_corner(lambda c: f"{flip_flop_power_mw(c):.2f}"), f"``{swing_run}``"],
+            ["Pin D capacitance (fF)", *per_corner(lambda c: f"{c.flip_flop.load * 1e15:.2f}"), f"``{COMMAND}``"],
+            ["Pin CK capacitance (fF)", *per_corner(lambda c: f"{c.flip_flop.clock_capacitance * 1e15:.2f}"),
+             f"``{COMMAND}``"],
+            ["Clock-to-Q into one D input (ps)", *per_corner(lambda c: picoseconds(c.flip_flop.delay)),
+             f"``{COMMAND}``"],
+            ["Setup (ps)", *per_corner(lambda c: picoseconds(c.flip_flop.setup)), f"``{COMMAND}``"],
+            ["Hold (ps)", *per_corner(lambda c: picoseconds(c.flip_flop.hold)), f"``{COMMAND}``"],
+            ["Least CK high and low pulse (ps)",
+             *per_corner(lambda c: f"{picoseconds(c.flip_flop.high, 1)} and {picoseconds(c.flip_flop.low, 1)}"),
+             f"``{COMMAND}``"],
+            ["Time-constant estimate T_gate (ps)", *per_corner(lambda c: picoseconds(c.latch.t_gate)),
+             f"``{COMMAND}``"],
+            ["T_gate over clock-to-Q", *per_corner(lambda c: f"{c.latch.t_gate / c.flip_flop.delay:.2f}"),
+             f"``{COMMAND}``"],
+            ["Highest toggle rate with Q_N on D (GHz)", *per_corner(lambda c: f"{c.flip_flop_rate.rate_ghz:.1f}"),
+             " and ".join(f"``{command}``" for command in rate_runs)],
+            ["Q - Q_N there, share of its swing at the lower bound",
+             *per_corner(lambda c: f"{c.flip_flop_rate.share:.2f}"),
+             " and ".join(f"``{command}``" for command in rate_runs)],
+            ["The document's highest clock, 1 / (2 T_gate) (GHz)",
+             *per_corner(lambda c: f"{c.latch.clock_hz * 1e-9:.1f}"), f"``{COMMAND}``"],
+            ["Toggle rate that the tables allow (GHz)", *per_corner(lambda c: f"{c.flip_flop.bound_hz * 1e-9:.1f}"),
+             f"``{COMMAND}``"],
+            ["Area (µm²)", f"{flip_flop_area:.1f}", f"{flip_flop_area:.1f}", f"``lef/{FLIP_FLOP}.lef``"],
+        ], "40 15 15 30"),
+        f"The kit's flip-flop {KIT_FLIP_FLOP} is read from its typical and slow Liberty files like {KIT_CELL} "
+        "below: clock-to-Q into one of its own D inputs at the middle clock transition of its tables, setup "
+        "there, and the toggle rate that its tables allow, taken as for ours at their first transition. Its power "
+        "when toggling at f is the leakage plus f times the internal energy of both clock edges (its CLK pin's "
+        "internal_power with no when) plus f/2 times the internal energy of one rising and one falling Q edge and "
+        "C·V² for its load, here at 1 GHz. It also has a reset, which ours lacks.",
+        "",
+        *table(["Figure", f"{FLIP_FLOP} tt", f"{KIT_FLIP_FLOP} typ", f"{FLIP_FLOP} ss", f"{KIT_FLIP_FLOP} slow"], [
+            ["Supply (V)", *sum(([f"{c.corner.vcc:g}", f"{c.kit_flip_flop.voltage:g}"] for c in figures), [])],
+            ["Load, one D input (fF)", *sum(([f"{c.flip_flop.load * 1e15:.2f}",
+                                              f"{c.kit_flip_flop.figures.load * 1e15:.2f}"] for c in figures), [])],
+            ["Clock transition (ps)", *sum(([f"{c.flip_flop.slew * 1e12:g}",
+                                             f"{c.kit_flip_flop.figures.slew * 1e12:.1f}"] for c in figures), [])],
+            ["Clock-to-Q, slower edge (ps)", *sum(([picoseconds(c.flip_flop.delay),
+                                                    picoseconds(c.kit_flip_flop.figures.delay, 1)]
+                                                   for c in figures), [])],
+            ["Setup, slower edge (ps)", *sum(([picoseconds(c.flip_flop.setup), picoseconds(c.kit_flip_flop.figures.setup, 1)]
+                                 for c in figures), [])],
+            ["Toggle rate that each one's tables allow (GHz)",
+             *sum(([f"{c.flip_flop.bound_hz * 1e-9:.1f}", f"{c.kit_flip_flop.figures.bound_hz * 1e-9:.2f}"]
+                   for c in figures), [])],
+            ["Static power (µW)", *sum(([f"{flip_flop_power_mw(c) * 1e3:.0f}",
+                                         f"{c.kit_flip_flop.figures.leakage * 1e6:.3g}"] for c in figures), [])],
+            [f"Power toggling at {KIT_RATE_HZ / 1e9:g} GHz (µW)",
+             *sum(([f"{flip_flop_power_mw(c) * 1e3:.0f}", f"{c.kit_flip_flop.power(KIT_RATE_HZ) * 1e6:.2f}"]
+                   for c in figures), [])],
+            ["Area (µm²)", *sum(([f"{flip_flop_area:.1f}", f"{c.kit_flip_flop.area:.2f}"] for c in figures), [])],
         ]),
         TERMINATION,
         "-" * len(TERMINATION),
@@ -677,6 +907,7 @@ def main(argv=None) -> int:
     parser.add_argument("--termination", type=Path,
                         default=ROOT / "build/signoff/cml.sim.termination/spec/termination")
     parser.add_argument("--toggle", type=Path, default=ROOT / "build/toggle/toggle_rate.csv")
+    parser.add_argument("--flip-flop-rate", type=Path, default=ROOT / "build/flip_flop_rate/flip_flop_rate.csv")
     parser.add_argument("--kit", type=Path, default=kit)
     parser.add_argument("--out", type=Path, default=ROOT / "doc/datasheet.rst")
     parser.add_argument("--plots", type=Path, default=ROOT / "build/doc")

@@ -310,6 +310,69 @@ class Cell:
         what = f"{self.where} {related} to {output}"
         return self.table(self.timing(output, related), f"{edge}_transition", self.library.time, what).at(slew, load)
 
+    def constraint(self, pin: str, related: str, kind: str, edge: str, first: bool = False,
+                   at: float | None = None) -> float:
+        """A setup or hold in s, edge being the data pin's: at the middle of both transition indexes, at the
+        first of both, or interpolated where both transitions are `at` seconds."""
+        what = f"{self.where} {kind} of {pin} to {related}"
+        found = [group for group in self.pin(pin).children("timing")
+                 if group.attributes.get("related_pin") == related
+                 and group.attributes.get("timing_type") == f"{kind}_rising"]
+        if len(found) != 1:
+            raise LibertyError(f"{what}: expected one {kind}_rising timing, found {len(found)}")
+        tables = found[0].children(f"{edge}_constraint")
+        if len(tables) != 1:
+            raise LibertyError(f"{what}: expected one {edge}_constraint, found {len(tables)}")
+        rows = tables[0].complex.get("values")
+        if not rows:
+            raise LibertyError(f"{what}: no values")
+        grid = [numbers(row, what) for row in rows[0]]
+        if not grid or any(len(row) != len(grid[0]) for row in grid):
+            raise LibertyError(f"{what}: the table is not a grid")
+        if first:
+            return grid[0][0] * self.library.time
+        if at is not None:
+            template = self.library.templates.get(tables[0].name)
+            indexes = []
+            for axis in ("1", "2"):
+                index = tables[0].complex.get(f"index_{axis}") or (template.complex.get(f"index_{axis}")
+                                                                   if template else None)
+                if not index:
+                    raise LibertyError(f"{what}: no index_{axis}")
+                indexes.append([value * self.library.time for value in numbers(" ".join(index[0]), what)])
+            if len(indexes[0]) != len(grid) or len(indexes[1]) != len(grid[0]):
+                raise LibertyError(f"{what}: values are not {len(indexes[0])} by {len(indexes[1])}")
+            return Table(what, indexes[0], indexes[1], [[value * self.library.time for value in row]
+                                                        for row in grid]).at(at, at)
+        if len(grid) % 2 == 0 or len(grid[0]) % 2 == 0:
+            raise LibertyError(f"{what}: the table has no middle point")
+        return grid[len(grid) // 2][len(grid[0]) // 2] * self.library.time
+
+    def pulse_width(self, pin: str, level: str) -> float:
+        """A clock pin's least high or low pulse in s: its min_pulse_width_high or _low, or else the first
+        entry of its min_pulse_width timing (rise_constraint for high, fall_constraint for low)."""
+        what = f"{self.where}: pin {pin} min_pulse_width_{level}"
+        value = self.pin(pin).attributes.get(f"min_pulse_width_{level}")
+        if value is not None:
+            return number(value, what) * self.library.time
+        found = [group for group in self.pin(pin).children("timing")
+                 if group.attributes.get("timing_type") == "min_pulse_width"]
+        if len(found) != 1:
+            raise LibertyError(f"{what}: no attribute and {len(found)} min_pulse_width timings")
+        tables = found[0].children("rise_constraint" if level == "high" else "fall_constraint")
+        rows = tables[0].complex.get("values") if len(tables) == 1 else None
+        if not rows:
+            raise LibertyError(f"{what}: no values")
+        return numbers(rows[0][0], what)[0] * self.library.time
+
+    def pin_energy(self, pin: str, edge: str, slew: float) -> float:
+        """Internal energy in J of one edge on an input pin, from its internal_power with no when."""
+        what = f"{self.where} pin {pin}"
+        found = [group for group in self.pin(pin).children("internal_power") if "when" not in group.attributes]
+        if len(found) != 1:
+            raise LibertyError(f"{what}: expected one internal_power without a when, found {len(found)}")
+        return self.table(found[0], f"{edge}_power", self.library.energy, what).at(slew, 0.0)
+
     def energy(self, output: str, related: str, edge: str, slew: float, load: float) -> float:
         """Internal energy in J of one output edge, from the output pin's internal_power."""
         what = f"{self.where} {related} to {output}"

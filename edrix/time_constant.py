@@ -1,4 +1,5 @@
-"""Method-of-time-constants 2T_gate of a single-level CML gate, beside a simulated delay."""
+"""Method-of-time-constants 2T_gate of a single-level CML gate, and T_gate of a master-slave latch, beside a
+simulated delay."""
 import argparse
 import math
 import os
@@ -6,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from edrix import hbt, spice, template
+from edrix import hbt, spice, swing_rule, template
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
@@ -227,6 +228,57 @@ def estimate(hbt_path: Path, corner_path: Path, section: str, temp_c: float, vcs
     return Estimate(transistor, io, swing, true_side, false_side, parts)
 
 
+# the latch
+
+# The document's delay coefficients for an ECL master-slave flip-flop ("Logic Speed"): T_gate is the sum
+# of a_ij r_i c_j, with rows dV/J, kT/qJ, rho_e and r_bb and columns c_je, c_cbx, c_cbi and tau_f J/dV.
+# Per-area figures times per-area figures are the device's own: dV/Io, kT/qIo, Rex and Rbb times Cje,
+# Ccbx, Ccbi and tau_f Io/dV.
+LATCH_ROWS = ("dV/Io", "kT/qIo", "Rex", "Rbb")
+LATCH_COLUMNS = ("Cje", "Ccbx", "Ccbi", "tau_f*Io/dV")
+LATCH_COEFFICIENTS = ((1, 6, 6, 1), (0.5, 1, 1, 0.5), (-0.25, 0.5, 0.5, 0.5), (0.5, 0, 1, 0.5))
+
+
+def latch_terms(transistor: Transistor, io: float, swing: float, rex: float, temp_c: float) -> dict:
+    """Each a_ij r_i c_j of the latch's T_gate, in seconds, named ROW*COLUMN."""
+    if io <= 0 or swing <= 0 or rex < 0:
+        raise TimeConstantError("the current and swing must be positive and Rex not negative")
+    thermal = BOLTZMANN_OVER_Q * (temp_c + KELVIN)
+    resistances = (swing / io, thermal / io, rex, transistor.rbb)
+    capacitances = (transistor.cje, transistor.ccbx, transistor.ccbi, transistor.tau_f * io / swing)
+    return {f"{row}*{column}": coefficient * resistance * capacitance
+            for row, resistance, coefficients in zip(LATCH_ROWS, resistances, LATCH_COEFFICIENTS)
+            for column, capacitance, coefficient in zip(LATCH_COLUMNS, capacitances, coefficients)}
+
+
+@dataclass(frozen=True)
+class LatchEstimate:
+    transistor: Transistor
+    rex: float
+    parts: dict
+
+    @property
+    def t_gate(self) -> float:
+        return sum(self.parts.values())
+
+    @property
+    def clock_hz(self) -> float:
+        """The document's highest clock, 1 / (2 T_gate)."""
+        return 1 / (2 * self.t_gate)
+
+
+def latch_estimate(hbt_path: Path, corner_path: Path, section: str, temp_c: float, vcs: float, nx: float = 1,
+                   io: float = IO, swing: float = SWING) -> LatchEstimate:
+    """T_gate of the series-gated latch of cml_dff_1 from one model section at one temperature."""
+    transistor = read_transistor(hbt_path, corner_path, section, temp_c, nx, io, swing, vcs)
+    try:
+        vbic_re, card = swing_rule.read_kit(corner_path, section)
+        _, rex = swing_rule.emitter_resistance(card, nx, vbic_re, temp_c)
+    except swing_rule.RuleError as error:
+        raise TimeConstantError(str(error)) from None
+    return LatchEstimate(transistor, rex, latch_terms(transistor, io, swing, rex, temp_c))
+
+
 def corner_setting(name: str, limits: Path) -> tuple[str, float, float]:
     for corner in template.corners(limits):
         if corner.name == name:
@@ -245,6 +297,8 @@ def main(argv=None) -> int:
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted/cml_buf_1.spice"))
     parser.add_argument("--models", type=Path, default=None, help="folder of sg13g2_hbt_mod.lib and cornerHBT.lib")
     parser.add_argument("--limits", type=Path, default=template.LIMITS)
+    parser.add_argument("--latch", action="store_true",
+                        help="the latch's T_gate from the document's flip-flop coefficients, beside a clock-to-Q delay")
     args = parser.parse_args(argv)
 
     try:
@@ -255,6 +309,10 @@ def main(argv=None) -> int:
         if args.simulated_ps <= 0 or args.fanout < 1 or args.io_ma <= 0 or args.swing_mv <= 0:
             raise TimeConstantError("the simulated delay, fan-out, current and swing must be positive")
         section, temp_c, vcc = corner_setting(args.corner, args.limits)
+        if args.latch:
+            latch = latch_estimate(args.models / hbt.MODEL_FILE, args.models / hbt.CORNER_LIBRARY, section, temp_c,
+                                   vcc, args.nx, args.io_ma * 1e-3, args.swing_mv * 1e-3)
+            return report_latch(latch, args, section, temp_c)
         result = estimate(args.models / hbt.MODEL_FILE, args.models / hbt.CORNER_LIBRARY, section, temp_c, vcc,
                           args.extracted, args.nx, args.io_ma * 1e-3, args.swing_mv * 1e-3, args.fanout)
     except TimeConstantError as error:
@@ -277,6 +335,22 @@ def main(argv=None) -> int:
     print(f"ratio = {estimate_ps / args.simulated_ps:.3f}")
     print(f"  not in the document's sum: collector-substrate {t.ccs * 1e15:.3f} fF, "
           f"{result.substrate * 1e12:.3f} ps more on T_gate")
+    return 0
+
+
+def report_latch(latch: LatchEstimate, args, section: str, temp_c: float) -> int:
+    t = latch.transistor
+    print(f"latch of npn13G2 Nx={args.nx:g} at {args.corner} ({section}, {temp_c:g} C), Io {args.io_ma:g} mA, "
+          f"dV {args.swing_mv:g} mV, Rex {latch.rex:.2f} ohm")
+    print(f"  junctions at TNOM {t.tnom_c:g} C: Cje {t.cje * 1e15:.3f} fF, Ccbi {t.ccbi * 1e15:.3f} fF, "
+          f"Ccbx {t.ccbx * 1e15:.3f} fF, Rbb {t.rbb:.1f} ohm, tau_f {t.tau_f * 1e12:.3f} ps")
+    for name, value in latch.parts.items():
+        print(f"  {name:22s} {value * 1e12:7.3f} ps")
+    print(f"estimate_ps = {latch.t_gate * 1e12:.3f}")
+    print(f"clock_ghz = {latch.clock_hz * 1e-9:.2f}")
+    print(f"simulated_ps = {args.simulated_ps:.3f}")
+    print(f"ratio = {latch.t_gate * 1e12 / args.simulated_ps:.3f}")
+    print("  the document's coefficients leave out wiring")
     return 0
 
 

@@ -221,10 +221,11 @@ class Step:
     label: str
     rate_ghz: float
     share: float
+    threshold: float = SHARE
 
     @property
     def passes(self) -> bool:
-        return self.share >= SHARE
+        return self.share >= self.threshold
 
 
 @dataclass
@@ -234,21 +235,22 @@ class Search:
     steps: list
 
 
-def bisect(share_at, low: float = LOW_GHZ, high: float = HIGH_GHZ, steps: int = STEPS, report=print) -> Search:
+def bisect(share_at, low: float = LOW_GHZ, high: float = HIGH_GHZ, steps: int = STEPS, report=print,
+           threshold: float = SHARE) -> Search:
     """Bisect between fixed bounds: the lower bound must pass, the upper must fail."""
     done = []
 
     def run(label, rate):
-        step = Step(label, rate, share_at(rate))
+        step = Step(label, rate, share_at(rate), threshold)
         done.append(step)
         report(f"{label}: {rate:.3f} GHz, last output {100 * step.share:.1f} % of its DC swing, "
                f"{'passes' if step.passes else 'fails'}")
         return step.passes
 
     if not run("lower bound", low):
-        raise ToggleError(f"the chain fails at the lower bound {low:g} GHz")
+        raise ToggleError(f"the circuit fails at the lower bound {low:g} GHz")
     if run("upper bound", high):
-        raise ToggleError(f"the chain still passes at the upper bound {high:g} GHz")
+        raise ToggleError(f"the circuit still passes at the upper bound {high:g} GHz")
     for index in range(1, steps + 1):
         middle = (low + high) / 2
         if run(f"step {index}/{steps}", middle):

@@ -28,6 +28,12 @@ library (edrix_cml_ss) {
     voltage : 3.135;
   }
   default_operating_conditions : ss;
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.003, 0.008, 0.02");
+    index_2 ("0.003, 0.008, 0.02");
+  }
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -275,6 +281,171 @@ library (edrix_cml_ss) {
     pin (CT) {
       direction : inout;
       capacitance : 1.3522;
+    }
+  }
+  cell (cml_dff_1) {
+    area : 1241.0496;
+    cell_leakage_power : 4007.83;
+    leakage_power () {
+      when : "!D & !CK";
+      value : 4003.50;
+    }
+    leakage_power () {
+      when : "!D & CK";
+      value : 4003.50;
+    }
+    leakage_power () {
+      when : "D & !CK";
+      value : 4012.16;
+    }
+    leakage_power () {
+      when : "D & CK";
+      value : 4012.16;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+    pin (CK) {
+      direction : input;
+      capacitance : 0.018303;
+      clock : true;
+      min_pulse_width_high : 0.018437;
+      min_pulse_width_low : 0.026458;
+    }
+    pin (CK_N) {
+      direction : input;
+      capacitance : 0.019841;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.010962;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.019688, 0.021094, 0.021094", \
+            "0.01875, 0.020625, 0.020156", \
+            "0.01875, 0.020156, 0.020156"\
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.019688, 0.021094, 0.020625", \
+            "0.01875, 0.020156, 0.020156", \
+            "0.01875, 0.020156, 0.019688"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "-0.005, -0.005, -0.00375", \
+            "-0.00375, -0.00375, -0.001875", \
+            "-0.00375, -0.003125, -0.001875"\
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.005, -0.005625, -0.00375", \
+            "-0.00375, -0.00375, -0.0025", \
+            "-0.00375, -0.00375, -0.0025"\
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      capacitance : 0.011115;
+    }
+    pin (VB) {
+      direction : input;
+      capacitance : 0.011406;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.01656, 0.01884, 0.023092", \
+            "0.016388, 0.018452, 0.022579", \
+            "0.018256, 0.020041, 0.023784"\
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.020298, 0.022795, 0.027141", \
+            "0.018718, 0.021368, 0.026", \
+            "0.017772, 0.019962, 0.024878"\
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.027633, 0.031387, 0.037975", \
+            "0.028383, 0.031985, 0.038616", \
+            "0.029561, 0.03334, 0.04052"\
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.022864, 0.027696, 0.035533", \
+            "0.022894, 0.02789, 0.036234", \
+            "0.019587, 0.025423, 0.035266"\
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.016908, 0.019144, 0.023342", \
+            "0.0167, 0.018739, 0.022824", \
+            "0.018571, 0.020306, 0.024004"\
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.020367, 0.022849, 0.027176", \
+            "0.018797, 0.021424, 0.02603", \
+            "0.017855, 0.020041, 0.024916"\
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.027757, 0.031504, 0.038048", \
+            "0.028442, 0.032033, 0.03865", \
+            "0.029603, 0.033421, 0.040582"\
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.022754, 0.027637, 0.035537", \
+            "0.022737, 0.02778, 0.0362", \
+            "0.019394, 0.025266, 0.035188"\
+          );
+        }
+      }
     }
   }
   cell (cml_bias) {

@@ -28,6 +28,12 @@ library (edrix_cml_tt) {
     voltage : 3.3;
   }
   default_operating_conditions : tt;
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.003, 0.008, 0.02");
+    index_2 ("0.003, 0.008, 0.02");
+  }
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -275,6 +281,171 @@ library (edrix_cml_tt) {
     pin (CT) {
       direction : inout;
       capacitance : 1.2317;
+    }
+  }
+  cell (cml_dff_1) {
+    area : 1241.0496;
+    cell_leakage_power : 4602.64;
+    leakage_power () {
+      when : "!D & !CK";
+      value : 4601.03;
+    }
+    leakage_power () {
+      when : "!D & CK";
+      value : 4601.03;
+    }
+    leakage_power () {
+      when : "D & !CK";
+      value : 4604.26;
+    }
+    leakage_power () {
+      when : "D & CK";
+      value : 4604.26;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+    pin (CK) {
+      direction : input;
+      capacitance : 0.016088;
+      clock : true;
+      min_pulse_width_high : 0.01625;
+      min_pulse_width_low : 0.019896;
+    }
+    pin (CK_N) {
+      direction : input;
+      capacitance : 0.017617;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0097688;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.015469, 0.016875, 0.015938", \
+            "0.014531, 0.016406, 0.015", \
+            "0.014531, 0.016406, 0.015"\
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.015, 0.016875, 0.015938", \
+            "0.014531, 0.015938, 0.015", \
+            "0.014531, 0.015938, 0.014531"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "-0.005625, -0.005625, -0.004375", \
+            "-0.005, -0.004375, -0.003125", \
+            "-0.005, -0.004375, -0.00375"\
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.00625, -0.005625, -0.005", \
+            "-0.005, -0.004375, -0.003125", \
+            "-0.005625, -0.005, -0.00375"\
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      capacitance : 0.0099109;
+    }
+    pin (VB) {
+      direction : input;
+      capacitance : 0.010457;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.01298, 0.015079, 0.019173", \
+            "0.013095, 0.014893, 0.018774", \
+            "0.014295, 0.016175, 0.019946"\
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.015018, 0.017331, 0.02158", \
+            "0.013191, 0.015805, 0.02041", \
+            "0.013734, 0.015606, 0.01933"\
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.022306, 0.026169, 0.03341", \
+            "0.023244, 0.026924, 0.033878", \
+            "0.023866, 0.027521, 0.034948"\
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.019418, 0.024085, 0.032314", \
+            "0.018766, 0.023706, 0.032576", \
+            "0.014167, 0.020484, 0.03055"\
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.013257, 0.015334, 0.019394", \
+            "0.013327, 0.015126, 0.018986", \
+            "0.01458, 0.016437, 0.020139"\
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.01507, 0.017371, 0.021605", \
+            "0.013272, 0.01585, 0.020429", \
+            "0.013802, 0.015655, 0.019359"\
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.022417, 0.026289, 0.033522", \
+            "0.023333, 0.027016, 0.033921", \
+            "0.023923, 0.027621, 0.035051"\
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.019339, 0.02405, 0.032354", \
+            "0.018662, 0.023634, 0.032569", \
+            "0.014039, 0.020351, 0.030485"\
+          );
+        }
+      }
     }
   }
   cell (cml_bias) {

@@ -29,6 +29,7 @@ def arguments(folder, tmp_path):
             "--ringing", str(folder / "signoff/cml.sim.ringing/spec/ringing"),
             "--termination", str(folder / "signoff/cml.sim.termination/spec/termination"),
             "--toggle", str(folder / "toggle/toggle_rate.csv"),
+            "--flip-flop-rate", str(folder / "flip_flop_rate/flip_flop_rate.csv"),
             "--out", str(tmp_path / "doc/datasheet.rst"), "--plots", str(tmp_path / "plots")]
 
 
@@ -279,3 +280,44 @@ def test_broken_input_fails(inputs, tmp_path, capsys, name):
     assert code == 1
     assert says in error
     assert text is None
+
+
+# The flip-flop's stand-ins: our Liberty gives clock-to-Q 15 ps, setup 16 ps, hold -4 ps and pulses of 16 and
+# 20 ps at tt (22, 21, -3.5, 19 and 27 ps at ss), the kit's 0.3 ns, 0.15 ns and pulses of 0.1 and 0.12 ns.
+#   tables' toggle rate, tt: 1 / max(15 + 16, 16 + 20) ps = 27.8 GHz; ss: 1 / max(22 + 21, 19 + 27) ps = 21.7 GHz
+#   kit, typ: 1 / max(0.3 + 0.15, 0.1 + 0.12) ns = 2.22 GHz
+#   kit power toggling at 1 GHz: 500 pW + 1 GHz * (2 * 30 fJ + (2 * 50 fJ + 1.5 fF * 1.2^2 V^2) / 2) = 111.08 uW
+#   our power at tt: 3.3 V * (0.700 + 0.701) mA = 4.62 mW
+def test_flip_flop_rows_by_hand(inputs, tmp_path, capsys):
+    code, err, text = generate(inputs, tmp_path, capsys)
+    assert code == 0, err
+    flip_flop = section(text, "cml_dff_1")
+    assert row_named(flip_flop, "Clock-to-Q into one D input (ps)")[1:3] == ["15.00", "22.00"]
+    assert row_named(flip_flop, "Setup (ps)")[1:3] == ["16.00", "21.00"]
+    assert row_named(flip_flop, "Hold (ps)")[1:3] == ["-4.00", "-3.50"]
+    assert row_named(flip_flop, "Least CK high and low pulse (ps)")[1:3] == ["16.0 and 20.0", "19.0 and 27.0"]
+    assert row_named(flip_flop, "Toggle rate that the tables allow (GHz)")[1:3] == ["27.8", "21.7"]
+    assert row_named(flip_flop, "Highest toggle rate with Q_N on D (GHz)")[1:4] == [
+        "30.2", "22.1", "``python -m edrix.flip_flop_rate``"]
+    assert row_named(flip_flop, "Power (mW)")[1] == "4.62"
+    assert row_named(flip_flop, "Swing of Q and Q_N (mV)")[1:3] == ["379.6 to 380.2", "376.0 to 376.8"]
+    kit = row_named(flip_flop, "Toggle rate that each one's tables allow (GHz)")
+    assert kit[1:3] == ["27.8", "2.22"]
+    assert row_named(flip_flop, "Power toggling at 1 GHz (µW)")[1:3] == ["4623", "111.08"]
+    assert row_named(flip_flop, "Clock-to-Q, slower edge (ps)")[1:3] == ["15.00", "300.0"]
+
+
+def test_flip_flop_rate_missing_a_corner_fails(inputs, tmp_path, capsys):
+    path = inputs / "flip_flop_rate" / "flip_flop_rate.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("ss,")) + "\n")
+    code, err, text = generate(inputs, tmp_path, capsys)
+    assert code == 1
+    assert "has no result for ss" in err
+
+
+def test_flip_flop_rate_garbled_fails(inputs, tmp_path, capsys):
+    path = inputs / "flip_flop_rate" / "flip_flop_rate.csv"
+    path.write_text(path.read_text().replace("30.1562", "fast"))
+    code, err, text = generate(inputs, tmp_path, capsys)
+    assert code == 1
+    assert "can't read row" in err

@@ -72,14 +72,17 @@ def test_every_device_named_with_its_cell(tmp_path):
     done = run_bench(tmp_path, CASES / "ideal.spice")
     figures = by_device(done)
     assert set(figures) == {("cml_buf_1", "Xq_a"), ("cml_buf_1", "Xq_tail"), ("cml_ef_1", "Xq_source"),
-                            ("cml_bias", "Xq_follower")}
+                            ("cml_dff_1", "Xq_data"), ("cml_bias", "Xq_follower")}
     assert figures["cml_ef_1", "Xq_source"]["vce_max_v"] == pytest.approx(IDEAL["level_v"] - IDEAL["degeneration_v"], abs=1e-4)
     assert figures["cml_ef_1", "Xq_source"]["vbc_max_mv"] == pytest.approx(1e3 * (IDEAL["vb_v"] - IDEAL["level_v"]), abs=0.05)
     # the pair's base sits 380 mV above its collector when A is high, and 380 mV below when A is low
     assert figures["cml_buf_1", "Xq_a"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
     assert figures["cml_buf_1", "Xq_a"]["vce_max_v"] == pytest.approx(3.0 - IDEAL["a_v"], abs=1e-3)
     assert figures["cml_bias", "Xq_follower"]["vce_max_v"] == pytest.approx(3.0, abs=1e-4)
-    assert "no MOS in cml_buf_1 or cml_ef_1 or cml_bias" in done.stdout
+    # the flip-flop's data transistor: base D, collector Q_N, which copies D_N
+    assert figures["cml_dff_1", "Xq_data"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
+    assert figures["cml_dff_1", "Xq_data"]["vce_max_v"] == pytest.approx(3.0 - IDEAL["a_v"], abs=1e-3)
+    assert "no MOS in cml_buf_1 or cml_ef_1 or cml_dff_1 or cml_bias" in done.stdout
     table = (tmp_path / "headroom.csv").read_text().splitlines()
     assert table[0] == "cell,device,instance,figure,dc A high,dc A low,switching,largest,where"
     assert any(line.startswith("cml_buf_1,Xq_a,xdut.xq_a,vbc_max_mv,380,-380,") for line in table)
@@ -158,7 +161,7 @@ def test_missing_netlist(tmp_path):
 
 @pytest.mark.parametrize("case, says", [
     ("unreadable.spice", "can't read 'Zq_tail"),
-    ("no_hbt.spice", "no npn13G2 in cml_buf_1 or cml_ef_1 or cml_bias"),
+    ("no_hbt.spice", "no npn13G2 in cml_buf_1 or cml_ef_1 or cml_dff_1 or cml_bias"),
     ("three_terminals.spice", "Xq_a has 3 terminals, not c b e bn"),
     ("other_bipolar.spice", "Xq_follower is a npn13G2v"),
 ])
@@ -276,6 +279,10 @@ HAND_PAIR_VBC_MV = 382
 # (0.7 mA * 1149 ohm = 0.804 V) below VCC, and its emitter on the 0.449 V of its degeneration:
 #   source Vce = 3.3 - 0.861 - 0.804 - 0.449 = 1.186 V
 HAND_SOURCE_VCE = 1.186
+# The flip-flop's clock comes from a follower, one Vbe (0.861 V) under VCC, and the conducting clock
+# transistor drops another (0.860 V) to the tail, so each latch's tail sits like the buffer's:
+#   latch tail Vce = 3.3 - 0.861 - 0.860 - 0.449 = 1.130 V
+HAND_LATCH_TAIL_VCE = 1.130
 
 
 def kit_header(folder):
@@ -298,7 +305,8 @@ def kit_header(folder):
 def test_hand_check_at_tt(tmp_path):
     header, spice = kit_header(tmp_path)
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in ("cml_buf_1", "cml_ef_1", "cml_bias")))
+    netlist.write_text("".join((ROOT / "netlist" / f"{cell}.spice").read_text()
+                               for cell in ("cml_buf_1", "cml_ef_1", "cml_dff_1", "cml_bias")))
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment["SPICE_USERINIT_DIR"] = str(spice)
     done = run_bench(tmp_path, netlist, header=header, environment=environment)
@@ -307,6 +315,8 @@ def test_hand_check_at_tt(tmp_path):
     assert float(rows["Xq_tail", "vce_max_v"][4]) == pytest.approx(HAND_TAIL_VCE, abs=0.03)
     assert float(rows["Xq_a", "vbc_max_mv"][4]) == pytest.approx(HAND_PAIR_VBC_MV, abs=15)
     assert float(rows["Xq_source", "vce_max_v"][4]) == pytest.approx(HAND_SOURCE_VCE, abs=0.03)
+    for latch in ("Xmaster_q_tail", "Xslave_q_tail"):
+        assert float(rows[latch, "vce_max_v"][4]) == pytest.approx(HAND_LATCH_TAIL_VCE, abs=0.03)
 
 
 def test_hand_check_needs_pdk_root(tmp_path, monkeypatch):

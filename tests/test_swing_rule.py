@@ -225,7 +225,8 @@ def test_post_margins(tmp_path):
     found = figures(done.stdout)
     assert found["rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
     assert found["ef_rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
-    assert found["margin_mv"] == [pytest.approx(105.845, abs=1e-3), pytest.approx(104.845, abs=1e-3)] * 2
+    assert found["dff_rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
+    assert found["margin_mv"] == [pytest.approx(105.845, abs=1e-3), pytest.approx(104.845, abs=1e-3)] * 3
 
 
 def test_post_margin_just_past_the_rule_is_negative(tmp_path):
@@ -254,6 +255,25 @@ def test_post_follower_rule_takes_its_largest_source_in_either_order(tmp_path, l
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["ef_rule_mv"] == [pytest.approx(298.155, abs=1e-3)]
+    assert found["rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
+
+
+def test_post_flip_flop_margin_just_past_the_rule_is_negative(tmp_path):
+    done = post(copy_run(tmp_path, log="run_dff_just_past.log"))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["dff_margin_y_mv"] == [pytest.approx(-0.055, abs=1e-3)]
+    assert found["dff_margin_y_n_mv"] == [pytest.approx(0.045, abs=1e-3)]
+    assert found["margin_y_mv"] == [pytest.approx(105.845, abs=1e-3)]
+
+
+@pytest.mark.parametrize("log", ["run_dff_tail_rising.log", "run_dff_tail_falling.log"])
+def test_post_flip_flop_rule_takes_its_largest_tail_in_either_order(tmp_path, log):
+    # tails of 0.5, 0.55 and 0.6 mA in either order: 154.155 + 6 * 0.6 * 40 = 298.155 mV
+    done = post(copy_run(tmp_path, log=log))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["dff_rule_mv"] == [pytest.approx(298.155, abs=1e-3)]
     assert found["rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
 
 
@@ -286,6 +306,8 @@ def test_post_reads_nx_of_the_pair(tmp_path):
     ({"cells": "cells_no_pair.spice"}, "has no xq_a_n in cml_buf_1"),
     ({"cells": "cells_unequal_nx.spice"}, "unequal Nx"),
     ({"cells": "cells_garbled_nx.spice"}, "can't read Nx of Xq_a_n"),
+    ({"log": "run_dff_missing_swing.log"}, "prints dff_swing_q_n_mv 0 times, not 1"),
+    ({"cells": "cells_dff_no_pair.spice"}, "has no xslave_q_data_n in cml_dff_1"),
 ])
 def test_post_fails_cleanly(tmp_path, pieces, message):
     assert_clean_failure(post(copy_run(tmp_path, **pieces)), message)
@@ -311,8 +333,8 @@ def simulate(tmp_path, buffer_netlist):
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / ".spiceinit").write_text(f"osdi '{osdi}'\n")
-    (folder / "cells.spice").write_text("\n".join([buffer_netlist, (ROOT / "netlist" / "cml_ef_1.spice").read_text(),
-                                                  (ROOT / "netlist" / "cml_bias.spice").read_text()]))
+    (folder / "cells.spice").write_text("\n".join([buffer_netlist, *((ROOT / "netlist" / f"{cell}.spice").read_text()
+                                                                     for cell in ("cml_ef_1", "cml_dff_1", "cml_bias"))]))
     body = BENCH.read_text().split("\n", 1)[1]
     (folder / "run.sp").write_text("\n".join([
         "* run at tt, 3.3 V, 25 C",
@@ -369,6 +391,11 @@ def test_swing_against_io_rl(tmp_path):
     rule = 154.155 + 6 * max(tail_high, tail_low) * 28.6002
     assert found["rule_mv"] == [pytest.approx(rule, abs=0.01)]
     assert found["margin_mv"][0] == pytest.approx(found["swing_y_mv"][0] - rule, abs=0.01)
+
+    # the flip-flop's Q swings by its slave's tail through the same 544.89 ohm load
+    slave_tails = found["dff_tail_ma"][1::2]
+    assert found["dff_swing_q_mv"][0] == pytest.approx(slave_tails[1] * load, rel=0.01)
+    assert found["dff_swing_q_n_mv"][0] == pytest.approx(slave_tails[0] * load, rel=0.01)
 
 
 @pytest.mark.parametrize("longer, shorter", [("Y", "Y_N"), ("Y_N", "Y")])

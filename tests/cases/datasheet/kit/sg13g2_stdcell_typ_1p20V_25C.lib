@@ -20,6 +20,20 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.5");
     index_2 ("0.001, 0.01, 0.1");
   }
+  lu_table_template (CONSTRAINT_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.1, 0.5");
+    index_2 ("0.02, 0.1, 0.5");
+  }
+  lu_table_template (mpw_CONSTRAINT_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.02, 0.1, 0.5");
+  }
+  power_lut_template (passive_POWER_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.5");
+  }
   cell (sg13g2_buf_1) {
     area : 7.0;
     cell_leakage_power : 100;
@@ -92,6 +106,111 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       capacitance : 0.0025;
+    }
+  }
+  cell (sg13g2_dfrbp_1) {
+    area : 52.0;
+    cell_leakage_power : 500;
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.3, 0.3, 0.3", \
+            "0.3, 0.3, 0.3", \
+            "0.3, 0.3, 0.3" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.3, 0.3, 0.3", \
+            "0.3, 0.3, 0.3", \
+            "0.3, 0.3, 0.3" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_3x3) {
+          values ( \
+            "0.05, 0.05, 0.05", \
+            "0.05, 0.05, 0.05", \
+            "0.05, 0.05, 0.05" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          values ( \
+            "0.05, 0.05, 0.05", \
+            "0.05, 0.05, 0.05", \
+            "0.05, 0.05, 0.05" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      capacitance : 0.003;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_3) {
+          values ("0.1, 0.1, 0.1");
+        }
+        fall_constraint (mpw_CONSTRAINT_3) {
+          values ("0.12, 0.12, 0.12");
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_3) {
+          values ("0.03, 0.03, 0.03");
+        }
+        fall_power (passive_POWER_3) {
+          values ("0.03, 0.03, 0.03");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.0015;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          values ( \
+            "0.15, 0.15, 0.15", \
+            "0.15, 0.15, 0.15", \
+            "0.15, 0.15, 0.15" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          values ( \
+            "0.15, 0.15, 0.15", \
+            "0.15, 0.15, 0.15", \
+            "0.15, 0.15, 0.15" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          values ( \
+            "-0.05, -0.05, -0.05", \
+            "-0.05, -0.05, -0.05", \
+            "-0.05, -0.05, -0.05" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          values ( \
+            "-0.05, -0.05, -0.05", \
+            "-0.05, -0.05, -0.05", \
+            "-0.05, -0.05, -0.05" \
+          );
+        }
+      }
     }
   }
 }

@@ -21,6 +21,12 @@ library (edrix_cml_tt) {
     index_1 ("0.003, 0.008, 0.02");
     index_2 ("0.007, 0.028, 0.045");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.003, 0.008, 0.02");
+    index_2 ("0.003, 0.008, 0.02");
+  }
   cell (cml_ef_1) {
     area : 511.6608;
     cell_leakage_power : 4590.00;
@@ -221,6 +227,155 @@ library (edrix_cml_tt) {
             "0.0080, 0.0100, 0.0150", \
             "0.0085, 0.0105, 0.0155", \
             "0.0090, 0.0110, 0.0160" \
+          );
+        }
+      }
+    }
+  }
+  cell (cml_dff_1) {
+    area : 1241.0496;
+    cell_leakage_power : 4620;
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+    pin (CK) {
+      direction : input;
+      capacitance : 0.016;
+      clock : true;
+      min_pulse_width_high : 0.016;
+      min_pulse_width_low : 0.02;
+    }
+    pin (CK_N) {
+      direction : input;
+      capacitance : 0.016;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.01;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.016, 0.016, 0.016", \
+            "0.016, 0.016, 0.016", \
+            "0.016, 0.016, 0.016" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.016, 0.016, 0.016", \
+            "0.016, 0.016, 0.016", \
+            "0.016, 0.016, 0.016" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "-0.004, -0.004, -0.004", \
+            "-0.004, -0.004, -0.004", \
+            "-0.004, -0.004, -0.004" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.004, -0.004, -0.004", \
+            "-0.004, -0.004, -0.004", \
+            "-0.004, -0.004, -0.004" \
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (VB) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.015, 0.015, 0.015", \
+            "0.015, 0.015, 0.015", \
+            "0.015, 0.015, 0.015" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.015, 0.015, 0.015", \
+            "0.015, 0.015, 0.015", \
+            "0.015, 0.015, 0.015" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.02, 0.02" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.02, 0.02" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.015, 0.015, 0.015", \
+            "0.015, 0.015, 0.015", \
+            "0.015, 0.015, 0.015" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.015, 0.015, 0.015", \
+            "0.015, 0.015, 0.015", \
+            "0.015, 0.015, 0.015" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.02, 0.02" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.02, 0.02", \
+            "0.02, 0.02, 0.02" \
           );
         }
       }

@@ -14,3 +14,8 @@ Xq_level common common tail VEE npn13g2 nx=1
 Xq_a n1 n1 VEE VEE npn13g2 nx=4
 Xq_follower follower gate VB VEE npn13g2 nx=1
 .ends cml_bias
+* cml_dff_1: only its output pair is read
+.subckt cml_dff_1 D D_N CK CK_N Q Q_N VB VCC VEE
+Xslave_q_data Q_N stored slave_data_common VEE npn13g2 nx=1
+Xslave_q_data_n Q stored_n slave_data_common VEE npn13g2 nx=1
+.ends cml_dff_1

@@ -8,6 +8,7 @@ The cells are built from source. Each cell is a Python module in `edrix/cells/` 
 |---|---|---|
 | cml_buf_1 | buffer, Y = A, at 0.7 mA | A A_N Y Y_N VB VCC VEE |
 | cml_ef_1 | emitter-follower level shifter, A level in, B level out, at 0.7 mA a side | A A_N Y Y_N VB VCC VEE |
+| cml_dff_1 | series-gated master-slave flip-flop, Q takes D at the rising edge of CK, 0.7 mA a latch | D D_N CK CK_N Q Q_N VB VCC VEE |
 | cml_term_100 | 100 Ω differential termination, its centre tap decoupled to VEE | P N CT VCC VEE |
 | cml_bias | tail bias for a row | VB VCC VEE |
 
@@ -16,7 +17,7 @@ The cells are built from source. Each cell is a Python module in `edrix/cells/` 
     make          # builds every view of every cell into build/
     make test     # the project's tests and a whole signoff run
 
-`make` draws the cells, extracts them with `signoff extract`, characterises them into `build/lib/`, and writes their Verilog into `build/verilog/` from the committed typical Liberty. `make update` copies the rebuilt netlists, LEFs and Liberty files over the committed ones in `netlist/`, `lef/` and `lib/`, and writes `verilog/` from the new typical Liberty. CI runs `.ci/run`, which builds everything and then runs `make test`. More targets are run by hand: `make datasheet` writes doc/datasheet.rst from the benches, a toggle-rate search and the kit's Liberty, `make second-extraction` checks the delay of cml_buf_1 against a klayout-pex extraction, `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, `make density` runs the current-density study on the extracted cml_buf_1 (see doc/cells.rst), and `make review` runs the design-review cases in `review/`.
+`make` draws the cells, extracts them with `signoff extract`, characterises them into `build/lib/`, and writes their Verilog into `build/verilog/` from the committed typical Liberty. `make update` copies the rebuilt netlists, LEFs and Liberty files over the committed ones in `netlist/`, `lef/` and `lib/`, and writes `verilog/` from the new typical Liberty. CI runs `.ci/run`, which builds everything and then runs `make test`. More targets are run by hand: `make datasheet` writes doc/datasheet.rst from the benches, the toggle-rate searches of the buffer chain and the flip-flop, and the kit's Liberty, `make second-extraction` checks the delay of cml_buf_1 against a klayout-pex extraction, `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, `make density` runs the current-density study on the extracted cml_buf_1 (see doc/cells.rst), and `make review` runs the design-review cases in `review/`.
 
 ## Tools
 
