@@ -203,7 +203,7 @@ The clock pairs of the bench are schematic devices without wiring of their own, 
      - 0.635 to 0.638
      - tail_current, within 15 % of 0.7 mA
 
-Over the sweep the sources reach 1.455 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 333.7 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 12.5 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
+Over the sweep the sources reach 1.462 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 338.3 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 13.0 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
 
 The falling edge's figure barely follows the load (9.16 % into one pair and 9.30 % into four at tt), so most of it is not the follower's own ringing. In a study deck like the bench, kept outside the repository and run at tt on the extracted cells of the first draft of cml_ef_1, the driving cml_buf_1's output dips 10.9 % of its swing below its low level on the falling edge, and the follower passes 8.8 % on. The rising edge shows the follower's ringing alone, which grows from 0.02 % into one clock pair to 4.5 % into four.
 
@@ -533,10 +533,10 @@ Five more benches hold the electrical standard of every gate and the two analog 
      - What it does
      - Figures and rows
    * - swing (``benches/cml_swing.sp``)
-     - cml_buf_1 at DC with A high and then A low, and a cml_ef_1 on its outputs. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current: the buffer's own pair for its outputs, and an x1 clock pair at the follower's larger source current for the follower's.
-     - swing_mv of each output, balance_mv of each cell, tail_error_pct of every tail and source against 0.7 mA, rule_mv and margin_mv of each cell, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows; the same figures under the names swing_y_mv, buf_balance_mv, ef_swing_y_mv, ef_margin_y_mv and so on for each cell alone
+     - cml_buf_1 at DC with A high and then A low, and a cml_ef_1 on its outputs; then cml_dff_1 at the end of a 300 ps transient whose one rising clock edge loads D, with D high and then D low. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current: the buffer's own pair for its outputs, an x1 clock pair at the follower's larger source current for the follower's, and the slave's data pair at the larger of the flip-flop's tails for its Q and Q_N.
+     - swing_mv of each output, balance_mv of each cell, tail_error_pct of every tail and source against 0.7 mA, rule_mv and margin_mv of each cell, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows; the same figures under the names swing_y_mv, buf_balance_mv, ef_swing_y_mv, ef_margin_y_mv, dff_swing_q_mv, dff_margin_y_mv and so on for each cell alone
    * - headroom (``benches/headroom.py``)
-     - finds every npn13G2 of cml_buf_1, cml_ef_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and over a 5 GHz transient with real CML edges. The follower takes the measured buffer's outputs and drives four clock pairs
+     - finds every npn13G2 of cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and over a 5 GHz transient with real CML edges. The follower takes the measured buffer's outputs and drives four clock pairs. The flip-flop takes D from a cml_buf_1 every 165 ps and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and drives a cml_buf_1
      - vce_max_v and vbc_max_mv of every device, for hbt_vce, hbt_vce_stretch and forward_vbc, with a table per run in ``headroom.csv``
    * - delay (``benches/cml_buf_delay.sp``)
      - three cml_buf_1 shape the edge into the measured buffer, which drives one like load. Its post script prints the time-constant estimate of ``edrix/time_constant.py`` beside the simulated delay, and no row reads it.

@@ -23,13 +23,13 @@ Before design
      - serious
      - Every tail sits at VCC − 2Vbe. cml_buf_1 has a level diode (q_level, npn13G2 Nx = 1) between its pair and its tail.
      - the headroom bench's Vce row on each cell
-     - met for cml_buf_1, cml_ef_1 and cml_bias. The largest Vce in cml_buf_1 is 1.476 V (q_tail at tt, 125 °C, 3.465 V), and in cml_ef_1 1.455 V (q_source_n at the same point), with the inputs switching, in ``signoff run signoff/cml.toml`` at this state
+     - met for cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias. The largest Vce in cml_buf_1 is 1.478 V (q_tail at tt, 125 °C, 3.465 V), in cml_ef_1 1.462 V (q_source_n at the same point) and in cml_dff_1 1.4815 V (master_q_tail there), with the inputs switching, in ``signoff run signoff/cml.toml`` at this state
    * - DR-2
      - The VB follower has its collector on VCC and an open base, so it sees about 1.85 V to 2.08 V in the open-base breakdown case.
      - serious
      - cml_bias drops the follower's collector one Vbe through a diode-connected npn13G2, and the follower's base is held by the reference loop.
      - the headroom bench on cml_bias
-     - met. q_follower reaches 1.455 V at most (tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state
+     - met. q_follower reaches 1.453 V at most (tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state
    * - DR-3
      - A latch pair at Nx = 2 and 1 mA divides only up to 30 GHz at ss.
      - serious
@@ -53,7 +53,7 @@ Before design
      - serious
      - 45 minutes of wall time with two cores, measured at each review, with three by three grids.
      - a timed two-core run at each review
-     - met at this state: 1329 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of a625bdb beside the shared folder with an empty HOME, venv install and characterisation included, with cml_ef_1 and cml_term_100 in the library. The test step takes 1152 s, of which the spec group takes 1011 s and logic 340 s. The slowest single runs are the step bench at tt, 125 °C (182 s) and at ss, 125 °C (84 s)
+     - met at this state: 2555 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of 7f0c376 beside the shared folder with an empty HOME, venv install and characterisation included, with cml_dff_1 in the library. Characterisation takes 845 s, most of it the flip-flop's 36 setup and hold searches and 4 pulse-width searches at each corner. The test step takes 1632 s, of which signoff's spec check takes 1441 s and its logic check 490 s alongside. The slowest single runs are the step bench at tt, 125 °C (about 222 s) and at ss, 125 °C (about 116 s), and the headroom bench at ss, 125 °C, 3.135 V (about 76 s). That leaves 2.4 minutes of the budget for the cells still to come
    * - DR-7
      - Shared rails carry twice the current that was counted, at a hotter corner than the specification's limits assume.
      - moderate
@@ -65,7 +65,7 @@ Before design
      - moderate
      - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool recomputes it for every run from the run's own HBT model section and temperature and the measured tail current (273.9 mV at tt, 329.1 mV at ss, where the tail is 9 % low, in ``signoff run signoff/cml.toml`` at this state).
      - the swing, swing_mismatch and forward_vbc rows
-     - met. The swing is 385.3 mV at most over the sweep and 404.2 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any HBT is 398.0 mV, on cml_buf_1's switching pair at ss, 125 °C and 3.465 V, where the measured buffer drives a cml_ef_1 as well as a buffer. Figures from ``signoff run signoff/cml.toml`` at this state
+     - met for every cell but cml_dff_1's master data pair (case 5.1). The swing is 388.5 mV at most over the sweep (cml_dff_1's Q at ss, 125 °C, 3.30 V) and 404.1 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any other HBT is 411.8 mV, on cml_dff_1's slave hold pair at ss, 125 °C and 3.465 V, and 398.8 mV on cml_buf_1's switching pair at the same point, where the measured buffer drives a cml_ef_1 as well as a buffer. Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-9
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
@@ -105,7 +105,7 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - serious
      - Tail current, swing and rule margin are judged in each of 30 mismatch samples at tt and ss. The bias reference is built from parallel instances and wider resistors, with a sigma budget of 2.5 % for Io·RL.
      - the tail_current_mismatch, swing_mismatch and swing_margin_mismatch rows, and our own bias_swing_sigma row
-     - met. In 30 samples at tt and ss the tail current stays within −14.5 % and +3.4 % of 0.7 mA, the swing within 358.2 mV and 404.2 mV, and the rule margin at or above 35.9 mV (cml_ef_1's outputs against the x1 clock pair's rule; 40.4 mV for cml_buf_1). bias_swing_sigma is 1.95 % at tt and 2.39 % at ss, after the bias core was split into four pairs (case 3.2). Figures from ``signoff run signoff/cml.toml`` at this state
+     - met. In 30 samples at tt and ss the tail current stays within −14.5 % and +3.4 % of 0.7 mA, the swing within 358.2 mV and 404.1 mV, and the rule margin at or above 35.9 mV (cml_ef_1's outputs against the x1 clock pair's rule; 40.4 mV for cml_buf_1). bias_swing_sigma is 1.95 % at tt and 2.39 % at ss, after the bias core was split into four pairs (case 3.2). Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-13
      - At 0.8 mA per emitter and a 390 mV aim, one of 30 samples passes 420 mV with a probability near one half at tt alone.
      - serious
@@ -163,7 +163,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - serious
      - VCC 3.3 V ±5 %, with the corners tt 3.30 V and ss 3.135 V and sweeps over 3.135 V, 3.30 V and 3.465 V. cml_buf_1 keeps its level diode and its 450 mV degeneration.
      - the forward_vbc and hbt_vce rows on every cell
-     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 263.3 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.476 V (cml_buf_1's q_tail at tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.455 V) and on cml_bias's q_follower (1.455 V). The tails of cml_dff_1 reach 225.4 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.4815 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
+     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 257.6 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.4815 V (cml_dff_1's master_q_tail at tt, 125 °C, 3.465 V; cml_buf_1's q_tail 1.478 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.462 V) and on cml_bias's q_follower (1.453 V). The tails of cml_dff_1 reach 225.4 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.4815 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
    * - DR-20
      - A D edge while the latch holds lifts Q above VCC through the off data transistor's Cbc, so the hold pair reaches 425 mV to 442 mV of forward Vbc.
      - serious
@@ -199,7 +199,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - moderate
      - 450 mV everywhere, and cml_ef_1 pulls down with a resistor or a level resistor of 0.72 V to 0.88 V.
      - the headroom rows on cml_ef_1
-     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.455 V of Vce (tt, 125 °C, 3.465 V) and 333.7 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
+     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.462 V of Vce (tt, 125 °C, 3.465 V) and 338.3 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
    * - DR-26
      - The arcs check counts the sources on the cell's own ports, and our fixture hung cml_bias on the cell's VCC, so VCC carried 7.505 mW at tt against the cell's 2.097 mW.
      - moderate
@@ -261,7 +261,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
      - The plan moved the supply to 3.3 V ±5 % (DR-19), which the two-level cells need too, and cml_buf_1 keeps its level diode and its 450 mV degeneration. Nothing in the cell changed.
      - the forward_vbc row
-     - met. q_tail reaches 263.3 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 398.0 mV, in ``signoff run signoff/cml.toml`` at this state
+     - met. q_tail reaches 257.6 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 398.8 mV, in ``signoff run signoff/cml.toml`` at this state
    * - 3.2
      - At 3.3 V our bias_swing_sigma row missed at ss, 2.53 % against 2.5 %. ``signoff extract`` merged the four parallel q_core and the four parallel q_amp into one Nx = 4 device each, so the extracted netlist drew one mismatch sample where the layout has four, and those two devices led the contributions.
      - Each q_core now has its own r_core and its own node, and drives one q_delta (see the cml_bias description in the cell documentation). The four pairs stay four devices in the extracted netlist, and nothing else in the circuit changed.
