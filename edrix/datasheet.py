@@ -296,13 +296,13 @@ def clocked_figures(cell: nldm.Cell, clock: str, data: str, output: str) -> Cloc
 class KitFlipFlop:
     figures: Clocked
     voltage: float
-    first_slew: float
     clock_energy: float
     output_energy: float
     area: float
 
     def power(self, rate_hz: float) -> float:
-        """Toggling at rate_hz: the clock's two edges every period, and one Q edge with C·V² every period."""
+        """Toggling at rate_hz: both clock edges every period, and every other period one rising and one
+        falling Q edge with C·V² for the load."""
         load_energy = self.figures.load * self.voltage ** 2
         return self.figures.leakage + rate_hz * (self.clock_energy + (self.output_energy + load_energy) / 2)
 
@@ -311,10 +311,9 @@ def kit_flip_flop(folder: Path, corner: template.Corner) -> KitFlipFlop:
     library = nldm.read(kit_file(folder, corner))
     cell = library.cell(KIT_FLIP_FLOP)
     figures = clocked_figures(cell, "CLK", "D", "Q")
-    first = cell.table(cell.timing("Q", "CLK"), "cell_rise", library.time, cell.where).slews[0]
     clock_energy = sum(cell.pin_energy("CLK", edge, figures.slew) for edge in ("rise", "fall"))
     output_energy = sum(cell.energy("Q", "CLK", edge, figures.slew, figures.load) for edge in ("rise", "fall"))
-    return KitFlipFlop(figures, library.nom_voltage, first, clock_energy, output_energy, cell.area)
+    return KitFlipFlop(figures, library.nom_voltage, clock_energy, output_energy, cell.area)
 
 
 def latch_estimate(corner: template.Corner) -> time_constant.LatchEstimate:
