@@ -259,7 +259,7 @@ The flip-flop is two series-gated CML latches at x1 drive, 0.7 mA each. In each 
      - cap_cmim
      - 1.15 µm by 1.15 µm (about 2.2 fF)
 
-While a latch holds, its data pair carries no current, and a D edge couples through the off data transistor's Cbc into its collector. In the plan's study this lifted Q 30 mV to 60 mV above VCC and took the hold pair past 420 mV of forward Vbc (DR-20). Each data collector therefore also has c_neutral from the opposite data input: c_neutral from D_N to the collector of q_data, c_neutral_n from D to that of q_data_n. The smallest MIM the kit allows, 1.3 µm², gives about 2.2 fF against the 1.8 fF to 2.1 fF of an Nx = 1 npn13G2's Cbc (an AC run from 0.4 V of reverse to 0.4 V of forward bias, at tt), so the two couplings cancel within about a tenth. In a schematic study kept outside the repository (a cml_dff_1 with D from a cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1, CK at 10 GHz), they brought the hold pair from 427 mV to 434 mV down to 399 mV to 407 mV at tt and at ss over −40 °C and 125 °C. The data pairs stay over the limit (case 5.1 of the design review).
+While a latch holds, its data pair carries no current, and a D edge couples through the off data transistor's Cbc into its collector. In the plan's study this lifted Q 30 mV to 60 mV above VCC and took the hold pair past 420 mV of forward Vbc (DR-20). Each data collector therefore also has c_neutral from the opposite data input: c_neutral from D_N to the collector of q_data, c_neutral_n from D to that of q_data_n. The smallest MIM the kit allows, 1.3 µm², gives about 2.2 fF against the 1.8 fF to 2.1 fF of an Nx = 1 npn13G2's Cbc (an AC run of a lone device from 0.4 V of reverse to 0.4 V of forward bias, at tt, in a deck kept outside the repository), so the two couplings cancel within about a tenth. In a schematic study kept outside the repository (a cml_dff_1 with D from a cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1, CK at 10 GHz), they brought the hold pair from 427 mV to 434 mV down to 399 mV to 407 mV at tt and at ss over −40 °C and 125 °C. The data pairs stay over the limit (case 5.1 of the design review).
 
 The devices stand in four columns per latch at a pitch of 6.24 µm (13 Metal2 tracks), so that every column's centre lies on a Metal2 track, as in cml_bias: the data pair and the hold pair on the upper tier, the clock pair and the tail under the data pair on the lower tier, and the two degeneration segments side by side under the hold pair, 0.42 µm apart for the SalBlock rule. The buffer's 7.16 µm r_tail would reach the upper tier, so the latch folds it in two segments joined at their upper heads. The loads stand on the resistor tier over the data pair, and the capacitors on Metal5 and TopMetal1 over the loads and the hold pair. The slave repeats the master 27.36 µm to the right, and the cell is 54.72 µm wide (114 sites). Every collector, emitter and resistor head that carries the tail current has a 1.0 µm Metal2 trunk over it with four Via1 cuts, and the trunks join on 0.8 µm Metal3 tracks with four Via2 cuts, so no thin Metal1 carries it sideways (case 4.1 of the design review). The 3 µm heads of the loads and of r_tail_2 keep the buffer's 1.0 µm trunks, with the same open point as cml_buf_1 there. The master's outputs reach the slave's data pair on two Metal3 tracks above the slave's own. The layout passes the kit's DRC deck, abutment with every earlier cell in every flip, LVS, the LEF and original checks of ``signoff run signoff/cml.toml``.
 

@@ -53,7 +53,7 @@ Before design
      - serious
      - 45 minutes of wall time with two cores, measured at each review, with three by three grids.
      - a timed two-core run at each review
-     - met at this state: 2555 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of 7f0c376 beside the shared folder with an empty HOME, venv install and characterisation included, with cml_dff_1 in the library. Characterisation takes 845 s, most of it the flip-flop's 36 setup and hold searches and 4 pulse-width searches at each corner. The test step takes 1632 s, of which signoff's spec check takes 1441 s and its logic check 490 s alongside. The slowest single runs are the step bench at tt, 125 °C (about 222 s) and at ss, 125 °C (about 116 s), and the headroom bench at ss, 125 °C, 3.135 V (about 76 s). That leaves 2.4 minutes of the budget for the cells still to come
+     - met at this state: 2367 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of 88d7951 beside the shared folder with an empty HOME, venv install and characterisation included, with cml_dff_1 in the library (an earlier clone, of 7f0c376, took 2555 s). Characterisation takes 842 s, most of it the flip-flop's 36 setup and hold searches and 4 pulse-width searches at each corner. The test step takes 1441 s, of which signoff's spec check takes 1263 s and its logic check 469 s alongside. The slowest single runs are the step bench at tt, 125 °C (about 158 s) and at ss, 125 °C (about 72 s). That leaves about 5.5 minutes of the budget for the cells still to come
    * - DR-7
      - Shared rails carry twice the current that was counted, at a hotter corner than the specification's limits assume.
      - moderate
@@ -314,7 +314,7 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - the forward_vbc row, which stands in ``signoff/pending``
      - open
    * - 5.2
-     - Clock-to-Q depends on how long the switched-off pairs have floated. Hand runs of the characteriser's deck (tt, 8 ps clock transition, 2 fF, Q falling) with the measured edge moved gave 10.9 ps with D settled for 85 ps, 12.1 ps for 285 ps, 12.7 ps for 885 ps and 13.5 ps for 2.9 ns. The first tables, taken 85 ps after the D edge, were up to 16 % faster than signoff's arcs check, which settles longer.
+     - Clock-to-Q depends on how long the switched-off pairs have floated. Hand runs of a copy of the characteriser's deck, kept outside the repository (tt, 8 ps clock transition, 2 fF, Q falling), with the measured edge moved gave 10.9 ps with D settled for 85 ps, 12.1 ps for 285 ps, 12.7 ps for 885 ps and 13.5 ps for 2.9 ns. The first tables, taken 85 ps after the D edge, were up to 16 % faster than signoff's arcs check, which settles longer.
      - The characteriser measures clock-to-Q with D settled for 2 ns. In a design clocked at the rates the cell is meant for, its clock-to-Q is shorter than the tables say.
      - the arcs check
      - met, every arcs item of cml_dff_1 passes in ``signoff run signoff/cml.toml`` at this state
