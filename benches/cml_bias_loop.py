@@ -74,8 +74,14 @@ def loop_cell(cell, follower):
 # decks
 
 def supplies_and_tails():
-    lines = ["vcc vcc 0 {vdd}", "va a 0 {vdd}", "van a_n 0 {vdd - 0.38}"]
-    return lines + [f"xtail{index} a a_n y{index} y_n{index} vb vcc 0 {TAIL_CELL}" for index in range(1, TAILS + 1)]
+    """Two extracted tails on VB, the second one's VB current copied TAILS - 2 more times by ftail. The
+    tails' inputs are static, so TAILS instances would each draw that same current, in the ac run too."""
+    copies = TAILS - 2
+    return ["vcc vcc 0 {vdd}", "va a 0 {vdd}", "van a_n 0 {vdd - 0.38}",
+            f"xtail1 a a_n y1 y_n1 vb vcc 0 {TAIL_CELL}",
+            "vtail_sense vb vb_tail 0",
+            f"xtail2 a a_n y2 y_n2 vb_tail vcc 0 {TAIL_CELL}",
+            f"ftail vb 0 vtail_sense {copies}"]
 
 
 # Go straight to gmin stepping. On the extracted cells at 125 C the first Newton step meets a singular

@@ -1,5 +1,7 @@
 cml_swing: swing, balance and tail current of cml_buf_1, cml_ef_1 and cml_dff_1, with VB from cml_bias
-* The inputs hang from VCC, so the same two sources give A high and then A low by alter.
+* Every level is a DC level, read at the last point of a DC sweep, once with A and D high and once with
+* both low, so no transient has to settle. The inputs hang from VCC, so the same sources give both levels
+* by alter.
 * vb_sense and vee_return carry the tail base and emitter currents, a second reading of the tail.
 * cml_ef_1 follows the buffer's outputs, so its swing is that of a real A-level pair one Vbe down.
 vcc vcc 0 {vdd}
@@ -11,32 +13,36 @@ vee_return vee_buffer 0 0
 xbuf a a_n y y_n vb_buffer vcc vee_buffer cml_buf_1
 xef y y_n ey ey_n vb vcc 0 cml_ef_1
 
-* cml_dff_1 holds whatever it powers up in, so one rising clock edge at 100 ps loads D, and its levels
-* are read at the end of a 300 ps transient, once with D high and once with D low.
+* The sweep raises CK from its low level to its high level in tenths of its swing. cml_dff_1's master
+* follows D while CK is low and holds it once CK has crossed, and its slave then passes it to Q. Each
+* point starts from the one before, so the master keeps the state that D gave it. An operating point
+* with CK high, or a sweep in one step, may land in either state.
 vd d vcc 0
 vdn d_n vcc -0.38
-vck ck vcc pulse(-1.22 -0.84 100p 10p 10p 1u 2u)
-vckn ck_n vcc pulse(-0.84 -1.22 100p 10p 10p 1u 2u)
+vck ck vcc -1.22
+vck_mid ck_mid vcc -2.06
+eckn ck_n ck_mid vcc ck 1
 xdff d d_n ck ck_n q q_n vb vcc 0 cml_dff_1
 
 .control
 set num_threads=1
 
-* A high
-op
+* A and D high
+dc vck -1.22 -0.84 0.038
+let last = length(v(q)) - 1
 let tail = @q.xbuf.xq_tail.qnpn13g2[ic] * 1000
-let tail_kcl = (i(vee_return) - i(vb_sense)) * 1000
+let tail_kcl = (i(vee_return)[last] - i(vb_sense)[last]) * 1000
 let error = 100 * (tail - 0.7) / 0.7
 echo tail_high_ma = $&tail
 echo tail_kcl_high_ma = $&tail_kcl
 echo tail_ma = $&tail
 echo tail_error_pct = $&error
-let y_high = v(y)
-let y_n_low = v(y_n)
+let y_high = v(y)[last]
+let y_n_low = v(y_n)[last]
 set y_high = $&y_high
 set y_n_low = $&y_n_low
-let ey_high = v(ey)
-let ey_n_low = v(ey_n)
+let ey_high = v(ey)[last]
+let ey_n_low = v(ey_n)[last]
 set ey_high = $&ey_high
 set ey_n_low = $&ey_n_low
 let source = @q.xef.xq_source.qnpn13g2[ic] * 1000
@@ -48,12 +54,28 @@ echo ef_tail_ma = $&source_n
 echo tail_error_pct = $&error
 echo tail_error_pct = $&error_n
 
-* A low
+let q_high = v(q)[last]
+let q_n_low = v(q_n)[last]
+set q_high = $&q_high
+set q_n_low = $&q_n_low
+let master = @q.xdff.xmaster_q_tail.qnpn13g2[ic] * 1000
+let slave = @q.xdff.xslave_q_tail.qnpn13g2[ic] * 1000
+let error = 100 * (master - 0.7) / 0.7
+let error_n = 100 * (slave - 0.7) / 0.7
+echo dff_tail_ma = $&master
+echo dff_tail_ma = $&slave
+echo tail_error_pct = $&error
+echo tail_error_pct = $&error_n
+
+* A and D low
 alter va dc = -0.38
 alter van dc = 0
-op
+alter vd dc = -0.38
+alter vdn dc = 0
+dc vck -1.22 -0.84 0.038
+let last = length(v(q)) - 1
 let tail = @q.xbuf.xq_tail.qnpn13g2[ic] * 1000
-let tail_kcl = (i(vee_return) - i(vb_sense)) * 1000
+let tail_kcl = (i(vee_return)[last] - i(vb_sense)[last]) * 1000
 let error = 100 * (tail - 0.7) / 0.7
 echo tail_low_ma = $&tail
 echo tail_kcl_low_ma = $&tail_kcl
@@ -69,8 +91,8 @@ echo tail_error_pct = $&error
 echo tail_error_pct = $&error_n
 
 * swings
-let swing_y = ($y_high - v(y)) * 1000
-let swing_y_n = (v(y_n) - $y_n_low) * 1000
+let swing_y = ($y_high - v(y)[last]) * 1000
+let swing_y_n = (v(y_n)[last] - $y_n_low) * 1000
 let balance = abs(swing_y - swing_y_n)
 echo swing_y_mv = $&swing_y
 echo swing_y_n_mv = $&swing_y_n
@@ -78,8 +100,8 @@ echo swing_mv = $&swing_y
 echo swing_mv = $&swing_y_n
 echo balance_mv = $&balance
 echo buf_balance_mv = $&balance
-let swing_ey = ($ey_high - v(ey)) * 1000
-let swing_ey_n = (v(ey_n) - $ey_n_low) * 1000
+let swing_ey = ($ey_high - v(ey)[last]) * 1000
+let swing_ey_n = (v(ey_n)[last] - $ey_n_low) * 1000
 let balance = abs(swing_ey - swing_ey_n)
 echo ef_swing_y_mv = $&swing_ey
 echo ef_swing_y_n_mv = $&swing_ey_n
@@ -88,25 +110,7 @@ echo swing_mv = $&swing_ey_n
 echo balance_mv = $&balance
 echo ef_balance_mv = $&balance
 
-* cml_dff_1, D high then D low
-tran 0.5p 300p
-let last = length(time) - 1
-let q_high = v(q)[last]
-let q_n_low = v(q_n)[last]
-set q_high = $&q_high
-set q_n_low = $&q_n_low
-let master = @q.xdff.xmaster_q_tail.qnpn13g2[ic] * 1000
-let slave = @q.xdff.xslave_q_tail.qnpn13g2[ic] * 1000
-let error = 100 * (master - 0.7) / 0.7
-let error_n = 100 * (slave - 0.7) / 0.7
-echo dff_tail_ma = $&master
-echo dff_tail_ma = $&slave
-echo tail_error_pct = $&error
-echo tail_error_pct = $&error_n
-alter vd dc = -0.38
-alter vdn dc = 0
-tran 0.5p 300p
-let last = length(time) - 1
+* cml_dff_1
 let master = @q.xdff.xmaster_q_tail.qnpn13g2[ic] * 1000
 let slave = @q.xdff.xslave_q_tail.qnpn13g2[ic] * 1000
 let error = 100 * (master - 0.7) / 0.7

@@ -31,13 +31,18 @@ GROUND = {"0", "gnd"}
 SWING = 0.38
 PERIOD = 200e-12
 # The flip-flop's clock runs at 10 GHz, as in the plan's headroom study, and its data every 165 ps, so
-# that over the run the data edges fall at every phase of the clock in 5 ps steps.
+# that successive data edges step through the clock's phases. The data starts DATA_DELAY late, which
+# puts the twelve data edges of the window at 45, 10, 75, 40, 5, 70, 35, 0, 65, 30, 95 and 60 ps after
+# a clock edge starts; the other eight phases of a 5 ps grid are not read.
 CLOCK_PERIOD = 100e-12
 DATA_PERIOD = 330e-12
+DATA_DELAY = 320e-12
 EDGE = 20e-12
 STEP = 0.5e-12
-SETTLE = 2e-9
-STOP = 4e-9
+# The figures are read from SETTLE on. In a 7.6 ns run of this deck at ss, 125 C and 3.465 V, every
+# device's largest Vbc and Vce from 1 ns to 3 ns lay within 0.7 mV of those 3.3 ns later, at the same phases.
+SETTLE = 1e-9
+STOP = 3e-9
 
 class HeadroomError(Exception):
     pass
@@ -183,8 +188,8 @@ def deck(header, netlist, cells, devices):
         placed(buffer, "xload", load),
         placed(cells[FOLLOWER], *INSTANCES[FOLLOWER]),
         *(f"xpair{index} ey ey_n vb vcc 0 clock_pair" for index in range(1, CLOCK_PAIRS + 1)),
-        f"vfpd fpd 0 pulse({high} {low} 0 {EDGE:g} {EDGE:g} {data_width:g} {DATA_PERIOD:g})",
-        f"vfpd_n fpd_n 0 pulse({low} {high} 0 {EDGE:g} {EDGE:g} {data_width:g} {DATA_PERIOD:g})",
+        f"vfpd fpd 0 pulse({high} {low} {DATA_DELAY:g} {EDGE:g} {EDGE:g} {data_width:g} {DATA_PERIOD:g})",
+        f"vfpd_n fpd_n 0 pulse({low} {high} {DATA_DELAY:g} {EDGE:g} {EDGE:g} {data_width:g} {DATA_PERIOD:g})",
         placed(buffer, "xfdrive", dict(drive, A=flip_flop["D"], A_N=flip_flop["D_N"], Y=flip_flop["Y"],
                                        Y_N=flip_flop["Y_N"])),
         f"vfpc fpc 0 pulse({high} {low} 0 {EDGE:g} {EDGE:g} {clock_width:g} {CLOCK_PERIOD:g})",

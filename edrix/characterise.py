@@ -1,7 +1,9 @@
 """Liberty and Verilog views of the library's cells, from the netlists that signoff extract writes."""
 import argparse
+import math
 import multiprocessing
 import os
+import queue
 import re
 import shutil
 import sys
@@ -21,10 +23,9 @@ LOADS_PF = (0.002, 0.008, 0.020)
 FOLLOWER_LOADS_PF = (template.CLOCK_PAIR_PF, 4 * template.CLOCK_PAIR_PF, 0.045)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
-# A flip-flop's constraints are searched with a fixed number of halvings between a passing and a failing
-# offset. A run passes when Q takes the new value no more than PUSHOUT times later than with the data
-# long settled, and holds it to the end.
-SEARCH_STEPS = 6
+# A flip-flop's constraint is the least offset at which Q takes the new value no more than PUSHOUT times
+# later than in the settled run, and holds it to the end. The settled run is the same sequence with D at
+# its new level 75 ps before the clock edge and nothing else moving near it.
 PUSHOUT = 1.1
 SETTLE_PS = 40.0
 TAIL_PS = 300.0
@@ -164,11 +165,16 @@ def lef_area(path: Path) -> float:
 
 # decks
 
-def deck_header(corner: template.Corner) -> str:
+def deck_header(corner: template.Corner, cmos: bool = True) -> str:
+    """Models, options and parameters of a corner. Without cmos it leaves out the MOS and diode models,
+    which take most of ngspice's start-up and which no HBT cell uses."""
     folder = kit_models()
     sections = (("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerMOShv.lib", f"mos_{corner.process}"),
                 ("cornerRES.lib", f"res_{corner.res}"), ("cornerCAP.lib", f"cap_{corner.cap}"),
                 ("cornerHBT.lib", f"hbt_{corner.hbt}"), ("cornerDIO.lib", f"dio_{corner.process}"))
+    if not cmos:
+        sections = [(name, section) for name, section in sections
+                    if not name.startswith(("cornerMOS", "cornerDIO"))]
     lines = [f"* {corner.name}, {corner.vcc:g} V, {corner.temp:g} C"]
     lines += [f".lib {folder / name} {section}" for name, section in sections]
     lines += [
@@ -348,15 +354,27 @@ MEASURED_EDGE_PS = 200.0
 # A clock-to-Q arc is measured after 2 ns with D settled, because the off pair's common node floats up
 # for nanoseconds and Q is slower the longer it has floated (design review, case 5.2).
 ARC_EDGE_PS = 2000.0
-ARC_MAX_STEP_PS = 0.5
-SEARCH_MAX_STEP_PS = 0.5
 FIXED_RAMP_PS = 10.0
 AFTER_PS = 100.0
-# offsets that pass and that fail, in ps: setup is CK before D, hold is D after CK, both at 50 %
-SETUP_RANGE = (30.0, 0.0)
-HOLD_RANGE = (20.0, -20.0)
-PULSE_PASSES = 60.0
-PULSE_SLEW_NS = SLEWS_NS[1]
+
+# Every run steps by at most FINE_STEP_PS. An arc's run does so only around its edges and from
+# FINE_BEFORE_PS ahead of the measured edge, and leaves the 2 ns between them to ngspice's own error
+# control, up to QUIET_STEP_PS (see the cell documentation, Timing views, for what that changes).
+FINE_STEP_PS = 0.5
+FINE_BEFORE_PS = 70.0
+QUIET_STEP_PS = 20.0
+
+# Searches halve a bracket a fixed number of times, ROOT_STEPS times over the whole range of their kind
+# for the roots, and otherwise around the result of a fixed neighbour (see neighbour). Such a bracket is
+# as wide as gives the root's resolution: TABLE_STEPS halvings around another point of the same table,
+# BIT_STEPS around the same point of bit 1, whose results lie closer. Offsets are in ps: setup is CK
+# after D, hold is D after CK, both at 50 %, and a pulse runs between the clock's 50 % points. The first
+# of each range passes and the second fails.
+RANGES = {"setup": (30.0, 0.0), "hold": (20.0, -20.0), "high": (60.0, None), "low": (60.0, None)}
+ROOT_STEPS = 6
+TABLE_STEPS = 4
+BIT_STEPS = 3
+PULSE_SLEW_INDEX = 1
 SEARCH_LOAD_PF = LOADS_PF[1]
 
 
@@ -378,9 +396,22 @@ def levels_pwl(first: float, edges: list) -> str:
     return "pwl(" + " ".join(f"{time:.4f}p {value:.6g}" for time, value in points) + ")"
 
 
+def fine_steps(windows: list) -> str:
+    """A source with a corner every FINE_STEP_PS within each (start_ps, stop_ps) window. ngspice puts a
+    time point on every corner of a PWL source, so no step there is longer, whatever QUIET_STEP_PS allows."""
+    corners = []
+    for start, stop in windows:
+        if corners and start <= corners[-1]:
+            raise CharacteriseError(f"a fine window at {start:g} ps starts before the last one ends")
+        count = math.ceil((stop - start) / FINE_STEP_PS)
+        corners += [start + index * FINE_STEP_PS for index in range(count + 1)]
+    points = " ".join(f"{time:.4f}p {index % 2}" for index, time in enumerate(corners))
+    return f"vfine fine 0 pwl(0 0 {points})\nrfine fine 0 1meg"
+
+
 def clocked_sequence(kind: str, bit: int, offset_ps: float, data_ramp: float, clock_ramp: float) -> dict:
     """Clock and data edges of one run as (start, length, bit), and the measured clock edge's 50 % time.
-    kind is arc, setup, hold, high or low; offset_ps is the setup, hold or pulse width under test."""
+    kind is arc, settled, setup, hold, high or low; offset_ps is the setup, hold or pulse width under test."""
     measured = ARC_EDGE_PS if kind == "arc" else MEASURED_EDGE_PS
     measured_middle = measured + clock_ramp / 2
     clock = [(FIRST_EDGE_PS, FIXED_RAMP_PS, 1), (CLOCK_LOW_PS, FIXED_RAMP_PS, 0), (measured, clock_ramp, 1)]
@@ -395,12 +426,15 @@ def clocked_sequence(kind: str, bit: int, offset_ps: float, data_ramp: float, cl
         stop += offset_ps
     elif kind == "low":
         clock = [(FIRST_EDGE_PS, FIXED_RAMP_PS, 1), (measured_middle - offset_ps - clock_ramp / 2, clock_ramp, 0),
-                 (MEASURED_EDGE_PS, clock_ramp, 1)]
-        data = [(FIRST_EDGE_PS + FIXED_RAMP_PS + 20.0, data_ramp, bit)]
-    elif kind != "arc":
+                 (measured, clock_ramp, 1)]
+    elif kind not in ("arc", "settled"):
         raise CharacteriseError(f"unknown flip-flop run {kind}")
-    return {"clock": clock, "data": data, "start": measured, "middle": measured_middle, "stop": stop,
-            "step": ARC_MAX_STEP_PS if kind == "arc" else SEARCH_MAX_STEP_PS}
+    fine = None
+    if kind == "arc":
+        # the input capacitances come from the clock's falling edge and D's edge too
+        fine = [(CLOCK_LOW_PS - FINE_STEP_PS, DATA_EDGE_PS + data_ramp + FINE_BEFORE_PS),
+                (measured - FINE_BEFORE_PS, stop)]
+    return {"clock": clock, "data": data, "start": measured, "middle": measured_middle, "stop": stop, "fine": fine}
 
 
 def clocked_deck(header, netlists, cell, vdd, levels, bit, sequence, load_pf) -> str:
@@ -424,8 +458,10 @@ def clocked_deck(header, netlists, cell, vdd, levels, bit, sequence, load_pf) ->
     lines = [header, *[f".include {path}" for path in netlists], instance(cell, {}), supplies(cell, vdd),
              *pair(clocked.clock, clock_low, clock_high, 0, sequence["clock"]),
              *pair(clocked.data, data_low, data_high, 1 - bit, sequence["data"]),
+             *([fine_steps(sequence["fine"])] if sequence["fine"] else []),
              loads, ".option method=gear", ".control", "set num_threads=1", "set wr_singlescale",
-             f"tran {sequence['step'] / 2:g}p {sequence['stop']:g}p 0 {sequence['step']:g}p",
+             f"tran {FINE_STEP_PS / 2:g}p {sequence['stop']:g}p 0 "
+             f"{QUIET_STEP_PS if sequence['fine'] else FINE_STEP_PS:g}p",
              f"wrdata arc.txt v({clock}) i(v{clock}) i(v{clock_n}) i(v{data}) i(v{partner}) {saved}",
              ".endc", ".end"]
     return "\n".join(lines)
@@ -450,7 +486,7 @@ def run_clocked(job: dict, kind: str, offset_ps: float) -> dict:
     sequence = clocked_sequence(kind, job["bit"], offset_ps, ramp_ps(job["data_slew"]), ramp_ps(job["clock_slew"]))
     deck = clocked_deck(job["header"], job["netlists"], job["cell"], job["vdd"], job["levels"], job["bit"],
                         sequence, job["load"])
-    name = "_".join(str(part) for part in job["key"]) + f"_{offset_ps:.3f}"
+    name = "_".join(str(part) for part in job["key"]) + f"_{offset_ps:.4f}"
     run_ngspice(_folder, name, deck)
     outputs = job["cell"].outputs
     columns = read_columns(_folder / "arc.txt", 6 + len(outputs))
@@ -466,29 +502,50 @@ def passes(run: dict, reference: float, sequence: dict) -> bool:
     return run["middle"] - sequence["middle"] * 1e-12 <= PUSHOUT * reference
 
 
-def search(job: dict) -> float:
-    """The least passing offset, in ns, found by halving between a passing and a failing offset."""
-    kind = job["constraint"]
-    if kind == "setup":
-        good, bad = SETUP_RANGE
-    elif kind == "hold":
-        good, bad = HOLD_RANGE
-    else:
-        good, bad = PULSE_PASSES, ramp_ps(job["clock_slew"])
+def settled(job: dict) -> float:
+    """Clock-to-Q in s of the settled run."""
+    run = run_clocked(job, "settled", 0.0)
+    if run["middle"] is None or not run["holds"]:
+        raise CharacteriseError(f"{job['key']}: Q does not take D in the settled run")
+    return run["middle"] - run["sequence"]["middle"] * 1e-12
 
-    first = run_clocked(job, kind, good)
-    if first["middle"] is None or not first["holds"]:
-        raise CharacteriseError(f"{job['key']}: Q does not take D at the passing offset {good:g} ps")
-    reference = first["middle"] - first["sequence"]["middle"] * 1e-12
-    if passes(run_clocked(job, kind, bad), reference, first["sequence"]):
-        raise CharacteriseError(f"{job['key']}: Q still takes D at the failing offset {bad:g} ps")
-    for _ in range(SEARCH_STEPS):
+
+def root_range(kind: str, clock_slew: float) -> tuple:
+    good, bad = RANGES[kind]
+    return good, ramp_ps(clock_slew) if bad is None else bad
+
+
+def resolution(kind: str, clock_slew: float) -> float:
+    good, bad = root_range(kind, clock_slew)
+    return (good - bad) / 2 ** ROOT_STEPS
+
+
+def search(job: dict) -> float:
+    """The least passing offset, in ns. A root halves its kind's whole range; any other search halves a
+    bracket around job["centre_ps"], job["steps"] times. Neither runs the bracket's ends, so a search
+    that never saw a run pass and one fail fails."""
+    kind = job["constraint"]
+    if job.get("centre_ps") is None:
+        good, bad = root_range(kind, job["clock_slew"])
+        steps = ROOT_STEPS
+    else:
+        steps = job["steps"]
+        half = resolution(kind, job["clock_slew"]) * 2 ** steps / 2
+        good, bad = job["centre_ps"] + half, job["centre_ps"] - half
+    top, bottom = good, bad
+    reference = job["reference_ps"] * 1e-12
+    passed = failed = False
+    for _ in range(steps):
         middle = (good + bad) / 2
         run = run_clocked(job, kind, middle)
         if passes(run, reference, run["sequence"]):
-            good = middle
+            good, passed = middle, True
         else:
-            bad = middle
+            bad, failed = middle, True
+    if not passed:
+        raise CharacteriseError(f"{job['key']}: Q misses D at every offset tried between {bottom:g} and {top:g} ps")
+    if not failed:
+        raise CharacteriseError(f"{job['key']}: Q takes D at every offset tried between {bottom:g} and {top:g} ps")
     return good / 1000
 
 
@@ -552,8 +609,11 @@ def run_job(job: dict) -> dict:
         for index, output in enumerate(job["cell"].outputs):
             result[output.pin] = edge(time, columns[6 + index], measured)
         return {"key": job["key"], **result}
+    if kind == "settled":
+        return {"key": job["key"], "delay_ps": settled(job) * 1e12}
     if kind == "search":
-        return {"key": job["key"], "value_ns": search(job)}
+        value = search(job)
+        return {"key": job["key"], "value_ns": value, "value_ps": value * 1000}
     if kind == "power":
         output = run_ngspice(_folder, name, power_deck(job["header"], job["netlists"], job["cell"], job["vdd"],
                                                        job["states"]))
@@ -583,8 +643,16 @@ def input_states(cell: CellModel, levels: dict, vdd: float) -> list:
     return states
 
 
+CMOS_DEVICE = re.compile(r"\bsg13_(lv|hv)_(nmos|pmos)\b|\bd(p)?antenna\b|^\s*d", re.IGNORECASE | re.MULTILINE)
+
+
+def uses_cmos(netlists: list) -> bool:
+    """Whether any netlist holds a MOS or a diode of the kit, whose models the header must then load."""
+    return any(CMOS_DEVICE.search(Path(path).read_text(errors="replace")) for path in netlists)
+
+
 def plan(cell: CellModel, corner: template.Corner, levels: dict, netlists: list) -> list:
-    header = deck_header(corner)
+    header = deck_header(corner, uses_cmos(netlists))
     base = {"header": header, "netlists": [str(Path(path).resolve()) for path in netlists], "cell": cell, "vdd": corner.vcc}
     jobs = []
     for state in input_states(cell, levels, corner.vcc):
@@ -608,41 +676,113 @@ def plan(cell: CellModel, corner: template.Corner, levels: dict, netlists: list)
     return jobs
 
 
+def neighbour(constraint: str, bit: int, point: tuple):
+    """The search whose result centres this one's bracket, as (constraint, bit, point), and the number of
+    halvings, or None for a root. Bit 0 takes bit 1's result at the same point. Bit 1's setup has a root
+    in each clock column of the middle row, and the other rows take the middle row's point of their
+    column, because setup moved by up to 3.3 ps from one clock transition to the next at ss in a run
+    with a root at every point. Bit 1's hold has one root in the middle of its table, from which the
+    other points lay at most 2.5 ps in that run."""
+    if not bit:
+        return (constraint, 1, point), BIT_STEPS
+    data_index, clock_index = point
+    if constraint == "setup" and data_index != 1:
+        return (constraint, 1, (1, clock_index)), TABLE_STEPS
+    if constraint == "hold" and point != (1, 1):
+        return (constraint, 1, (1, 1)), TABLE_STEPS
+    return None
+
+
 def clocked_jobs(cell: CellModel, corner: template.Corner, levels: dict, base: dict) -> list:
     clocked = cell.clocked
     base = dict(base, levels=levels, clock_levels=pin_swing(levels, clocked.clock, corner.vcc),
                 data_levels=pin_swing(levels, clocked.data, corner.vcc))
     fixed_slew = FIXED_RAMP_PS * (SLEW_HIGH - SLEW_LOW) / 1000
+    prefix = (corner.name, cell.name)
     jobs = []
     for bit in (1, 0):
         direction = "rise" if bit else "fall"
         for slew_index, slew in enumerate(SLEWS_NS):
             for load_index, load in enumerate(cell.loads):
                 jobs.append(dict(base, kind="clocked_arc", bit=bit, clock_slew=slew, data_slew=fixed_slew, load=load,
-                                 key=(corner.name, cell.name, clocked.clock, direction, slew_index, load_index)))
-        for constraint in ("setup", "hold"):
-            for data_index, data_slew in enumerate(SLEWS_NS):
-                for clock_index, clock_slew in enumerate(SLEWS_NS):
+                                 key=(*prefix, clocked.clock, direction, slew_index, load_index)))
+        # one settled clock-to-Q for each clock transition, which every search at that transition is held to
+        for clock_index, clock_slew in enumerate(SLEWS_NS):
+            jobs.append(dict(base, kind="settled", bit=bit, clock_slew=clock_slew, data_slew=fixed_slew,
+                             load=SEARCH_LOAD_PF, rank=0, key=(*prefix, "settled", direction, clock_index)))
+        for data_index, data_slew in enumerate(SLEWS_NS):
+            for clock_index, clock_slew in enumerate(SLEWS_NS):
+                for constraint in ("setup", "hold"):
+                    point = (data_index, clock_index)
                     jobs.append(dict(base, kind="search", constraint=constraint, bit=bit, clock_slew=clock_slew,
-                                     data_slew=data_slew, load=SEARCH_LOAD_PF,
-                                     key=(corner.name, cell.name, constraint, direction, data_index, clock_index)))
+                                     data_slew=data_slew, load=SEARCH_LOAD_PF, rank=0,
+                                     needs=search_needs(prefix, constraint, bit, point),
+                                     steps=search_steps(constraint, bit, point),
+                                     key=search_key(prefix, constraint, bit, point)))
+        point = (PULSE_SLEW_INDEX, PULSE_SLEW_INDEX)
         for pulse in ("high", "low"):
-            jobs.append(dict(base, kind="search", constraint=pulse, bit=bit, clock_slew=PULSE_SLEW_NS,
-                             data_slew=fixed_slew, load=SEARCH_LOAD_PF,
-                             key=(corner.name, cell.name, pulse, direction)))
+            jobs.append(dict(base, kind="search", constraint=pulse, bit=bit, clock_slew=SLEWS_NS[PULSE_SLEW_INDEX],
+                             data_slew=fixed_slew, load=SEARCH_LOAD_PF, rank=0,
+                             needs=search_needs(prefix, pulse, bit, point), steps=search_steps(pulse, bit, point),
+                             key=search_key(prefix, pulse, bit, point)))
     return jobs
 
 
+def search_key(prefix: tuple, constraint: str, bit: int, point: tuple) -> tuple:
+    direction = "rise" if bit else "fall"
+    if constraint in ("high", "low"):
+        return (*prefix, constraint, direction)
+    return (*prefix, constraint, direction, *point)
+
+
+def search_needs(prefix: tuple, constraint: str, bit: int, point: tuple) -> dict:
+    needs = {"reference_ps": ((*prefix, "settled", "rise" if bit else "fall", point[1]), "delay_ps")}
+    found = neighbour(constraint, bit, point)
+    if found:
+        needs["centre_ps"] = (search_key(prefix, *found[0]), "value_ps")
+    return needs
+
+
+def search_steps(constraint: str, bit: int, point: tuple) -> int:
+    found = neighbour(constraint, bit, point)
+    return found[1] if found else ROOT_STEPS
+
+
 def run_all(jobs: list, build: Path, workers: int) -> dict:
+    """Every job's result by key. A job whose "needs" maps its fields to (key, name) of other jobs' results
+    starts once those results are in, so what it runs does not depend on which worker finished first.
+    At most one job per worker is queued, and jobs of a lower "rank" go first."""
+    keys = [job["key"] for job in jobs]
+    if len(set(keys)) != len(keys):
+        raise CharacteriseError("two jobs have the same key")
+    for job in jobs:
+        for key, _ in job.get("needs", {}).values():
+            if key not in keys:
+                raise CharacteriseError(f"{job['key']} needs {key}, which no job gives")
     build.mkdir(parents=True, exist_ok=True)
     workers = max(1, min(workers, len(jobs)))
     manager = multiprocessing.Manager()
     slots = manager.Queue()
     for index in range(workers):
         slots.put(index)
+    finished = queue.SimpleQueue()
+    results, waiting, running = {}, sorted(jobs, key=lambda job: job.get("rank", 1)), 0
     with multiprocessing.Pool(workers, initializer=start_worker, initargs=(slots, str(build))) as pool:
-        results = pool.map(run_job, jobs, chunksize=1)
-    return {result["key"]: result for result in results}
+        while waiting or running:
+            ready = [job for job in waiting if all(key in results for key, _ in job.get("needs", {}).values())]
+            for job in ready[: workers - running]:
+                waiting.remove(job)
+                given = {field: results[key][name] for field, (key, name) in job.get("needs", {}).items()}
+                pool.apply_async(run_job, (dict(job, **given),), callback=finished.put, error_callback=finished.put)
+                running += 1
+            if not running:
+                raise CharacteriseError("jobs wait on each other")
+            outcome = finished.get()
+            running -= 1
+            if isinstance(outcome, BaseException):
+                raise outcome
+            results[outcome["key"]] = outcome
+    return results
 
 
 # tables
@@ -890,7 +1030,8 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", type=Path, default=ROOT / "lef")
     parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterise")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="default: the cores this process may use")
     parser.add_argument("--corner", action="append", help="default: every corner of the specification")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     arguments = parser.parse_args(argv)

@@ -316,33 +316,33 @@ library (edrix_cml_ss) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.018303;
+      capacitance : 0.018264;
       clock : true;
       min_pulse_width_high : 0.018437;
-      min_pulse_width_low : 0.026458;
+      min_pulse_width_low : 0.025;
     }
     pin (CK_N) {
       direction : input;
-      capacitance : 0.019841;
+      capacitance : 0.019862;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.010962;
+      capacitance : 0.01092;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.019688, 0.021094, 0.021094", \
-            "0.01875, 0.020625, 0.020156", \
-            "0.01875, 0.020156, 0.020156"\
+            "0.023906, 0.026719, 0.025781", \
+            "0.022969, 0.025781, 0.024844", \
+            "0.0225, 0.025781, 0.024844"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.019688, 0.021094, 0.020625", \
-            "0.01875, 0.020156, 0.020156", \
-            "0.01875, 0.020156, 0.019688"\
+            "0.023438, 0.02625, 0.025313", \
+            "0.0225, 0.025313, 0.024844", \
+            "0.0225, 0.025313, 0.024375"\
           );
         }
       }
@@ -353,21 +353,21 @@ library (edrix_cml_ss) {
           values ( \
             "-0.005, -0.005, -0.00375", \
             "-0.00375, -0.00375, -0.001875", \
-            "-0.00375, -0.003125, -0.001875"\
+            "-0.003125, -0.003125, -0.00125"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "-0.005, -0.005625, -0.00375", \
-            "-0.00375, -0.00375, -0.0025", \
-            "-0.00375, -0.00375, -0.0025"\
+            "-0.00375, -0.00375, -0.001875", \
+            "-0.00375, -0.003125, -0.001875"\
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 0.011115;
+      capacitance : 0.011075;
     }
     pin (VB) {
       direction : input;
@@ -382,30 +382,30 @@ library (edrix_cml_ss) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.01656, 0.01884, 0.023092", \
-            "0.016388, 0.018452, 0.022579", \
-            "0.018256, 0.020041, 0.023784"\
+            "0.016529, 0.018806, 0.023056", \
+            "0.016388, 0.018456, 0.022583", \
+            "0.018252, 0.020033, 0.023778"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.020298, 0.022795, 0.027141", \
-            "0.018718, 0.021368, 0.026", \
-            "0.017772, 0.019962, 0.024878"\
+            "0.020241, 0.02274, 0.027088", \
+            "0.018706, 0.021357, 0.02599", \
+            "0.017763, 0.019957, 0.024879"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.027633, 0.031387, 0.037975", \
-            "0.028383, 0.031985, 0.038616", \
-            "0.029561, 0.03334, 0.04052"\
+            "0.027652, 0.031403, 0.037984", \
+            "0.028358, 0.031977, 0.038612", \
+            "0.029544, 0.033331, 0.040519"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.022864, 0.027696, 0.035533", \
-            "0.022894, 0.02789, 0.036234", \
-            "0.019587, 0.025423, 0.035266"\
+            "0.022883, 0.027714, 0.035552", \
+            "0.022904, 0.027895, 0.036238", \
+            "0.019601, 0.025432, 0.035272"\
           );
         }
       }
@@ -419,30 +419,30 @@ library (edrix_cml_ss) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.016908, 0.019144, 0.023342", \
-            "0.0167, 0.018739, 0.022824", \
-            "0.018571, 0.020306, 0.024004"\
+            "0.016876, 0.019109, 0.023306", \
+            "0.0167, 0.018742, 0.022828", \
+            "0.018566, 0.020298, 0.023999"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.020367, 0.022849, 0.027176", \
-            "0.018797, 0.021424, 0.02603", \
-            "0.017855, 0.020041, 0.024916"\
+            "0.020309, 0.022793, 0.027123", \
+            "0.018786, 0.021413, 0.026022", \
+            "0.017847, 0.020035, 0.024918"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.027757, 0.031504, 0.038048", \
-            "0.028442, 0.032033, 0.03865", \
-            "0.029603, 0.033421, 0.040582"\
+            "0.027774, 0.031518, 0.038055", \
+            "0.02842, 0.032025, 0.038647", \
+            "0.029588, 0.033411, 0.040581"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.022754, 0.027637, 0.035537", \
-            "0.022737, 0.02778, 0.0362", \
-            "0.019394, 0.025266, 0.035188"\
+            "0.022773, 0.027653, 0.035556", \
+            "0.022746, 0.027783, 0.036203", \
+            "0.019409, 0.025275, 0.035194"\
           );
         }
       }

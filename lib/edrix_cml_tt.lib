@@ -316,33 +316,33 @@ library (edrix_cml_tt) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.016088;
+      capacitance : 0.016079;
       clock : true;
       min_pulse_width_high : 0.01625;
-      min_pulse_width_low : 0.019896;
+      min_pulse_width_low : 0.019167;
     }
     pin (CK_N) {
       direction : input;
-      capacitance : 0.017617;
+      capacitance : 0.017717;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0097688;
+      capacitance : 0.0097736;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.015469, 0.016875, 0.015938", \
-            "0.014531, 0.016406, 0.015", \
-            "0.014531, 0.016406, 0.015"\
+            "0.016875, 0.019688, 0.017812", \
+            "0.016406, 0.019219, 0.017344", \
+            "0.016406, 0.019219, 0.017344"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.015, 0.016875, 0.015938", \
-            "0.014531, 0.015938, 0.015", \
-            "0.014531, 0.015938, 0.014531"\
+            "0.016875, 0.019219, 0.017812", \
+            "0.015938, 0.01875, 0.016875", \
+            "0.015938, 0.01875, 0.016875"\
           );
         }
       }
@@ -353,7 +353,7 @@ library (edrix_cml_tt) {
           values ( \
             "-0.005625, -0.005625, -0.004375", \
             "-0.005, -0.004375, -0.003125", \
-            "-0.005, -0.004375, -0.00375"\
+            "-0.005, -0.004375, -0.003125"\
           );
         }
         fall_constraint (constraint_3x3) {
@@ -367,7 +367,7 @@ library (edrix_cml_tt) {
     }
     pin (D_N) {
       direction : input;
-      capacitance : 0.0099109;
+      capacitance : 0.0099173;
     }
     pin (VB) {
       direction : input;
@@ -382,30 +382,30 @@ library (edrix_cml_tt) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.01298, 0.015079, 0.019173", \
-            "0.013095, 0.014893, 0.018774", \
-            "0.014295, 0.016175, 0.019946"\
+            "0.012944, 0.015038, 0.01913", \
+            "0.013096, 0.014901, 0.018782", \
+            "0.014284, 0.016167, 0.019938"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.015018, 0.017331, 0.02158", \
-            "0.013191, 0.015805, 0.02041", \
-            "0.013734, 0.015606, 0.01933"\
+            "0.014945, 0.017264, 0.021518", \
+            "0.0132, 0.015803, 0.020408", \
+            "0.01373, 0.015604, 0.019328"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.022306, 0.026169, 0.03341", \
-            "0.023244, 0.026924, 0.033878", \
-            "0.023866, 0.027521, 0.034948"\
+            "0.022337, 0.026186, 0.033418", \
+            "0.023208, 0.026916, 0.033871", \
+            "0.023852, 0.027516, 0.034949"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.019418, 0.024085, 0.032314", \
-            "0.018766, 0.023706, 0.032576", \
-            "0.014167, 0.020484, 0.03055"\
+            "0.019434, 0.024102, 0.032335", \
+            "0.018794, 0.023735, 0.032585", \
+            "0.014197, 0.020496, 0.030559"\
           );
         }
       }
@@ -419,30 +419,30 @@ library (edrix_cml_tt) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.013257, 0.015334, 0.019394", \
-            "0.013327, 0.015126, 0.018986", \
-            "0.01458, 0.016437, 0.020139"\
+            "0.013222, 0.015294, 0.019351", \
+            "0.01333, 0.015133, 0.018994", \
+            "0.014569, 0.016429, 0.020131"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.01507, 0.017371, 0.021605", \
-            "0.013272, 0.01585, 0.020429", \
-            "0.013802, 0.015655, 0.019359"\
+            "0.015003, 0.017308, 0.021547", \
+            "0.013279, 0.015849, 0.020428", \
+            "0.013797, 0.015653, 0.019357"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.022417, 0.026289, 0.033522", \
-            "0.023333, 0.027016, 0.033921", \
-            "0.023923, 0.027621, 0.035051"\
+            "0.02244, 0.0263, 0.033528", \
+            "0.023303, 0.02701, 0.033912", \
+            "0.023912, 0.027618, 0.035051"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.019339, 0.02405, 0.032354", \
-            "0.018662, 0.023634, 0.032569", \
-            "0.014039, 0.020351, 0.030485"\
+            "0.019349, 0.024063, 0.032371", \
+            "0.01869, 0.023661, 0.032577", \
+            "0.014071, 0.020363, 0.030495"\
           );
         }
       }

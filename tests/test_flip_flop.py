@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -113,7 +114,7 @@ def test_pushout_just_past_the_limit_fails():
     assert not characterise.passes(past, reference, sequence)
 
 
-# the search, on a stand-in flip-flop that takes D only when it comes 7.3 ps before the clock
+# the search, on a stand-in flip-flop that takes D, 12 ps after the clock, only from a threshold offset on
 
 def stand_in(threshold_ps, runs):
     def run(job, kind, offset):
@@ -125,22 +126,129 @@ def stand_in(threshold_ps, runs):
     return run
 
 
-def test_search_lands_just_above_the_threshold(monkeypatch):
+def setup_job(**given):
+    return {"constraint": "setup", "bit": 1, "key": ("stand-in",), "clock_slew": 0.008, "reference_ps": 12.0,
+            **given}
+
+
+SETUP_RESOLUTION = 30.0 / 2 ** characterise.ROOT_STEPS
+
+
+def test_root_search_lands_just_above_the_threshold(monkeypatch):
     runs = []
     monkeypatch.setattr(characterise, "run_clocked", stand_in(7.3, runs))
-    found = characterise.search({"constraint": "setup", "bit": 1, "key": ("stand-in",)})
-    good, bad = characterise.SETUP_RANGE
-    step = (good - bad) / 2 ** characterise.SEARCH_STEPS
-    assert 7.3e-3 <= found < 7.3e-3 + step / 1000
-    assert len(runs) == characterise.SEARCH_STEPS + 2
+    found = characterise.search(setup_job())
+    assert 7.3e-3 <= found < (7.3 + SETUP_RESOLUTION) * 1e-3
+    assert len(runs) == characterise.ROOT_STEPS
+    assert characterise.resolution("setup", 0.008) == SETUP_RESOLUTION
 
 
-@pytest.mark.parametrize("threshold, says", [(35.0, "does not take D at the passing offset"),
-                                             (-5.0, "still takes D at the failing offset")])
-def test_search_refuses_bounds_that_do_not_bracket(monkeypatch, threshold, says):
+def test_threshold_on_a_tried_offset_and_just_past_it(monkeypatch):
+    # 15 ps is the first offset a root tries; a threshold just above it moves the result one step up
+    monkeypatch.setattr(characterise, "run_clocked", stand_in(15.0, []))
+    assert characterise.search(setup_job()) == pytest.approx(15.0e-3)
+    monkeypatch.setattr(characterise, "run_clocked", stand_in(15.001, []))
+    assert characterise.search(setup_job()) == pytest.approx((15.0 + SETUP_RESOLUTION) * 1e-3)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_neighbour_bracket_from_either_side(monkeypatch, side):
+    runs = []
+    monkeypatch.setattr(characterise, "run_clocked", stand_in(20.2, runs))
+    found = characterise.search(setup_job(centre_ps=20.2 + side * 2.0, steps=characterise.TABLE_STEPS))
+    assert 20.2e-3 <= found < (20.2 + SETUP_RESOLUTION) * 1e-3
+    assert len(runs) == characterise.TABLE_STEPS
+    assert max(runs) - min(runs) < SETUP_RESOLUTION * 2 ** characterise.TABLE_STEPS
+
+
+@pytest.mark.parametrize("threshold, says", [(35.0, "misses D at every offset tried between 0 and 30 ps"),
+                                             (-5.0, "takes D at every offset tried between 0 and 30 ps"),
+                                             (26.0, "misses D at every offset tried between 18.125 and 21.875 ps"),
+                                             (14.0, "takes D at every offset tried between 18.125 and 21.875 ps")])
+def test_search_that_never_sees_both_outcomes_fails(monkeypatch, threshold, says):
+    job = setup_job() if abs(threshold - 20) > 10 else setup_job(centre_ps=20.0, steps=characterise.BIT_STEPS)
     monkeypatch.setattr(characterise, "run_clocked", stand_in(threshold, []))
     with pytest.raises(CharacteriseError, match=says):
-        characterise.search({"constraint": "setup", "bit": 1, "key": ("stand-in",)})
+        characterise.search(job)
+
+
+def test_settled_run_that_misses_d_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "run_clocked", stand_in(1.0, []))
+    with pytest.raises(CharacteriseError, match="does not take D in the settled run"):
+        characterise.settled(setup_job())
+
+
+# the plan of the flip-flop's searches
+
+def flip_flop_plan():
+    corner = next(corner for corner in characterise.template.corners() if corner.name == "ss")
+    levels = characterise.read_levels()["cml_dff_1"]
+    return characterise.clocked_jobs(CELL, corner, levels, {"header": "", "netlists": [], "cell": CELL,
+                                                            "vdd": corner.vcc})
+
+
+def test_searches_run_at_most_half_the_transients_of_full_searches():
+    jobs = flip_flop_plan()
+    searches = [job for job in jobs if job["kind"] == "search"]
+    transients = sum(job["steps"] for job in searches) + sum(job["kind"] == "settled" for job in jobs)
+    # a full search ran its two bounds and six halvings
+    assert len(searches) == 40
+    assert transients <= 40 * 8 / 2
+
+
+def test_every_bracket_comes_from_a_search_that_runs_first():
+    jobs = {job["key"]: job for job in flip_flop_plan()}
+    for job in jobs.values():
+        for key, name in job.get("needs", {}).values():
+            assert key in jobs and name in ("delay_ps", "value_ps")
+        if job["kind"] == "search" and "centre_ps" not in job["needs"]:
+            assert job["steps"] == characterise.ROOT_STEPS and job["bit"] == 1
+    bit_zero = [job for job in jobs.values() if job["kind"] == "search" and job["bit"] == 0]
+    assert all(job["steps"] == characterise.BIT_STEPS for job in bit_zero)
+    assert all(jobs[job["needs"]["centre_ps"][0]]["bit"] == 1 for job in bit_zero)
+
+
+@pytest.mark.parametrize("constraint, point, expected", [
+    ("setup", (1, 0), None), ("setup", (1, 2), None), ("setup", (0, 2), ("setup", 1, (1, 2))),
+    ("hold", (1, 1), None), ("hold", (2, 0), ("hold", 1, (1, 1))), ("high", (1, 1), None)])
+def test_neighbours_of_bit_one(constraint, point, expected):
+    found = characterise.neighbour(constraint, 1, point)
+    assert (found and found[0]) == expected
+
+
+# the jobs' order, on stand-in jobs that finish in the reverse of the order they start
+
+def stand_in_job(job):
+    time.sleep(job.get("delay", 0.0))
+    return {"key": job["key"], "value": job.get("value", 0) + 10 * job.get("first", 0) + 100 * job.get("second", 0)}
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_needed_results_reach_the_jobs_that_need_them(monkeypatch, tmp_path, workers):
+    monkeypatch.setattr(characterise, "run_job", stand_in_job)
+    jobs = [{"key": "slow", "value": 1, "delay": 0.3}, {"key": "fast", "value": 2},
+            {"key": "both", "needs": {"first": ("slow", "value"), "second": ("fast", "value")}, "rank": 0}]
+    results = characterise.run_all(jobs, tmp_path, workers)
+    assert results["both"]["value"] == 1 * 10 + 2 * 100
+
+
+@pytest.mark.parametrize("jobs, says", [
+    ([{"key": "one", "needs": {"first": ("none", "value")}}], "needs none, which no job gives"),
+    ([{"key": "one"}, {"key": "one"}], "two jobs have the same key")])
+def test_unplannable_jobs_fail(monkeypatch, tmp_path, jobs, says):
+    monkeypatch.setattr(characterise, "run_job", stand_in_job)
+    with pytest.raises(CharacteriseError, match=says):
+        characterise.run_all(jobs, tmp_path, 2)
+
+
+def failing_job(job):
+    raise CharacteriseError(f"{job['key']} failed")
+
+
+def test_failing_job_stops_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "run_job", failing_job)
+    with pytest.raises(CharacteriseError, match="one failed"):
+        characterise.run_all([{"key": "one"}], tmp_path, 1)
 
 
 # tables
@@ -423,3 +531,33 @@ def test_toggle_search_without_netlists_fails(tmp_path, capsys):
 def test_latch_estimate_without_model_files_fails(tmp_path, capsys):
     assert time_constant.main(["--latch", "--simulated-ps", "15", "--models", str(tmp_path)]) == 1
     assert "time_constant:" in capsys.readouterr().err
+
+
+# the deck's header and step windows
+
+def test_header_leaves_out_the_cmos_models_only_without_cmos(tmp_path):
+    corner = tt()
+    hbt_only = tmp_path / "hbt.spice"
+    hbt_only.write_text(".subckt cell a b\nXq_diode a a b b npn13g2 nx=1\n.ends cell\n")
+    with_mos = tmp_path / "mos.spice"
+    with_mos.write_text(".subckt cell a b\nXm1 a a b b sg13_lv_nmos w=1u l=0.13u\n.ends cell\n")
+    assert not characterise.uses_cmos([hbt_only])
+    assert characterise.uses_cmos([hbt_only, with_mos])
+    assert "cornerMOSlv.lib" in characterise.deck_header(corner)
+    header = characterise.deck_header(corner, cmos=False)
+    assert "cornerMOS" not in header and "cornerDIO" not in header and "cornerHBT.lib hbt_typ" in header
+
+
+def test_fine_windows_put_a_corner_every_fine_step():
+    line = characterise.fine_steps([(100.0, 102.0), (200.0, 201.0)])
+    times = [float(time) for time in re.findall(r"([0-9.]+)p", line)]
+    assert times == [100.0, 100.5, 101.0, 101.5, 102.0, 200.0, 200.5, 201.0]
+    with pytest.raises(CharacteriseError, match="starts before the last one ends"):
+        characterise.fine_steps([(100.0, 150.0), (120.0, 200.0)])
+
+
+def test_only_an_arc_leaves_its_quiet_time_to_error_control():
+    arc = characterise.clocked_sequence("arc", 1, 0.0, 10.0, 13.3)
+    assert arc["fine"][-1] == (arc["start"] - characterise.FINE_BEFORE_PS, arc["stop"])
+    assert arc["fine"][0][0] < characterise.CLOCK_LOW_PS < arc["fine"][0][1]
+    assert characterise.clocked_sequence("setup", 1, 15.0, 10.0, 13.3)["fine"] is None

@@ -16,10 +16,10 @@ module cml_dff_1 (D, D_N, CK, CK_N, Q, Q_N, VB, VCC, VEE);
 
   specify
     (posedge CK => (Q +: D)) = (15.47, 16.48);
-    (posedge CK => (Q_N -: D)) = (15.69, 16.52);
-    $setuphold(posedge CK, posedge D, 16.41, -4.38);
-    $setuphold(posedge CK, negedge D, 15.94, -4.38);
+    (posedge CK => (Q_N -: D)) = (15.70, 16.53);
+    $setuphold(posedge CK, posedge D, 19.22, -4.38);
+    $setuphold(posedge CK, negedge D, 18.75, -4.38);
     $width(posedge CK, 16.25);
-    $width(negedge CK, 19.90);
+    $width(negedge CK, 19.17);
   endspecify
 endmodule
