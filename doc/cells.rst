@@ -203,7 +203,7 @@ The clock pairs of the bench are schematic devices without wiring of their own, 
      - 0.635 to 0.638
      - tail_current, within 15 % of 0.7 mA
 
-Over the sweep the sources reach 1.462 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 338.3 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 13.0 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
+Over the sweep the sources reach 1.462 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 338.5 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 13.0 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
 
 The falling edge's figure barely follows the load (9.16 % into one pair and 9.30 % into four at tt), so most of it is not the follower's own ringing. In a study deck like the bench, kept outside the repository and run at tt on the extracted cells of the first draft of cml_ef_1, the driving cml_buf_1's output dips 10.9 % of its swing below its low level on the falling edge, and the follower passes 8.8 % on. The rising edge shows the follower's ringing alone, which grows from 0.02 % into one clock pair to 4.5 % into four.
 
@@ -263,7 +263,7 @@ While a latch holds, its data pair carries no current, and a D edge couples thro
 
 The devices stand in four columns per latch at a pitch of 6.24 µm (13 Metal2 tracks), so that every column's centre lies on a Metal2 track, as in cml_bias: the data pair and the hold pair on the upper tier, the clock pair and the tail under the data pair on the lower tier, and the two degeneration segments side by side under the hold pair, 0.42 µm apart for the SalBlock rule. The buffer's 7.16 µm r_tail would reach the upper tier, so the latch folds it in two segments joined at their upper heads. The loads stand on the resistor tier over the data pair, and the capacitors on Metal5 and TopMetal1 over the loads and the hold pair. The slave repeats the master 27.36 µm to the right, and the cell is 54.72 µm wide (114 sites). Every collector, emitter and resistor head that carries the tail current has a 1.0 µm Metal2 trunk over it with four Via1 cuts, and the trunks join on 0.8 µm Metal3 tracks with four Via2 cuts, so no thin Metal1 carries it sideways (case 4.1 of the design review). The 3 µm heads of the loads and of r_tail_2 keep the buffer's 1.0 µm trunks, with the same open point as cml_buf_1 there. The master's outputs reach the slave's data pair on two Metal3 tracks above the slave's own. The layout passes the kit's DRC deck, abutment with every earlier cell in every flip, LVS, the LEF and original checks of ``signoff run signoff/cml.toml``.
 
-The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells. The swing bench loads D into Q with one rising clock edge and reads Q and Q_N at the end of a 300 ps transient, once with D high and once with D low. The headroom bench drives D from a cml_buf_1 every 165 ps, and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, so that over the run the D edges fall at every phase of the clock in 5 ps steps, and Q drives a cml_buf_1.
+The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells. The swing bench reads Q and Q_N at DC with CK high, once with D high and once with D low, at the end of a DC sweep of CK from low to high that keeps the state that D set in the master. The headroom bench drives D from a cml_buf_1 every 165 ps, and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and Q drives a cml_buf_1. It reads 12 of the 20 phases of D's edges against the clock on a 5 ps grid (DR-37 of the design review).
 
 .. list-table::
    :header-rows: 1
@@ -273,16 +273,16 @@ The figures come from ``signoff run signoff/cml.toml`` at this state, on the ext
      - In 30 mismatch samples
      - Limit
    * - Swing of Q and Q_N
-     - 373.0 mV to 388.5 mV
-     - 369.3 mV to 398.3 mV
+     - 372.0 mV to 386.2 mV
+     - 368.0 mV to 396.0 mV
      - ≤ 420 mV
    * - Swing over 6kT/q + 6·Io·Rex
-     - 58.1 mV at least (ss)
-     - 47.2 mV at least (ss, sample 12)
+     - 55.8 mV at least (ss)
+     - 44.9 mV at least (ss, sample 12)
      - ≥ 0 mV
    * - Swing difference, Q against Q_N
-     - 0.02 mV at most
-     - 3.1 mV at most
+     - 0.004 mV at most
+     - 3.0 mV at most
      - ≤ 10 mV
    * - Tail current of each latch
      - 0.636 mA to 0.702 mA
@@ -297,7 +297,7 @@ The figures come from ``signoff run signoff/cml.toml`` at this state, on the ext
      -
      - ≤ 420 mV, missed
    * - Forward Vbc of the master's hold pair
-     - 398.3 mV (ss, 125 °C, 3.465 V)
+     - 398.4 mV (ss, 125 °C, 3.465 V)
      -
      - ≤ 420 mV
    * - Forward Vbc of the slave's data and hold pairs
@@ -305,7 +305,7 @@ The figures come from ``signoff run signoff/cml.toml`` at this state, on the ext
      -
      - ≤ 420 mV
    * - Forward Vbc of the tails
-     - 225.4 mV (ss, −40 °C, 3.135 V)
+     - 225.5 mV (ss, −40 °C, 3.135 V)
      -
      - ≤ 420 mV
 
@@ -351,7 +351,7 @@ The termination ends a 100 Ω differential line: r_p from P and r_n from N to th
 
 The halves are short and wide so that their heads are a small share of their value, and P and N carry 4 mA, the current of a 400 mV differential amplitude, on 4 µm trunks with 20 Via1 cuts. With both halves in parallel, 25 Ω at tt and 27.3 Ω when hot at ss (half of each half's figure below), the capacitor's reactance must stay under about 22 Ω at 10 GHz for the 35 Ω row, which needs 0.72 pF. The kit's wcs capacitor is 10 % larger and its bcs capacitor, which the demonstrator's ff corner uses, 10 % smaller, so 1.2 pF leaves room for that corner and for the plates' wiring. The capacitor lies over both resistors on Metal5 and TopMetal1, its Metal5 plate on VEE through eight Metal2-to-Metal5 stacks from the VEE rail, and CT reaches its TopMetal1 plate through a Metal3 track and a stack beside it. The cell is 45.12 µm wide (94 sites). It has no VB port, so it draws no VB rail, and a row that holds it puts it at the row's end, where the line arrives.
 
-The termination bench (``benches/cml_term.sp``) drives one copy with 100 mV across P and N at DC, CT left to itself, and a second with P and N tied to one AC source against VEE. ``tests/test_ef_term_benches.py`` compares its schematic readings at tt with sheet resistance times squares plus heads (50.00 Ω a side from the kit's rsh_rppd, weff and rzspec) and with |R/2 + 55 mΩ + 1/(jωC)| = 28.33 Ω at 10 GHz from the kit's cap_carea and perimeter term. The copy without c_tap reads 100 Ω at DC and more than 1 kΩ at 10 GHz.
+The termination bench (``benches/cml_term.sp``) drives one copy with 100 mV across P and N at DC, CT left to itself, and a second with P and N tied to one AC source against VEE. ``tests/test_ef_term_benches.py`` compares its schematic readings at tt with sheet resistance times squares plus heads (50.00 Ω a side from the kit's rsh_rppd, weff and rzspec) and with \|R/2 + 55 mΩ + 1/(jωC)\| = 28.33 Ω at 10 GHz from the kit's cap_carea and perimeter term. The copy without c_tap reads 100 Ω at DC and more than 1 kΩ at 10 GHz.
 
 The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cell.
 
@@ -432,7 +432,7 @@ q_amp pulls on the gate node, which r_pullup lifts from VCC, and the gate drives
 
 The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The upper tier's Nx = 4 emitters leave few columns free for Metal2, so n1_1 and n1_2 cross the upper tier (at q_delta_1's base column and beside q_core_2) to tracks above it, n1_3 uses the track between the tiers, and n1_4 runs on a track under the lower tier, clear of the VEE rail band. The bias strap is a Via2 on r_pulldown's VB trunk. The cell is 85.44 µm wide (178 sites), because of the parallel reference devices.
 
-The bias benches load VB with 32 cml_buf_1, the most that one bias cell feeds, as separate instances. An ``m=31`` on one instance would multiply only its resistors, because the kit's npn13G2 subcircuit fixes m=1 on its transistor. The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 3.135 V and 3.465 V (the load step also at 25 °C and 3.30 V).
+The bias benches load VB with 32 x1 tails, the most that one bias cell feeds: one measured cml_buf_1 and 31 load tails. The loads' inputs are static, so all that cml_bias sees of each is the same base current and the same VB capacitance. The benches therefore place one extracted load buffer and copy its VB current 30 more times with a current-controlled source (``fload``, or ``ftail`` in the loop bench), which is exact for identical buffers. On one core a run of the step bench at tt and 25 °C took about 50 s with 31 instances and about 10 s with the copy. An ``m=31`` on one instance would not do, because it would multiply only the buffer's resistors: the kit's npn13G2 subcircuit fixes m=1 on its transistor. In a mismatch sample the copies repeat one buffer's draw, which matters only to the load step, and no row samples it. ``tests/test_bias_load.py`` runs the four benches again at tt with 31 instances, as a second simulation, and compares VB with every tail on the rail, the load step, the phase margin with 2 pF, both start-up times and the supply-step figure. They agree to every printed digit, against bounds of 10 µV, 1 %, 0.05°, 0.02 %, 0.1 % and 0.05 %. With the copy's gain at 0, one load tail in place of 31, every figure moves past its bound (by 0.11 mV, 97 %, 0.45°, 0.08 %, 0.48 % and 0.41 %), and the test fails on each. The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 3.135 V and 3.465 V (the load step also at 25 °C and 3.30 V).
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +470,7 @@ The bias benches load VB with 32 cml_buf_1, the most that one bias cell feeds, a
      - 1.95 %
      - 2.39 %
 
-The last row is our own, in ``signoff/cml.toml``, and holds the plan's mismatch budget. The loop bench (``benches/cml_bias_loop.py``) finds the follower in the extracted netlist by its connections, breaks the loop at its emitter and measures the loop gain by Middlebrook's double injection, with 32 x1 tails on VB. The crossover lies between 186 MHz and 259 MHz with 2 pF on VB. As a second method, ``benches/cml_bias_loop.py --step`` steps 15 µA into VB and converts the overshoot into a margin with the second-order relations. On the run folders of the eight points, schematic and extracted, the overshoot stays below 0.1 %, which says only that the margin is 74° or more, in line with the AC figures. On the two-pole loop of the bench's tests the two methods give 45.06° and 45.02°.
+The last row is our own, in ``signoff/cml.toml``, and holds the plan's mismatch budget. The loop bench (``benches/cml_bias_loop.py``) finds the follower in the extracted netlist by its connections, breaks the loop at its emitter and measures the loop gain by Middlebrook's double injection, with 32 x1 tails on VB as in the other bias benches. The crossover lies between 186 MHz and 259 MHz with 2 pF on VB. As a second method, ``benches/cml_bias_loop.py --step`` steps 15 µA into VB and converts the overshoot into a margin with the second-order relations. On the run folders of the eight points, schematic and extracted, the overshoot stays below 0.1 %, which says only that the margin is 74° or more, in line with the AC figures. On the two-pole loop of the bench's tests the two methods give 45.06° and 45.02°.
 
 VB is 1.307 V at tt, 25 °C and 3.30 V, the drop across r_sense (``reference_mv``) is 484 mV, and the cell draws 2.11 mA from VCC. The bias bench also prints the tail current and the swing Io·RL of one cml_buf_1 (``tail_ma`` and ``swing_mv``). At that point they are 0.699 mA and 378.8 mV. At ss the tail current is about 8 % lower (0.641 mA at 125 °C and 3.135 V), because the bias holds Io·RL and the loads are 9 % higher there, and the swing is 384.8 mV. The step deviation is largest when cold, about twice the 3.0 V figure, and the step deck at tt and −40 °C gives 9.84 mV with this cell's extraction and 9.85 mV with the earlier cell's, so it comes from the wider supply range and not from the split core. The cell draws about 0.3 mA more than at 3.0 V, because r_pullup's current follows VCC. A narrower r_pullup that kept the 3.0 V current raised the Io·RL sigma at ss to 2.62 % (``signoff sim signoff/cml.toml bias --samples 30 --corner ss``, with the core still one node), so we kept it. The locked tail_current and swing rows judge every cell through the swing bench (see Electrical benches).
 
@@ -533,10 +533,10 @@ Five more benches hold the electrical standard of every gate and the two analog 
      - What it does
      - Figures and rows
    * - swing (``benches/cml_swing.sp``)
-     - cml_buf_1 at DC with A high and then A low, and a cml_ef_1 on its outputs; then cml_dff_1 at the end of a 300 ps transient whose one rising clock edge loads D, with D high and then D low. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current: the buffer's own pair for its outputs, an x1 clock pair at the follower's larger source current for the follower's, and the slave's data pair at the larger of the flip-flop's tails for its Q and Q_N.
+     - cml_buf_1 with A high and then A low, a cml_ef_1 on its outputs, and cml_dff_1 with D high and then D low, all read at DC at the last point of a DC sweep that raises CK from its low level to its high level. The master follows D while CK is low and holds it once CK has crossed, and the slave passes it to Q. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current: the buffer's own pair for its outputs, an x1 clock pair at the follower's larger source current for the follower's, and the slave's data pair at the larger of the flip-flop's tails for its Q and Q_N.
      - swing_mv of each output, balance_mv of each cell, tail_error_pct of every tail and source against 0.7 mA, rule_mv and margin_mv of each cell, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows; the same figures under the names swing_y_mv, buf_balance_mv, ef_swing_y_mv, ef_margin_y_mv, dff_swing_q_mv, dff_margin_y_mv and so on for each cell alone
    * - headroom (``benches/headroom.py``)
-     - finds every npn13G2 of cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and over a 5 GHz transient with real CML edges. The follower takes the measured buffer's outputs and drives four clock pairs. The flip-flop takes D from a cml_buf_1 every 165 ps and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and drives a cml_buf_1
+     - finds every npn13G2 of cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and from 1 ns to 3 ns of a 5 GHz transient with real CML edges. The follower takes the measured buffer's outputs and drives four clock pairs. The flip-flop takes D from a cml_buf_1 every 165 ps and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and drives a cml_buf_1. In the window D's edges fall at 12 of the 20 clock phases of a 5 ps grid (the deck lists them). In a 7.6 ns run of the deck at ss, 125 °C and 3.465 V, every device's largest figures from 1 ns to 3 ns lay within 0.7 mV of those 3.3 ns later, at the same phases, and within 0.3 mV of those that the deck gave when it read them from 2 ns to 4 ns at the same phases
      - vce_max_v and vbc_max_mv of every device, for hbt_vce, hbt_vce_stretch and forward_vbc, with a table per run in ``headroom.csv``
    * - delay (``benches/cml_buf_delay.sp``)
      - three cml_buf_1 shape the edge into the measured buffer, which drives one like load. Its post script prints the time-constant estimate of ``edrix/time_constant.py`` beside the simulated delay, and no row reads it.
@@ -553,7 +553,7 @@ Behind only two shaping buffers the rising and falling delays at ss still swap f
 Timing views
 ------------
 
-``make lib`` characterises every cell on the netlists that ``signoff extract`` writes, at each corner of the specification, with one cml_bias on VB as in the sign-off fixture. ``python -m edrix.characterise`` runs one ngspice job per table point in a pool of workers (one per core by default), each worker in its own folder under ``build/characterise/`` and each ngspice run on one thread. It writes ``build/lib/edrix_cml_tt.lib`` and ``build/lib/edrix_cml_ss.lib``, and ``make update`` copies them to ``lib/``. ``python -m edrix.verilog`` then writes ``verilog/CELL.v`` from the committed typical Liberty, so the Verilog delays are always those of the committed tables.
+``make lib`` characterises every cell on the netlists that ``signoff extract`` writes, at each corner of the specification, with one cml_bias on VB as in the sign-off fixture. ``python -m edrix.characterise`` runs one ngspice job per table point in a pool of workers (by default one for each core that the process may use), each worker in its own folder under ``build/characterise/`` and each ngspice run on one thread. It writes ``build/lib/edrix_cml_tt.lib`` and ``build/lib/edrix_cml_ss.lib``, and ``make update`` copies them to ``lib/``. ``python -m edrix.verilog`` then writes ``verilog/CELL.v`` from the committed typical Liberty, so the Verilog delays are always those of the committed tables.
 
 The input is a straight ramp between the pin's two levels of ``signoff/cml.toml`` (VCC and VCC − 380 mV for an A-level pin), with its complement ramping the other way. Delays run from 50 % of the input's swing to 50 % of the output's own swing, and transitions from 20 % to 80 % of the output's swing. Both outputs of a pair carry the same load.
 
@@ -575,7 +575,11 @@ The input is a straight ramp between the pin's two levels of ``signoff/cml.toml`
 
 The Verilog delays are the typical tables at the middle transition (8 ps) and a like load: one A input for cml_buf_1, one clock pair for cml_ef_1 and one D input for cml_dff_1. signoff's arcs check simulates the tables again and agrees within its 5 % or 2 ps. Its charge-over-swing figure for A is 4 % (tt) to 10 % (ss) below ours (7.82 fF against 7.47 fF to 7.51 fF at tt, 9.13 fF against 8.23 fF at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state), within the check's factor of 1.35. We integrate for 300 ps after the edge, so that the charge includes the base current's slow settling. For cml_ef_1 the same check reads 2.35 fF for A at tt against our 2.38 fF, and 2.64 fF at ss against 2.74 fF, and its leakage items agree within 0.4 % (4.590 mW against 4.597 mW at tt).
 
-cml_dff_1 has an ff group clocked on CK, clock-to-Q arcs from CK to Q and Q_N, setup and hold tables on D, and CK's least high and low pulse. Every run first stores the opposite of the bit under test at a clock edge, opens the master and moves D to the bit. Clock-to-Q is measured at the 3 by 3 grid of CK transitions and loads, from 50 % of CK's swing to 50 % of Q's, with D settled for 2 ns before the edge, because Q is later the longer the switched-off pairs have floated (case 5.2 of the design review). Setup and hold are searched at the 3 by 3 grid of D and CK transitions, rising and falling D, and the pulse widths at the middle clock transition, each by six halvings between an offset that passes and one that fails, both checked first. A run passes when Q takes the bit no more than 10 % later than with D long settled and holds it to the end of the run. The table takes the least passing offset, within 0.47 ps for setup, 0.63 ps for hold and 0.73 ps for the pulses. signoff's arcs check simulates the delay, transition and constraint tables again. It works the cell 2 ps past a setup and a hold of the tables and disturbs it short of them (for D rising at tt, a setup of 14.53 ps works at 16.53 ps and is disturbed at 10.17 ps), and every such item passes, as do the capacitance items (D 9.77 fF in our Liberty against 9.31 fF to 9.50 fF of charge over swing in signoff's ngspice at tt), in the arcs check of ``signoff run signoff/cml.toml`` at this state. It does not simulate min_pulse_width, so ``tests/test_flip_flop.py`` runs the extracted cell at tt with a CK high pulse of the Liberty's width, where Q takes D, and of half of it, where it does not. The Verilog model holds the setup and hold of the middle transitions in ``$setuphold``, and both widths in ``$width``.
+cml_dff_1 has an ff group clocked on CK, clock-to-Q arcs from CK to Q and Q_N, setup and hold tables on D, and CK's least high and low pulse. Every run first stores the opposite of the bit under test at a clock edge, opens the master and moves D to the bit. Clock-to-Q is measured at the 3 by 3 grid of CK transitions and loads, from 50 % of CK's swing to 50 % of Q's, with D settled for 2 ns before the edge, because Q is later the longer the switched-off pairs have floated (case 5.2 of the design review). These runs step by at most 0.5 ps around their input edges and from 70 ps before the measured edge, and leave the 2 ns between to ngspice's own error control. On one arc at tt this gave 15.317 ps of clock-to-Q, against 15.320 ps with 0.25 ps steps throughout and 15.314 ps with 0.5 ps steps throughout (hand runs of the characteriser's deck, kept outside the repository).
+
+Setup and hold are searched at the 3 by 3 grid of D and CK transitions, rising and falling D, and the pulse widths at the middle clock transition. A run passes when Q takes the bit no more than 10 % later than in the settled run, and holds it to the end of the run. The settled run is the same sequence with D at its new level 75 ps before the measured clock edge and nothing else moving near it, one for each CK transition and bit. Each search halves a bracket a fixed number of times and never runs its ends. The roots, bit 1's setup in the middle row of its table, bit 1's hold in the middle of its table and bit 1's two pulse widths, halve their whole range six times (setup from 30 ps to 0 ps, hold from 20 ps to −20 ps, a pulse from 60 ps down to the clock's ramp). Every other search halves a bracket centred on a fixed neighbour's result: the other points of bit 1's tables four times around the middle row's point of their column (setup) or the middle point (hold), and every search of bit 0 three times around bit 1's result at the same point. Each bracket is as wide as gives the roots' resolution, 0.47 ps for setup, 0.63 ps for hold and 0.73 ps for the pulses, and a search that never sees one run pass and one fail stops the characterisation with an error. A search starts only when its neighbour has finished, so the tables do not depend on the number of workers or on which finished first. A corner takes 158 transients for the 40 searches, 6 of them settled runs, where searches that checked both ends of the whole range and halved it six times took 320. signoff's arcs check simulates the delay, transition and constraint tables again. It works the cell 2 ps past a setup and a hold of the tables and disturbs it short of them (for D rising at tt, a setup of 16.41 ps works at 18.41 ps and is disturbed at 11.48 ps), and every such item passes, as do the capacitance items (D 9.77 fF in our Liberty against 9.33 fF to 9.54 fF of charge over swing in signoff's ngspice at tt), in the arcs check of ``signoff run signoff/cml.toml`` at this state. It does not simulate min_pulse_width, so ``tests/test_flip_flop.py`` runs the extracted cell at tt with a CK high pulse of the Liberty's width, where Q takes D, and of half of it, where it does not. The Verilog model holds the setup and hold of the middle transitions in ``$setuphold``, and both widths in ``$width``.
+
+The characteriser's decks load the kit's MOS and diode models only when a netlist holds such a device. Left out, they took the start-up of a flip-flop run from 0.35 s to 0.05 s, and the run wrote the same waveform to the last digit (hand runs of one search deck, kept outside the repository).
 
 The cell's static power is its own VCC current, about the tail current, times VCC. signoff's arcs check counts the sources on the cell's own ports, so the fixture in ``signoff/cml.toml`` feeds cml_bias from a voltage-controlled copy of VCC (``ebias``), and the cell's VCC source carries only the cell's current. The leakage items then agree within 0.4 % (2.299 mW in our Liberty against 2.302 mW in signoff's ngspice at tt, 1.993 mW against 2.001 mW at ss, in the arcs check of ``signoff run signoff/cml.toml`` at this state). ``tests/test_characterise.py`` also holds our figure to VCC times the tail current of the bias bench.
 

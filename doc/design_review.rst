@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, again after cml_buf_1 and cml_bias landed, and a third time when the supply moved to 3.3 V. Further cases came from a reading of the plan and the specification and from our own benches. These tables keep each finding with its fix and with the test or run that covers it. A finding stays open until that test or run exists in CI and passes.
+The plan was reviewed before any design work, again after cml_buf_1 and cml_bias landed, a third time when the supply moved to 3.3 V, and a fourth time after cml_dff_1 landed. The last section gives the time of a CI run on two cores and its projection for the complete set. Further cases came from a reading of the plan and the specification and from our own benches. These tables keep each finding with its fix and with the test or run that covers it. A finding stays open until that test or run exists in CI and passes.
 
 The limits that the fixes rely on are rows of the locked specification, ``signoff/cml.limits.toml`` for the library and ``signoff/demo.limits.toml`` for the demonstrator. A row named below is a row of one of those files.
 
@@ -53,7 +53,7 @@ Before design
      - serious
      - 45 minutes of wall time with two cores, measured at each review, with three by three grids.
      - a timed two-core run at each review
-     - met at this state: 2367 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of 88d7951 beside the shared folder with an empty HOME, venv install and characterisation included, with cml_dff_1 in the library (an earlier clone, of 7f0c376, took 2555 s). Characterisation takes 842 s, most of it the flip-flop's 36 setup and hold searches and 4 pulse-width searches at each corner. The test step takes 1441 s, of which signoff's spec check takes 1263 s and its logic check 469 s alongside. The slowest single runs are the step bench at tt, 125 °C (about 158 s) and at ss, 125 °C (about 72 s). That leaves about 5.5 minutes of the budget for the cells still to come
+     - met at this state: 843 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of 7b530e1 beside the shared folder with an empty HOME and CI=true, venv install and characterisation included. The section CI time below gives each step and check, and the projection for the complete set
    * - DR-7
      - Shared rails carry twice the current that was counted, at a hotter corner than the specification's limits assume.
      - moderate
@@ -65,7 +65,7 @@ Before design
      - moderate
      - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool recomputes it for every run from the run's own HBT model section and temperature and the measured tail current (273.9 mV at tt, 329.1 mV at ss, where the tail is 9 % low, in ``signoff run signoff/cml.toml`` at this state).
      - the swing, swing_mismatch and forward_vbc rows
-     - met for every cell but cml_dff_1's master data pair (case 5.1). The swing is 388.5 mV at most over the sweep (cml_dff_1's Q at ss, 125 °C, 3.30 V) and 404.1 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any other HBT is 411.8 mV, on cml_dff_1's slave hold pair at ss, 125 °C and 3.465 V, and 398.8 mV on cml_buf_1's switching pair at the same point, where the measured buffer drives a cml_ef_1 as well as a buffer. Figures from ``signoff run signoff/cml.toml`` at this state
+     - met for every cell but cml_dff_1's master data pair (case 5.1). The swing is 386.2 mV at most over the sweep (cml_dff_1's Q at ss, 125 °C, 3.30 V) and 404.1 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any other HBT is 411.8 mV, on cml_dff_1's slave hold pair at ss, 125 °C and 3.465 V, and 398.9 mV on cml_buf_1's switching pair at the same point, where the measured buffer drives a cml_ef_1 as well as a buffer. Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-9
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
@@ -141,7 +141,7 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - moderate
      - One bias cell feeds at most 32 x1 tails (16 x2) and at most 300 µm of row.
      - the vb_load_step and bias_phase_margin rows
-     - met, −0.12 % at worst and 83.8° at least with 32 tails of the 0.7 mA buffer in ``signoff run signoff/cml.toml`` at this state. The earlier load-step figure came from a bench whose ``m=31`` multiplied only the load buffers' resistors, and the bench now has 31 separate instances
+     - met, −0.12 % at worst and 83.8° at least with 32 tails of the 0.7 mA buffer in ``signoff run signoff/cml.toml`` at this state. An earlier load-step figure came from a bench whose ``m=31`` multiplied only the load buffers' resistors. The benches now place one load buffer and copy its VB current 30 more times, and ``tests/test_bias_load.py`` checks that against 31 instances
 
 Third round, the supply
 -----------------------
@@ -163,13 +163,13 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - serious
      - VCC 3.3 V ±5 %, with the corners tt 3.30 V and ss 3.135 V and sweeps over 3.135 V, 3.30 V and 3.465 V. cml_buf_1 keeps its level diode and its 450 mV degeneration.
      - the forward_vbc and hbt_vce rows on every cell
-     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 257.6 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.4815 V (cml_dff_1's master_q_tail at tt, 125 °C, 3.465 V; cml_buf_1's q_tail 1.478 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.462 V) and on cml_bias's q_follower (1.453 V). The tails of cml_dff_1 reach 225.4 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.4815 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
+     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 257.7 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.4815 V (cml_dff_1's master_q_tail at tt, 125 °C, 3.465 V; cml_buf_1's q_tail 1.478 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.462 V) and on cml_bias's q_follower (1.453 V). The tails of cml_dff_1 reach 225.5 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.4815 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
    * - DR-20
      - A D edge while the latch holds lifts Q above VCC through the off data transistor's Cbc, so the hold pair reaches 425 mV to 442 mV of forward Vbc.
      - serious
      - The latch cuts the feedthrough without giving up the swing rule's margin, for example with neutralising capacitance equal to the data pair's Cbc.
      - the forward_vbc row on cml_dff_1 and every two-level cell
-     - met for the hold pairs of cml_dff_1, which have cap_cmim of about the data pair's Cbc from each data input to the opposite data collector: 398.3 mV in the master and 411.8 mV in the slave at most (ss, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. Open for its master's data pair (case 5.1) and for the two-level gates, which are not built
+     - met for the hold pairs of cml_dff_1, which have cap_cmim of about the data pair's Cbc from each data input to the opposite data collector: 398.4 mV in the master and 411.8 mV in the slave at most (ss, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. Open for its master's data pair (case 5.1) and for the two-level gates, which are not built
    * - DR-21
      - The AND's lower-tier transistor whose collector goes straight to an output sees 1.82 V to 2.02 V.
      - serious
@@ -199,7 +199,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - moderate
      - 450 mV everywhere, and cml_ef_1 pulls down with a resistor or a level resistor of 0.72 V to 0.88 V.
      - the headroom rows on cml_ef_1
-     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.462 V of Vce (tt, 125 °C, 3.465 V) and 338.3 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
+     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.462 V of Vce (tt, 125 °C, 3.465 V) and 338.5 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
    * - DR-26
      - The arcs check counts the sources on the cell's own ports, and our fixture hung cml_bias on the cell's VCC, so VCC carried 7.505 mW at tt against the cell's 2.097 mW.
      - moderate
@@ -212,6 +212,88 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - ``edrix/kit.py`` points the kit's loader at a temp folder of its own while it imports SG13_dev.
      - ``tests/test_kit.py``, which builds cml_buf_1 in two processes at once and also with every NAME_pre.py name blocked in the shared temp folder
      - met. The blocked case fails without the fix and passes with it
+
+Fourth round, speed, paths and CI time
+--------------------------------------
+
+After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on two cores, a random probe drew 12 points on the extracted cells, OpenSTA with our Liberty was run along paths of our cells against ngspice, and three schematic studies took apart the flip-flop's forward Vbc, the divider's speed and the E²CL latch's stack. A reading of the changed plan and its work items added DR-34 to DR-38.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 25 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - DR-28
+     - No CML latch pair reaches the divider row at ss. Without neutralising capacitors and with its own x1 output buffer it divides up to 37.4 GHz at ss on the schematic, and 31.6 GHz with 10 fF on every node, against 40 GHz after extraction.
+     - serious
+     - The divider drops the neutralising capacitors and buffers its outputs. The cascoded E²CL latch gets a stack study first, and the divider takes it if the study shows 40 GHz at ss. The row is not eased.
+     - the divider_rate row
+     - open, cml_div2_2 is not built
+   * - DR-29
+     - STA with our Liberty is optimistic at the flip-flop. With CK through cml_buf_1 and cml_ef_1, clock-to-Q with Q rising was 17 % slower in ngspice, and the setup for D falling at ss needed 3.2 ps more than the Liberty gave, because the push-out reference was taken with 30 ps of setup, where clock-to-Q is still 3.7 % to 6 % slow.
+     - serious
+     - Our cells' edges as the driver waveform, rise and fall capacitance on every input, the push-out against a settled clock-to-Q, and our own path check.
+     - the path check
+     - open. The push-out is now taken against a settled run (case 5.3), which raised the setup tables by 1.4 ps to 2.8 ps at tt and 3.8 ps to 5.6 ps at ss. The driver waveform, the capacitances and the path check are not done
+   * - DR-30
+     - The master's data pair of cml_dff_1 reaches 438 mV of forward Vbc on the extracted cell (ss, 125 °C, 3.465 V), about 50 mV of it from the hold pair's floating common node.
+     - serious
+     - The master's swing is reduced only as far as the swing rule allows in every mismatch sample, which a row on the master's outputs holds.
+     - the forward_vbc row and a master swing row
+     - open (case 5.1)
+   * - DR-31
+     - CI grows past 60 minutes with the complete set. A clean clone took 2161 s on two cores with five cells, 719 s of it characterisation and 1068 s signoff's spec check, a third of that the four bias benches that solve 32 extracted buffers.
+     - serious
+     - One extracted load buffer with its VB current copied 30 times stands for the 31 identical static tails, checked once against 31 instances. Searches take their bracket from a finished neighbour. Nothing measured is dropped.
+     - a timed two-core run at each review
+     - met at this state: 843 s on two cores, with characterisation at 240 s (section CI time)
+   * - DR-32
+     - cml_bias's follower collector reaches its trunk through 1.9 µm of 0.24 µm Metal1 at 0.94 mA, four times the halved limit, and no check looks inside a cell.
+     - serious
+     - A wiring check on every cell against half the kit's limits.
+     - the wiring check
+     - open (case 4.1)
+   * - DR-33
+     - A slow input edge pushes a buffer's input pair past 420 mV. An ideal A-level source with 20 ps edges at 5 GHz gave 427.3 mV at tt, 55 °C and 3.376 V, and 416.5 mV behind a cml_buf_1.
+     - moderate
+     - The headroom bench adds the slow ideal drive at the sweep's points.
+     - the forward_vbc row on cml_buf_1
+     - open
+   * - DR-34
+     - Characterising with our own edges would fail signoff's arcs check, which replays each arc with both pins of a pair switching together. A clock-to-Q taken with cml_ef_1's late CK_N is 3.3 ps to 4.1 ps longer than the replay.
+     - serious
+     - The tables stay on edges that signoff replays, with our cells' edge shape as the declared driver waveform. The late complement goes into the driving cell's arc where signoff still agrees, and otherwise to the path check.
+     - the arcs check and the path check
+     - open
+   * - DR-35
+     - The master's swing has a window of about 18 mV: at most about 366 mV at ss for forward_vbc, and over the swing rule in its worst mismatch sample.
+     - serious
+     - Loads chosen from both limits, the master's 30 samples run before the layout is redrawn, and the row using the swing-rule tool per sample.
+     - the master swing row and forward_vbc
+     - open
+   * - DR-36
+     - The divider's way to its row rested on the E²CL latch's speed against the neutralised x1 latch (1.65 times), where against the divider's buffered CML pair it is about 1.27 times.
+     - serious
+     - The E²CL study runs the cascoded pair as the divider would use it, with 10 fF on every node, and the divider takes it only if it shows 40 GHz at ss. The divider is its own latch pair.
+     - the E²CL study and the divider_rate row
+     - open
+   * - DR-37
+     - The headroom bench misses clock phases. Its window holds 12 of the 20 data-to-clock phases of a 5 ps grid, 6 of 10 for each direction of D, and the flip-flop's worst instant lies at one phase.
+     - serious
+     - A whole cycle of phases, or a data period that steps each direction by 5 ps within the window, stated in the deck.
+     - the headroom bench
+     - open. The deck now lists the 12 phases that it reads
+   * - DR-38
+     - The CI budget was gated before its costliest parts: a second flip-flop, the divider's search, the routed block and the demonstrator's searches come later.
+     - serious
+     - The CI repair projects the complete set from measured marginal costs, at most 2700 s. Searches take their brackets from fixed neighbours, so the rebuilt Liberty never depends on worker timing.
+     - a timed two-core run at each review
+     - open. The projection in the section CI time reaches about 2750 s; the demonstrator's searches and the routed block are estimates, not runs
 
 Cases from a reading of the plan
 --------------------------------
@@ -261,7 +343,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
      - The plan moved the supply to 3.3 V ±5 % (DR-19), which the two-level cells need too, and cml_buf_1 keeps its level diode and its 450 mV degeneration. Nothing in the cell changed.
      - the forward_vbc row
-     - met. q_tail reaches 257.6 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 398.8 mV, in ``signoff run signoff/cml.toml`` at this state
+     - met. q_tail reaches 257.7 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 398.9 mV, in ``signoff run signoff/cml.toml`` at this state
    * - 3.2
      - At 3.3 V our bias_swing_sigma row missed at ss, 2.53 % against 2.5 %. ``signoff extract`` merged the four parallel q_core and the four parallel q_amp into one Nx = 4 device each, so the extracted netlist drew one mismatch sample where the layout has four, and those two devices led the contributions.
      - Each q_core now has its own r_core and its own node, and drives one q_delta (see the cml_bias description in the cell documentation). The four pairs stay four devices in the extracted netlist, and nothing else in the circuit changed.
@@ -273,6 +355,11 @@ These cases came from the characterisation benches, on the extracted cells.
      - the step and swing benches in every sign-off run
      - met, every bench ran to its end in ``signoff run signoff/cml.toml`` at this state
 
+   * - 3.4
+     - cml_dff_1's swing was read before its levels settled. The swing bench read Q and Q_N at the end of a 300 ps transient after one clock edge. In hand runs of that deck at tt, 25 °C and 3.30 V, kept outside the repository, Q_N was still 0.74 mV from its level at 1 ns and moving by about 0.4 mV per 100 ps as the devices heated, and the swing read 380.09 mV against 378.77 mV at DC.
+     - The bench reads every level at DC, at the last point of a DC sweep that raises CK from low to high, so that the master keeps the state that D gave it and the slave passes it to Q. An operating point with CK high, held in the state by a nodeset, lost it at tt, 125 °C and 3.135 V, where ngspice falls back to gmin stepping, and so did a sweep in one step. Ten steps kept it at every point of the sweep and in every sample at tt and ss. The flip-flop's swing now agrees with cml_buf_1's, whose load and tail are the same (378.77 mV against 378.79 mV at tt, 25 °C and 3.30 V). Its largest swing over the sweep moved from 388.5 mV to 386.2 mV, and a swing run takes about 1.5 s in place of 3.9 s on one core.
+     - the swing, swing_margin and swing_balance rows and their mismatch rows
+     - met, in ``signoff run signoff/cml.toml`` at this state
 
 Cases from reading the layouts
 ------------------------------
@@ -309,7 +396,7 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - Covered by
      - State
    * - 5.1
-     - The master's data pair reaches 437.98 mV of forward Vbc at ss, 125 °C and 3.465 V, and more than 420 mV at every point of the sweep, when a D edge from a cml_buf_1 arrives just after CK rises. When the master's hold pair turns on, its common node, which floated up by about 0.2 V while the pair was off, falls and pulls both outputs 40 mV to 80 mV down through the hold transistors' Cbe. At the same moment the driving buffer lifts D_N 20 mV to 27 mV above VCC as D begins to rise, through its own pair's Cbc. The plan's study gave the data pair 420 mV to 427 mV with D from a buffer (DR-20). The slave's data pair, whose inputs are the master's outputs, reaches 410.9 mV.
+     - The master's data pair reaches 438.0 mV of forward Vbc at ss, 125 °C and 3.465 V, and more than 420 mV at every point of the sweep, when a D edge from a cml_buf_1 arrives just after CK rises. When the master's hold pair turns on, its common node, which floated up by about 0.2 V while the pair was off, falls and pulls both outputs 40 mV to 80 mV down through the hold transistors' Cbe. At the same moment the driving buffer lifts D_N 20 mV to 27 mV above VCC as D begins to rise, through its own pair's Cbc. The plan's study gave the data pair 420 mV to 427 mV with D from a buffer (DR-20). The slave's data pair, whose inputs are the master's outputs, reaches 410.9 mV.
      - Nothing in the cell yet. A schematic study kept outside the repository tried three remedies at ss. A cap_cmim from CK to each of the master's outputs and from CK_N to each of the slave's brought the master's data pair to 424 mV to 435 mV with 2 fF, and to 414 mV to 420 mV with 4 fF, but raised the slave's to 431 mV to 440 mV. A 2 kΩ resistor between each latch's two common nodes, which keeps the off pair from floating, gave 426 mV at tt with D from an ideal source and 441 mV at ss, 125 °C and 3.465 V with D from a buffer. A 20 µA or 40 µA sink on each hold pair's common node raised the swing with the loads unchanged and made it worse. A keep-alive current with loads resized for it, or a smaller swing in the master, whose outputs drive only the slave's data pair, are the next candidates.
      - the forward_vbc row, which stands in ``signoff/pending``
      - open
@@ -318,3 +405,127 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - The characteriser measures clock-to-Q with D settled for 2 ns. In a design clocked at the rates the cell is meant for, its clock-to-Q is shorter than the tables say.
      - the arcs check
      - met, every arcs item of cml_dff_1 passes in ``signoff run signoff/cml.toml`` at this state
+   * - 5.3
+     - The flip-flop's searches took 320 transients at each corner, most of the characterisation's time. Each of the 40 searches ran both ends of its whole range, took its push-out reference at the passing end (30 ps of setup), and halved the range six times.
+     - Every search is now held to a settled run, the same sequence with D at its new level 75 ps before the clock edge, one for each CK transition and bit. The roots halve their whole range six times without running its ends, and every other search halves a bracket around a fixed neighbour's result three or four times, at the same resolution (see the cell documentation, Timing views). A corner takes 158 transients, and a search starts only when its neighbour has finished, so the tables do not depend on the number of workers. Against the settled reference the setup tables rose by 1.4 ps to 2.8 ps at tt and by 3.8 ps to 5.6 ps at ss, as DR-29 found. The hold tables moved by at most one step of the search (0.63 ps). The least high pulse stayed and the least low pulse fell by 0.73 ps at tt and 1.46 ps at ss, because its D edge now comes when the other searches' does, 75 ps before the clock edge. Clock-to-Q, whose runs now leave the 2 ns of settling to ngspice's error control, moved by 0.07 ps at most.
+     - ``tests/test_flip_flop.py`` (a threshold on a tried offset and just past it, brackets from either side, searches that see only passes or only fails, the plan's transient count), and the arcs check
+     - met. Every arcs item of cml_dff_1 passes with the new tables in ``signoff run signoff/cml.toml`` at this state
+
+CI time
+-------
+
+CI runs ``.ci/run`` whole on every landing, and our budget is 45 minutes of wall time on two cores. The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of 7b530e1 beside the shared folder, with an empty HOME and CI=true. signoff runs its checks side by side, so their spans overlap, and a bench's span runs from the start of its first run to the end of its last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Seconds
+   * - venv, the Python packages
+     - 43
+   * - views: netlists, layouts and LEF
+     - 6
+   * - lib: extraction, characterisation at tt and ss, and Verilog
+     - 240
+   * - test: pytest, 538 tests
+     - 125
+   * - test: ``signoff run signoff/cml.toml``
+     - 429
+   * - the whole run
+     - 843
+
+.. list-table::
+   :header-rows: 1
+
+   * - signoff check
+     - Span (s)
+   * - lock, original, lef, rebuilt, liberty
+     - 2 at most
+   * - abutment
+     - 32
+   * - pex and lvs
+     - 33
+   * - drc
+     - 41
+   * - arcs
+     - 86
+   * - logic
+     - 137
+   * - spec
+     - 393
+   * - faults
+     - 29
+
+.. list-table::
+   :header-rows: 1
+
+   * - spec bench
+     - Runs
+     - Span (s)
+   * - swing
+     - 80
+     - 163
+   * - headroom
+     - 8
+     - 108
+   * - bias
+     - 78
+     - 85
+   * - ringing
+     - 2
+     - 40
+   * - startup
+     - 8
+     - 23
+   * - step
+     - 4
+     - 17
+   * - delay
+     - 2
+     - 14
+   * - loop
+     - 8
+     - 9
+   * - termination
+     - 2
+     - 5
+
+The slowest test is the comparison of the bias benches with 31 load instances (64 s on two cores). The slowest single runs are the ringing bench's at tt and ss (40 s and 36 s) and the headroom bench's at ss, 125 °C and 3.135 V (36 s), each sharing the two cores with other runs. Characterised alone on two cores, cml_buf_1 takes 19.5 s and cml_dff_1 187 s.
+
+The complete set adds two gates, a second flip-flop, the divider with its rate search, the input cell, the fillers, the routed block and the demonstrator. We project each from the measured parts above. A figure for a check inside signoff takes the run time of the like cell's runs and scales it by 0.34, the share of run time that fell on the two cores in this run (429 s of signoff for 1260 s of runs side by side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Seconds on two cores
+     - Basis
+   * - this run, five cells
+     - 843
+     - measured
+   * - cml_and2_1 and cml_xor2_1
+     - 200
+     - each: 40 s of characterisation, twice cml_buf_1's for two input pairs; 25 s of arcs, leakage and logic, twice cml_buf_1's share; 25 s more in the swing and headroom benches, whose decks grow by about a fifth; 10 s of drc, lvs, pex and abutment
+   * - cml_e2cl_dff_1
+     - 290
+     - 187 s of characterisation, as cml_dff_1; 35 s of its checks, as cml_dff_1's; 55 s in the swing and headroom benches; 10 s of layout checks
+   * - cml_div2_2 and its rate search
+     - 300
+     - 50 s of characterisation (clock-to-Q only, no constraint search); 90 s of checks and bench growth; 160 s for a search of 8 steps at tt and ss, each a transient of about 20 s on one core, as long as a headroom run
+   * - cml_in_cmos and the cmos_input bench
+     - 100
+     - 20 s of characterisation, 40 s of checks and bench growth, 40 s for 16 short transients (two corners, two temperatures, two VCC, two vdd_core)
+   * - cml_fill_N
+     - 20
+     - layout checks and abutment only
+   * - the routed block
+     - 400
+     - 330 s for OpenROAD-flow-scripts on the platform's gcd design on two cores (Verilog to GDS, a run kept outside the repository), and about 70 s for signoff's DRC and LVS of the block
+   * - the demonstrator
+     - 600
+     - its extraction and layout checks, about 120 s; its divide-by-4 search at tt, ss and ff, 8 steps each of a transient of about 40 s on one core with about a dozen extracted cells, 480 s
+   * - the complete set
+     - about 2750
+     -
+
+The projection passes the 2700 s that the plan allows by about 50 s, and its two largest parts, the routed block and the demonstrator's search, are estimates and not runs. The demonstrator's search at ss and ff can take its bracket from the result at tt, as the flip-flop's bit 0 takes bit 1's, which would save about 160 s, and the divider's search at ss the same way about 50 s. That would bring the complete set to about 2550 s.

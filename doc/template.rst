@@ -108,9 +108,9 @@ The plan's headroom table comes from a schematic study of a series-gated x1 latc
      - cml_dff_1
    * - Latch tail, Vbc at rest and at the crossing
      - 52 mV and 219 mV
-     - 74.8 mV and 225.4 mV
+     - 74.8 mV and 225.5 mV
      - −526 mV
-     - −500.1 mV
+     - −499.7 mV
    * - Latch tail, Vce
      - 0.89 V
      - 0.868 V
@@ -128,9 +128,9 @@ The plan's headroom table comes from a schematic study of a series-gated x1 latc
      - 438.0 mV (master), 410.9 mV (slave)
    * - Latch hold pair, Vbc
      - 429 mV
-     - 395.4 mV (master), 407.1 mV (slave)
+     - 395.5 mV (master), 407.1 mV (slave)
      - 425 mV
-     - 398.3 mV (master), 411.8 mV (slave)
+     - 398.4 mV (master), 411.8 mV (slave)
    * - Clock followers, Vce
      - 1.29 V
      - 1.302 V
