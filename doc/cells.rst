@@ -432,7 +432,7 @@ q_amp pulls on the gate node, which r_pullup lifts from VCC, and the gate drives
 
 The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The upper tier's Nx = 4 emitters leave few columns free for Metal2, so n1_1 and n1_2 cross the upper tier (at q_delta_1's base column and beside q_core_2) to tracks above it, n1_3 uses the track between the tiers, and n1_4 runs on a track under the lower tier, clear of the VEE rail band. The bias strap is a Via2 on r_pulldown's VB trunk. The cell is 85.44 µm wide (178 sites), because of the parallel reference devices.
 
-The bias benches load VB with 32 x1 tails, the most that one bias cell feeds: one measured cml_buf_1 and 31 load tails. The loads' inputs are static, so all that cml_bias sees of each is the same base current and the same VB capacitance. The benches therefore place one extracted load buffer and copy its VB current 30 more times with a current-controlled source (``fload``, or ``ftail`` in the loop bench), which is exact for identical buffers. On one core a run of the step bench at tt and 25 °C took about 50 s with 31 instances and about 10 s with the copy. An ``m=31`` on one instance would not do, because it would multiply only the buffer's resistors: the kit's npn13G2 subcircuit fixes m=1 on its transistor. In a mismatch sample the copies repeat one buffer's draw, which matters only to the load step, and no row samples it. ``tests/test_bias_load.py`` runs the four benches again at tt with 31 instances, as a second simulation, and compares VB with every tail on the rail, the load step, the phase margin with 2 pF, both start-up times and the supply-step figure. They agree to every printed digit, against bounds of 10 µV, 1 %, 0.05°, 0.02 %, 0.1 % and 0.05 %. With the copy's gain at 0, one load tail in place of 31, every figure moves past its bound (by 0.11 mV, 97 %, 0.45°, 0.08 %, 0.48 % and 0.41 %), and the test fails on each. The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 3.135 V and 3.465 V (the load step also at 25 °C and 3.30 V).
+The bias benches load VB with 32 x1 tails, the most that one bias cell feeds: one measured cml_buf_1 and 31 load tails. The loads' inputs are static, so all that cml_bias sees of each is the same base current and the same VB capacitance. The benches therefore place one extracted load buffer and copy its VB current 30 more times with a current-controlled source (``fload``, or ``ftail`` in the loop bench), which is exact for identical buffers. On one core a run of the step bench at tt and 25 °C took about 50 s with 31 instances and about 10 s with the copy (hand runs kept outside the repository). An ``m=31`` on one instance would not do, because it would multiply only the buffer's resistors: the kit's npn13G2 subcircuit fixes m=1 on its transistor. In a mismatch sample the copies repeat one buffer's draw, which matters only to the load step, and no row samples it. ``tests/test_bias_load.py`` runs the four benches again at tt with 31 instances, as a second simulation, and compares VB with every tail on the rail, the load step, the phase margin with 2 pF, both start-up times and the supply-step figure. In the test's run in the CI of this state they agree to every printed digit, against bounds of 10 µV, 1 %, 0.05°, 0.02 %, 0.1 % and 0.05 %. With the copy's gain at 0, one load tail in place of 31, every figure moves past its bound, and the test fails on each (by 0.11 mV, 97 %, 0.45°, 0.08 %, 0.48 % and 0.41 % in hand runs of the same decks at tt, kept outside the repository). The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 3.135 V and 3.465 V (the load step also at 25 °C and 3.30 V).
 
 .. list-table::
    :header-rows: 1

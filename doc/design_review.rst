@@ -239,7 +239,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - Our cells' edges as the driver waveform, rise and fall capacitance on every input, the push-out against a settled clock-to-Q, and our own path check.
      - the path check
-     - open. The push-out is now taken against a settled run (case 5.3), which raised the setup tables by 1.4 ps to 2.8 ps at tt and 3.8 ps to 5.6 ps at ss. The driver waveform, the capacitances and the path check are not done
+     - open. The push-out is now taken against a settled run (case 5.3), which raised the setup tables by 1.4 ps to 2.8 ps at tt and 3.8 ps to 5.6 ps at ss (``make lib`` at 7b530e1 against the Liberty of cbdaeac). The driver waveform, the capacitances and the path check are not done
    * - DR-30
      - The master's data pair of cml_dff_1 reaches 438 mV of forward Vbc on the extracted cell (ss, 125 °C, 3.465 V), about 50 mV of it from the hold pair's floating common node.
      - serious
@@ -407,7 +407,7 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - met, every arcs item of cml_dff_1 passes in ``signoff run signoff/cml.toml`` at this state
    * - 5.3
      - The flip-flop's searches took 320 transients at each corner, most of the characterisation's time. Each of the 40 searches ran both ends of its whole range, took its push-out reference at the passing end (30 ps of setup), and halved the range six times.
-     - Every search is now held to a settled run, the same sequence with D at its new level 75 ps before the clock edge, one for each CK transition and bit. The roots halve their whole range six times without running its ends, and every other search halves a bracket around a fixed neighbour's result three or four times, at the same resolution (see the cell documentation, Timing views). A corner takes 158 transients, and a search starts only when its neighbour has finished, so the tables do not depend on the number of workers. Against the settled reference the setup tables rose by 1.4 ps to 2.8 ps at tt and by 3.8 ps to 5.6 ps at ss, as DR-29 found. The hold tables moved by at most one step of the search (0.63 ps). The least high pulse stayed and the least low pulse fell by 0.73 ps at tt and 1.46 ps at ss, because its D edge now comes when the other searches' does, 75 ps before the clock edge. Clock-to-Q, whose runs now leave the 2 ns of settling to ngspice's error control, moved by 0.07 ps at most.
+     - Every search is now held to a settled run, the same sequence with D at its new level 75 ps before the clock edge, one for each CK transition and bit. The roots halve their whole range six times without running its ends, and every other search halves a bracket around a fixed neighbour's result three or four times, at the same resolution (see the cell documentation, Timing views). A corner takes 158 transients, and a search starts only when its neighbour has finished, so the tables do not depend on the number of workers. Against the settled reference the setup tables rose by 1.4 ps to 2.8 ps at tt and by 3.8 ps to 5.6 ps at ss, as DR-29 found (``make lib`` at 7b530e1 against the Liberty of cbdaeac). The hold tables moved by at most one step of the search (0.63 ps). The least high pulse stayed and the least low pulse fell by 0.73 ps at tt and 1.46 ps at ss, because its D edge now comes when the other searches' does, 75 ps before the clock edge. Clock-to-Q, whose runs now leave the 2 ns of settling to ngspice's error control, moved by 0.07 ps at most.
      - ``tests/test_flip_flop.py`` (a threshold on a tried offset and just past it, brackets from either side, searches that see only passes or only fails, the plan's transient count), and the arcs check
      - met. Every arcs item of cml_dff_1 passes with the new tables in ``signoff run signoff/cml.toml`` at this state
 

@@ -713,18 +713,13 @@ def clocked_jobs(cell: CellModel, corner: template.Corner, levels: dict, base: d
         for data_index, data_slew in enumerate(SLEWS_NS):
             for clock_index, clock_slew in enumerate(SLEWS_NS):
                 for constraint in ("setup", "hold"):
-                    point = (data_index, clock_index)
                     jobs.append(dict(base, kind="search", constraint=constraint, bit=bit, clock_slew=clock_slew,
                                      data_slew=data_slew, load=SEARCH_LOAD_PF, rank=0,
-                                     needs=search_needs(prefix, constraint, bit, point),
-                                     steps=search_steps(constraint, bit, point),
-                                     key=search_key(prefix, constraint, bit, point)))
-        point = (PULSE_SLEW_INDEX, PULSE_SLEW_INDEX)
+                                     **search_plan(prefix, constraint, bit, (data_index, clock_index))))
         for pulse in ("high", "low"):
             jobs.append(dict(base, kind="search", constraint=pulse, bit=bit, clock_slew=SLEWS_NS[PULSE_SLEW_INDEX],
                              data_slew=fixed_slew, load=SEARCH_LOAD_PF, rank=0,
-                             needs=search_needs(prefix, pulse, bit, point), steps=search_steps(pulse, bit, point),
-                             key=search_key(prefix, pulse, bit, point)))
+                             **search_plan(prefix, pulse, bit, (PULSE_SLEW_INDEX, PULSE_SLEW_INDEX))))
     return jobs
 
 
@@ -735,17 +730,14 @@ def search_key(prefix: tuple, constraint: str, bit: int, point: tuple) -> tuple:
     return (*prefix, constraint, direction, *point)
 
 
-def search_needs(prefix: tuple, constraint: str, bit: int, point: tuple) -> dict:
+def search_plan(prefix: tuple, constraint: str, bit: int, point: tuple) -> dict:
+    """A search's key, its number of halvings, and the settled run and neighbour whose results it needs."""
     needs = {"reference_ps": ((*prefix, "settled", "rise" if bit else "fall", point[1]), "delay_ps")}
     found = neighbour(constraint, bit, point)
     if found:
         needs["centre_ps"] = (search_key(prefix, *found[0]), "value_ps")
-    return needs
-
-
-def search_steps(constraint: str, bit: int, point: tuple) -> int:
-    found = neighbour(constraint, bit, point)
-    return found[1] if found else ROOT_STEPS
+    return {"key": search_key(prefix, constraint, bit, point), "needs": needs,
+            "steps": found[1] if found else ROOT_STEPS}
 
 
 def run_all(jobs: list, build: Path, workers: int) -> dict:

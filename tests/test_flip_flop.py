@@ -161,12 +161,13 @@ def test_neighbour_bracket_from_either_side(monkeypatch, side):
     assert max(runs) - min(runs) < SETUP_RESOLUTION * 2 ** characterise.TABLE_STEPS
 
 
-@pytest.mark.parametrize("threshold, says", [(35.0, "misses D at every offset tried between 0 and 30 ps"),
-                                             (-5.0, "takes D at every offset tried between 0 and 30 ps"),
-                                             (26.0, "misses D at every offset tried between 18.125 and 21.875 ps"),
-                                             (14.0, "takes D at every offset tried between 18.125 and 21.875 ps")])
-def test_search_that_never_sees_both_outcomes_fails(monkeypatch, threshold, says):
-    job = setup_job() if abs(threshold - 20) > 10 else setup_job(centre_ps=20.0, steps=characterise.BIT_STEPS)
+@pytest.mark.parametrize("threshold, centre, says", [
+    (35.0, None, "misses D at every offset tried between 0 and 30 ps"),
+    (-5.0, None, "takes D at every offset tried between 0 and 30 ps"),
+    (26.0, 20.0, "misses D at every offset tried between 18.125 and 21.875 ps"),
+    (14.0, 20.0, "takes D at every offset tried between 18.125 and 21.875 ps")])
+def test_search_that_never_sees_both_outcomes_fails(monkeypatch, threshold, centre, says):
+    job = setup_job(centre_ps=centre, steps=characterise.BIT_STEPS)
     monkeypatch.setattr(characterise, "run_clocked", stand_in(threshold, []))
     with pytest.raises(CharacteriseError, match=says):
         characterise.search(job)
