@@ -10,7 +10,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all venv netlists gds lef views extract lib verilog update test pytest signoff review density dryplace second-extraction datasheet clean
+.PHONY: all venv netlists gds lef views extract lib verilog update test pytest wiring signoff review density dryplace second-extraction datasheet clean
 
 all: views lib verilog
 
@@ -55,10 +55,16 @@ update: views lib
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# each cell's worst wire and via current against half the kit's limits, from the wire lists that the
+# layouts were drawn with and the operating currents of the netlists that signoff extract wrote
+wiring: views
+	$(PYTHON) -m edrix.wiring --wires $(BUILD)/gds --netlist $(BUILD)/netlist --extracted $(BUILD)/extracted \
+	  --out $(BUILD)/wiring $(CELLS)
+
 signoff: views
 	signoff run signoff/cml.toml
 
-test: pytest signoff
+test: pytest wiring signoff
 
 clean:
 	rm -rf $(BUILD)

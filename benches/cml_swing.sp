@@ -58,6 +58,10 @@ let q_high = v(q)[last]
 let q_n_low = v(q_n)[last]
 set q_high = $&q_high
 set q_n_low = $&q_n_low
+let stored_high = v(xdff.stored)[last]
+let stored_n_low = v(xdff.stored_n)[last]
+set stored_high = $&stored_high
+set stored_n_low = $&stored_n_low
 let master = @q.xdff.xmaster_q_tail.qnpn13g2[ic] * 1000
 let slave = @q.xdff.xslave_q_tail.qnpn13g2[ic] * 1000
 let error = 100 * (master - 0.7) / 0.7
@@ -128,5 +132,13 @@ echo swing_mv = $&swing_q
 echo swing_mv = $&swing_q_n
 echo balance_mv = $&balance
 echo dff_balance_mv = $&balance
+
+* cml_dff_1's master, holding with CK high, drives the slave's data pair
+let swing_stored = ($stored_high - v(xdff.stored)[last]) * 1000
+let swing_stored_n = (v(xdff.stored_n)[last] - $stored_n_low) * 1000
+echo master_swing_stored_mv = $&swing_stored
+echo master_swing_stored_n_mv = $&swing_stored_n
+echo master_swing_mv = $&swing_stored
+echo master_swing_mv = $&swing_stored_n
 .endc
 .end

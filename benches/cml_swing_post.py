@@ -12,14 +12,15 @@ from edrix.swing_rule import RuleError, rule_of_deck  # noqa: E402
 
 CELL = "cml_buf_1"
 PAIR = ("xq_a", "xq_a_n")
-# the pair that drives cml_dff_1's outputs
+# the pair that drives cml_dff_1's outputs, and that the master's outputs drive
 FLIP_FLOP = "cml_dff_1"
 FLIP_FLOP_PAIR = ("xslave_q_data", "xslave_q_data_n")
 # cml_ef_1 has no switching pair of its own; its outputs drive the x1 clock pairs of the lower tier
 CLOCK_PAIR_NX = 1
 # figure and how many times one run prints it
 EXPECTED = {"tail_ma": 2, "swing_y_mv": 1, "swing_y_n_mv": 1, "ef_tail_ma": 4, "ef_swing_y_mv": 1,
-            "ef_swing_y_n_mv": 1, "dff_tail_ma": 4, "dff_swing_q_mv": 1, "dff_swing_q_n_mv": 1}
+            "ef_swing_y_n_mv": 1, "dff_tail_ma": 4, "dff_swing_q_mv": 1, "dff_swing_q_n_mv": 1,
+            "master_swing_stored_mv": 1, "master_swing_stored_n_mv": 1}
 
 
 def read_figures(path):
@@ -68,6 +69,8 @@ def margins(folder):
                 figures["ef_swing_y_n_mv"][0] - follower_rule.rule_mv),
         "dff_": (flip_flop_rule, figures["dff_swing_q_mv"][0] - flip_flop_rule.rule_mv,
                  figures["dff_swing_q_n_mv"][0] - flip_flop_rule.rule_mv),
+        "master_": (flip_flop_rule, figures["master_swing_stored_mv"][0] - flip_flop_rule.rule_mv,
+                    figures["master_swing_stored_n_mv"][0] - flip_flop_rule.rule_mv),
     }
 
 
@@ -91,8 +94,10 @@ def main(argv=None):
         print(f"{prefix}rule_mv = {rule.rule_mv:.3f}")
         print(f"{prefix}margin_y_mv = {margin_y:.3f}")
         print(f"{prefix}margin_y_n_mv = {margin_y_n:.3f}")
-        print(f"margin_mv = {margin_y:.3f}")
-        print(f"margin_mv = {margin_y_n:.3f}")
+        # the master's outputs are inside the cell, so they have their own row, not the gates' margin row
+        total = "master_margin_mv" if prefix == "master_" else "margin_mv"
+        print(f"{total} = {margin_y:.3f}")
+        print(f"{total} = {margin_y_n:.3f}")
     return 0
 
 

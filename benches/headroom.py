@@ -31,18 +31,21 @@ GROUND = {"0", "gnd"}
 SWING = 0.38
 PERIOD = 200e-12
 # The flip-flop's clock runs at 10 GHz, as in the plan's headroom study, and its data every 165 ps, so
-# that successive data edges step through the clock's phases. The data starts DATA_DELAY late, which
-# puts the twelve data edges of the window at 45, 10, 75, 40, 5, 70, 35, 0, 65, 30, 95 and 60 ps after
-# a clock edge starts; the other eight phases of a 5 ps grid are not read.
+# that successive data edges step through the clock's phases: 65 ps a step, which visits all 20 phases of
+# a 5 ps grid in 20 edges, the rising edges at the ten even multiples of 5 ps and the falling edges at the
+# ten odd ones. The window from SETTLE holds the 20 edges from 1145 ps to 4280 ps, each with the 165 ps
+# that follow it before the next edge begins.
 CLOCK_PERIOD = 100e-12
 DATA_PERIOD = 330e-12
 DATA_DELAY = 320e-12
+PHASES = 20
 EDGE = 20e-12
 STEP = 0.5e-12
 # The figures are read from SETTLE on. In a 7.6 ns run of this deck at ss, 125 C and 3.465 V, every
 # device's largest Vbc and Vce from 1 ns to 3 ns lay within 0.7 mV of those 3.3 ns later, at the same phases.
 SETTLE = 1e-9
-STOP = 3e-9
+FIRST_EDGE = DATA_DELAY + 5 * DATA_PERIOD / 2
+STOP = FIRST_EDGE + PHASES * DATA_PERIOD / 2
 
 class HeadroomError(Exception):
     pass
@@ -126,6 +129,11 @@ def find_devices(cells, instances):
 DUT = "xdut"
 BIAS_INSTANCE = "xbias"
 FOLLOWER_INSTANCE = "xef"
+# The buffer that drives the one under test takes ideal A-level edges of 20 ps at 5 GHz, which a random
+# draw found harder on an input pair than a real buffer's edges (design review case 3.5), so its devices
+# are measured too, under names that begin with its instance.
+DRIVE = "xdrive"
+DRIVE_NODES = {"A": "pa", "A_N": "pa_n", "Y": "da", "Y_N": "da_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
 INSTANCES = {
     BUFFER: (DUT, {"A": "da", "A_N": "da_n", "Y": "y", "Y_N": "y_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
     FOLLOWER: (FOLLOWER_INSTANCE, {"A": "y", "A_N": "y_n", "Y": "ey", "Y_N": "ey_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
@@ -143,8 +151,9 @@ xq_tail common vb degeneration vee npn13G2 Nx=1
 xr_tail vee degeneration vee rppd w=3u l=7.16u
 .ends clock_pair"""
 INPUTS = ("da", "da_n")
-# pairs that must cross while switching: the buffer's input, and the flip-flop's data and clock
-SWITCHING = {BUFFER: INPUTS, f"{FLIP_FLOP} D": ("fd", "fd_n"), f"{FLIP_FLOP} CK": ("fck", "fck_n")}
+# pairs that must cross while switching: the buffers' inputs, and the flip-flop's data and clock
+SWITCHING = {BUFFER: INPUTS, f"{BUFFER} {DRIVE}": ("pa", "pa_n"), f"{FLIP_FLOP} D": ("fd", "fd_n"),
+             f"{FLIP_FLOP} CK": ("fck", "fck_n")}
 
 
 def placed(cell, instance, nodes):
@@ -163,7 +172,7 @@ def deck(header, netlist, cells, devices):
     then the transient. The parameter flip swaps the sources' first and second levels, and the operating
     point takes the first."""
     buffer = cells[BUFFER]
-    drive = {"A": "pa", "A_N": "pa_n", "Y": "da", "Y_N": "da_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
+    drive = DRIVE_NODES
     load = {"A": "y", "A_N": "y_n", "Y": "yl", "Y_N": "yl_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
     high, low = "{vdd - %g * flip}" % SWING, "{vdd - %g * (1 - flip)}" % SWING
     width = PERIOD / 2 - EDGE
@@ -183,7 +192,7 @@ def deck(header, netlist, cells, devices):
         placed(cells[BIAS], *INSTANCES[BIAS]),
         f"vpa pa 0 pulse({high} {low} 0 {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
         f"vpa_n pa_n 0 pulse({low} {high} 0 {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
-        placed(buffer, "xdrive", drive),
+        placed(buffer, DRIVE, drive),
         placed(buffer, *INSTANCES[BUFFER]),
         placed(buffer, "xload", load),
         placed(cells[FOLLOWER], *INSTANCES[FOLLOWER]),
@@ -305,6 +314,9 @@ def figures_of(device, runs):
 def measure(args):
     cells = read_netlist(args.netlist)
     devices = find_devices(cells, INSTANCES)
+    for device in find_devices(cells, {BUFFER: (DRIVE, DRIVE_NODES)}):
+        device.name = f"{DRIVE}.{device.name}"
+        devices.append(device)
     folder = Path(args.dir).resolve()
     text = deck(Path(args.header).resolve(), Path(args.netlist).resolve(), cells, devices)
     spice.run_ngspice(folder, "headroom", text, [output for _, output in RUNS], HeadroomError)

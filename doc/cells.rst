@@ -51,7 +51,7 @@ The buffer is a single-level CML gate at x1 drive, 0.7 mA in one emitter. The sw
      - rppd
      - w = 3 µm, l = 7.16 µm (about 640 Ω)
 
-The loads and r_tail are 3 µm wide because their mismatch is part of the Io·RL budget. The cell is 21.12 µm wide (44 sites), with the switching pair on the upper tier, the level diode and the tail on the lower tier, the loads on the resistor tier and r_tail as a column beside the tail. The paths that carry the 0.7 mA tail current use 1.0 µm Metal2 trunks and four Via1 cuts at every bar and resistor head, which keeps them at half the specification's current limits (1 mA/µm on Metal2, 0.2 mA per Via1).
+The loads and r_tail are 3 µm wide because their mismatch is part of the Io·RL budget. The cell is 21.12 µm wide (44 sites), with the switching pair on the upper tier, the level diode and the tail on the lower tier, the loads on the resistor tier and r_tail as a column beside the tail. The paths that carry the 0.7 mA tail current use 1.0 µm Metal2 trunks with at least four Via1 cuts, and each collector bar and resistor head reaches its trunk through as much Metal1 as its share of the current needs, so that every piece stays within half the kit's current limits (see Wiring current).
 
 Current density
 ~~~~~~~~~~~~~~~
@@ -210,7 +210,7 @@ The falling edge's figure barely follows the load (9.16 % into one pair and 9.30
 cml_dff_1
 ---------
 
-The flip-flop is two series-gated CML latches at x1 drive, 0.7 mA each. In each latch a data pair (q_data, q_data_n) and a cross-coupled hold pair (q_hold, q_hold_n) share the latch's two rppd loads and sit on a clock pair (q_sample, q_keep), which sits on a tail q_tail like every other in the library. The master follows D while CK is low and holds while CK is high, and the slave follows the master's outputs (stored and stored_n) while CK is high, so Q takes D at the rising edge of CK. D is at A level and drives the upper tier, CK is at B level from a cml_ef_1 and drives the lower tier, and the stack puts the tail at VCC − 2Vbe without a level diode. Every switching transistor is an npn13G2 with Nx = 1 at 0.7 mA, the library's density, and the loads and the degeneration are those of cml_buf_1.
+The flip-flop is two series-gated CML latches at x1 drive, 0.7 mA each. In each latch a data pair (q_data, q_data_n) and a cross-coupled hold pair (q_hold, q_hold_n) share the latch's two rppd loads and sit on a clock pair (q_sample, q_keep), which sits on a tail q_tail like every other in the library. The master follows D while CK is low and holds while CK is high, and the slave follows the master's outputs (stored and stored_n) while CK is high, so Q takes D at the rising edge of CK. D is at A level and drives the upper tier, CK is at B level from a cml_ef_1 and drives the lower tier, and the stack puts the tail at VCC − 2Vbe without a level diode. Every switching transistor is an npn13G2 with Nx = 1 at 0.7 mA, the library's density. The slave's loads and both latches' degeneration are those of cml_buf_1, and the master's loads are 505 Ω (see below).
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +249,12 @@ The flip-flop is two series-gated CML latches at x1 drive, 0.7 mA each. In each 
    * - q_data, q_data_n, q_hold, q_hold_n, q_sample, q_keep, q_tail
      - npn13G2
      - Nx = 1
-   * - r_load, r_load_n
+   * - r_load, r_load_n of the slave
      - rppd
      - w = 3 µm, l = 6.03 µm (about 545 Ω)
+   * - r_load, r_load_n of the master
+     - rppd
+     - w = 3 µm, l = 5.57 µm (about 505 Ω)
    * - r_tail, r_tail_2 in series
      - rppd
      - w = 3 µm, l = 3.44 µm each (about 640 Ω together, as cml_buf_1's r_tail)
@@ -261,9 +264,9 @@ The flip-flop is two series-gated CML latches at x1 drive, 0.7 mA each. In each 
 
 While a latch holds, its data pair carries no current, and a D edge couples through the off data transistor's Cbc into its collector. In the plan's study this lifted Q 30 mV to 60 mV above VCC and took the hold pair past 420 mV of forward Vbc (DR-20). Each data collector therefore also has c_neutral from the opposite data input: c_neutral from D_N to the collector of q_data, c_neutral_n from D to that of q_data_n. The smallest MIM the kit allows, 1.3 µm², gives about 2.2 fF against the 1.8 fF to 2.1 fF of an Nx = 1 npn13G2's Cbc (an AC run of a lone device from 0.4 V of reverse to 0.4 V of forward bias, at tt, in a deck kept outside the repository), so the two couplings cancel within about a tenth. In a schematic study kept outside the repository (a cml_dff_1 with D from a cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1, CK at 10 GHz), they brought the hold pair from 427 mV to 434 mV down to 399 mV to 407 mV at tt and at ss over −40 °C and 125 °C. The data pairs stay over the limit (case 5.1 of the design review).
 
-The devices stand in four columns per latch at a pitch of 6.24 µm (13 Metal2 tracks), so that every column's centre lies on a Metal2 track, as in cml_bias: the data pair and the hold pair on the upper tier, the clock pair and the tail under the data pair on the lower tier, and the two degeneration segments side by side under the hold pair, 0.42 µm apart for the SalBlock rule. The buffer's 7.16 µm r_tail would reach the upper tier, so the latch folds it in two segments joined at their upper heads. The loads stand on the resistor tier over the data pair, and the capacitors on Metal5 and TopMetal1 over the loads and the hold pair. The slave repeats the master 27.36 µm to the right, and the cell is 54.72 µm wide (114 sites). Every collector, emitter and resistor head that carries the tail current has a 1.0 µm Metal2 trunk over it with four Via1 cuts, and the trunks join on 0.8 µm Metal3 tracks with four Via2 cuts, so no thin Metal1 carries it sideways (case 4.1 of the design review). The 3 µm heads of the loads and of r_tail_2 keep the buffer's 1.0 µm trunks, with the same open point as cml_buf_1 there. The master's outputs reach the slave's data pair on two Metal3 tracks above the slave's own. The layout passes the kit's DRC deck, abutment with every earlier cell in every flip, LVS, the LEF and original checks of ``signoff run signoff/cml.toml``.
+The devices stand in four columns per latch at a pitch of 6.24 µm (13 Metal2 tracks), so that every column's centre lies on a Metal2 track, as in cml_bias: the data pair and the hold pair on the upper tier, the clock pair and the tail under the data pair on the lower tier, and the two degeneration segments side by side under the hold pair, 0.42 µm apart for the SalBlock rule. The buffer's 7.16 µm r_tail would reach the upper tier, so the latch folds it in two segments joined at their upper heads. The loads stand on the resistor tier over the data pair, and the capacitors on Metal5 and TopMetal1 over the loads and the hold pair. The slave repeats the master 27.36 µm to the right, and the cell is 54.72 µm wide (114 sites). Every collector, emitter and resistor head that carries the tail current has a 1.0 µm Metal2 trunk over it or beside it with at least four Via1 cuts, and the trunks join on 0.8 µm Metal3 tracks with four Via2 cuts. Each bar and head reaches its trunk through Metal1 sized for its share of the current, and the two degeneration segments meet through 1.5 µm of Metal1 over their upper heads (see Wiring current). The master's outputs reach the slave's data pair on two Metal3 tracks above the slave's own. The layout passes the kit's DRC deck, abutment with every earlier cell in every flip, LVS, the LEF and original checks of ``signoff run signoff/cml.toml``.
 
-The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells. The swing bench reads Q and Q_N at DC with CK high, once with D high and once with D low, at the end of a DC sweep of CK from low to high that keeps the state that D set in the master. The headroom bench drives D from a cml_buf_1 every 165 ps, and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and Q drives a cml_buf_1. It reads 12 of the 20 phases of D's edges against the clock on a 5 ps grid (DR-37 of the design review).
+The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells. The swing bench reads Q and Q_N at DC with CK high, once with D high and once with D low, at the end of a DC sweep of CK from low to high that keeps the state that D set in the master. The headroom bench drives D from a cml_buf_1 every 165 ps, and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and Q drives a cml_buf_1. Its window holds 20 of D's edges, one at each of the 20 phases against the clock on a 5 ps grid: the rising edges at the ten even multiples of 5 ps and the falling edges at the ten odd ones (DR-37 of the design review).
 
 .. list-table::
    :header-rows: 1
@@ -284,32 +287,36 @@ The figures come from ``signoff run signoff/cml.toml`` at this state, on the ext
      - 0.004 mV at most
      - 3.0 mV at most
      - ≤ 10 mV
+   * - Swing of the master's outputs over the slave's rule
+     - 24.3 mV at least (ss, 125 °C, 3.135 V)
+     - 10.3 mV at least (ss, sample 10)
+     - ≥ 0 mV
    * - Tail current of each latch
      - 0.636 mA to 0.702 mA
      - 0.613 mA to 0.717 mA
      - 0.595 mA to 0.805 mA
    * - Largest Vce
-     - 1.4815 V (q_tail at tt, 125 °C, 3.465 V)
+     - 1.4809 V (slave_q_tail at tt, 125 °C, 3.465 V)
      -
      - ≤ 1.6 V
    * - Forward Vbc of the master's data pair
-     - 438.0 mV (q_data_n at ss, 125 °C, 3.465 V)
+     - 413.4 mV (q_data at ss, 125 °C, 3.465 V)
      -
-     - ≤ 420 mV, missed
+     - ≤ 420 mV
    * - Forward Vbc of the master's hold pair
-     - 398.4 mV (ss, 125 °C, 3.465 V)
+     - 370.5 mV (ss, 125 °C, 3.465 V)
      -
      - ≤ 420 mV
    * - Forward Vbc of the slave's data and hold pairs
-     - 410.9 mV and 411.8 mV (ss, 125 °C, 3.465 V)
+     - 410.2 mV and 411.4 mV (ss, 125 °C, 3.465 V)
      -
      - ≤ 420 mV
    * - Forward Vbc of the tails
-     - 225.5 mV (ss, −40 °C, 3.135 V)
+     - 229.3 mV (ss, −40 °C, 3.135 V)
      -
      - ≤ 420 mV
 
-The master's data pair misses forward_vbc at every point of the sweep, by 15 mV to 18 mV, and the row stands in ``signoff/pending``. Its largest value comes when a D edge arrives shortly after CK rises, which is where the Q of a preceding flip-flop puts it: the hold pair turns on and pulls both outputs down through its Cbe, and the driving buffer lifts D_N above VCC as it begins to fall (case 5.1 of the design review). The slave's data pair, driven by the master's outputs, stays under the limit. The tails miss the 1.4 V stretch figure, as the buffer's does.
+The master's data pair has the cell's largest forward Vbc. It comes when a D edge arrives shortly after CK rises, which is where the Q of a preceding flip-flop puts it: the hold pair turns on and pulls both outputs down through its Cbe, and the driving buffer lifts D_N above VCC as it begins to fall (case 5.1 of the design review). The static part is the master's own swing, so the master's loads are 505 Ω, which brought the pair from 438.0 mV to 413.4 mV. The master's outputs drive only the slave's data pair, and our two master_swing_margin rows hold their swing above that pair's rule over the sweep and in every mismatch sample. The tails miss the 1.4 V stretch figure, as the buffer's does.
 
 cml_term_100
 ------------
@@ -326,7 +333,7 @@ The termination ends a 100 Ω differential line: r_p from P and r_n from N to th
    * - P, N
      - inout
      - analog
-     - Metal2 at x = 3.12 µm and 20.40 µm, 4 µm wide
+     - Metal2 at x = 6.00 µm and 17.04 µm, 9.6 µm wide
    * - CT
      - inout
      - analog
@@ -349,7 +356,7 @@ The termination ends a 100 Ω differential line: r_p from P and r_n from N to th
      - cap_cmim
      - w = 40 µm, l = 20 µm, 1.205 pF at tt
 
-The halves are short and wide so that their heads are a small share of their value, and P and N carry 4 mA, the current of a 400 mV differential amplitude, on 4 µm trunks with 20 Via1 cuts. With both halves in parallel, 25 Ω at tt and 27.3 Ω when hot at ss (half of each half's figure below), the capacitor's reactance must stay under about 22 Ω at 10 GHz for the 35 Ω row, which needs 0.72 pF. The kit's wcs capacitor is 10 % larger and its bcs capacitor, which the demonstrator's ff corner uses, 10 % smaller, so 1.2 pF leaves room for that corner and for the plates' wiring. The capacitor lies over both resistors on Metal5 and TopMetal1, its Metal5 plate on VEE through eight Metal2-to-Metal5 stacks from the VEE rail, and CT reaches its TopMetal1 plate through a Metal3 track and a stack beside it. The cell is 45.12 µm wide (94 sites). It has no VB port, so it draws no VB rail, and a row that holds it puts it at the row's end, where the line arrives.
+The halves are short and wide so that their heads are a small share of their value, and P and N carry 4 mA, the current of a 400 mV differential amplitude, on 9.6 µm trunks that cover the heads with one row of 23 Via1 cuts. The same current crosses from one half's upper head to the other's through 8.4 µm of Metal1. With both halves in parallel, 25 Ω at tt and 27.3 Ω when hot at ss (half of each half's figure below), the capacitor's reactance must stay under about 22 Ω at 10 GHz for the 35 Ω row, which needs 0.72 pF. The kit's wcs capacitor is 10 % larger and its bcs capacitor, which the demonstrator's ff corner uses, 10 % smaller, so 1.2 pF leaves room for that corner and for the plates' wiring. The capacitor lies over both resistors on Metal5 and TopMetal1, its Metal5 plate on VEE through eight Metal2-to-Metal5 stacks from the VEE rail, and CT reaches its TopMetal1 plate through a Metal3 track and a stack beside it. The cell is 45.12 µm wide (94 sites). It has no VB port, so it draws no VB rail, and a row that holds it puts it at the row's end, where the line arrives.
 
 The termination bench (``benches/cml_term.sp``) drives one copy with 100 mV across P and N at DC, CT left to itself, and a second with P and N tied to one AC source against VEE. ``tests/test_ef_term_benches.py`` compares its schematic readings at tt with sheet resistance times squares plus heads (50.00 Ω a side from the kit's rsh_rppd, weff and rzspec) and with \|R/2 + 55 mΩ + 1/(jωC)\| = 28.33 Ω at 10 GHz from the kit's cap_carea and perimeter term. The copy without c_tap reads 100 Ω at DC and more than 1 kΩ at 10 GHz.
 
@@ -430,7 +437,7 @@ One bias cell sets every tail of its row, so its own mismatch moves all of them 
 
 q_amp pulls on the gate node, which r_pullup lifts from VCC, and the gate drives the follower q_follower whose emitter is VB. The follower's collector hangs from VCC through the diode q_follower_diode, so the follower never sees more than about 1.3 V. q_amp_diode does the same for q_amp. The current through r_pullup still moves with VCC and pulls q_amp's Vbe with it, so r_supply feeds a small VCC-proportional current into the sense node to cancel it. c_comp is a Miller capacitor from the gate to the sense node, across the amplifier. It makes the gate the loop's dominant pole, well below the follower's pole with 2 pF on VB.
 
-The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The upper tier's Nx = 4 emitters leave few columns free for Metal2, so n1_1 and n1_2 cross the upper tier (at q_delta_1's base column and beside q_core_2) to tracks above it, n1_3 uses the track between the tiers, and n1_4 runs on a track under the lower tier, clear of the VEE rail band. The bias strap is a Via2 on r_pulldown's VB trunk. The cell is 85.44 µm wide (178 sites), because of the parallel reference devices.
+The resistor columns stand on the left of the cell. The lower HBT tier holds q_core, q_amp and q_amp_diode, whose emitters reach the VEE rail directly, and the upper tier holds q_delta, q_follower_diode and q_follower. The nets between them run on Metal3 tracks between the tiers, and c_comp lies over the resistor columns. The upper tier's Nx = 4 emitters leave few columns free for Metal2, so n1_1 and n1_2 cross the upper tier (at q_delta_1's base column and beside q_core_2) to tracks above it, n1_3 uses the track between the tiers, and n1_4 runs on a track under the lower tier, clear of the VEE rail band. The bias strap is a Via2 on r_pulldown's VB trunk. The wires are sized for the currents of the wiring check: r_pullup and q_amp_diode carry up to 1.43 mA on 1.6 µm trunks with eight cuts and the 1.5 µm gate bus, the follower 0.96 mA on a 1.2 µm trunk and the 1.0 µm VB bus, each q_amp 0.36 mA, and r_pullup's and q_follower_diode's straps to VCC are 3.0 µm and 2.2 µm wide. To make room, the gate bus lies under the VB bus, the n1_1, n1_2 and e2 tracks moved up, and q_delta_4 takes its base at the far end of its bar. The cell is 85.44 µm wide (178 sites), because of the parallel reference devices.
 
 The bias benches load VB with 32 x1 tails, the most that one bias cell feeds: one measured cml_buf_1 and 31 load tails. The loads' inputs are static, so all that cml_bias sees of each is the same base current and the same VB capacitance. The benches therefore place one extracted load buffer and copy its VB current 30 more times with a current-controlled source (``fload``, or ``ftail`` in the loop bench), which is exact for identical buffers. On one core a run of the step bench at tt and 25 °C took about 50 s with 31 instances and about 10 s with the copy (hand runs kept outside the repository). An ``m=31`` on one instance would not do, because it would multiply only the buffer's resistors: the kit's npn13G2 subcircuit fixes m=1 on its transistor. In a mismatch sample the copies repeat one buffer's draw, which matters only to the load step, and no row samples it. ``tests/test_bias_load.py`` runs the four benches again at tt with 31 instances, as a second simulation, and compares VB with every tail on the rail, the load step, the phase margin with 2 pF, both start-up times and the supply-step figure. In the test's run in the CI of this state they agree to every printed digit, against bounds of 10 µV, 1 %, 0.05°, 0.02 %, 0.1 % and 0.05 %. With the copy's gain at 0, one load tail in place of 31, every figure moves past its bound, and the test fails on each (by 0.11 mV, 97 %, 0.45°, 0.08 %, 0.48 % and 0.41 % in hand runs of the same decks at tt, kept outside the repository). The figures below come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells, over −40 °C and 125 °C and VCC 3.135 V and 3.465 V (the load step also at 25 °C and 3.30 V).
 
@@ -533,10 +540,10 @@ Five more benches hold the electrical standard of every gate and the two analog 
      - What it does
      - Figures and rows
    * - swing (``benches/cml_swing.sp``)
-     - cml_buf_1 with A high and then A low, a cml_ef_1 on its outputs, and cml_dff_1 with D high and then D low, all read at DC at the last point of a DC sweep that raises CK from its low level to its high level. The master follows D while CK is low and holds it once CK has crossed, and the slave passes it to Q. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current: the buffer's own pair for its outputs, an x1 clock pair at the follower's larger source current for the follower's, and the slave's data pair at the larger of the flip-flop's tails for its Q and Q_N.
-     - swing_mv of each output, balance_mv of each cell, tail_error_pct of every tail and source against 0.7 mA, rule_mv and margin_mv of each cell, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows; the same figures under the names swing_y_mv, buf_balance_mv, ef_swing_y_mv, ef_margin_y_mv, dff_swing_q_mv, dff_margin_y_mv and so on for each cell alone
+     - cml_buf_1 with A high and then A low, a cml_ef_1 on its outputs, and cml_dff_1 with D high and then D low, all read at DC at the last point of a DC sweep that raises CK from its low level to its high level. The master follows D while CK is low and holds it once CK has crossed, and the slave passes it to Q. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current: the buffer's own pair for its outputs, an x1 clock pair at the follower's larger source current for the follower's, and the slave's data pair at the larger of the flip-flop's tails for its Q and Q_N and for the master's outputs, which drive that pair.
+     - swing_mv of each output, balance_mv of each cell, tail_error_pct of every tail and source against 0.7 mA, rule_mv and margin_mv of each cell, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows; the same figures under the names swing_y_mv, buf_balance_mv, ef_swing_y_mv, ef_margin_y_mv, dff_swing_q_mv, dff_margin_y_mv and so on for each cell alone; master_swing_mv and master_margin_mv of the flip-flop's master, for our own master_swing_margin and master_swing_margin_mismatch rows in ``signoff/cml.toml``
    * - headroom (``benches/headroom.py``)
-     - finds every npn13G2 of cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and from 1 ns to 3 ns of a 5 GHz transient with real CML edges. The follower takes the measured buffer's outputs and drives four clock pairs. The flip-flop takes D from a cml_buf_1 every 165 ps and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and drives a cml_buf_1. In the window D's edges fall at 12 of the 20 clock phases of a 5 ps grid (the deck lists them). In a 7.6 ns run of the deck at ss, 125 °C and 3.465 V, every device's largest figures from 1 ns to 3 ns lay within 0.7 mV of those 3.3 ns later, at the same phases, and within 0.3 mV of those that the deck gave when it read them from 2 ns to 4 ns at the same phases
+     - finds every npn13G2 of cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias in the extracted netlist and takes its largest Vce and forward Vbc at DC in both input states and from 1 ns to 4.445 ns of a 5 GHz transient with real CML edges. The buffer that drives the measured one takes ideal A-level edges of 20 ps, and its devices are measured too, under names that begin with xdrive (case 3.5 of the design review). The follower takes the measured buffer's outputs and drives four clock pairs. The flip-flop takes D from a cml_buf_1 every 165 ps and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and drives a cml_buf_1. The window holds 20 of D's edges, one at each of the 20 clock phases of a 5 ps grid, each followed by the 165 ps before the next edge (the deck says so, and ``tests/test_headroom.py`` counts them). In a 7.6 ns run of the deck at ss, 125 °C and 3.465 V, every device's largest figures from 1 ns to 3 ns lay within 0.7 mV of those 3.3 ns later, at the same phases
      - vce_max_v and vbc_max_mv of every device, for hbt_vce, hbt_vce_stretch and forward_vbc, with a table per run in ``headroom.csv``
    * - delay (``benches/cml_buf_delay.sp``)
      - three cml_buf_1 shape the edge into the measured buffer, which drives one like load. Its post script prints the time-constant estimate of ``edrix/time_constant.py`` beside the simulated delay, and no row reads it.
@@ -549,6 +556,43 @@ Five more benches hold the electrical standard of every gate and the two analog 
      - resistance_ohm, for termination, and common_mode_ohm, for termination_common_mode; half_p_ohm and half_n_ohm
 
 Behind only two shaping buffers the rising and falling delays at ss still swap from stage to stage, so the bench uses three (see the deck's header). The planted fault ``load_lengthened`` makes one load of cml_buf_1 20 % longer in its source, and the swing bench then reads a balance of 72.4 mV at tt and 74.2 mV at ss (the faults check of ``signoff run signoff/cml.toml`` at this state), so swing_balance fails as the plan expects.
+
+Wiring current
+--------------
+
+Every wire, via and cut that we draw inside a cell carries at most half of the kit's current density limit for its layer: 0.5 mA/µm on Metal1, 1 mA/µm on Metal2 to Metal5, 7.5 mA/µm on TopMetal1, 0.2 mA per Via1 to Via4 cut and 0.7 mA per TopVia1 (the specification's limits hold for 11 years at 105 °C and our slow corner is 125 °C, see the architecture's "Current and electromigration"). ``make wiring`` checks it, and ``make test`` runs it before signoff.
+
+The check has two inputs. The first is the list of wire pieces that ``edrix/layout.py`` writes beside each GDS while it draws (``build/gds/CELL.wires.csv``): every bar's run to its trunk, every Via1 pad, via array, trunk segment, track segment, rail strap, link and capacitor stack, with the net, the layer, the drawn width across the current, the length, the number of cuts and two nodes. A bar's current enters along its contact, so where a pad sits on the bar only the part of the contact beyond the pad's farther edge sends its current along the bar, and the piece records that share. The second input is the operating current of every terminal of every HBT and resistor. ``edrix/wiring.py`` puts a 0 V source in series with each terminal of a copy of the schematic netlists and runs one cml_bias with the buffer under test and 31 more x1 tails (one buffer whose VB current an F source copies 30 times, as in the bias benches), a cml_ef_1 on the buffer, a cml_dff_1 and a cml_term_100 with a static 400 mV differential on P and N, its design current of 4 mA. It sweeps CK from low to high with A, D and the line high and again with them low, and reads the first and last points of each sweep, at tt and ss, −40 °C and 125 °C, VCC 3.135 V and 3.465 V: 32 states. The same deck on the extracted netlists must draw each cell's supply current within 0.5 %, because the extraction adds only capacitors and the extracted devices lose their names. Each net's pieces then form a resistor network with the kit's sheet and via resistances (``libs.tech/parasitics/itf/sg13g2_typ.itf``), the terminals inject their currents, and the rails, or each end of a pin's trunk in turn, take the rest. A piece's density is its current times its share over its width, or its current over its cuts, and each piece keeps its worst state.
+
+The check's tests (``tests/test_wiring.py``) give each limit a case just under and just past it (0.399 mA and 0.401 mA through 0.8 µm of Metal1, 0.4 µm of Metal2 and two cuts), two straps and two vias in both orders, two states in both orders, and a missing or garbled wire list or current table, which must fail. A network of two parallel Metal2 paths, 10 µm and 5 µm long, splits 0.9 mA into 0.3 mA and 0.6 mA as a hand calculation gives. On the kit's cells, with the states cut to tt and ss at 25 °C and 3.30 V, the termination's link carries 4.0 mA at tt within 2 % (400 mV over 2 × (260 Ω/sq × 1.655 µm / 10.006 µm + 2 × 35 Ω·µm / 10 µm) = 100.0 Ω), and the buffer's tail bar 0.70 mA within 4 %. A copy of the extracted cml_buf_1 with a longer r_tail fails the supply comparison.
+
+The first run of the check listed 84 pieces over the limit in the cells as drawn before it: the bars of collectors and resistor heads whose current ran sideways to an off-centre trunk through 0.24 µm or 0.3 µm of Metal1 (cml_bias's follower collector at 4.0 mA/µm, case 4.1 of the design review), the links between resistor heads (cml_dff_1's folded degeneration at 2.3 mA/µm, the termination's centre tap at 13.3 mA/µm), and most of cml_bias's wiring, whose error amplifier draws up to 1.43 mA through r_pullup and q_amp_diode. A trunk now gives a landing, the Metal1 height that would carry its whole current sideways at the halved limit (1.5 µm for 0.7 mA), and each of its bars grows away from its device to that height times the bar's share, but at least as far as the trunk's cuts need. A net gives its links a height, and a rail strap may be wider than its terminal. cml_term_100's P and N trunks now cover their heads (9.6 µm wide, 23 cuts in one row), and its heads meet through 8.4 µm of Metal1. cml_bias's gate, n3 and follower nets are wider, and its Metal3 buses moved to make room (see the cell's layout). Every cell then passes, with these worst pieces (``make wiring`` at this state):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Worst wire
+     - Worst cut
+   * - cml_buf_1
+     - 0.468 mA/µm of Metal1: q_tail's collector to its trunk, 1.5 µm, 0.70 mA
+     - 0.176 mA: four Via1 cuts on the degeneration trunk
+   * - cml_ef_1
+     - 0.879 mA/µm of Metal3: the 0.8 µm level track, 0.70 mA
+     - 0.176 mA: four Via1 cuts on the degeneration trunk
+   * - cml_dff_1
+     - 0.468 mA/µm of Metal1: the 1.5 µm link between the degeneration segments, 0.70 mA
+     - 0.176 mA: four Via1 cuts on the degeneration trunk
+   * - cml_term_100
+     - 0.476 mA/µm of Metal1: the 8.4 µm link between the heads, 4.0 mA
+     - 0.174 mA: 23 Via1 cuts on the N trunk
+   * - cml_bias
+     - 0.962 mA/µm of Metal3: the 1.0 µm VB bus, 0.96 mA at tt, 125 °C, 3.135 V
+     - 0.179 mA: eight Via1 cuts on r_pullup's trunk, 1.43 mA at tt, 125 °C, 3.465 V
+
+The limits are 0.5 mA/µm on Metal1, 1 mA/µm on Metal3 and 0.2 mA a cut. Except for cml_bias, every worst piece comes at tt, −40 °C and 3.135 V, where the tails run highest. The landings' capacitance adds 0.03 ps to the buffer's delay at tt and at ss (5.00 ps and 6.75 ps against 4.97 ps and 6.72 ps, in the datasheet that ``make datasheet`` writes at this state and in the one before this change).
+
+The check has limits that its figures do not show. It reads the wire list that the layout step writes, not the GDS, so a shape drawn outside ``edrix/layout.py`` is not seen; the kit's DRC and LVS tie the GDS to the netlist, not to the list. The metal inside the kit's PCells and the substrate ties are not judged, and neither are the PCells' contacts, which are long bars where the specification gives 0.3 mA per contact (``signoff/pending``). A bar's current is spread evenly along its contact. The currents are DC in static states, so a switching edge's charging current is not counted. The rail bands belong to the routed block's current-density tool, which is not written yet (``signoff/pending``).
 
 Timing views
 ------------

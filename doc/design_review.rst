@@ -244,8 +244,8 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - The master's data pair of cml_dff_1 reaches 438 mV of forward Vbc on the extracted cell (ss, 125 °C, 3.465 V), about 50 mV of it from the hold pair's floating common node.
      - serious
      - The master's swing is reduced only as far as the swing rule allows in every mismatch sample, which a row on the master's outputs holds.
-     - the forward_vbc row and a master swing row
-     - open (case 5.1)
+     - the forward_vbc row and the master_swing_margin rows
+     - met. The master's loads are 505 Ω, and the cell's worst forward Vbc is 413.4 mV (the master's data pair at ss, 125 °C, 3.465 V, case 5.1)
    * - DR-31
      - CI grows past 60 minutes with the complete set. A clean clone took 2161 s on two cores with five cells, 719 s of it characterisation and 1068 s signoff's spec check, a third of that the four bias benches that solve 32 extracted buffers.
      - serious
@@ -256,14 +256,14 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - cml_bias's follower collector reaches its trunk through 1.9 µm of 0.24 µm Metal1 at 0.94 mA, four times the halved limit, and no check looks inside a cell.
      - serious
      - A wiring check on every cell against half the kit's limits.
-     - the wiring check
-     - open (case 4.1)
+     - the wiring check, ``make wiring``
+     - met. Every wire and via of every cell is within half the kit's limit (case 4.1)
    * - DR-33
      - A slow input edge pushes a buffer's input pair past 420 mV. An ideal A-level source with 20 ps edges at 5 GHz gave 427.3 mV at tt, 55 °C and 3.376 V, and 416.5 mV behind a cml_buf_1.
      - moderate
      - The headroom bench adds the slow ideal drive at the sweep's points.
      - the forward_vbc row on cml_buf_1
-     - open
+     - met at the sweep's points, 387.1 mV at most, but the draw's own figure is not reproduced (case 3.5)
    * - DR-34
      - Characterising with our own edges would fail signoff's arcs check, which replays each arc with both pins of a pair switching together. A clock-to-Q taken with cml_ef_1's late CK_N is 3.3 ps to 4.1 ps longer than the replay.
      - serious
@@ -274,8 +274,8 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - The master's swing has a window of about 18 mV: at most about 366 mV at ss for forward_vbc, and over the swing rule in its worst mismatch sample.
      - serious
      - Loads chosen from both limits, the master's 30 samples run before the layout is redrawn, and the row using the swing-rule tool per sample.
-     - the master swing row and forward_vbc
-     - open
+     - the master_swing_margin rows and forward_vbc
+     - met with 505 Ω: 6.6 mV under forward_vbc and 10.3 mV over the swing rule in the worst sample (case 5.1)
    * - DR-36
      - The divider's way to its row rested on the E²CL latch's speed against the neutralised x1 latch (1.65 times), where against the divider's buffered CML pair it is about 1.27 times.
      - serious
@@ -287,7 +287,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - A whole cycle of phases, or a data period that steps each direction by 5 ps within the window, stated in the deck.
      - the headroom bench
-     - open. The deck now lists the 12 phases that it reads
+     - met. The window holds 20 edges of D, one at each phase, and a test counts them
    * - DR-38
      - The CI budget was gated before its costliest parts: a second flip-flop, the divider's search, the routed block and the demonstrator's searches come later.
      - serious
@@ -360,6 +360,16 @@ These cases came from the characterisation benches, on the extracted cells.
      - The bench reads every level at DC, at the last point of a DC sweep that raises CK from low to high, so that the master keeps the state that D gave it and the slave passes it to Q. An operating point with CK high, held in the state by a nodeset, lost it at tt, 125 °C and 3.135 V, where ngspice falls back to gmin stepping, and so did a sweep in one step. Ten steps kept it at every point of the sweep and in every sample at tt and ss. The flip-flop's swing now agrees with cml_buf_1's, whose load and tail are the same (378.77 mV against 378.79 mV at tt, 25 °C and 3.30 V). Its largest swing over the sweep moved from 388.5 mV to 386.2 mV, and a swing run takes about 1.5 s in place of 3.9 s on one core.
      - the swing, swing_margin and swing_balance rows and their mismatch rows
      - met, in ``signoff run signoff/cml.toml`` at this state
+   * - 3.5
+     - A slow input edge may push a buffer's input pair past 420 mV. A random probe (seed 20261221, DR-33) drove cml_buf_1 from an ideal A-level source with 20 ps edges at 5 GHz and found 427.3 mV at tt, 55 °C and 3.376 V, 404.4 mV with 10 ps edges and 416.5 mV behind a cml_buf_1. The headroom bench drove every measured cell from our own cells only.
+     - The headroom bench now also measures its drive buffer, which takes the ideal A-level pulses with 20 ps edges at 5 GHz and drives the measured buffer. At the sweep's points it reaches 387.1 mV (q_a_n at ss, 125 °C, 3.465 V), under the measured buffer behind it (398.9 mV there). At the probe's own point (``signoff sim signoff/cml.toml headroom --corner tt --at temp=55 --at vdd=3.376``) the drive buffer gives 380.9 mV and the buffer behind it 389.8 mV, not 427.3 mV and 416.5 mV. The probe's deck is neither in the repository nor among the shared studies, so we have not found what differs.
+     - the forward_vbc row, on the drive buffer's devices
+     - met at the sweep's points; the probe's figure stays unexplained
+   * - 3.6
+     - The characteriser's transient operating point failed at ss on the redrawn cml_dff_1 (every node NaN in ``ss_cml_dff_1_settled_rise``), as the step bench's had before case 3.3. Its decks set ``rshunt=1e12`` but not signoff's ``pivrel=1e-2``.
+     - The characteriser now takes its options from the ``[spice]`` table of ``signoff/cml.toml``, so it pivots as signoff's own runs do. The same deck with ``pivrel=1e-2`` ran to its end.
+     - ``tests/test_characterise.py`` (the options and a configuration without them), and ``make lib`` in every CI run
+     - met
 
 Cases from reading the layouts
 ------------------------------
@@ -377,9 +387,9 @@ These cases were found by reading the drawn layouts and working the currents by 
      - State
    * - 4.1
      - A trunk's Via1 pad is as wide as the trunk, and the rest of an HBT bar (0.24 µm of Metal1) or of a resistor head (0.3 µm) carries its share of the current along itself. In cml_bias the follower's collector reaches its trunk through 1.9 µm of its 0.24 µm bar extended, carrying the follower's 0.94 mA at tt with 32 x1 tails on VB (a study deck kept outside the repository, on the extracted cells): 3.9 mA/µm, against the kit's 1 mA/µm for Metal1 and our half of it. The first draft of cml_ef_1 did the same with 0.7 mA at both ends of its level net. In the 3 µm heads of cml_buf_1's loads and r_tail and of cml_ef_1's r_source, a 1.0 µm trunk leaves about a third of the head on each side, which carries up to 0.78 mA/µm.
-     - cml_ef_1's level net now lands on trunks that cover its collector bar and resistor head (see the cell documentation). cml_bias and the 3 µm heads are unchanged in this change.
-     - no check yet; the current-density tool of the plan covers the routed block's rails and vias, not the wiring inside a cell
-     - open for cml_bias's follower and the 3 µm heads, which cml_dff_1's loads and degeneration segments share
+     - The wiring check (``make wiring``, see Wiring current in the cell documentation) computes every drawn piece's current from the operating points of 32 states and the drawn widths. Its first run listed 84 pieces over half the kit's limit: cml_bias's follower bar at 4.0 mA/µm (0.96 mA through 0.24 µm at tt, 125 °C, 3.135 V, the figure of this case), the 3 µm heads and the HBT bars beside off-centre trunks at up to 2.9 mA/µm, cml_dff_1's degeneration link at 2.3 mA/µm, cml_term_100's centre-tap link at 13.3 mA/µm, and most of cml_bias's amplifier wiring, which carries up to 1.43 mA. Each bar now grows Metal1 for the share of its current that runs along it, links and straps have their own widths, the termination's trunks cover its heads, and cml_bias's trunks and buses are sized for its currents.
+     - ``make wiring`` in ``make test``, and ``tests/test_wiring.py``
+     - met. The worst piece is cml_bias's VB bus at 0.96 mA/µm of Metal3 against 1 mA/µm, and the worst cut 0.179 mA against 0.2 mA
 
 Cases from the flip-flop
 ------------------------
@@ -397,9 +407,9 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - State
    * - 5.1
      - The master's data pair reaches 438.0 mV of forward Vbc at ss, 125 °C and 3.465 V, and more than 420 mV at every point of the sweep, when a D edge from a cml_buf_1 arrives just after CK rises. When the master's hold pair turns on, its common node, which floated up by about 0.2 V while the pair was off, falls and pulls both outputs 40 mV to 80 mV down through the hold transistors' Cbe. At the same moment the driving buffer lifts D_N 20 mV to 27 mV above VCC as D begins to rise, through its own pair's Cbc. The plan's study gave the data pair 420 mV to 427 mV with D from a buffer (DR-20). The slave's data pair, whose inputs are the master's outputs, reaches 410.9 mV.
-     - Nothing in the cell yet. A schematic study kept outside the repository tried three remedies at ss. A cap_cmim from CK to each of the master's outputs and from CK_N to each of the slave's brought the master's data pair to 424 mV to 435 mV with 2 fF, and to 414 mV to 420 mV with 4 fF, but raised the slave's to 431 mV to 440 mV. A 2 kΩ resistor between each latch's two common nodes, which keeps the off pair from floating, gave 426 mV at tt with D from an ideal source and 441 mV at ss, 125 °C and 3.465 V with D from a buffer. A 20 µA or 40 µA sink on each hold pair's common node raised the swing with the loads unchanged and made it worse. A keep-alive current with loads resized for it, or a smaller swing in the master, whose outputs drive only the slave's data pair, are the next candidates.
-     - the forward_vbc row, which stands in ``signoff/pending``
-     - open
+     - The plan's study of this case (the shared studies, "cml_dff_1 forward Vbc") found that only the master's own swing moves its data pair enough, at about 0.7 mV per ohm taken off both master loads; the keep-alive, more neutralisation, base resistors and emitter degeneration did less or made it worse. The master's outputs drive only the slave's data pair, so their swing may fall as far as that pair's swing rule allows in every mismatch sample. We shortened the master's two loads from l = 6.03 µm (545 Ω) to 5.57 µm (505 Ω) and left the slave as it was. A first choice of 510 Ω gave 417.1 mV with the whole window of phases, so we took 505 Ω, which shares the room between the two limits. The swing bench now reads the master's outputs, and two rows of our own, master_swing_margin over the sweep and master_swing_margin_mismatch in 30 samples at tt and ss, hold them above the rule of the slave's data pair at the flip-flop's larger tail current. With 505 Ω the master's data pair reaches 413.4 mV at ss, 125 °C and 3.465 V, and the cell's other pairs 411.4 mV (the slave's hold pair) and 410.2 mV (the slave's data pair) there. The master's swing is 24.3 mV over the rule at least over the sweep and 10.3 mV in the worst sample (ss, sample 10: 338.4 mV against 328.1 mV). The flip-flop still toggles at 30.2 GHz at tt and 22.1 GHz at ss, and its setup tables fell by 1.4 ps at both corners (``make datasheet`` and ``make lib`` at this state).
+     - the forward_vbc, master_swing_margin and master_swing_margin_mismatch rows
+     - met
    * - 5.2
      - Clock-to-Q depends on how long the switched-off pairs have floated. Hand runs of a copy of the characteriser's deck, kept outside the repository (tt, 8 ps clock transition, 2 fF, Q falling), with the measured edge moved gave 10.9 ps with D settled for 85 ps, 12.1 ps for 285 ps, 12.7 ps for 885 ps and 13.5 ps for 2.9 ns. The first tables, taken 85 ps after the D edge, were up to 16 % faster than signoff's arcs check, which settles longer.
      - The characteriser measures clock-to-Q with D settled for 2 ns. In a design clocked at the rates the cell is meant for, its clock-to-Q is shorter than the tables say.

@@ -165,9 +165,22 @@ def lef_area(path: Path) -> float:
 
 # decks
 
+def spice_options(config: Path = CONFIG) -> str:
+    """The simulator options that signoff's configuration gives every simulation."""
+    try:
+        with open(config, "rb") as file:
+            options = tomllib.load(file).get("spice", {}).get("options")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read {config}: {error}") from error
+    if not isinstance(options, str) or not options.strip():
+        raise CharacteriseError(f"{config} gives no [spice] options")
+    return options.strip()
+
+
 def deck_header(corner: template.Corner, cmos: bool = True) -> str:
     """Models, options and parameters of a corner. Without cmos it leaves out the MOS and diode models,
-    which take most of ngspice's start-up and which no HBT cell uses."""
+    which take most of ngspice's start-up and which no HBT cell uses. The options are signoff's own, so
+    that our runs pivot as signoff's arcs check does."""
     folder = kit_models()
     sections = (("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerMOShv.lib", f"mos_{corner.process}"),
                 ("cornerRES.lib", f"res_{corner.res}"), ("cornerCAP.lib", f"cap_{corner.cap}"),
@@ -179,7 +192,7 @@ def deck_header(corner: template.Corner, cmos: bool = True) -> str:
     lines += [f".lib {folder / name} {section}" for name, section in sections]
     lines += [
         f".include {folder / 'sg13g2_bondpad.lib'}",
-        ".option seed=1 rshunt=1e12",
+        f".option seed=1 {spice_options()}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vcc:g}",
         f".param vdd_core={corner.vdd_core:g}",

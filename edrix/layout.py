@@ -32,6 +32,29 @@ class Terminal:
     layer: str
     box: db.DBox
     grow: str | None = None
+    # where the current enters the bar, and which way is away from the device's body
+    contact: db.DBox | None = None
+    away: str = "up"
+
+
+@dataclass(frozen=True)
+class Piece:
+    """One drawn piece of a net's wiring, between two nodes, for the wiring check. width is the drawn
+    metal across the current, and share the part of the piece's current that crosses its narrowest
+    section; a via piece gives its cuts instead."""
+
+    net: str
+    kind: str
+    layer: str
+    a: str
+    b: str
+    width: float = 0.0
+    length: float = 0.0
+    cuts: int = 0
+    share: float = 1.0
+
+
+WIRE_FIELDS = ("net", "kind", "layer", "a", "b", "width", "length", "cuts", "share")
 
 
 class Drawing:
@@ -52,6 +75,7 @@ class Drawing:
         self.height = template.ROW_HEIGHT
         self.terminals: dict[tuple[str, str], Terminal] = {}
         self.trunk_extents: dict[tuple[str, float], list] = {}
+        self.pieces: list[Piece] = []
 
     def layer(self, name: str) -> int:
         return self.layout.layer(*LAYERS[name])
@@ -125,11 +149,29 @@ class Drawing:
 
         # A resistor head grows away from its body, never over it.
         grows = {"p": "down", "n": "up"} if model == "rppd" else {}
+        body = pcell.dbbox().transformed(placement).center()
         for port, (metal, box) in named.items():
             grow = grows.get(port)
             if grow and (placement * db.DVector(0, 1)).y < 0:
                 grow = {"up": "down", "down": "up"}[grow]
-            self.terminals[(name, port)] = Terminal(metal, box.transformed(placement), grow)
+            placed = box.transformed(placement)
+            contacts = [shape for shape in self.contacts(pcell) if shape.overlaps(box)]
+            contact = (db.DBox(min(c.left for c in contacts), min(c.bottom for c in contacts),
+                               max(c.right for c in contacts), max(c.top for c in contacts)).transformed(placement)
+                       if metal == "Metal1" and contacts else placed)
+            away = "up" if placed.center().y > body.y else "down"
+            self.terminals[(name, port)] = Terminal(metal, placed, grow, contact, away)
+
+    def contacts(self, pcell):
+        layer = self.layout.find_layer(*LAYERS["Cont"])
+        if layer is None:
+            return []
+        found = []
+        iterator = pcell.begin_shapes_rec(layer)
+        while not iterator.at_end():
+            found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+            iterator.next()
+        return found
 
     def drawn_box(self, pcell, layer_name):
         layer = self.layout.find_layer(*LAYERS[layer_name])
@@ -143,6 +185,9 @@ class Drawing:
         inner = area.enlarged(-enclose, -enclose)
         columns = max(1, int((inner.width() - VIA + 1e-6) // VIA_PITCH) + 1)
         rows = max(1, int((inner.height() - VIA + 1e-6) // VIA_PITCH) + 1)
+        # an array of more than three cuts both ways needs wider spacing (V1.b1, V2.b1), so it keeps three rows
+        if columns > 3 and rows > 3:
+            rows = 3
         left = inner.center().x - ((columns - 1) * VIA_PITCH + VIA) / 2
         bottom = inner.center().y - ((rows - 1) * VIA_PITCH + VIA) / 2
         for column in range(columns):
@@ -158,30 +203,67 @@ class Drawing:
         width = trunk.width
         half = width / 2
         heights = []
+        points = []
 
         centres = [self.terminals[key].box.center().y for key in trunk.terminals]
         for key in trunk.terminals:
             terminal = self.terminals[key]
             box = terminal.box
+            node = terminal_node(key)
             if terminal.layer == "Metal1":
-                reach = db.DBox(min(box.left, trunk.x - half - VIA_END), box.bottom,
-                                max(box.right, trunk.x + half + VIA_END), box.top)
+                if trunk.landing:
+                    # the bar's Metal1 grows as far as the share of current that runs along it needs, and
+                    # at least as far as the trunk's cuts need, and the cuts fill the landing under the trunk
+                    column = db.DBox(trunk.x - half - VIA_END, box.bottom, trunk.x + half + VIA_END, box.top)
+                    share = outside_share(terminal.contact, column)
+                    low, high = landing(terminal, max(trunk.landing * share, pad_height(trunk)))
+                    pad, enclosure = db.DBox(column.left, low, column.right, high), PAD_ENCLOSURE
+                else:
+                    pad, enclosure = self.via_pad(trunk, terminal, centres)
+                    share = outside_share(terminal.contact, pad)
+                    low, high = box.bottom, box.top
+                reach = db.DBox(min(box.left, trunk.x - half - VIA_END), low,
+                                max(box.right, trunk.x + half + VIA_END), high)
                 self.box("Metal1", *corners(reach))
-                pad, enclosure = self.via_pad(trunk, terminal, centres)
                 self.box("Metal1", *corners(pad))
                 area = db.DBox(trunk.x - half, pad.bottom, trunk.x + half, pad.top)
-                cuts, _ = self.via_array("Via1", area, enclosure)
+                cuts, count = self.via_array("Via1", area, enclosure)
                 heights += [cuts.bottom, cuts.top]
+                y = round(cuts.center().y, 3)
+                pad_node = f"pad {net.name} {trunk.x:g} {y:g}"
+                self.record(net.name, "bar", "Metal1", node, pad_node, high - low,
+                            abs(box.center().x - trunk.x), share=share)
+                # cuts on the part of a pad grown off the bar take their current up the pad's width, or the
+                # landing's where the landing covers the pad
+                grown = max(0.0, pad.height() - box.height()) / pad.height()
+                self.record(net.name, "pad", "Metal1", pad_node, pad_node + " cuts",
+                            reach.width() if trunk.landing else pad.width(), pad.height(), share=grown)
+                self.record(net.name, "via", "Via1", pad_node + " cuts", trunk_node(net.name, trunk.x, y), cuts=count)
+                points.append(y)
             else:
                 middle = box.center().y
                 stub = db.DBox(min(box.left, trunk.x - half), middle - half,
                                max(box.right, trunk.x + half), middle + half)
                 self.box("Metal2", *corners(stub))
                 heights += [stub.bottom, stub.top]
+                y = round(middle, 3)
+                # a trunk over the terminal's own Metal2 takes its current across the terminal's height
+                column = db.DBox(trunk.x - half, stub.bottom, trunk.x + half, stub.top)
+                overlaps = box.left < column.right and column.left < box.right
+                self.record(net.name, "stub", "Metal2", node, trunk_node(net.name, trunk.x, y),
+                            box.height() if overlaps else width, abs(box.center().x - trunk.x),
+                            share=outside_share(box, column))
+                points.append(y)
 
         for track in net.tracks:
             if trunk.x in track.trunks:
                 heights += [track.y - track.width / 2, track.y + track.width / 2]
+                points.append(round(track.y, 3))
+        for stack in net.stacks:
+            if abs(stack.x - trunk.x) < 1e-6:
+                points.append(round(stack.y, 3))
+        if net.name == "VB" and any(abs(x - trunk.x) < 1e-6 for _, _, x in self.sticks.bias_strap):
+            points.append(round(template.vb_rail_y(), 3))
         if trunk.low is not None:
             heights.append(trunk.low)
         if trunk.high is not None:
@@ -193,9 +275,16 @@ class Drawing:
         top = max(heights) + VIA_END
         self.box("Metal2", trunk.x - half, bottom, trunk.x + half, top)
         self.trunk_extents.setdefault((net.name, trunk.x), []).append((bottom, top))
+        ends = [round(bottom, 3), round(top, 3)]
+        points = sorted(set(points + (ends if trunk.pin else [])))
+        for low, high in zip(points, points[1:]):
+            self.record(net.name, "trunk", "Metal2", trunk_node(net.name, trunk.x, low),
+                        trunk_node(net.name, trunk.x, high), width, high - low)
         if trunk.pin:
             self.box("Metal2.pin", trunk.x - half, bottom, trunk.x + half, top)
             self.label("Metal2", net.name, trunk.x, snap((bottom + top) / 2))
+            for end in ends:
+                self.record(net.name, "pin", "Metal2", trunk_node(net.name, trunk.x, end), f"pin {net.name}")
 
     def via_pad(self, trunk, terminal, centres):
         """The Metal1 under a trunk, grown off the bar towards the trunk's other ends for enough cuts."""
@@ -230,22 +319,36 @@ class Drawing:
         left = xs[0] - widths[xs[0]] / 2 - VIA_END
         right = xs[-1] + widths[xs[-1]] / 2 + VIA_END
         self.box(track.layer, left, track.y - half, right, track.y + half)
+        y = round(track.y, 3)
+        for low, high in zip(xs, xs[1:]):
+            self.record(net.name, "track", track.layer, track_node(net.name, y, low), track_node(net.name, y, high),
+                        track.width, high - low)
         stacked = {stack.x for stack in net.stacks if abs(stack.y - track.y) < 1e-6}
         for x in xs:
             if x in stacked:
+                self.record(net.name, "via", "Via2", track_node(net.name, y, x), trunk_node(net.name, x, y),
+                            cuts=self.stack_cuts(x, y))
                 continue
-            self.via_array(via, db.DBox(x - widths[x] / 2, track.y - half, x + widths[x] / 2, track.y + half), 0.01)
+            _, count = self.via_array(via, db.DBox(x - widths[x] / 2, track.y - half, x + widths[x] / 2, track.y + half), 0.01)
+            self.record(net.name, "via", via, track_node(net.name, y, x), trunk_node(net.name, x, y), cuts=count)
 
     def draw_rail_strap(self, net, key):
         """Run a terminal straight into its rail band on its own metal."""
         terminal = self.terminals[key]
         box = terminal.box
+        width = dict(net.strap_widths).get(key)
+        if width and width > box.width():
+            middle = box.center().x
+            box = db.DBox(snap(middle - width / 2), box.bottom, snap(middle + width / 2), box.top)
         if net.name == "VCC":
             self.box(terminal.layer, box.left, box.bottom, box.right, self.height)
+            length = self.height - box.center().y
         elif net.name == "VEE":
             self.box(terminal.layer, box.left, 0, box.right, box.top)
+            length = box.center().y
         else:
             raise SticksError(f"{self.sticks.cell}: {net.name} has no rail")
+        self.record(net.name, "strap", terminal.layer, terminal_node(key), f"rail {net.name}", box.width(), length)
 
     def draw_link(self, net, link):
         """Join terminals that share a height with one Metal1 box."""
@@ -254,7 +357,14 @@ class Drawing:
         top = min(box.top for box in boxes)
         if top - bottom < 0.16:
             raise SticksError(f"{self.sticks.cell}: link {net.name} joins terminals at different heights")
+        if net.link_height:
+            shared = Terminal("Metal1", db.DBox(0, bottom, 1, top), away=self.terminals[link[0]].away)
+            bottom, top = landing(shared, net.link_height)
         self.box("Metal1", min(box.left for box in boxes), bottom, max(box.right for box in boxes), top)
+        ordered = sorted(link, key=lambda key: self.terminals[key].box.center().x)
+        for one, other in zip(ordered, ordered[1:]):
+            length = self.terminals[other].box.center().x - self.terminals[one].box.center().x
+            self.record(net.name, "link", "Metal1", terminal_node(one), terminal_node(other), top - bottom, length)
 
     def draw_stack(self, net, stack):
         """Metal2 up to a capacitor plate: Metal5 directly, TopMetal1 through an island."""
@@ -263,7 +373,10 @@ class Drawing:
             self.box(metal, stack.x - half, stack.y - half, stack.x + half, stack.y + half)
         pad = db.DBox(stack.x - half, stack.y - half, stack.x + half, stack.y + half)
         for via in ("Via2", "Via3", "Via4"):
-            self.via_array(via, pad, 0.05)
+            _, count = self.via_array(via, pad, 0.05)
+        y = round(stack.y, 3)
+        self.record(net.name, "stack", "Via2", trunk_node(net.name, stack.x, y), terminal_node(stack.terminal),
+                    cuts=count)
 
         plate = self.terminals[stack.terminal]
         if plate.layer == "Metal5":
@@ -292,14 +405,20 @@ class Drawing:
             box = terminal.box
             pad = db.DBox(x - half, rail_y - half, x + half, rail_y + half)
             on_rail = terminal.layer == "Metal1" and abs(box.center().y - rail_y) < 0.02
+            y = round(rail_y, 3)
             if on_rail:
                 self.box("Metal1", min(box.left, x - half), box.bottom, max(box.right, x + half), box.top)
-                self.via_array("Via1", pad, 0.01)
+                _, count = self.via_array("Via1", pad, 0.01)
+                strap = f"strap VB {x:g}"
+                self.record("VB", "bar", "Metal1", terminal_node((device, port)), strap, box.height(),
+                            abs(box.center().x - x), share=outside_share(box, pad))
+                self.record("VB", "via", "Via1", strap, trunk_node("VB", x, y), cuts=count)
             elif not any(low <= rail_y - half and rail_y + half <= high
                          for low, high in self.trunk_extents.get(("VB", x), [])):
                 raise SticksError(f"{self.sticks.cell}: bias strap at x = {x} finds neither a tail base nor a VB trunk")
             self.box("Metal2", pad.left, pad.bottom, pad.right, pad.top)
-            self.via_array("Via2", pad, 0.01)
+            _, count = self.via_array("Via2", pad, 0.01)
+            self.record("VB", "via", "Via2", trunk_node("VB", x, y), "rail VB", cuts=count)
 
     # Template
     def rails(self):
@@ -352,12 +471,72 @@ class Drawing:
         self.bias_strap()
         return self.layout
 
+    def record(self, net, kind, layer, a, b, width=0.0, length=0.0, cuts=0, share=1.0):
+        self.pieces.append(Piece(net, kind, layer, a, b, round(width, 4), round(length, 4), cuts, round(share, 4)))
+
+    def stack_cuts(self, x, y):
+        half = STACK / 2
+        inner = db.DBox(x - half, y - half, x + half, y + half).enlarged(-0.05, -0.05)
+        per_side = max(1, int((inner.width() - VIA + 1e-6) // VIA_PITCH) + 1)
+        return per_side * per_side
+
     def write(self, path: Path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.draw()
         self.layout.write(str(path))
+        write_wires(self.pieces, path.with_suffix(".wires.csv"))
         return path
+
+
+def terminal_node(key) -> str:
+    return f"{key[0]}.{key[1]}"
+
+
+def trunk_node(net, x, y) -> str:
+    return f"trunk {net} {x:g} {y:g}"
+
+
+def track_node(net, y, x) -> str:
+    return f"track {net} {y:g} {x:g}"
+
+
+def pad_height(trunk) -> float:
+    """Height of Metal1 that holds a trunk's cuts in rows across its width, inside a grown pad's enclosure."""
+    columns = max(1, int((trunk.width - 2 * PAD_ENCLOSURE - VIA + 1e-6) // VIA_PITCH) + 1)
+    rows = -(-trunk.cuts // columns)
+    return rows * VIA + (rows - 1) * VIA_SPACE + 2 * PAD_ENCLOSURE
+
+
+def landing(terminal: Terminal, height: float | None):
+    """Bottom and top of a bar's Metal1, grown to height away from its device."""
+    box = terminal.box
+    if not height or height <= box.height():
+        return box.bottom, box.top
+    if terminal.away == "up":
+        return box.bottom, snap(box.bottom + height)
+    return snap(box.top - height), box.top
+
+
+def outside_share(box: db.DBox, pad: db.DBox) -> float:
+    """The larger part of a bar's length that lies beyond either side of the pad that its current leaves by,
+    as a share of the bar: the current that crosses the bar's height at the pad's edge."""
+    if pad.right <= box.left or pad.left >= box.right:
+        return 1.0
+    left = max(0.0, pad.left - box.left)
+    right = max(0.0, box.right - pad.right)
+    return max(left, right) / box.width()
+
+
+def write_wires(pieces, path: Path):
+    """The pieces as CSV, one line each, beside the GDS for the wiring check."""
+    import csv
+
+    with open(path, "w", newline="") as output:
+        table = csv.writer(output)
+        table.writerow(WIRE_FIELDS)
+        for piece in pieces:
+            table.writerow([getattr(piece, name) for name in WIRE_FIELDS])
 
 
 def snap(value: float) -> float:

@@ -43,6 +43,9 @@ class Trunk:
     low: float | None = None
     high: float | None = None
     cuts: int = 1
+    # Metal1 height that would carry the trunk's whole current sideways; each bar's run to the trunk grows
+    # away from its device to the share of it that runs along the bar. None keeps the bar's own height.
+    landing: float | None = None
 
 
 @dataclass(frozen=True)
@@ -71,6 +74,10 @@ class Net:
     tracks: tuple[Track, ...] = ()
     rail: tuple[tuple[str, str], ...] = ()
     links: tuple[tuple[tuple[str, str], ...], ...] = ()
+    # Metal1 height of each link, grown away from the devices; None keeps the terminals' own
+    link_height: float | None = None
+    # rail straps wider than their terminal, centred on it: ((device, port), width)
+    strap_widths: tuple[tuple[tuple[str, str], float], ...] = ()
     stacks: tuple[Stack, ...] = ()
 
 

@@ -72,27 +72,27 @@ MACRO cml_buf_1
   OBS
     LAYER Metal1 ;
       RECT 2.01 8.9 4.805 9.14 ;
-      POLYGON 3.53 14.16 3.53 14.58 2.6 14.58 2.6 14.88 5.56 14.88 5.56 14.58 4.63 14.58 4.63 14.16 ;
+      RECT 2.6 14.16 5.56 14.88 ;
       RECT 2.6 21.17 5.56 21.68 ;
-      POLYGON 2.905 11.17 2.905 11.41 3.53 11.41 3.53 11.89 4.63 11.89 4.63 11.41 4.755 11.41 4.755 11.17 ;
+      RECT 2.905 11.17 4.755 11.89 ;
       RECT 3.48 9.375 4.18 10.93 ;
       RECT 5.85 2.19 8.415 2.43 ;
-      POLYGON 5.85 4.46 5.85 4.7 6.41 4.7 6.41 5.18 7.51 5.18 7.51 4.7 8.365 4.7 8.365 4.46 ;
+      POLYGON 5.85 4.46 5.85 4.7 6.41 4.7 6.41 5.18 8.365 5.18 8.365 4.46 ;
       RECT 7.09 2.665 7.79 4.22 ;
-      POLYGON 9.77 14.16 9.77 14.58 8.84 14.58 8.84 14.88 11.8 14.88 11.8 14.58 10.87 14.58 10.87 14.16 ;
+      RECT 8.84 14.16 11.8 14.88 ;
       RECT 8.84 21.17 11.8 21.68 ;
       RECT 9.155 8.9 11.91 9.14 ;
-      POLYGON 9.205 11.17 9.205 11.41 9.77 11.41 9.77 11.89 10.87 11.89 10.87 11.41 11.055 11.41 11.055 11.17 ;
-      POLYGON 9.29 3.98 9.29 4.7 14.665 4.7 14.665 4.46 10.39 4.46 10.39 3.98 ;
+      RECT 9.205 11.17 11.055 11.89 ;
+      RECT 9.29 4.46 14.665 5.96 ;
       RECT 9.78 9.375 10.48 10.93 ;
       RECT 12.765 2.19 15.8 2.43 ;
       RECT 13.39 2.665 14.09 4.22 ;
       RECT 17.69 1 20.65 1.57 ;
-      POLYGON 17.69 8.99 17.69 9.29 18.41 9.29 18.41 9.71 19.51 9.71 19.51 9.29 20.65 9.29 20.65 8.99 ;
+      RECT 17.69 8.99 20.65 9.71 ;
     LAYER Metal2 ;
       POLYGON 6.46 4.47 6.46 9.65 4.755 9.65 4.755 9.375 2.905 9.375 2.905 10.93 4.755 10.93 4.755 10.65 6.46 10.65 6.46 10.7 7.46 10.7 7.46 10.65 9.205 10.65 9.205 10.93 11.055 10.93 11.055 9.375 9.205 9.375 9.205 9.65 7.46 9.65 7.46 4.47 ;
       RECT 5.9 2.165 6.1 4.725 ;
-      POLYGON 6.515 2.665 6.515 4.22 8.365 4.22 8.365 3.94 9.34 3.94 9.34 4.69 10.34 4.69 10.34 2.895 9.34 2.895 9.34 2.94 8.365 2.94 8.365 2.665 ;
+      POLYGON 6.515 2.665 6.515 4.22 8.365 4.22 8.365 3.94 9.34 3.94 9.34 5.765 10.34 5.765 10.34 2.895 9.34 2.895 9.34 2.94 8.365 2.94 8.365 2.665 ;
       POLYGON 12.815 2.665 12.815 4.22 14.665 4.22 14.665 3.94 18.46 3.94 18.46 9.7 19.46 9.7 19.46 2.895 18.46 2.895 18.46 2.94 14.665 2.94 14.665 2.665 ;
       RECT 15.4 2.11 15.8 2.51 ;
   END

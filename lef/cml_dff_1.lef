@@ -89,58 +89,58 @@ MACRO cml_dff_1
     LAYER Metal1 ;
       RECT 1.53 2.19 4.575 2.43 ;
       RECT 2.01 8.9 4.575 9.14 ;
-      POLYGON 3.05 14.16 3.05 14.58 2.12 14.58 2.12 14.88 5.08 14.88 5.08 14.58 4.15 14.58 4.15 14.16 ;
-      RECT 2.12 21.17 5.08 21.68 ;
-      POLYGON 2.675 4.46 2.675 4.7 3.05 4.7 3.05 5.18 4.15 5.18 4.15 4.7 4.525 4.7 4.525 4.46 ;
-      POLYGON 2.675 11.17 2.675 11.41 3.05 11.41 3.05 11.89 4.15 11.89 4.15 11.41 4.525 11.41 4.525 11.17 ;
+      RECT 2.12 14.16 5.08 14.88 ;
+      RECT 2.12 20.71 5.08 21.68 ;
+      RECT 2.675 4.46 4.525 5.18 ;
+      RECT 2.675 11.17 4.525 11.89 ;
       RECT 3.25 2.665 3.95 4.22 ;
       RECT 3.25 9.375 3.95 10.93 ;
-      POLYGON 9.29 14.16 9.29 14.58 8.36 14.58 8.36 14.88 11.32 14.88 11.32 14.58 10.39 14.58 10.39 14.16 ;
-      RECT 8.36 21.17 11.32 21.68 ;
+      RECT 8.36 14.16 11.32 14.88 ;
+      RECT 8.36 20.71 11.32 21.68 ;
       RECT 8.865 2.19 13.83 2.43 ;
       RECT 8.865 8.9 11.43 9.14 ;
-      POLYGON 8.915 4.46 8.915 4.7 9.29 4.7 9.29 5.18 10.39 5.18 10.39 4.7 10.765 4.7 10.765 4.46 ;
-      POLYGON 8.915 11.17 8.915 11.41 9.29 11.41 9.29 11.89 10.39 11.89 10.39 11.41 10.765 11.41 10.765 11.17 ;
+      RECT 8.915 4.46 10.765 5.18 ;
+      RECT 8.915 11.17 10.765 11.89 ;
       RECT 9.49 2.665 10.19 4.22 ;
       RECT 9.49 9.375 10.19 10.93 ;
       RECT 15.105 2.19 18.2 2.43 ;
       RECT 15.105 8.9 17.67 9.14 ;
-      POLYGON 15.155 4.46 15.155 4.7 15.53 4.7 15.53 5.18 16.63 5.18 16.63 4.7 17.005 4.7 17.005 4.46 ;
-      POLYGON 15.155 11.17 15.155 11.41 15.53 11.41 15.53 11.89 16.63 11.89 16.63 11.41 17.005 11.41 17.005 11.17 ;
+      RECT 15.155 4.46 17.005 5.18 ;
+      RECT 15.155 11.17 17.005 11.89 ;
       RECT 15.73 2.665 16.43 4.22 ;
       RECT 15.73 9.375 16.43 10.93 ;
-      POLYGON 20.81 1.25 20.81 1.67 19.96 1.67 19.96 1.97 22.92 1.97 22.92 1.67 21.91 1.67 21.91 1.25 ;
-      RECT 19.96 5.67 26.74 5.97 ;
+      RECT 19.96 1.25 22.92 1.97 ;
+      RECT 19.96 5.67 26.74 7.17 ;
       RECT 20.73 8.9 23.295 9.14 ;
-      POLYGON 21.395 11.17 21.395 11.41 21.77 11.41 21.77 11.89 22.87 11.89 22.87 11.41 23.245 11.41 23.245 11.17 ;
+      RECT 21.395 11.17 23.245 11.89 ;
       RECT 21.97 9.375 22.67 10.93 ;
       RECT 23.78 1 26.74 1.97 ;
       RECT 28.89 2.19 31.935 2.43 ;
       RECT 29.37 8.9 31.935 9.14 ;
-      POLYGON 30.41 14.16 30.41 14.58 29.48 14.58 29.48 14.88 32.44 14.88 32.44 14.58 31.51 14.58 31.51 14.16 ;
+      RECT 29.48 14.16 32.44 14.88 ;
       RECT 29.48 21.17 32.44 21.68 ;
-      POLYGON 30.035 4.46 30.035 4.7 30.41 4.7 30.41 5.18 31.51 5.18 31.51 4.7 31.885 4.7 31.885 4.46 ;
-      POLYGON 30.035 11.17 30.035 11.41 30.41 11.41 30.41 11.89 31.51 11.89 31.51 11.41 31.885 11.41 31.885 11.17 ;
+      RECT 30.035 4.46 31.885 5.18 ;
+      RECT 30.035 11.17 31.885 11.89 ;
       RECT 30.61 2.665 31.31 4.22 ;
       RECT 30.61 9.375 31.31 10.93 ;
-      POLYGON 36.65 14.16 36.65 14.58 35.72 14.58 35.72 14.88 38.68 14.88 38.68 14.58 37.75 14.58 37.75 14.16 ;
+      RECT 35.72 14.16 38.68 14.88 ;
       RECT 35.72 21.17 38.68 21.68 ;
       RECT 36.225 2.19 41.19 2.43 ;
       RECT 36.225 8.9 38.79 9.14 ;
-      POLYGON 36.275 4.46 36.275 4.7 36.65 4.7 36.65 5.18 37.75 5.18 37.75 4.7 38.125 4.7 38.125 4.46 ;
-      POLYGON 36.275 11.17 36.275 11.41 36.65 11.41 36.65 11.89 37.75 11.89 37.75 11.41 38.125 11.41 38.125 11.17 ;
+      RECT 36.275 4.46 38.125 5.18 ;
+      RECT 36.275 11.17 38.125 11.89 ;
       RECT 36.85 2.665 37.55 4.22 ;
       RECT 36.85 9.375 37.55 10.93 ;
       RECT 42.465 2.19 45.56 2.43 ;
       RECT 42.465 8.9 45.03 9.14 ;
-      POLYGON 42.515 4.46 42.515 4.7 42.89 4.7 42.89 5.18 43.99 5.18 43.99 4.7 44.365 4.7 44.365 4.46 ;
-      POLYGON 42.515 11.17 42.515 11.41 42.89 11.41 42.89 11.89 43.99 11.89 43.99 11.41 44.365 11.41 44.365 11.17 ;
+      RECT 42.515 4.46 44.365 5.18 ;
+      RECT 42.515 11.17 44.365 11.89 ;
       RECT 43.09 2.665 43.79 4.22 ;
       RECT 43.09 9.375 43.79 10.93 ;
-      POLYGON 48.17 1.25 48.17 1.67 47.32 1.67 47.32 1.97 50.28 1.97 50.28 1.67 49.27 1.67 49.27 1.25 ;
-      RECT 47.32 5.67 54.1 5.97 ;
+      RECT 47.32 1.25 50.28 1.97 ;
+      RECT 47.32 5.67 54.1 7.17 ;
       RECT 48.09 8.9 50.655 9.14 ;
-      POLYGON 48.755 11.17 48.755 11.41 49.13 11.41 49.13 11.89 50.23 11.89 50.23 11.41 50.605 11.41 50.605 11.17 ;
+      RECT 48.755 11.17 50.605 11.89 ;
       RECT 49.33 9.375 50.03 10.93 ;
       RECT 51.14 1 54.1 1.97 ;
     LAYER Metal2 ;

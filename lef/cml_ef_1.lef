@@ -78,9 +78,9 @@ MACRO cml_ef_1
       RECT 3.48 2.665 4.18 4.22 ;
       RECT 3.48 9.375 4.18 10.93 ;
       RECT 5.25 20.64 6.75 21.36 ;
-      POLYGON 5.45 14.16 5.45 14.58 5.38 14.58 5.38 14.88 6.64 14.88 6.64 14.58 6.55 14.58 6.55 14.16 ;
+      RECT 5.38 14.16 6.64 14.88 ;
       RECT 7.82 1 10.78 1.57 ;
-      POLYGON 7.82 8.99 7.82 9.29 8.81 9.29 8.81 9.71 9.91 9.71 9.91 9.29 10.78 9.29 10.78 8.99 ;
+      RECT 7.82 8.99 10.78 9.71 ;
       RECT 13.05 8.9 15.845 9.14 ;
       RECT 13.69 4.46 15.795 4.7 ;
       RECT 13.895 2.19 16.76 2.43 ;
@@ -88,9 +88,9 @@ MACRO cml_ef_1
       RECT 14.52 2.665 15.22 4.22 ;
       RECT 14.52 9.375 15.22 10.93 ;
       RECT 16.29 20.64 17.79 21.36 ;
-      POLYGON 16.49 14.16 16.49 14.58 16.42 14.58 16.42 14.88 17.68 14.88 17.68 14.58 17.59 14.58 17.59 14.16 ;
+      RECT 16.42 14.16 17.68 14.88 ;
       RECT 18.86 1 21.82 1.57 ;
-      POLYGON 18.86 8.99 18.86 9.29 19.85 9.29 19.85 9.71 20.95 9.71 20.95 9.29 21.82 9.29 21.82 8.99 ;
+      RECT 18.86 8.99 21.82 9.71 ;
     LAYER Metal2 ;
       RECT 2.7 4.435 4.5 6.54 ;
       POLYGON 2.905 2.665 2.905 4.22 4.755 4.22 4.755 3.94 8.86 3.94 8.86 9.7 9.86 9.7 9.86 2.895 8.86 2.895 8.86 2.94 4.755 2.94 4.755 2.665 ;

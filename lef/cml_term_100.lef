@@ -12,7 +12,7 @@ MACRO cml_term_100
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.12 2.95 5.12 7.86 ;
+        RECT 1.2 2.95 10.8 7.865 ;
     END
   END P
   PIN N
@@ -20,7 +20,7 @@ MACRO cml_term_100
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.4 2.95 22.4 7.86 ;
+        RECT 12.24 2.95 21.84 7.865 ;
     END
   END N
   PIN CT
@@ -55,9 +55,9 @@ MACRO cml_term_100
   END VEE
   OBS
     LAYER Metal1 ;
-      POLYGON 1.07 7.15 1.07 7.87 11.18 7.87 11.18 7.57 5.17 7.57 5.17 7.15 ;
-      RECT 1.22 9.785 22.18 10.085 ;
-      POLYGON 18.35 7.15 18.35 7.57 12.22 7.57 12.22 7.87 22.45 7.87 22.45 7.15 ;
+      RECT 1.15 7.57 11.18 7.87 ;
+      RECT 1.22 9.785 22.18 18.185 ;
+      RECT 12.19 7.57 22.18 7.87 ;
     LAYER Metal2 ;
       RECT 42.46 11.84 43.46 12.94 ;
     LAYER Metal3 ;

@@ -67,15 +67,15 @@ library (edrix_cml_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0091274;
+      capacitance : 0.0091369;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0091722;
+      capacitance : 0.009177;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.0052273;
+      capacitance : 0.0052364;
     }
     pin (Y) {
       direction : output;
@@ -86,30 +86,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-            "0.0041456, 0.0066065, 0.011612", \
-            "0.0036234, 0.0061878, 0.010962", \
-            "0.0048461, 0.0070719, 0.011643"\
+            "0.0041604, 0.0066212, 0.011626", \
+            "0.0035999, 0.0061694, 0.010946", \
+            "0.0048319, 0.007053, 0.011617"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.0041443, 0.0059084, 0.01092", \
-            "0.004728, 0.0062493, 0.0094154", \
-            "0.0054316, 0.0075507, 0.011359"\
+            "0.0041774, 0.0059441, 0.01093", \
+            "0.0047603, 0.0062725, 0.0094051", \
+            "0.0054537, 0.0075661, 0.011358"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.0069616, 0.011608, 0.021618", \
-            "0.0096596, 0.013177, 0.022164", \
-            "0.0138, 0.016329, 0.023776"\
+            "0.0069927, 0.011641, 0.021651", \
+            "0.0096914, 0.013223, 0.022205", \
+            "0.014109, 0.016486, 0.023851"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.0034636, 0.0094712, 0.020876", \
-            "0.0036248, 0.0060573, 0.018333", \
-            "0.006918, 0.0091458, 0.015499"\
+            "0.0034922, 0.00946, 0.020881", \
+            "0.0036169, 0.0059988, 0.018271", \
+            "0.0069044, 0.0091129, 0.015359"\
           );
         }
       }
@@ -123,30 +123,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-            "0.0041188, 0.0065785, 0.011583", \
-            "0.0035821, 0.0061425, 0.010923", \
-            "0.0048173, 0.0070406, 0.011605"\
+            "0.0041349, 0.0065942, 0.011598", \
+            "0.0035563, 0.0061226, 0.010906", \
+            "0.0048012, 0.0070198, 0.011577"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.004112, 0.0058503, 0.010844", \
-            "0.0047047, 0.0062212, 0.0093632", \
-            "0.0054114, 0.0075285, 0.01133"\
+            "0.0041413, 0.0058791, 0.010843", \
+            "0.0047353, 0.0062418, 0.0093485", \
+            "0.005433, 0.0075429, 0.011327"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.0069541, 0.011595, 0.021602", \
-            "0.0096583, 0.013174, 0.022151", \
-            "0.013896, 0.016348, 0.023771"\
+            "0.006988, 0.01163, 0.021638", \
+            "0.0096928, 0.013224, 0.022195", \
+            "0.014228, 0.016518, 0.023851"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.0033924, 0.0093868, 0.020822", \
-            "0.0036094, 0.0059933, 0.018266", \
-            "0.0069044, 0.0091207, 0.015418"\
+            "0.0034129, 0.0093645, 0.020822", \
+            "0.0036005, 0.0059319, 0.018197", \
+            "0.0068901, 0.0090861, 0.015269"\
           );
         }
       }
@@ -177,11 +177,11 @@ library (edrix_cml_ss) {
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0027507;
+      capacitance : 0.0027504;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.015317;
+      capacitance : 0.015316;
     }
     pin (Y) {
       direction : output;
@@ -192,29 +192,29 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00095148, 0.0021026, 0.002785", \
-            "0.0011648, 0.0026173, 0.0035916", \
-            "0.0014343, 0.0031463, 0.004387"\
+            "0.00095187, 0.0021029, 0.0027852", \
+            "0.0011652, 0.0026176, 0.0035919", \
+            "0.0014347, 0.0031466, 0.0043873"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.001574, 0.0072917, 0.012552", \
-            "0.001544, 0.0055192, 0.010065", \
-            "0.0016301, 0.0045217, 0.0075437"\
+            "0.001575, 0.0072932, 0.012553", \
+            "0.0015447, 0.0055203, 0.010066", \
+            "0.0016306, 0.0045224, 0.0075445"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030623, 0.0037613, 0.0047376", \
-            "0.0082072, 0.0083052, 0.0086795", \
+            "0.0030624, 0.0037615, 0.0047379", \
+            "0.0082071, 0.0083053, 0.0086797", \
             "0.020265, 0.020295, 0.020407"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0044708, 0.013505, 0.020694", \
-            "0.0084813, 0.013379, 0.019919", \
+            "0.0044727, 0.013506, 0.020695", \
+            "0.0084814, 0.01338, 0.01992", \
             "0.020353, 0.021054, 0.023225"\
           );
         }
@@ -229,30 +229,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00095052, 0.0021018, 0.0027841", \
-            "0.0011625, 0.0026155, 0.0035899", \
-            "0.00143, 0.0031426, 0.0043837"\
+            "0.00095089, 0.002102, 0.0027843", \
+            "0.0011629, 0.0026158, 0.0035901", \
+            "0.0014302, 0.0031428, 0.0043839"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0015709, 0.0072734, 0.012526", \
-            "0.0015398, 0.0055089, 0.010044", \
-            "0.0016243, 0.0045137, 0.0075327"\
+            "0.0015718, 0.0072745, 0.012526", \
+            "0.0015404, 0.0055098, 0.010045", \
+            "0.0016246, 0.0045142, 0.0075333"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030616, 0.0037599, 0.0047357", \
-            "0.0082054, 0.008304, 0.0086779", \
-            "0.020263, 0.020293, 0.020405"\
+            "0.0030616, 0.0037602, 0.004736", \
+            "0.0082052, 0.008304, 0.0086781", \
+            "0.020262, 0.020293, 0.020405"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0044596, 0.013478, 0.020664", \
-            "0.0084768, 0.013357, 0.01989", \
-            "0.02035, 0.021047, 0.02321"\
+            "0.0044613, 0.013479, 0.020665", \
+            "0.0084768, 0.013358, 0.019891", \
+            "0.020349, 0.021047, 0.02321"\
           );
         }
       }
@@ -272,20 +272,20 @@ library (edrix_cml_ss) {
     }
     pin (P) {
       direction : inout;
-      capacitance : 1.1145;
+      capacitance : 1.1199;
     }
     pin (N) {
       direction : inout;
-      capacitance : 1.1145;
+      capacitance : 1.1199;
     }
     pin (CT) {
       direction : inout;
-      capacitance : 1.3522;
+      capacitance : 1.3615;
     }
   }
   cell (cml_dff_1) {
     area : 1241.0496;
-    cell_leakage_power : 4007.83;
+    cell_leakage_power : 4007.80;
     leakage_power () {
       when : "!D & !CK";
       value : 4003.50;
@@ -296,11 +296,11 @@ library (edrix_cml_ss) {
     }
     leakage_power () {
       when : "D & !CK";
-      value : 4012.16;
+      value : 4012.11;
     }
     leakage_power () {
       when : "D & CK";
-      value : 4012.16;
+      value : 4012.11;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -316,33 +316,33 @@ library (edrix_cml_ss) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.018264;
+      capacitance : 0.018244;
       clock : true;
       min_pulse_width_high : 0.018437;
-      min_pulse_width_low : 0.025;
+      min_pulse_width_low : 0.023542;
     }
     pin (CK_N) {
       direction : input;
-      capacitance : 0.019862;
+      capacitance : 0.019913;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.01092;
+      capacitance : 0.010959;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.023906, 0.026719, 0.025781", \
-            "0.022969, 0.025781, 0.024844", \
-            "0.0225, 0.025781, 0.024844"\
+            "0.022031, 0.025313, 0.024375", \
+            "0.021094, 0.024375, 0.023438", \
+            "0.021094, 0.023906, 0.023438"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.023438, 0.02625, 0.025313", \
-            "0.0225, 0.025313, 0.024844", \
-            "0.0225, 0.025313, 0.024375"\
+            "0.021562, 0.024844, 0.023906", \
+            "0.020625, 0.023906, 0.022969", \
+            "0.020625, 0.023438, 0.022969"\
           );
         }
       }
@@ -351,27 +351,27 @@ library (edrix_cml_ss) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "-0.005, -0.005, -0.00375", \
-            "-0.00375, -0.00375, -0.001875", \
-            "-0.003125, -0.003125, -0.00125"\
+            "-0.004375, -0.004375, -0.0025", \
+            "-0.003125, -0.0025, -0.000625", \
+            "-0.003125, -0.0025, -0.000625"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "-0.005, -0.005625, -0.00375", \
-            "-0.00375, -0.00375, -0.001875", \
-            "-0.00375, -0.003125, -0.001875"\
+            "-0.004375, -0.004375, -0.003125", \
+            "-0.003125, -0.003125, -0.00125", \
+            "-0.003125, -0.0025, -0.00125"\
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 0.011075;
+      capacitance : 0.011111;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.011406;
+      capacitance : 0.011435;
     }
     pin (Q) {
       direction : output;
@@ -382,30 +382,30 @@ library (edrix_cml_ss) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.016529, 0.018806, 0.023056", \
-            "0.016388, 0.018456, 0.022583", \
-            "0.018252, 0.020033, 0.023778"\
+            "0.016605, 0.018877, 0.023117", \
+            "0.016448, 0.018512, 0.022631", \
+            "0.018316, 0.020089, 0.023822"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.020241, 0.02274, 0.027088", \
-            "0.018706, 0.021357, 0.02599", \
-            "0.017763, 0.019957, 0.024879"\
+            "0.02031, 0.022802, 0.027141", \
+            "0.018765, 0.021413, 0.02604", \
+            "0.0178, 0.019993, 0.02492"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.027652, 0.031403, 0.037984", \
-            "0.028358, 0.031977, 0.038612", \
-            "0.029544, 0.033331, 0.040519"\
+            "0.02774, 0.031488, 0.038054", \
+            "0.028413, 0.032036, 0.038671", \
+            "0.029575, 0.033377, 0.040572"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.022883, 0.027714, 0.035552", \
-            "0.022904, 0.027895, 0.036238", \
-            "0.019601, 0.025432, 0.035272"\
+            "0.022973, 0.027807, 0.035631", \
+            "0.023016, 0.028008, 0.03634", \
+            "0.019763, 0.02559, 0.035412"\
           );
         }
       }
@@ -419,30 +419,30 @@ library (edrix_cml_ss) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.016876, 0.019109, 0.023306", \
-            "0.0167, 0.018742, 0.022828", \
-            "0.018566, 0.020298, 0.023999"\
+            "0.01695, 0.019178, 0.023366", \
+            "0.016757, 0.018794, 0.022872", \
+            "0.018623, 0.020349, 0.02404"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.020309, 0.022793, 0.027123", \
-            "0.018786, 0.021413, 0.026022", \
-            "0.017847, 0.020035, 0.024918"\
+            "0.020368, 0.022847, 0.027168", \
+            "0.018835, 0.021459, 0.02606", \
+            "0.017879, 0.020064, 0.024947"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.027774, 0.031518, 0.038055", \
-            "0.02842, 0.032025, 0.038647", \
-            "0.029588, 0.033411, 0.040581"\
+            "0.027858, 0.031598, 0.038123", \
+            "0.02847, 0.032081, 0.038704", \
+            "0.029619, 0.033456, 0.040633"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.022773, 0.027653, 0.035556", \
-            "0.022746, 0.027783, 0.036203", \
-            "0.019409, 0.025275, 0.035194"\
+            "0.022854, 0.027739, 0.035631", \
+            "0.022847, 0.02789, 0.036303", \
+            "0.019553, 0.025424, 0.035333"\
           );
         }
       }

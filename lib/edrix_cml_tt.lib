@@ -67,15 +67,15 @@ library (edrix_cml_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0078182;
+      capacitance : 0.0078274;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0078629;
+      capacitance : 0.0078675;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.0047109;
+      capacitance : 0.004719;
     }
     pin (Y) {
       direction : output;
@@ -86,30 +86,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-            "0.0030519, 0.0051941, 0.00965", \
-            "0.0027283, 0.004846, 0.009211", \
-            "0.0040415, 0.0059318, 0.0099188"\
+            "0.0030623, 0.0052042, 0.0096601", \
+            "0.0026915, 0.0048141, 0.0091814", \
+            "0.0040352, 0.0059173, 0.0098936"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.0032017, 0.0045127, 0.0090808", \
-            "0.0036836, 0.0050896, 0.0078606", \
-            "0.0043884, 0.0062816, 0.0097809"\
+            "0.0032313, 0.0045421, 0.0090837", \
+            "0.0037064, 0.0051019, 0.0078392", \
+            "0.0044046, 0.0062916, 0.0097746"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.0062642, 0.010363, 0.019129", \
-            "0.0093215, 0.011958, 0.019677", \
-            "0.010222, 0.013313, 0.020745"\
+            "0.0062915, 0.010393, 0.019159", \
+            "0.0093565, 0.012027, 0.019719", \
+            "0.010472, 0.013444, 0.020808"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.0021743, 0.0077518, 0.018207", \
-            "0.0030528, 0.0049479, 0.015894", \
-            "0.0057425, 0.0079275, 0.013446"\
+            "0.0021891, 0.0077328, 0.018207", \
+            "0.0030414, 0.0048965, 0.015817", \
+            "0.0057326, 0.0078979, 0.01335"\
           );
         }
       }
@@ -123,30 +123,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-            "0.0030243, 0.0051668, 0.0096219", \
-            "0.0026921, 0.0048059, 0.0091716", \
-            "0.00402, 0.0059069, 0.0098862"\
+            "0.0030359, 0.0051779, 0.0096332", \
+            "0.0026524, 0.0047724, 0.0091407", \
+            "0.0040126, 0.0058909, 0.0098592"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.0031785, 0.0044639, 0.0090099", \
-            "0.0036653, 0.0050663, 0.0078214", \
-            "0.0043721, 0.0062632, 0.0097555"\
+            "0.0032029, 0.0044878, 0.0090032", \
+            "0.0036871, 0.0050769, 0.0077964", \
+            "0.0043881, 0.0062728, 0.0097477"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.0062534, 0.010352, 0.019115", \
-            "0.0093233, 0.011967, 0.019664", \
-            "0.010284, 0.013325, 0.020734"\
+            "0.0062835, 0.010384, 0.019147", \
+            "0.0093597, 0.012039, 0.01971", \
+            "0.010566, 0.013467, 0.020804"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.0021318, 0.0076692, 0.018153", \
-            "0.0030383, 0.0049112, 0.015831", \
-            "0.0057294, 0.0079041, 0.013392"\
+            "0.0021405, 0.0076396, 0.018148", \
+            "0.0030257, 0.0048565, 0.015748", \
+            "0.005719, 0.0078729, 0.013296"\
           );
         }
       }
@@ -177,11 +177,11 @@ library (edrix_cml_tt) {
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0023915;
+      capacitance : 0.0023912;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.013547;
+      capacitance : 0.013546;
     }
     pin (Y) {
       direction : output;
@@ -192,30 +192,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00071135, 0.0016594, 0.0022354", \
-            "0.00088845, 0.002035, 0.0028338", \
-            "0.0010689, 0.0023973, 0.0033768"\
+            "0.00071164, 0.0016596, 0.0022356", \
+            "0.00088873, 0.0020353, 0.002834", \
+            "0.0010691, 0.0023975, 0.003377"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.001253, 0.0063939, 0.011186", \
-            "0.001141, 0.0044088, 0.0083798", \
-            "0.0011923, 0.0032863, 0.0055751"\
+            "0.0012539, 0.0063952, 0.011187", \
+            "0.0011415, 0.0044097, 0.008381", \
+            "0.0011926, 0.0032867, 0.0055757"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030359, 0.0033806, 0.0040101", \
-            "0.0081658, 0.0082029, 0.0083591", \
+            "0.0030359, 0.0033807, 0.0040103", \
+            "0.0081657, 0.0082029, 0.0083591", \
             "0.020167, 0.020182, 0.020237"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0039247, 0.011831, 0.018183", \
-            "0.0083155, 0.011752, 0.017507", \
-            "0.020216, 0.020541, 0.021695"\
+            "0.0039261, 0.011832, 0.018184", \
+            "0.0083155, 0.011753, 0.017508", \
+            "0.020216, 0.02054, 0.021695"\
           );
         }
       }
@@ -229,29 +229,29 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00071046, 0.0016587, 0.0022347", \
-            "0.0008864, 0.0020333, 0.0028322", \
-            "0.0010652, 0.0023941, 0.0033739"\
+            "0.00071074, 0.0016589, 0.0022349", \
+            "0.00088663, 0.0020336, 0.0028324", \
+            "0.0010654, 0.0023942, 0.003374"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0012499, 0.006376, 0.01116", \
-            "0.0011374, 0.0043994, 0.0083605", \
-            "0.0011876, 0.00328, 0.0055663"\
+            "0.0012508, 0.0063769, 0.011161", \
+            "0.0011378, 0.0044001, 0.0083612", \
+            "0.0011878, 0.0032803, 0.0055667"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030352, 0.0033797, 0.0040089", \
-            "0.0081642, 0.0082018, 0.0083581", \
-            "0.020166, 0.020181, 0.020236"\
+            "0.0030351, 0.0033799, 0.004009", \
+            "0.008164, 0.0082017, 0.0083581", \
+            "0.020165, 0.020181, 0.020236"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0039158, 0.011806, 0.018155", \
-            "0.0083121, 0.011733, 0.017481", \
+            "0.003917, 0.011807, 0.018155", \
+            "0.0083119, 0.011734, 0.017481", \
             "0.020213, 0.020536, 0.021686"\
           );
         }
@@ -272,20 +272,20 @@ library (edrix_cml_tt) {
     }
     pin (P) {
       direction : inout;
-      capacitance : 1.0727;
+      capacitance : 1.079;
     }
     pin (N) {
       direction : inout;
-      capacitance : 1.0727;
+      capacitance : 1.079;
     }
     pin (CT) {
       direction : inout;
-      capacitance : 1.2317;
+      capacitance : 1.241;
     }
   }
   cell (cml_dff_1) {
     area : 1241.0496;
-    cell_leakage_power : 4602.64;
+    cell_leakage_power : 4602.65;
     leakage_power () {
       when : "!D & !CK";
       value : 4601.03;
@@ -296,11 +296,11 @@ library (edrix_cml_tt) {
     }
     leakage_power () {
       when : "D & !CK";
-      value : 4604.26;
+      value : 4604.27;
     }
     leakage_power () {
       when : "D & CK";
-      value : 4604.26;
+      value : 4604.27;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -316,33 +316,33 @@ library (edrix_cml_tt) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.016079;
+      capacitance : 0.016066;
       clock : true;
       min_pulse_width_high : 0.01625;
-      min_pulse_width_low : 0.019167;
+      min_pulse_width_low : 0.017708;
     }
     pin (CK_N) {
       direction : input;
-      capacitance : 0.017717;
+      capacitance : 0.017759;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0097736;
+      capacitance : 0.0098163;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.016875, 0.019688, 0.017812", \
-            "0.016406, 0.019219, 0.017344", \
-            "0.016406, 0.019219, 0.017344"\
+            "0.015938, 0.018281, 0.016406", \
+            "0.015, 0.017812, 0.015938", \
+            "0.015, 0.017812, 0.015469"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.016875, 0.019219, 0.017812", \
-            "0.015938, 0.01875, 0.016875", \
-            "0.015938, 0.01875, 0.016875"\
+            "0.015469, 0.017812, 0.016406", \
+            "0.014531, 0.017344, 0.015469", \
+            "0.014531, 0.017344, 0.015"\
           );
         }
       }
@@ -351,27 +351,27 @@ library (edrix_cml_tt) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "-0.005625, -0.005625, -0.004375", \
-            "-0.005, -0.004375, -0.003125", \
-            "-0.005, -0.004375, -0.003125"\
+            "-0.005, -0.005, -0.00375", \
+            "-0.004375, -0.00375, -0.001875", \
+            "-0.004375, -0.00375, -0.0025"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "-0.00625, -0.005625, -0.005", \
-            "-0.005, -0.004375, -0.003125", \
-            "-0.005625, -0.005, -0.00375"\
+            "-0.005625, -0.005, -0.00375", \
+            "-0.004375, -0.00375, -0.0025", \
+            "-0.005, -0.004375, -0.003125"\
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 0.0099173;
+      capacitance : 0.0099573;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.010457;
+      capacitance : 0.010448;
     }
     pin (Q) {
       direction : output;
@@ -382,30 +382,30 @@ library (edrix_cml_tt) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.012944, 0.015038, 0.01913", \
-            "0.013096, 0.014901, 0.018782", \
-            "0.014284, 0.016167, 0.019938"\
+            "0.013001, 0.015092, 0.019179", \
+            "0.013136, 0.014938, 0.018814", \
+            "0.014337, 0.016215, 0.019971"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.014945, 0.017264, 0.021518", \
-            "0.0132, 0.015803, 0.020408", \
-            "0.01373, 0.015604, 0.019328"\
+            "0.015005, 0.017321, 0.021568", \
+            "0.013237, 0.015846, 0.020451", \
+            "0.013759, 0.01563, 0.019357"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.022337, 0.026186, 0.033418", \
-            "0.023208, 0.026916, 0.033871", \
-            "0.023852, 0.027516, 0.034949"\
+            "0.022407, 0.026261, 0.033486", \
+            "0.023253, 0.026969, 0.033926", \
+            "0.02387, 0.027553, 0.035001"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.019434, 0.024102, 0.032335", \
-            "0.018794, 0.023735, 0.032585", \
-            "0.014197, 0.020496, 0.030559"\
+            "0.019536, 0.02421, 0.032437", \
+            "0.018915, 0.02386, 0.032706", \
+            "0.014359, 0.020658, 0.030708"\
           );
         }
       }
@@ -419,30 +419,30 @@ library (edrix_cml_tt) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.013222, 0.015294, 0.019351", \
-            "0.01333, 0.015133, 0.018994", \
-            "0.014569, 0.016429, 0.020131"\
+            "0.013277, 0.015347, 0.0194", \
+            "0.013367, 0.015169, 0.019026", \
+            "0.014618, 0.016474, 0.020163"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.015003, 0.017308, 0.021547", \
-            "0.013279, 0.015849, 0.020428", \
-            "0.013797, 0.015653, 0.019357"\
+            "0.015051, 0.017356, 0.021589", \
+            "0.013308, 0.015882, 0.020462", \
+            "0.01382, 0.015673, 0.019378"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.02244, 0.0263, 0.033528", \
-            "0.023303, 0.02701, 0.033912", \
-            "0.023912, 0.027618, 0.035051"\
+            "0.022511, 0.026375, 0.033597", \
+            "0.023349, 0.027063, 0.033969", \
+            "0.023933, 0.027658, 0.035107"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.019349, 0.024063, 0.032371", \
-            "0.01869, 0.023661, 0.032577", \
-            "0.014071, 0.020363, 0.030495"\
+            "0.019443, 0.024165, 0.032468", \
+            "0.018798, 0.02378, 0.032694", \
+            "0.014202, 0.020514, 0.030644"\
           );
         }
       }

@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import re
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
@@ -74,9 +73,7 @@ def loop_tails(variant):
 
 def header():
     corner = next(corner for corner in characterise.template.corners() if corner.name == "tt")
-    with open(ROOT / "signoff" / "cml.toml", "rb") as file:
-        options = tomllib.load(file)["spice"]["options"]
-    return characterise.deck_header(corner, cmos=False) + f"\n.option {options}\n"
+    return characterise.deck_header(corner, cmos=False) + "\n"
 
 
 def figures(output, origin):

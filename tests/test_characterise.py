@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from edrix import characterise, nldm, verilog
+from edrix import characterise, nldm, template, verilog
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -251,3 +251,16 @@ def test_follower_verilog_is_taken_at_one_clock_pair():
 def test_verilog_refuses_a_cell_it_has_no_function_for():
     with pytest.raises(nldm.LibertyError, match="no Verilog function"):
         verilog.model(nldm.read(CASES / "small.lib"), "cml_bias", "small.lib")
+
+
+def test_decks_take_the_configuration_options(tmp_path):
+    corner = next(corner for corner in template.corners() if corner.name == "ss")
+    assert characterise.spice_options() == "rshunt=1e12 pivrel=1e-2"
+    assert ".option seed=1 rshunt=1e12 pivrel=1e-2" in characterise.deck_header(corner, cmos=False).splitlines()
+    config = tmp_path / "cml.toml"
+    config.write_text("[library]\ncells = []\n")
+    with pytest.raises(characterise.CharacteriseError, match="gives no \\[spice\\] options"):
+        characterise.spice_options(config)
+    config.write_text("[spice\n")
+    with pytest.raises(characterise.CharacteriseError, match="cannot read"):
+        characterise.spice_options(config)

@@ -72,7 +72,8 @@ def test_every_device_named_with_its_cell(tmp_path):
     done = run_bench(tmp_path, CASES / "ideal.spice")
     figures = by_device(done)
     assert set(figures) == {("cml_buf_1", "Xq_a"), ("cml_buf_1", "Xq_tail"), ("cml_ef_1", "Xq_source"),
-                            ("cml_dff_1", "Xq_data"), ("cml_bias", "Xq_follower")}
+                            ("cml_dff_1", "Xq_data"), ("cml_bias", "Xq_follower"),
+                            ("cml_buf_1", "xdrive.Xq_a"), ("cml_buf_1", "xdrive.Xq_tail")}
     assert figures["cml_ef_1", "Xq_source"]["vce_max_v"] == pytest.approx(IDEAL["level_v"] - IDEAL["degeneration_v"], abs=1e-4)
     assert figures["cml_ef_1", "Xq_source"]["vbc_max_mv"] == pytest.approx(1e3 * (IDEAL["vb_v"] - IDEAL["level_v"]), abs=0.05)
     # the pair's base sits 380 mV above its collector when A is high, and 380 mV below when A is low
@@ -86,6 +87,29 @@ def test_every_device_named_with_its_cell(tmp_path):
     table = (tmp_path / "headroom.csv").read_text().splitlines()
     assert table[0] == "cell,device,instance,figure,dc A high,dc A low,switching,largest,where"
     assert any(line.startswith("cml_buf_1,Xq_a,xdut.xq_a,vbc_max_mv,380,-380,") for line in table)
+
+
+def test_buffer_on_ideal_edges_is_measured(tmp_path):
+    # xdrive takes the ideal pulses, whose high level is VCC and low level VCC - 0.38 V
+    done = run_bench(tmp_path, CASES / "ideal.spice")
+    figures = by_device(done)
+    assert figures["cml_buf_1", "xdrive.Xq_a"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
+    assert figures["cml_buf_1", "xdrive.Xq_tail"]["vce_max_v"] == pytest.approx(IDEAL["tail_v"] - IDEAL["degeneration_v"], abs=1e-4)
+    table = (tmp_path / "headroom.csv").read_text().splitlines()
+    assert any(line.startswith("cml_buf_1,xdrive.Xq_a,xdrive.xq_a,vbc_max_mv,380,-380,") for line in table)
+
+
+def test_window_reads_every_phase():
+    # data edges every 165 ps against a 100 ps clock: 20 phases on a 5 ps grid, ten for each direction
+    edges = [headroom.DATA_DELAY + index * headroom.DATA_PERIOD / 2 for index in range(60)]
+    window = [(index, edge) for index, edge in enumerate(edges)
+              if headroom.SETTLE <= edge and edge + headroom.DATA_PERIOD / 2 <= headroom.STOP + 1e-15]
+    phases = {index % 2: set() for index in range(2)}
+    for index, edge in window:
+        phases[index % 2].add(round((edge % headroom.CLOCK_PERIOD) * 1e12) % 100)
+    assert len(window) == 20
+    assert len(phases[0]) == len(phases[1]) == 10
+    assert phases[0] | phases[1] == set(range(0, 100, 5))
 
 
 @pytest.mark.parametrize("tail_v, a_v", [(1.9, 2.2), (1.3, 1.2)])
@@ -202,12 +226,13 @@ def test_ngspice_error(tmp_path, values, extra, says):
 
 
 def test_node_not_in_the_circuit(tmp_path):
-    # ngspice keeps the header's cml_buf_1, which has no net common, tail or degeneration
+    # ngspice keeps the header's cml_buf_1, which has no net common, tail or degeneration; the first probe
+    # it misses is the drive buffer's
     header = write_header(tmp_path, IDEAL)
     header.write_text(header.read_text() + f'.include "{CASES / "other_buffer.spice"}"\n')
     done = run_bench(tmp_path, CASES / "ideal.spice", header=header)
     assert done.returncode != 0
-    assert "ngspice: Error: no such vector xdut.common" in done.stderr
+    assert "ngspice: Error: no such vector xdrive.common" in done.stderr
     assert done.stdout == ""
 
 

@@ -89,8 +89,8 @@ def count_via1(gds):
     return db.Region(top.begin_shapes_rec(layout.find_layer(19, 0))).count()
 
 
-def with_cuts(cuts):
-    trunk = replace(next(net for net in STICKS.nets if net.name == "Y_N").trunks[0], cuts=cuts)
+def with_cuts(cuts, landing=None):
+    trunk = replace(next(net for net in STICKS.nets if net.name == "Y_N").trunks[0], cuts=cuts, landing=landing)
     return with_net("Y_N", trunks=(trunk,))
 
 
@@ -99,6 +99,24 @@ def test_cuts_at_most_growth(buffer_netlist, tmp_path):
     more = count_via1(build(with_cuts(6), buffer_netlist, tmp_path / "six.gds"))
     fewer = count_via1(build(with_cuts(4), buffer_netlist, tmp_path / "four.gds"))
     assert more - fewer == 2 * 2
+
+
+def metal1_heights(path, x, low, high):
+    """Heights of the merged Metal1 shapes that cross the vertical line at x between low and high."""
+    layout = db.Layout()
+    layout.read(str(path))
+    region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(8, 0))).merged()
+    probe = db.Region(db.DBox(x - 0.001, low, x + 0.001, high).to_itype(layout.dbu))
+    return sorted(round(polygon.bbox().to_dtype(layout.dbu).height(), 3) for polygon in (region & probe).each())
+
+
+def test_landing_grows_with_its_share(buffer_netlist, tmp_path):
+    # q_a's collector bar (0.24 um) reaches the Y_N trunk; the Metal1 there grows to the larger of the
+    # landing times the share that runs along the bar and the height that the trunk's cuts need
+    bare = metal1_heights(build(with_cuts(4), buffer_netlist, tmp_path / "bare.gds"), 4.08, 11.0, 13.4)
+    tall = metal1_heights(build(with_cuts(4, landing=4.0), buffer_netlist, tmp_path / "tall.gds"), 4.08, 11.0, 13.4)
+    assert max(tall) > max(bare)
+    assert max(tall) == pytest.approx(4.0 * 0.3182, abs=0.01)
 
 
 def test_cuts_past_growth(buffer_netlist, tmp_path):

@@ -267,6 +267,16 @@ def test_post_flip_flop_margin_just_past_the_rule_is_negative(tmp_path):
     assert found["margin_y_mv"] == [pytest.approx(105.845, abs=1e-3)]
 
 
+def test_post_master_margin_just_past_the_rule_is_negative(tmp_path):
+    # the master's outputs against the slave data pair's rule, 274.155 mV, in their own row
+    done = post(copy_run(tmp_path, log="run_master_just_past.log"))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["master_rule_mv"] == [pytest.approx(274.155, abs=1e-3)]
+    assert found["master_margin_mv"] == [pytest.approx(-0.055, abs=1e-3), pytest.approx(0.045, abs=1e-3)]
+    assert found["margin_mv"] == [pytest.approx(105.845, abs=1e-3), pytest.approx(104.845, abs=1e-3)] * 3
+
+
 @pytest.mark.parametrize("log", ["run_dff_tail_rising.log", "run_dff_tail_falling.log"])
 def test_post_flip_flop_rule_takes_its_largest_tail_in_either_order(tmp_path, log):
     # tails of 0.5, 0.55 and 0.6 mA in either order: 154.155 + 6 * 0.6 * 40 = 298.155 mV
@@ -308,6 +318,7 @@ def test_post_reads_nx_of_the_pair(tmp_path):
     ({"cells": "cells_garbled_nx.spice"}, "can't read Nx of Xq_a_n"),
     ({"log": "run_dff_missing_swing.log"}, "prints dff_swing_q_n_mv 0 times, not 1"),
     ({"cells": "cells_dff_no_pair.spice"}, "has no xslave_q_data_n in cml_dff_1"),
+    ({"log": "run_master_missing_swing.log"}, "prints master_swing_stored_n_mv 0 times, not 1"),
 ])
 def test_post_fails_cleanly(tmp_path, pieces, message):
     assert_clean_failure(post(copy_run(tmp_path, **pieces)), message)
@@ -396,6 +407,15 @@ def test_swing_against_io_rl(tmp_path):
     slave_tails = found["dff_tail_ma"][1::2]
     assert found["dff_swing_q_mv"][0] == pytest.approx(slave_tails[1] * load, rel=0.01)
     assert found["dff_swing_q_n_mv"][0] == pytest.approx(slave_tails[0] * load, rel=0.01)
+
+    # and its master by the master's tail through 260 * 5.57 / 3.006 + 2 * 35 / 3 = 505.10 ohm
+    master_load = hand_load_resistance(3.0, 5.57)
+    assert master_load == pytest.approx(505.10, abs=0.01)
+    master_tails = found["dff_tail_ma"][0::2]
+    assert found["master_swing_stored_mv"][0] == pytest.approx(master_tails[1] * master_load, rel=0.01)
+    assert found["master_swing_stored_n_mv"][0] == pytest.approx(master_tails[0] * master_load, rel=0.01)
+    assert found["master_margin_mv"][0] == pytest.approx(found["master_swing_stored_mv"][0] - found["dff_rule_mv"][0],
+                                                         abs=0.01)
 
 
 @pytest.mark.parametrize("longer, shorter", [("Y", "Y_N"), ("Y_N", "Y")])

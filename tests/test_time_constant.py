@@ -144,13 +144,13 @@ def test_wiring_sides_keep_their_own_figures(netlist, expected):
 
 def test_extracted_cell_wiring_matches_hand_sum():
     # Y side of build/extracted/cml_buf_1.spice at N = 1:
-    #   static Cw19 0.02118 + Cw23 0.80207 + Cw32 0.32484 + Cw33 0.14637 = 1.29446 fF
-    #   across 2 * Cw31 0.04084 = 0.08168, Miller 4 * Cw7 0.09093 = 0.36372
-    #   input A: Cw1 0.00128 + Cw2 0.4573 + Cw4 0.27078 = 0.72936, across 2 * Cw0 0.0016 = 0.0032
-    #   total 2.47242 fF
+    #   static Cw19 0.02152 + Cw23 0.82533 + Cw32 0.33352 + Cw33 0.14637 = 1.32674 fF
+    #   across 2 * Cw31 0.04369 = 0.08738, Miller 4 * Cw7 0.09404 = 0.37616
+    #   input A: Cw1 0.00128 + Cw2 0.4551 + Cw4 0.27078 = 0.72716, across 2 * Cw0 0.0016 = 0.0032
+    #   total 2.52064 fF
     capacitors = time_constant.wiring_capacitors(ROOT / "build" / "extracted" / "cml_buf_1.spice")
     true_side, _ = time_constant.mean_wiring_load(capacitors, 1)
-    assert true_side * 1e15 == pytest.approx(2.47242, abs=1e-4)
+    assert true_side * 1e15 == pytest.approx(2.52064, abs=1e-4)
 
 
 # inputs that must stop the tool

@@ -112,16 +112,18 @@ supply_links = tuple(
 
 N3_TRACK = 4.83
 N2_TRACK = 6.93
-VB_BUS = 7.77
-GATE_BUS = 9.03
-E2_TRACK = 12.39
+VB_BUS = 10.29
+GATE_BUS = 8.19
+E2_TRACK = 13.23
 RAIL = 2.31
 COMP_STACK = 25.68
 
 # The upper tier's emitter Metal2 leaves room for few trunks, so n1_1 and n1_2 cross it at a base column and
 # beside q_core_2, and n1_4 runs under the lower tier, clear of the VEE rail band.
-N1_TRACKS = (10.29, 11.13, 6.09, 1.47)
+N1_TRACKS = (11.55, 12.39, 6.09, 1.47)
 CORE_SIDES = (-1.44, 1.44, -1.44, -1.44)
+# q_delta_4 takes its base at the bar's far end, clear of q_amp_2's collector trunk
+DELTA_BASES = (-1.44, -1.44, -1.44, 6.24)
 
 
 def offset(name: str, shift: float) -> float:
@@ -132,7 +134,11 @@ core = [f"q_core_{index}" for index in range(1, 5)]
 amp = [f"q_amp_{index}" for index in range(1, 5)]
 delta = [f"q_delta_{index}" for index in range(1, 5)]
 
-n2_trunks = [Trunk(CTAT_2 - 0.48, (("r_ctat_2", "p"),)), Trunk(SENSE - 0.48, (("r_sense", "p"),)),
+# Wires are sized for half the kit's current density limits at the currents of the wiring check: the
+# amplifier's pull-up and diode carry up to 1.43 mA, the follower 0.96 mA, each q_amp 0.36 mA.
+SENSE_FEED = dict(width=0.8, cuts=2, landing=0.5)
+n2_trunks = [Trunk(CTAT_2 - 0.48, (("r_ctat_2", "p"),), **SENSE_FEED),
+             Trunk(SENSE - 0.48, (("r_sense", "p"),), **SENSE_FEED),
              Trunk(SUPPLY_TRACKS[-1], (("r_supply_4", "n"),))]
 n2_trunks += [Trunk(offset(name, -1.44), ((name, "b"),)) for name in amp]
 
@@ -152,24 +158,24 @@ for index, name in enumerate(delta):
     high = RAIL + 0.5 if N1_TRACKS[index] < RESISTOR_Y else None
     trunks = [Trunk(CORE_COLUMNS[index] - 0.48, ((f"r_core_{index + 1}", "p"),), high=high),
               Trunk(offset(core[index], CORE_SIDES[index]), ((core[index], "b"), (core[index], "c")))]
-    join(trunks, name, "b", offset(name, -1.44))
+    join(trunks, name, "b", offset(name, DELTA_BASES[index]))
     n1_trunks.append(trunks)
     join(n2_trunks, name, "c", offset(name, 7.2))
 
-n3_trunks = [Trunk(offset(name, 1.44), ((name, "c"),), cuts=2) for name in amp]
-n3_trunks.append(Trunk(offset("q_amp_diode", 1.92), (("q_amp_diode", "e"),), width=1.0))
-e2_trunks = [Trunk(DELTA + 0.48, (("r_delta", "n"),))]
+n3_trunks = [Trunk(offset(name, 1.44), ((name, "c"),), width=0.4, cuts=2, landing=0.8) for name in amp]
+n3_trunks.append(Trunk(offset("q_amp_diode", 2.4), (("q_amp_diode", "e"),), width=1.5))
+e2_trunks = [Trunk(DELTA + 0.96, (("r_delta", "n"),))]
 e2_trunks += [Trunk(offset(name, 2.88), ((name, "e"),)) for name in delta]
 vb_trunks = [
-    Trunk(SENSE + 0.48, (("r_sense", "n"),), cuts=2),
+    Trunk(SENSE + 0.48, (("r_sense", "n"),), width=0.3, cuts=2, landing=0.5),
     *(Trunk(track + 0.48, ((f"r_core_{index + 1}", "n"),)) for index, track in enumerate(CORE_COLUMNS)),
-    Trunk(PULLDOWN, (("r_pulldown", "n"),), low=RAIL - 0.2),
-    Trunk(upper["q_follower"], (("q_follower", "e"),), width=1.0),
+    Trunk(PULLDOWN, (("r_pulldown", "n"),), low=RAIL - 0.2, width=0.4, cuts=2),
+    Trunk(upper["q_follower"], (("q_follower", "e"),), width=1.4),
 ]
 gate_trunks = [
-    Trunk(DELTA - 0.48, (("r_pullup", "p"),), width=1.0, cuts=6),
+    Trunk(DELTA - 0.48, (("r_pullup", "p"),), width=1.6, cuts=8, landing=3.0),
     Trunk(COMP_STACK, ()),
-    Trunk(offset("q_amp_diode", 0.48), (("q_amp_diode", "c"), ("q_follower", "b")), width=1.0, cuts=5),
+    Trunk(offset("q_amp_diode", 0.48), (("q_amp_diode", "c"), ("q_follower", "b")), width=1.6, cuts=8, landing=3.0),
 ]
 diode_link = Trunk(offset("q_amp_diode", -1.44), (("q_amp_diode", "b"), ("q_amp_diode", "c")))
 
@@ -183,22 +189,26 @@ sticks = Sticks(
     sites=178,
     devices=tuple(devices),
     nets=(
-        Net("VB", trunks=tuple(vb_trunks), tracks=(track(VB_BUS, vb_trunks, width=0.7),)),
+        Net("VB", trunks=tuple(vb_trunks), tracks=(track(VB_BUS, vb_trunks, width=1.0),)),
         *(Net(f"n1_{index + 1}", trunks=tuple(trunks), tracks=(track(N1_TRACKS[index], trunks, width=0.3),))
           for index, trunks in enumerate(n1_trunks)),
         Net("n2", trunks=tuple(n2_trunks), tracks=(track(N2_TRACK, n2_trunks, width=0.3),),
             stacks=(Stack(CTAT_2 - 0.48, 4.5, ("c_comp", "n")),)),
-        Net("n3", trunks=tuple(n3_trunks), tracks=(track(N3_TRACK, n3_trunks, width=1.12),)),
+        Net("n3", trunks=tuple(n3_trunks), tracks=(track(N3_TRACK, n3_trunks, width=1.6),)),
         Net("e2", trunks=tuple(e2_trunks), tracks=(track(E2_TRACK, e2_trunks, width=0.3),)),
-        Net("ctat", links=((("r_ctat_1", "n"), ("r_ctat_2", "n")),)),
-        Net("gate", trunks=(*gate_trunks, diode_link), tracks=(track(GATE_BUS, gate_trunks, width=1.0),),
+        Net("ctat", links=((("r_ctat_1", "n"), ("r_ctat_2", "n")),), link_height=0.5),
+        Net("gate", trunks=(*gate_trunks, diode_link), tracks=(track(GATE_BUS, gate_trunks, width=1.5),),
             stacks=(Stack(COMP_STACK, GATE_BUS, ("c_comp", "p")),)),
         Net("follower", trunks=(
-            Trunk(offset("q_follower_diode", 2.88), (("q_follower", "c"), ("q_follower_diode", "e")), width=1.0, cuts=3),
+            Trunk(offset("q_follower_diode", 2.88), (("q_follower", "c"), ("q_follower_diode", "e")), width=1.2, cuts=6,
+                  landing=2.0),
         )),
         Net("VCC", trunks=(Trunk(offset("q_follower_diode", -1.44), (("q_follower_diode", "b"), ("q_follower_diode", "c"))),),
-            rail=(("q_follower_diode", "c"), ("r_pullup", "n"), ("r_supply_1", "n"))),
-        Net("VEE", rail=tuple((name, "e") for name in core + amp) + (("r_delta", "p"), ("r_ctat_1", "p"), ("r_pulldown", "p"))),
+            rail=(("q_follower_diode", "c"), ("r_pullup", "n"), ("r_supply_1", "n")),
+            strap_widths=((("q_follower_diode", "c"), 2.2), (("r_pullup", "n"), 3.0))),
+        Net("VEE", rail=tuple((name, "e") for name in core + amp) + (("r_delta", "p"), ("r_ctat_1", "p"),
+                                                                      ("r_pulldown", "p")),
+            strap_widths=((("r_pulldown", "p"), 0.8),)),
         *(Net(f"supply_{index + 1}", links=(link,)) for index, link in enumerate(supply_links)),
     ),
     bias_strap=(("r_pulldown", "n", PULLDOWN),),

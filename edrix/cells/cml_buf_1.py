@@ -7,6 +7,9 @@ from ..sticks import Device, Net, Sticks, Track, Trunk
 SWITCH_NX = 1
 LOAD_W, LOAD_L = 3.0, 6.03
 TAIL_W, TAIL_L = 3.0, 7.16
+# A trunk of 0.7 mA: 1.0 um of Metal2 with four cuts, and 1.5 um of Metal1 from each bar to it, under half
+# of the kit's 1 mA/um on Metal1
+WIDE = dict(width=1.0, cuts=4, landing=1.5)
 
 
 @h.module
@@ -48,14 +51,14 @@ sticks = Sticks(
     nets=(
         Net("A", trunks=(Trunk(2.16, (("q_a", "b"),), pin=True, low=7.6, high=12.4),)),
         Net("A_N", trunks=(Trunk(11.76, (("q_a_n", "b"),), pin=True, low=7.6, high=12.4),)),
-        Net("Y_N", trunks=(Trunk(4.08, (("q_a", "c"), ("r_load_n", "p")), pin=True, width=1.0, cuts=4),)),
-        Net("Y", trunks=(Trunk(10.32, (("q_a_n", "c"), ("r_load", "p")), pin=True, width=1.0, cuts=4),)),
+        Net("Y_N", trunks=(Trunk(4.08, (("q_a", "c"), ("r_load_n", "p")), pin=True, **WIDE),)),
+        Net("Y", trunks=(Trunk(10.32, (("q_a_n", "c"), ("r_load", "p")), pin=True, **WIDE),)),
         Net("common", trunks=(
-            Trunk(6.96, (("q_a", "e"), ("q_a_n", "e"), ("q_level", "c")), width=1.0, cuts=4),
+            Trunk(6.96, (("q_a", "e"), ("q_a_n", "e"), ("q_level", "c")), **WIDE),
             Trunk(6.0, (("q_level", "c"), ("q_level", "b"))),
         )),
-        Net("tail", trunks=(Trunk(9.84, (("q_level", "e"), ("q_tail", "c")), width=1.0, cuts=4),)),
-        Net("degeneration", trunks=(Trunk(18.96, (("q_tail", "e"), ("r_tail", "n")), width=1.0, cuts=4),)),
+        Net("tail", trunks=(Trunk(9.84, (("q_level", "e"), ("q_tail", "c")), **WIDE),)),
+        Net("degeneration", trunks=(Trunk(18.96, (("q_tail", "e"), ("r_tail", "n")), **WIDE),)),
         Net("VCC", rail=(("r_load_n", "n"), ("r_load", "n"))),
         Net("VEE", rail=(("r_tail", "p"),)),
     ),

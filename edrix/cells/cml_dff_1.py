@@ -3,16 +3,20 @@ import hdl21 as h
 
 from ..netlist import cap_cmim, npn13g2, rppd
 from ..sticks import Device, Net, Stack, Sticks, Track, Trunk
-from .cml_buf_1 import LOAD_L, LOAD_W, SWITCH_NX, TAIL_W
+from .cml_buf_1 import LOAD_L, LOAD_W, SWITCH_NX, TAIL_W, WIDE
 
 # The buffer's 7.16 um degeneration would reach the upper tier, so each latch folds it into two
 # segments in series, each with its own heads: 2 * (260 * 3.44 / 3.006 + 70 / 3) ohm, as the buffer's.
 TAIL_SEGMENT_L = 3.44
 # Neutralising capacitance, about the data pair's Cbc of 1.8 fF to 2.1 fF (DR-20), at the least MIM area
 NEUTRAL_W = NEUTRAL_L = 1.15
+# The master's loads are 505 ohm, not the buffer's 545 ohm, because the master's data pair sees the master's
+# own swing as forward Vbc, plus about 50 mV when its hold pair turns on as a D edge begins (design review
+# case 5.1). Its swing still clears the swing rule of the slave's data pair that it drives.
+MASTER_LOAD_L = 5.57
 
 
-def latch(module, prefix, data, data_n, out, out_n, sample, hold):
+def latch(module, prefix, data, data_n, out, out_n, sample, hold, load_l=LOAD_L):
     """One latch: data and hold pairs on a clock pair on one tail; out follows data while sample is high."""
     names = {}
 
@@ -38,8 +42,8 @@ def latch(module, prefix, data, data_n, out, out_n, sample, hold):
     add("q_tail", npn13g2(SWITCH_NX)(c=tail, b=vb, e=degeneration, bn=vee))
     add("r_tail", rppd(TAIL_W, TAIL_SEGMENT_L)(p=vee, n=segment, b=vee))
     add("r_tail_2", rppd(TAIL_W, TAIL_SEGMENT_L)(p=degeneration, n=segment, b=vee))
-    add("r_load", rppd(LOAD_W, LOAD_L)(p=out, n=vcc, b=vee))
-    add("r_load_n", rppd(LOAD_W, LOAD_L)(p=out_n, n=vcc, b=vee))
+    add("r_load", rppd(LOAD_W, load_l)(p=out, n=vcc, b=vee))
+    add("r_load_n", rppd(LOAD_W, load_l)(p=out_n, n=vcc, b=vee))
 
     # each data collector also sees the opposite data input, so a data edge while the latch holds cancels
     add("c_neutral", cap_cmim(NEUTRAL_W, NEUTRAL_L)(p=data_n, n=out_n))
@@ -59,7 +63,8 @@ def build():
     module.stored_n = h.Signal(name="stored_n")
 
     # master follows D while CK is low, slave follows the master while CK is high
-    latch(module, "master", module.D, module.D_N, module.stored, module.stored_n, module.CK_N, module.CK)
+    latch(module, "master", module.D, module.D_N, module.stored, module.stored_n, module.CK_N, module.CK,
+          MASTER_LOAD_L)
     latch(module, "slave", module.stored, module.stored_n, module.Q, module.Q_N, module.CK, module.CK_N)
     return module
 
@@ -70,14 +75,13 @@ cml_dff_1 = build()
 # Each latch has four columns of npn13G2 at 6.24 um (13 Metal2 tracks), so every column's centre lies on a
 # track: data, data_n, hold and hold_n above; sample, keep and tail below, with the two degeneration
 # segments beside the tail. A trunk over a collector bar carries the collector's current, and every wire
-# of 0.7 mA is a 1.0 um trunk or a 0.8 um Metal3 track with four cuts.
+# of 0.7 mA is a 1.0 um trunk or a 0.8 um Metal3 track with four cuts, reached through 1.5 um of Metal1.
 PITCH = 6.24
 SLAVE_SHIFT = 27.36
 FIRST_COLUMN = 3.6
 HBT_HALF = 3.35
 LOAD_HALF = 1.7
 SEGMENT_Y = 2.1
-WIDE = dict(width=1.0, cuts=4)
 
 # Metal3 tracks
 TAIL_TRACK = 5.25
@@ -164,7 +168,7 @@ def latch_sticks(prefix, shift, data, data_n, out, out_n, sample, hold):
             tracks=(Track(TAIL_TRACK, (tail_left, o2), layer="Metal3", width=0.8),)),
         Net(f"{prefix}_degeneration",
             trunks=(Trunk(degeneration_x, ((name["q_tail"], "e"), (name["r_tail_2"], "p")), **WIDE),)),
-        Net(f"{prefix}_segment", links=(((name["r_tail"], "n"), (name["r_tail_2"], "n")),)),
+        Net(f"{prefix}_segment", links=(((name["r_tail"], "n"), (name["r_tail_2"], "n")),), link_height=1.5),
     )
     rails = {"VCC": [(name["r_load"], "n"), (name["r_load_n"], "n")], "VEE": [(name["r_tail"], "p")]}
     return devices, nets, tracks, stacks, inner, rails, (name["q_tail"], "b", round(o2 + 1.92, 2))

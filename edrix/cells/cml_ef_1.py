@@ -3,6 +3,7 @@ import hdl21 as h
 
 from ..netlist import npn13g2, rppd
 from ..sticks import Device, Net, Sticks, Track, Trunk
+from .cml_buf_1 import WIDE
 
 FOLLOWER_NX = 1
 # The level resistor drops about 0.8 V above the source, so the source stays under 1.6 V of Vce when hot
@@ -57,7 +58,7 @@ def half(suffix: str, shift: float):
     nets = (
         Net(signal_in, trunks=(Trunk(x(2.16), ((names["q_follower"], "b"),), pin=True, low=7.6, high=12.4),)),
         Net(signal_out, trunks=(Trunk(x(6.0), ((names["q_follower"], "e"), (names["r_level"], "p")),
-                                      pin=True, width=1.0, cuts=4),)),
+                                      pin=True, **WIDE),)),
         # The level net's trunks cover most of the source's collector bar and of the resistor head, so that
         # no thin Metal1 carries the 0.7 mA, and the net jogs round the follower's emitter on Metal3.
         Net(level, trunks=(
@@ -69,7 +70,7 @@ def half(suffix: str, shift: float):
             Track(17.85, (x(6.0), x(7.44)), layer="Metal3", width=0.8),
         )),
         Net(degeneration, trunks=(Trunk(x(9.36), ((names["q_source"], "e"), (names["r_source"], "n")),
-                                        width=1.0, cuts=4),)),
+                                        **WIDE),)),
     )
     return devices, nets, ((names["q_source"], "b", x(5.52)),), names
 

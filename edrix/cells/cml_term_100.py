@@ -27,9 +27,13 @@ RESISTOR_Y = 8.0
 CT_TRUNK = 11.76
 STACK_TRUNK = 42.96
 CT_TRACK = 12.39
-# P and N carry the line current, 4 mA for a 400 mV differential amplitude
-LINE_WIDTH = 4.0
-LINE_CUTS = 20
+# P and N carry the line current, 4 mA for a 400 mV differential amplitude. Each trunk covers its
+# resistor's head with one row of cuts, so that the current rises straight from the head.
+LINE_WIDTH = 9.6
+LINE_CUTS = 23
+P_TRUNK, N_TRUNK = 6.0, 17.04
+# the same current crosses from one head to the other, through 8.4 um of Metal1 over the heads
+LINK_HEIGHT = 8.4
 VEE_STACKS = (2.16, 7.92, 13.68, 19.44, 25.2, 30.96, 36.72, 40.56)
 
 ct_trunks = (
@@ -46,11 +50,11 @@ sticks = Sticks(
         Device("c_tap", "res", 0.5, y=1.34),
     ),
     nets=(
-        Net("P", trunks=(Trunk(3.12, (("r_p", "p"),), pin=True, width=LINE_WIDTH, cuts=LINE_CUTS, low=3.0),)),
-        Net("N", trunks=(Trunk(20.4, (("r_n", "p"),), pin=True, width=LINE_WIDTH, cuts=LINE_CUTS, low=3.0),)),
+        Net("P", trunks=(Trunk(P_TRUNK, (("r_p", "p"),), pin=True, width=LINE_WIDTH, cuts=LINE_CUTS, low=3.0),)),
+        Net("N", trunks=(Trunk(N_TRUNK, (("r_n", "p"),), pin=True, width=LINE_WIDTH, cuts=LINE_CUTS, low=3.0),)),
         Net("CT", trunks=ct_trunks,
             tracks=(Track(CT_TRACK, (CT_TRUNK, STACK_TRUNK), layer="Metal3", width=1.0),),
-            links=((("r_p", "n"), ("r_n", "n")),),
+            links=((("r_p", "n"), ("r_n", "n")),), link_height=LINK_HEIGHT,
             stacks=(Stack(STACK_TRUNK, CT_TRACK, ("c_tap", "p")),)),
         Net("VEE", stacks=tuple(Stack(x, 0.5, ("c_tap", "n")) for x in VEE_STACKS)),
     ),

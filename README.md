@@ -15,9 +15,9 @@ The cells are built from source. Each cell is a Python module in `edrix/cells/` 
 ## Commands
 
     make          # builds every view of every cell into build/
-    make test     # the project's tests and a whole signoff run
+    make test     # the project's tests, the wiring check and a whole signoff run
 
-`make` draws the cells, extracts them with `signoff extract`, characterises them into `build/lib/`, and writes their Verilog into `build/verilog/` from the committed typical Liberty. `make update` copies the rebuilt netlists, LEFs and Liberty files over the committed ones in `netlist/`, `lef/` and `lib/`, and writes `verilog/` from the new typical Liberty. CI runs `.ci/run`, which builds everything and then runs `make test`. More targets are run by hand: `make datasheet` writes doc/datasheet.rst from the benches, the toggle-rate searches of the buffer chain and the flip-flop, and the kit's Liberty, `make second-extraction` checks the delay of cml_buf_1 against a klayout-pex extraction, `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, `make density` runs the current-density study on the extracted cml_buf_1 (see doc/cells.rst), and `make review` runs the design-review cases in `review/`.
+`make` draws the cells, extracts them with `signoff extract`, characterises them into `build/lib/`, and writes their Verilog into `build/verilog/` from the committed typical Liberty. `make update` copies the rebuilt netlists, LEFs and Liberty files over the committed ones in `netlist/`, `lef/` and `lib/`, and writes `verilog/` from the new typical Liberty. `make wiring` checks every wire and via inside each cell against half the kit's current limits (see doc/cells.rst, Wiring current). CI runs `.ci/run`, which builds everything and then runs `make test`. More targets are run by hand: `make datasheet` writes doc/datasheet.rst from the benches, the toggle-rate searches of the buffer chain and the flip-flop, and the kit's Liberty, `make second-extraction` checks the delay of cml_buf_1 against a klayout-pex extraction, `make dryplace` places cml_dff_1's devices on the template and runs the kit's DRC deck on them, `make density` runs the current-density study on the extracted cml_buf_1 (see doc/cells.rst), and `make review` runs the design-review cases in `review/`.
 
 ## Tools
 
