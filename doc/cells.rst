@@ -203,7 +203,7 @@ The clock pairs of the bench are schematic devices without wiring of their own, 
      - 0.635 to 0.638
      - tail_current, within 15 % of 0.7 mA
 
-Over the sweep the sources reach 1.462 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 338.5 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 13.0 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
+Over the sweep the sources reach 1.463 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 339.1 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.302 V and 13.1 mV. The sources miss the 1.4 V stretch figure, as the buffer's tail does. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 35.9 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
 
 The falling edge's figure barely follows the load (9.16 % into one pair and 9.30 % into four at tt), so most of it is not the follower's own ringing. In a study deck like the bench, kept outside the repository and run at tt on the extracted cells of the first draft of cml_ef_1, the driving cml_buf_1's output dips 10.9 % of its swing below its low level on the falling edge, and the follower passes 8.8 % on. The rising edge shows the follower's ringing alone, which grows from 0.02 % into one clock pair to 4.5 % into four.
 

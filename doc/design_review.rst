@@ -23,7 +23,7 @@ Before design
      - serious
      - Every tail sits at VCC − 2Vbe. cml_buf_1 has a level diode (q_level, npn13G2 Nx = 1) between its pair and its tail.
      - the headroom bench's Vce row on each cell
-     - met for cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias. The largest Vce in cml_buf_1 is 1.478 V (q_tail at tt, 125 °C, 3.465 V), in cml_ef_1 1.462 V (q_source_n at the same point) and in cml_dff_1 1.4815 V (master_q_tail there), with the inputs switching, in ``signoff run signoff/cml.toml`` at this state
+     - met for cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias. The largest Vce in cml_buf_1 is 1.478 V (q_tail at tt, 125 °C, 3.465 V), in cml_ef_1 1.463 V (q_source_n at the same point) and in cml_dff_1 1.481 V (slave_q_tail there), with the inputs switching, in ``signoff run signoff/cml.toml`` at this state
    * - DR-2
      - The VB follower has its collector on VCC and an open base, so it sees about 1.85 V to 2.08 V in the open-base breakdown case.
      - serious
@@ -163,7 +163,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - serious
      - VCC 3.3 V ±5 %, with the corners tt 3.30 V and ss 3.135 V and sweeps over 3.135 V, 3.30 V and 3.465 V. cml_buf_1 keeps its level diode and its 450 mV degeneration.
      - the forward_vbc and hbt_vce rows on every cell
-     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 257.7 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.4815 V (cml_dff_1's master_q_tail at tt, 125 °C, 3.465 V; cml_buf_1's q_tail 1.478 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.462 V) and on cml_bias's q_follower (1.453 V). The tails of cml_dff_1 reach 225.5 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.4815 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
+     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 255.8 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.481 V (cml_dff_1's slave_q_tail at tt, 125 °C, 3.465 V; cml_buf_1's q_tail 1.478 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.463 V) and on cml_bias's q_follower (1.453 V). The tails of cml_dff_1 reach 229.3 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.481 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
    * - DR-20
      - A D edge while the latch holds lifts Q above VCC through the off data transistor's Cbc, so the hold pair reaches 425 mV to 442 mV of forward Vbc.
      - serious
@@ -199,7 +199,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - moderate
      - 450 mV everywhere, and cml_ef_1 pulls down with a resistor or a level resistor of 0.72 V to 0.88 V.
      - the headroom rows on cml_ef_1
-     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.462 V of Vce (tt, 125 °C, 3.465 V) and 338.5 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
+     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.463 V of Vce (tt, 125 °C, 3.465 V) and 339.1 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
    * - DR-26
      - The arcs check counts the sources on the cell's own ports, and our fixture hung cml_bias on the cell's VCC, so VCC carried 7.505 mW at tt against the cell's 2.097 mW.
      - moderate
@@ -343,7 +343,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
      - The plan moved the supply to 3.3 V ±5 % (DR-19), which the two-level cells need too, and cml_buf_1 keeps its level diode and its 450 mV degeneration. Nothing in the cell changed.
      - the forward_vbc row
-     - met. q_tail reaches 257.7 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 398.9 mV, in ``signoff run signoff/cml.toml`` at this state
+     - met. q_tail reaches 255.8 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 398.9 mV, in ``signoff run signoff/cml.toml`` at this state
    * - 3.2
      - At 3.3 V our bias_swing_sigma row missed at ss, 2.53 % against 2.5 %. ``signoff extract`` merged the four parallel q_core and the four parallel q_amp into one Nx = 4 device each, so the extracted netlist drew one mismatch sample where the layout has four, and those two devices led the contributions.
      - Each q_core now has its own r_core and its own node, and drives one q_delta (see the cml_bias description in the cell documentation). The four pairs stay four devices in the extracted netlist, and nothing else in the circuit changed.

@@ -108,9 +108,9 @@ The plan's headroom table comes from a schematic study of a series-gated x1 latc
      - cml_dff_1
    * - Latch tail, Vbc at rest and at the crossing
      - 52 mV and 219 mV
-     - 74.8 mV and 225.5 mV
+     - 74.8 mV and 229.3 mV
      - −526 mV
-     - −499.7 mV
+     - −494.2 mV
    * - Latch tail, Vce
      - 0.89 V
      - 0.868 V
@@ -123,18 +123,18 @@ The plan's headroom table comes from a schematic study of a series-gated x1 latc
      - 1.171 V
    * - Latch data pair, Vbc
      - 418 mV
-     - 435.6 mV (master), 401.8 mV (slave)
+     - 407.9 mV (master), 401.1 mV (slave)
      - 416 mV
-     - 438.0 mV (master), 410.9 mV (slave)
+     - 413.4 mV (master), 410.2 mV (slave)
    * - Latch hold pair, Vbc
      - 429 mV
-     - 395.5 mV (master), 407.1 mV (slave)
+     - 368.5 mV (master), 407.1 mV (slave)
      - 425 mV
-     - 398.4 mV (master), 411.8 mV (slave)
+     - 370.5 mV (master), 411.4 mV (slave)
    * - Clock followers, Vce
      - 1.29 V
      - 1.302 V
      - 1.16 V
      - 1.176 V
 
-The tail sits within 40 mV of the plan's figures and the clock pair within 60 mV. The hold pairs are lower than the plan's, because of the neutralising capacitors. The master's data pair is higher, because the bench's D edges also meet the hold pair's turn-on just after CK rises (case 5.1 of the design review), and it misses the forward_vbc row.
+The tail sits within 40 mV of the plan's figures and the clock pair within 60 mV. The hold pairs are lower than the plan's, because of the neutralising capacitors. The master's data pair was higher than the plan's with the buffer's loads, because the bench's D edges also meet the hold pair's turn-on just after CK rises (case 5.1 of the design review), so the master has 505 Ω loads, and its data and hold pairs sit under the plan's figures.

@@ -255,8 +255,8 @@ def test_verilog_refuses_a_cell_it_has_no_function_for():
 
 def test_decks_take_the_configuration_options(tmp_path):
     corner = next(corner for corner in template.corners() if corner.name == "ss")
-    assert characterise.spice_options() == "rshunt=1e12 pivrel=1e-2"
-    assert ".option seed=1 rshunt=1e12 pivrel=1e-2" in characterise.deck_header(corner, cmos=False).splitlines()
+    assert characterise.spice_options() == "rshunt=1e12 pivrel=1e-2 itl1=500"
+    assert ".option seed=1 rshunt=1e12 pivrel=1e-2 itl1=500" in characterise.deck_header(corner, cmos=False).splitlines()
     config = tmp_path / "cml.toml"
     config.write_text("[library]\ncells = []\n")
     with pytest.raises(characterise.CharacteriseError, match="gives no \\[spice\\] options"):
