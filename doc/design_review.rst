@@ -53,7 +53,7 @@ Before design
      - serious
      - 45 minutes of wall time with two cores, measured at each review, with three by three grids.
      - a timed two-core run at each review
-     - met at this state: 843 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of 7b530e1 beside the shared folder with an empty HOME and CI=true, venv install and characterisation included. The section CI time below gives each step and check, and the projection for the complete set
+     - met at this state: 1596 s for ``taskset -c 0,1 bash .ci/run`` on a clean clone of 379ed98 beside the shared folder with an empty HOME and CI=true, venv install and characterisation included. The section CI time below gives each step and check, and the projection for the complete set
    * - DR-7
      - Shared rails carry twice the current that was counted, at a hotter corner than the specification's limits assume.
      - moderate
@@ -251,7 +251,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - One extracted load buffer with its VB current copied 30 times stands for the 31 identical static tails, checked once against 31 instances. Searches take their bracket from a finished neighbour. Nothing measured is dropped.
      - a timed two-core run at each review
-     - met at this state: 843 s on two cores, with characterisation at 240 s (section CI time)
+     - met for the five cells: 1596 s on two cores with characterisation at 397 s (section CI time); the complete set's projection is over the budget (DR-38)
    * - DR-32
      - cml_bias's follower collector reaches its trunk through 1.9 µm of 0.24 µm Metal1 at 0.94 mA, four times the halved limit, and no check looks inside a cell.
      - serious
@@ -293,7 +293,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - The CI repair projects the complete set from measured marginal costs, at most 2700 s. Searches take their brackets from fixed neighbours, so the rebuilt Liberty never depends on worker timing.
      - a timed two-core run at each review
-     - open. The projection in the section CI time reaches about 2750 s; the demonstrator's searches and the routed block are estimates, not runs
+     - open. The projection in the section CI time reaches about 3500 s on the run of 379ed98 (1596 s), whose headroom window and wiring check this projection had not counted; the demonstrator's searches and the routed block are estimates, not runs
 
 Cases from a reading of the plan
 --------------------------------
@@ -370,6 +370,11 @@ These cases came from the characterisation benches, on the extracted cells.
      - The characteriser now takes its options from the ``[spice]`` table of ``signoff/cml.toml``, so it pivots as signoff's own runs do. The same deck with ``pivrel=1e-2`` ran to its end.
      - ``tests/test_characterise.py`` (the options and a configuration without them), and ``make lib`` in every CI run
      - met
+   * - 3.7
+     - With cml_bias's wiring widened, signoff's arcs check took 256 s on two cores, against 50 s before (``signoff run signoff/cml.toml --only arcs`` in clean clones of 1e152f7 and of 98c2fc1). Each of the three arc decks of cml_dff_1 at ss, 125 °C lost its transient operating point under KLU, and signoff ran it again with Sparse. In the same CI run the logic and spec checks took about twice their former spans (329 s and 857 s, against 137 s to 179 s and 393 s to 480 s); we did not look into their runs one by one. The two cml_bias extractions hold the same devices on the same nets. In copies of one deck, the new extraction converged with its capacitors to the rails alone and failed with its coupling capacitors between signal nets, which change KLU's ordering.
+     - ``signoff/cml.toml`` gives every simulation 500 DC iterations (``itl1=500``) beside rshunt and pivrel. In a copy of the deck that alone let every operating point converge, while more gmin or source steps did not. The Liberty is the same to the last printed digit with it (``make lib`` at this state), and the arcs check takes 107 s with no second run.
+     - the check times of each CI run (section CI time)
+     - met
 
 Cases from reading the layouts
 ------------------------------
@@ -424,7 +429,7 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
 CI time
 -------
 
-CI runs ``.ci/run`` whole on every landing, and our budget is 45 minutes of wall time on two cores. The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of 7b530e1 beside the shared folder, with an empty HOME and CI=true. signoff runs its checks side by side, so their spans overlap, and a bench's span runs from the start of its first run to the end of its last.
+CI runs ``.ci/run`` whole on every landing, and our budget is 45 minutes of wall time on two cores. The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of 379ed98 beside the shared folder, with an empty HOME and CI=true, with nothing else running on the machine. signoff runs its checks side by side, so their spans overlap, and a bench's span runs from the start of its first run to the end of its last.
 
 .. list-table::
    :header-rows: 1
@@ -432,17 +437,19 @@ CI runs ``.ci/run`` whole on every landing, and our budget is 45 minutes of wall
    * - Step
      - Seconds
    * - venv, the Python packages
-     - 43
-   * - views: netlists, layouts and LEF
-     - 6
+     - 70
+   * - views: netlists, layouts, wire lists and LEF
+     - 9
    * - lib: extraction, characterisation at tt and ss, and Verilog
-     - 240
-   * - test: pytest, 538 tests
-     - 125
+     - 397
+   * - test: pytest, 574 tests
+     - 296
+   * - test: ``make wiring``
+     - 88
    * - test: ``signoff run signoff/cml.toml``
-     - 429
+     - 720
    * - the whole run
-     - 843
+     - 1596
 
 .. list-table::
    :header-rows: 1
@@ -450,21 +457,21 @@ CI runs ``.ci/run`` whole on every landing, and our budget is 45 minutes of wall
    * - signoff check
      - Span (s)
    * - lock, original, lef, rebuilt, liberty
-     - 2 at most
-   * - abutment
-     - 32
+     - 3 at most
    * - pex and lvs
-     - 33
+     - 24
    * - drc
-     - 41
-   * - arcs
-     - 86
-   * - logic
-     - 137
-   * - spec
-     - 393
-   * - faults
      - 29
+   * - faults
+     - 31
+   * - abutment
+     - 87
+   * - arcs
+     - 204
+   * - logic
+     - 261
+   * - spec
+     - 690
 
 .. list-table::
    :header-rows: 1
@@ -474,35 +481,37 @@ CI runs ``.ci/run`` whole on every landing, and our budget is 45 minutes of wall
      - Span (s)
    * - swing
      - 80
-     - 163
-   * - headroom
-     - 8
-     - 108
+     - 360
    * - bias
      - 78
-     - 85
+     - 197
+   * - headroom
+     - 8
+     - 196
    * - ringing
      - 2
-     - 40
-   * - startup
-     - 8
-     - 23
-   * - step
-     - 4
-     - 17
+     - 78
    * - delay
      - 2
-     - 14
+     - 39
+   * - startup
+     - 8
+     - 35
+   * - step
+     - 4
+     - 22
    * - loop
      - 8
-     - 9
+     - 15
    * - termination
      - 2
-     - 5
+     - 4
 
-The slowest test is the comparison of the bias benches with 31 load instances (64 s on two cores). The slowest single runs are the ringing bench's at tt and ss (40 s and 36 s) and the headroom bench's at ss, 125 °C and 3.135 V (36 s), each sharing the two cores with other runs. Characterised alone on two cores, cml_buf_1 takes 19.5 s and cml_dff_1 187 s.
+The run took 1596 s against 843 s for 7b530e1. The same flow on a clean clone of 1e152f7, 50 minutes earlier on the same machine, took 1521 s with its venv, views and pytest steps at 50 s, 7 s and 213 s, so the machine's speed moved by a factor of 1.2 to 1.4 between the two runs, and a single run's seconds carry that much doubt. Of the growth, the headroom bench's transient is 1.48 times as long (a whole cycle of phases, DR-37), the wiring check is new, and signoff's checks share the two cores with longer runs, which stretches every span. Run alone on two cores, the arcs check took 107 s, and one swing run at tt took the same time on this change's netlists as on those of 98c2fc1 (37 s and 39 s for the nine points of the sweep on one core), so the cells themselves did not make the simulations slower (case 3.7 gives the one exception we found).
 
-The complete set adds two gates, a second flip-flop, the divider with its rate search, the input cell, the fillers, the routed block and the demonstrator. We project each from the measured parts above. A figure for a check inside signoff takes the run time of the like cell's runs and scales it by 0.34, the share of run time that fell on the two cores in this run (429 s of signoff for 1260 s of runs side by side).
+In a run of the tests alone on two cores of the same clone (``pytest --durations=8``, 236 s), the slowest are the comparison of the bias benches with 31 load instances (78 s), the headroom bench's hand check (41 s) and the wiring check's operating points at one point (15 s). The slowest single runs of the sign-off above are the headroom bench's (up to 57 s, at tt, 125 °C and 3.135 V) and the ringing bench's (53 s at each corner), each sharing the two cores with other runs.
+
+The complete set adds two gates, a second flip-flop, the divider with its rate search, the input cell, the fillers, the routed block and the demonstrator. We projected each part from the run of 7b530e1, in which signoff took 429 s for 1260 s of runs side by side: a figure for a check inside signoff takes the run time of the like cell's runs and scales it by 0.34. The parts are not yet projected again from the run above.
 
 .. list-table::
    :header-rows: 1
@@ -510,8 +519,8 @@ The complete set adds two gates, a second flip-flop, the divider with its rate s
    * - Part
      - Seconds on two cores
      - Basis
-   * - this run, five cells
-     - 843
+   * - the run above, five cells
+     - 1596
      - measured
    * - cml_and2_1 and cml_xor2_1
      - 200
@@ -535,7 +544,7 @@ The complete set adds two gates, a second flip-flop, the divider with its rate s
      - 600
      - its extraction and layout checks, about 120 s; its divide-by-4 search at tt, ss and ff, 8 steps each of a transient of about 40 s on one core with about a dozen extracted cells, 480 s
    * - the complete set
-     - about 2750
+     - about 3500
      -
 
-The projection passes the 2700 s that the plan allows by about 50 s, and its two largest parts, the routed block and the demonstrator's search, are estimates and not runs. The demonstrator's search at ss and ff can take its bracket from the result at tt, as the flip-flop's bit 0 takes bit 1's, which would save about 160 s, and the divider's search at ss the same way about 50 s. That would bring the complete set to about 2550 s.
+The projection passes the 2700 s that the plan allows by about 800 s, and its two largest parts, the routed block and the demonstrator's search, are estimates and not runs. The demonstrator's search at ss and ff can take its bracket from the result at tt, as the flip-flop's bit 0 takes bit 1's, which would save about 160 s, and the divider's search at ss the same way about 50 s. The rest of the gap needs a cheaper headroom bench or spec check, which DR-38 keeps open.
