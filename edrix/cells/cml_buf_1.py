@@ -7,8 +7,8 @@ from ..sticks import Device, Net, Sticks, Track, Trunk
 SWITCH_NX = 1
 LOAD_W, LOAD_L = 3.0, 6.03
 TAIL_W, TAIL_L = 3.0, 7.16
-# A trunk of 0.7 mA: 1.0 um of Metal2 with four cuts, and 1.5 um of Metal1 from each bar to it, under half
-# of the kit's 1 mA/um on Metal1
+# A trunk of 0.7 mA: 1.0 um of Metal2 with four cuts. 1.5 um of Metal1 would carry the whole 0.7 mA under
+# half of the kit's 1 mA/um, and each bar grows to that height times the share that runs along it.
 WIDE = dict(width=1.0, cuts=4, landing=1.5)
 
 

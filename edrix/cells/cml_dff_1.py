@@ -75,7 +75,7 @@ cml_dff_1 = build()
 # Each latch has four columns of npn13G2 at 6.24 um (13 Metal2 tracks), so every column's centre lies on a
 # track: data, data_n, hold and hold_n above; sample, keep and tail below, with the two degeneration
 # segments beside the tail. A trunk over a collector bar carries the collector's current, and every wire
-# of 0.7 mA is a 1.0 um trunk or a 0.8 um Metal3 track with four cuts, reached through 1.5 um of Metal1.
+# of 0.7 mA is a 1.0 um trunk or a 0.8 um Metal3 track with four cuts, reached through Metal1 grown for its share.
 PITCH = 6.24
 SLAVE_SHIFT = 27.36
 FIRST_COLUMN = 3.6
