@@ -166,15 +166,7 @@ def lef_area(path: Path) -> float:
 # decks
 
 def spice_options(config: Path = CONFIG) -> str:
-    """The simulator options that signoff's configuration gives every simulation."""
-    try:
-        with open(config, "rb") as file:
-            options = tomllib.load(file).get("spice", {}).get("options")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"cannot read {config}: {error}") from error
-    if not isinstance(options, str) or not options.strip():
-        raise CharacteriseError(f"{config} gives no [spice] options")
-    return options.strip()
+    return spice.configured_options(config, CharacteriseError)
 
 
 def deck_header(corner: template.Corner, cmos: bool = True) -> str:

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -58,6 +59,18 @@ def read_text(path, what, error=SpiceError):
         return path.read_text(encoding="latin-1")
     except OSError as problem:
         raise error(f"cannot read {what} {path}: {problem.strerror}") from None
+
+
+def configured_options(config, error=SpiceError):
+    """The simulator options that the [spice] table of signoff's configuration gives every simulation."""
+    try:
+        with open(config, "rb") as file:
+            options = tomllib.load(file).get("spice", {}).get("options")
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise error(f"cannot read the [spice] options of {config}: {problem}") from None
+    if not isinstance(options, str) or not options.strip():
+        raise error(f"{config} gives no [spice] options")
+    return options.strip()
 
 
 def spice_number(token, error=SpiceError, unit=False):

@@ -7,7 +7,6 @@ import shlex
 import shutil
 import sys
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -50,11 +49,7 @@ def kit_models() -> Path:
 
 
 def spice_options(config: Path = CONFIG) -> str:
-    try:
-        with open(config, "rb") as file:
-            return tomllib.load(file).get("spice", {}).get("options", "")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ToggleError(f"cannot read the [spice] options of {config}: {error}") from error
+    return spice.configured_options(config, ToggleError)
 
 
 def corner_header(corner: template.Corner) -> str:
@@ -75,7 +70,7 @@ def corner_header(corner: template.Corner) -> str:
         raise ToggleError(f"no {bondpad}")
     lines += [
         f".include {bondpad}",
-        f".option seed=1 {spice_options()}".rstrip(),
+        f".option seed=1 {spice_options()}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vcc:g}",
         f".param vdd_core={corner.vdd_core:g}",

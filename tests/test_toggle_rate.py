@@ -233,3 +233,11 @@ def test_unreadable_spice_options(tmp_path):
 
     with pytest.raises(ToggleError, match="cannot read the \\[spice\\] options"):
         toggle_rate.spice_options(config)
+
+
+def test_missing_spice_options(tmp_path):
+    config = tmp_path / "cml.toml"
+    config.write_text("[library]\ncells = []\n")
+
+    with pytest.raises(ToggleError, match="gives no \\[spice\\] options"):
+        toggle_rate.spice_options(config)
