@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy
 
 from . import spice, template
+from .characterise import CharacteriseError, deck_header, kit_models
 from .layout import WIRE_FIELDS, Piece
 from .sticks import MODEL_PORTS, SUBSTRATE_PORTS
 
@@ -377,8 +378,6 @@ def run_point(folder, corner, temp, vdd, netlists, terminals):
     header = folder / "header.spice"
     point = template.Corner(corner.name, corner.process, corner.res, corner.cap, corner.hbt, vdd, temp,
                             corner.vdd_core)
-    from .characterise import deck_header
-
     header.write_text(deck_header(point, cmos=False) + "\n")
     vectors = {"sensed": sense_vectors(terminals) + supply_vectors(), "extracted": supply_vectors()}
     found = {}
@@ -404,7 +403,7 @@ def operating_currents(folder, schematic, extracted, cells):
     """Write currents.csv in folder and return its states. schematic and extracted hold each cell's netlist."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = kit_itf().parents[2] / "ngspice" / ".spiceinit"
+    spiceinit = kit_models().parent / ".spiceinit"
     if not spiceinit.is_file():
         raise WiringError(f"no {spiceinit}")
     shutil.copy(spiceinit, folder / ".spiceinit")
@@ -516,7 +515,7 @@ def main(argv=None):
         results = check(args.cells, args.wires, states, sheets)
         args.out.mkdir(parents=True, exist_ok=True)
         write_table(args.out / "wiring.csv", results)
-    except (WiringError, spice.SpiceError) as error:
+    except (WiringError, CharacteriseError, spice.SpiceError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
     lines, passed = report(results)
