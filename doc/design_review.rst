@@ -412,7 +412,7 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - State
    * - 5.1
      - The master's data pair reaches 438.0 mV of forward Vbc at ss, 125 °C and 3.465 V, and more than 420 mV at every point of the sweep, when a D edge from a cml_buf_1 arrives just after CK rises. When the master's hold pair turns on, its common node, which floated up by about 0.2 V while the pair was off, falls and pulls both outputs 40 mV to 80 mV down through the hold transistors' Cbe. At the same moment the driving buffer lifts D_N 20 mV to 27 mV above VCC as D begins to rise, through its own pair's Cbc. The plan's study gave the data pair 420 mV to 427 mV with D from a buffer (DR-20). The slave's data pair, whose inputs are the master's outputs, reaches 410.9 mV.
-     - The plan's study of this case (the shared studies, "cml_dff_1 forward Vbc") found that only the master's own swing moves its data pair enough, at about 0.7 mV per ohm taken off both master loads; the keep-alive, more neutralisation, base resistors and emitter degeneration did less or made it worse. The master's outputs drive only the slave's data pair, so their swing may fall as far as that pair's swing rule allows in every mismatch sample. We shortened the master's two loads from l = 6.03 µm (545 Ω) to 5.57 µm (505 Ω) and left the slave as it was. A first choice of 510 Ω gave 417.1 mV with the whole window of phases, so we took 505 Ω, which shares the room between the two limits. The swing bench now reads the master's outputs, and two rows of our own, master_swing_margin over the sweep and master_swing_margin_mismatch in 30 samples at tt and ss, hold them above the rule of the slave's data pair at the flip-flop's larger tail current. With 505 Ω the master's data pair reaches 413.4 mV at ss, 125 °C and 3.465 V, and the cell's other pairs 411.4 mV (the slave's hold pair) and 410.2 mV (the slave's data pair) there. The master's swing is 24.3 mV over the rule at least over the sweep and 10.3 mV in the worst sample (ss, sample 10: 338.4 mV against 328.1 mV). The flip-flop still toggles at 30.2 GHz at tt and 22.1 GHz at ss, and its setup tables fell by 1.4 ps at both corners (``make datasheet`` and ``make lib`` at this state).
+     - The plan's study of this case (the shared studies, "cml_dff_1 forward Vbc") found that only the master's own swing moves its data pair enough, at about 0.7 mV per ohm taken off both master loads; the keep-alive, more neutralisation, base resistors and emitter degeneration did less or made it worse. The master's outputs drive only the slave's data pair, so their swing may fall as far as that pair's swing rule allows in every mismatch sample. We shortened the master's two loads from l = 6.03 µm (545 Ω) to 5.57 µm (505 Ω) and left the slave as it was. A first choice of 510 Ω gave 417.1 mV with the whole window of phases (``signoff sim signoff/cml.toml headroom`` on that layout), so we took 505 Ω, which shares the room between the two limits. The swing bench now reads the master's outputs, and two rows of our own, master_swing_margin over the sweep and master_swing_margin_mismatch in 30 samples at tt and ss, hold them above the rule of the slave's data pair at the flip-flop's larger tail current. With 505 Ω (``signoff run signoff/cml.toml`` at this state) the master's data pair reaches 413.4 mV at ss, 125 °C and 3.465 V, and the cell's other pairs 411.4 mV (the slave's hold pair) and 410.2 mV (the slave's data pair) there. The master's swing is 24.3 mV over the rule at least over the sweep and 10.3 mV in the worst sample (ss, sample 10: 338.4 mV against 328.1 mV). The flip-flop still toggles at 30.2 GHz at tt and 22.1 GHz at ss, and its setup tables fell by 1.4 ps at both corners (``make datasheet`` and ``make lib`` at this state).
      - the forward_vbc, master_swing_margin and master_swing_margin_mismatch rows
      - met
    * - 5.2
