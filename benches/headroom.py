@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Largest Vce and forward Vbc of every HBT, and terminal voltage of every MOS, in cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias."""
+"""Largest Vce and forward Vbc of every HBT, and terminal voltage of every MOS, of every cell the deck places."""
 import argparse
 import csv
 import os
@@ -42,7 +42,7 @@ PHASES = 20
 EDGE = 20e-12
 STEP = 0.5e-12
 # The figures are read from SETTLE on. In a 7.6 ns run of this deck at ss, 125 C and 3.465 V, every
-# device's largest Vbc and Vce from 1 ns to 3 ns lay within 0.7 mV of those 3.3 ns later, at the same phases.
+# device's largest Vbc and Vce from 1 ns to 3 ns lay within 1 mV of those 3.3 ns later, at the same phases.
 SETTLE = 1e-9
 FIRST_EDGE = DATA_DELAY + 5 * DATA_PERIOD / 2
 STOP = FIRST_EDGE + PHASES * DATA_PERIOD / 2
@@ -114,34 +114,45 @@ def devices_of(cells, cell, instance, connections, top=None, seen=()):
 
 
 def find_devices(cells, instances):
-    """Devices of each placed cell. instances maps a cell to its instance name and its port nodes by port name."""
+    """Devices of each placed cell, named after their instance. instances holds each placed cell's instance
+    name, cell name and port nodes by port name."""
     devices = []
-    for name, (instance, nodes) in instances.items():
+    for instance, name, nodes in instances:
         cell = cells[name]
-        devices += devices_of(cells, cell, instance, {port.lower(): nodes[port.upper()] for port in cell.ports})
+        for device in devices_of(cells, cell, instance, {port.lower(): nodes[port.upper()] for port in cell.ports}):
+            device.name = f"{instance}.{device.name}"
+            devices.append(device)
     if not any(device.kind == "hbt" for device in devices):
-        raise HeadroomError(f"no npn13G2 in {' or '.join(instances)}")
+        cells = dict.fromkeys(name for _, name, _ in instances)
+        raise HeadroomError(f"no npn13G2 in {' or '.join(cells)}")
     return devices
 
 
 # deck
 
-DUT = "xdut"
 BIAS_INSTANCE = "xbias"
-FOLLOWER_INSTANCE = "xef"
-# The buffer that drives the one under test takes ideal A-level edges of 20 ps at 5 GHz, which a random
-# draw found harder on an input pair than a real buffer's edges (design review case 3.5), so its devices
-# are measured too, under names that begin with its instance.
-DRIVE = "xdrive"
-DRIVE_NODES = {"A": "pa", "A_N": "pa_n", "Y": "da", "Y_N": "da_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
-INSTANCES = {
-    BUFFER: (DUT, {"A": "da", "A_N": "da_n", "Y": "y", "Y_N": "y_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
-    FOLLOWER: (FOLLOWER_INSTANCE, {"A": "y", "A_N": "y_n", "Y": "ey", "Y_N": "ey_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}),
-    FLIP_FLOP: ("xdff", {"D": "fd", "D_N": "fd_n", "CK": "fck", "CK_N": "fck_n", "Q": "fq", "Q_N": "fq_n",
-                         "VB": "vb", "VCC": "vcc", "VEE": "0"}),
-    BIAS: (BIAS_INSTANCE, {"VB": "vb", "VCC": "vcc", "VEE": "0"}),
-}
-# the lower tier of a series-gated latch, its upper pair conducting from VCC
+# Every cell the deck places, and the nodes of its signal ports; each is read whole. Two buffers take ideal
+# A-level edges of 20 ps: xdrive at 5 GHz into a buffer, which a random draw found harder on an input pair
+# than a real buffer's edges (design review case 3.5), and xfclock at 10 GHz into the clock follower. The
+# flip-flop's D comes through three buffers, so that the buffer on D is driven as a real output drives it,
+# with the bump above VCC that comes just before that output falls (case 5.4).
+PLACED = (
+    (BIAS_INSTANCE, BIAS, {"VB": "vb", "VCC": "vcc", "VEE": "0"}),
+    ("xdrive", BUFFER, {"A": "pa", "A_N": "pa_n", "Y": "da", "Y_N": "da_n"}),
+    ("xdut", BUFFER, {"A": "da", "A_N": "da_n", "Y": "y", "Y_N": "y_n"}),
+    ("xload", BUFFER, {"A": "y", "A_N": "y_n", "Y": "yl", "Y_N": "yl_n"}),
+    ("xef", FOLLOWER, {"A": "y", "A_N": "y_n", "Y": "ey", "Y_N": "ey_n"}),
+    ("xfdata1", BUFFER, {"A": "fpd", "A_N": "fpd_n", "Y": "fd1", "Y_N": "fd1_n"}),
+    ("xfdata2", BUFFER, {"A": "fd1", "A_N": "fd1_n", "Y": "fd2", "Y_N": "fd2_n"}),
+    ("xfdrive", BUFFER, {"A": "fd2", "A_N": "fd2_n", "Y": "fd", "Y_N": "fd_n"}),
+    ("xfclock", BUFFER, {"A": "fpc", "A_N": "fpc_n", "Y": "fca", "Y_N": "fca_n"}),
+    ("xfclock_follower", FOLLOWER, {"A": "fca", "A_N": "fca_n", "Y": "fck", "Y_N": "fck_n"}),
+    ("xdff", FLIP_FLOP, {"D": "fd", "D_N": "fd_n", "CK": "fck", "CK_N": "fck_n", "Q": "fq", "Q_N": "fq_n"}),
+    ("xfload", BUFFER, {"A": "fq", "A_N": "fq_n", "Y": "fl", "Y_N": "fl_n"}),
+)
+SUPPLIES = {"VB": "vb", "VCC": "vcc", "VEE": "0"}
+INSTANCES = tuple((instance, cell, {**SUPPLIES, **nodes}) for instance, cell, nodes in PLACED)
+# the lower tier of a series-gated latch, its upper pair conducting from VCC; a load, not read
 CLOCK_PAIR = """.subckt clock_pair ck ck_n vb vcc vee
 xq_upper vcc vcc upper vee npn13G2 Nx=1
 xq_upper_n vcc vcc upper_n vee npn13G2 Nx=1
@@ -151,9 +162,9 @@ xq_tail common vb degeneration vee npn13G2 Nx=1
 xr_tail vee degeneration vee rppd w=3u l=7.16u
 .ends clock_pair"""
 INPUTS = ("da", "da_n")
-# pairs that must cross while switching: the buffers' inputs, and the flip-flop's data and clock
-SWITCHING = {BUFFER: INPUTS, f"{BUFFER} {DRIVE}": ("pa", "pa_n"), f"{FLIP_FLOP} D": ("fd", "fd_n"),
-             f"{FLIP_FLOP} CK": ("fck", "fck_n")}
+# pairs that must cross while switching: the measured buffer's and the ideal drive's inputs, and the
+# flip-flop's data and clock
+SWITCHING = {"xdut": INPUTS, "xdrive": ("pa", "pa_n"), "xdff D": ("fd", "fd_n"), "xdff CK": ("fck", "fck_n")}
 
 
 def placed(cell, instance, nodes):
@@ -165,48 +176,33 @@ def probes(devices):
     return sorted({*inputs, *(node for device in devices for node in device.terminals.values() if node != "0")})
 
 
-def deck(header, netlist, cells, devices):
-    """One cml_bias on VB, and the buffer under test between a like driver and a like load. The follower
-    takes the buffer's outputs and drives four clock pairs. The flip-flop takes D from a buffer and CK from
-    a buffer and a follower, and drives a buffer. We take the operating point with A high and with A low,
-    then the transient. The parameter flip swaps the sources' first and second levels, and the operating
-    point takes the first."""
-    buffer = cells[BUFFER]
-    drive = DRIVE_NODES
-    load = {"A": "y", "A_N": "y_n", "Y": "yl", "Y_N": "yl_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
+def pulses(name, node, delay, period):
+    """An ideal A-level pair at node and node_n, high first, with 20 ps edges."""
     high, low = "{vdd - %g * flip}" % SWING, "{vdd - %g * (1 - flip)}" % SWING
-    width = PERIOD / 2 - EDGE
-    clock_width, data_width = CLOCK_PERIOD / 2 - EDGE, DATA_PERIOD / 2 - EDGE
-    flip_flop = {"D": "fpd", "D_N": "fpd_n", "Y": "fd", "Y_N": "fd_n"}
-    clock = {"A": "fpc", "A_N": "fpc_n", "Y": "fca", "Y_N": "fca_n"}
-    follower = {"A": "fca", "A_N": "fca_n", "Y": "fck", "Y_N": "fck_n", "VB": "vb", "VCC": "vcc", "VEE": "0"}
-    flip_flop_load = {"A": "fq", "A_N": "fq_n", "Y": "fl", "Y_N": "fl_n"}
+    width = period / 2 - EDGE
+    return [f"{name} {node} 0 pulse({high} {low} {delay:g} {EDGE:g} {EDGE:g} {width:g} {period:g})",
+            f"{name}_n {node}_n 0 pulse({low} {high} {delay:g} {EDGE:g} {EDGE:g} {width:g} {period:g})"]
+
+
+def deck(header, netlist, cells, devices):
+    """One cml_bias on VB, and the measured buffer xdut between a like driver and a like load. The follower
+    takes xdut's outputs and drives four clock pairs. The flip-flop takes D from a chain of three buffers
+    and CK from a buffer and a follower, and drives a buffer. We take the operating point with A high and
+    with A low, then the transient. The parameter flip swaps the sources' first and second levels, and the
+    operating point takes the first."""
     vectors = " ".join(f"v({node})" for node in probes(devices))
     lines = [
-        f"{BUFFER} and {BIAS} headroom, inputs switching at {1e-9 / PERIOD:g} GHz",
+        f"{BUFFER}, {FOLLOWER}, {FLIP_FLOP} and {BIAS} headroom, every input switching",
         f'.include "{header}"',
         f'.include "{netlist}"',
         CLOCK_PAIR,
         ".param flip=0",
         "vcc vcc 0 {vdd}",
-        placed(cells[BIAS], *INSTANCES[BIAS]),
-        f"vpa pa 0 pulse({high} {low} 0 {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
-        f"vpa_n pa_n 0 pulse({low} {high} 0 {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
-        placed(buffer, DRIVE, drive),
-        placed(buffer, *INSTANCES[BUFFER]),
-        placed(buffer, "xload", load),
-        placed(cells[FOLLOWER], *INSTANCES[FOLLOWER]),
+        *pulses("vpa", "pa", 0, PERIOD),
+        *pulses("vfpd", "fpd", DATA_DELAY, DATA_PERIOD),
+        *pulses("vfpc", "fpc", 0, CLOCK_PERIOD),
+        *(placed(cells[cell], instance, nodes) for instance, cell, nodes in INSTANCES),
         *(f"xpair{index} ey ey_n vb vcc 0 clock_pair" for index in range(1, CLOCK_PAIRS + 1)),
-        f"vfpd fpd 0 pulse({high} {low} {DATA_DELAY:g} {EDGE:g} {EDGE:g} {data_width:g} {DATA_PERIOD:g})",
-        f"vfpd_n fpd_n 0 pulse({low} {high} {DATA_DELAY:g} {EDGE:g} {EDGE:g} {data_width:g} {DATA_PERIOD:g})",
-        placed(buffer, "xfdrive", dict(drive, A=flip_flop["D"], A_N=flip_flop["D_N"], Y=flip_flop["Y"],
-                                       Y_N=flip_flop["Y_N"])),
-        f"vfpc fpc 0 pulse({high} {low} 0 {EDGE:g} {EDGE:g} {clock_width:g} {CLOCK_PERIOD:g})",
-        f"vfpc_n fpc_n 0 pulse({low} {high} 0 {EDGE:g} {EDGE:g} {clock_width:g} {CLOCK_PERIOD:g})",
-        placed(buffer, "xfclock", dict(drive, **clock)),
-        placed(cells[FOLLOWER], "xfclock_follower", follower),
-        placed(cells[FLIP_FLOP], *INSTANCES[FLIP_FLOP]),
-        placed(buffer, "xfload", dict(load, **flip_flop_load)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -314,9 +310,6 @@ def figures_of(device, runs):
 def measure(args):
     cells = read_netlist(args.netlist)
     devices = find_devices(cells, INSTANCES)
-    for device in find_devices(cells, {BUFFER: (DRIVE, DRIVE_NODES)}):
-        device.name = f"{DRIVE}.{device.name}"
-        devices.append(device)
     folder = Path(args.dir).resolve()
     text = deck(Path(args.header).resolve(), Path(args.netlist).resolve(), cells, devices)
     spice.run_ngspice(folder, "headroom", text, [output for _, output in RUNS], HeadroomError)

@@ -23,7 +23,7 @@ Before design
      - serious
      - Every tail sits at VCC − 2Vbe. cml_buf_1 has a level diode (q_level, npn13G2 Nx = 1) between its pair and its tail.
      - the headroom bench's Vce row on each cell
-     - met for cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias. The largest Vce in cml_buf_1 is 1.478 V (q_tail at tt, 125 °C, 3.465 V), in cml_ef_1 1.463 V (q_source_n at the same point) and in cml_dff_1 1.481 V (slave_q_tail there), with the inputs switching, in ``signoff run signoff/cml.toml`` at this state
+     - met for cml_buf_1, cml_ef_1, cml_dff_1 and cml_bias. The largest Vce in cml_buf_1 is 1.493 V (q_tail of the buffer on the flip-flop's Q at tt, 125 °C, 3.465 V), in cml_ef_1 1.463 V (q_source_n at the same point) and in cml_dff_1 1.485 V (slave_q_tail there), with the inputs switching, in ``signoff run signoff/cml.toml`` at this state
    * - DR-2
      - The VB follower has its collector on VCC and an open base, so it sees about 1.85 V to 2.08 V in the open-base breakdown case.
      - serious
@@ -65,7 +65,7 @@ Before design
      - moderate
      - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool recomputes it for every run from the run's own HBT model section and temperature and the measured tail current (273.9 mV at tt, 329.1 mV at ss, where the tail is 9 % low, in ``signoff run signoff/cml.toml`` at this state).
      - the swing, swing_mismatch and forward_vbc rows
-     - met for every cell but cml_dff_1's master data pair (case 5.1). The swing is 386.2 mV at most over the sweep (cml_dff_1's Q at ss, 125 °C, 3.30 V) and 404.1 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any other HBT is 411.8 mV, on cml_dff_1's slave hold pair at ss, 125 °C and 3.465 V, and 398.9 mV on cml_buf_1's switching pair at the same point, where the measured buffer drives a cml_ef_1 as well as a buffer. Figures from ``signoff run signoff/cml.toml`` at this state
+     - met. The swing is 386.2 mV at most over the sweep (cml_dff_1's Q at ss, 125 °C, 3.30 V) and 404.1 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any HBT is 413.3 mV, on the switching pair of the cml_buf_1 that drives the flip-flop's D, at ss, 125 °C and 3.465 V (case 5.4). Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-9
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
@@ -105,7 +105,7 @@ These findings came from a speed study, a probe of the two extracted cells and a
      - serious
      - Tail current, swing and rule margin are judged in each of 30 mismatch samples at tt and ss. The bias reference is built from parallel instances and wider resistors, with a sigma budget of 2.5 % for Io·RL.
      - the tail_current_mismatch, swing_mismatch and swing_margin_mismatch rows, and our own bias_swing_sigma row
-     - met. In 30 samples at tt and ss the tail current stays within −14.5 % and +3.4 % of 0.7 mA, the swing within 358.2 mV and 404.1 mV, and the rule margin at or above 35.9 mV (cml_ef_1's outputs against the x1 clock pair's rule; 40.4 mV for cml_buf_1). bias_swing_sigma is 1.95 % at tt and 2.39 % at ss, after the bias core was split into four pairs (case 3.2). Figures from ``signoff run signoff/cml.toml`` at this state
+     - met. In 30 samples at tt and ss the tail current stays within −14.5 % and +3.5 % of 0.7 mA, the swing within 358.1 mV and 404.1 mV, and the rule margin at or above 33.4 mV (cml_ef_1's outputs against the x1 clock pair's rule; 40.4 mV for cml_buf_1). bias_swing_sigma is 1.95 % at tt and 2.39 % at ss, after the bias core was split into four pairs (case 3.2). Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-13
      - At 0.8 mA per emitter and a 390 mV aim, one of 30 samples passes 420 mV with a probability near one half at tt alone.
      - serious
@@ -163,13 +163,13 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - serious
      - VCC 3.3 V ±5 %, with the corners tt 3.30 V and ss 3.135 V and sweeps over 3.135 V, 3.30 V and 3.465 V. cml_buf_1 keeps its level diode and its 450 mV degeneration.
      - the forward_vbc and hbt_vce rows on every cell
-     - met for cml_buf_1, cml_ef_1 and cml_bias: q_tail reaches 255.8 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.481 V (cml_dff_1's slave_q_tail at tt, 125 °C, 3.465 V; cml_buf_1's q_tail 1.478 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on cml_ef_1's sources (1.463 V) and on cml_bias's q_follower (1.453 V). The tails of cml_dff_1 reach 229.3 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.481 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
+     - met for cml_buf_1, cml_ef_1 and cml_bias: the measured buffer's q_tail reaches 256.6 mV of forward Vbc at ss, −40 °C and 3.135 V while its inputs cross, and the largest Vce of any HBT is 1.493 V (the q_tail of the cml_buf_1 on the flip-flop's Q at tt, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. The 1.4 V stretch figure is missed there, on every buffer's q_tail, on cml_ef_1's sources (1.463 V) and on cml_bias's q_follower (1.453 V). The tails of cml_dff_1 reach 264.1 mV of forward Vbc (ss, −40 °C, 3.135 V) and 1.485 V of Vce (tt, 125 °C, 3.465 V). Open for cml_and2_1 and cml_xor2_1, which are not built
    * - DR-20
      - A D edge while the latch holds lifts Q above VCC through the off data transistor's Cbc, so the hold pair reaches 425 mV to 442 mV of forward Vbc.
      - serious
      - The latch cuts the feedthrough without giving up the swing rule's margin, for example with neutralising capacitance equal to the data pair's Cbc.
      - the forward_vbc row on cml_dff_1 and every two-level cell
-     - met for the hold pairs of cml_dff_1, which have cap_cmim of about the data pair's Cbc from each data input to the opposite data collector: 398.4 mV in the master and 411.8 mV in the slave at most (ss, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. Open for its master's data pair (case 5.1) and for the two-level gates, which are not built
+     - met for the hold pairs of cml_dff_1, which have cap_cmim of about the data pair's Cbc from each data input to the opposite data collector: 373.5 mV in the master and 412.6 mV in the slave at most (ss, 125 °C, 3.465 V), in ``signoff run signoff/cml.toml`` at this state. Open for the two-level gates, which are not built
    * - DR-21
      - The AND's lower-tier transistor whose collector goes straight to an output sees 1.82 V to 2.02 V.
      - serious
@@ -199,7 +199,7 @@ The extracted cml_buf_1 missed the forward_vbc row when cold at 3.0 V (case 3.1)
      - moderate
      - 450 mV everywhere, and cml_ef_1 pulls down with a resistor or a level resistor of 0.72 V to 0.88 V.
      - the headroom rows on cml_ef_1
-     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.463 V of Vce (tt, 125 °C, 3.465 V) and 339.1 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
+     - met. cml_ef_1 pulls down with a VB source under a 0.80 V level resistor. Its sources reach 1.463 V of Vce (tt, 125 °C, 3.465 V) and 338.9 mV of forward Vbc (ss, −40 °C, 3.135 V), in ``signoff run signoff/cml.toml`` at this state
    * - DR-26
      - The arcs check counts the sources on the cell's own ports, and our fixture hung cml_bias on the cell's VCC, so VCC carried 7.505 mW at tt against the cell's 2.097 mW.
      - moderate
@@ -245,7 +245,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - The master's swing is reduced only as far as the swing rule allows in every mismatch sample, which a row on the master's outputs holds.
      - the forward_vbc row and the master_swing_margin rows
-     - met. The master's loads are 505 Ω, and the cell's worst forward Vbc is 413.4 mV (the master's data pair at ss, 125 °C, 3.465 V, case 5.1)
+     - met. The master's loads are 505 Ω, and the cell's worst forward Vbc is 412.8 mV (the slave's data pair at ss, 125 °C, 3.465 V), 411.4 mV on the master's (case 5.1)
    * - DR-31
      - CI grows past 60 minutes with the complete set. A clean clone took 2161 s on two cores with five cells, 719 s of it characterisation and 1068 s signoff's spec check, a third of that the four bias benches that solve 32 extracted buffers.
      - serious
@@ -263,7 +263,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - moderate
      - The headroom bench adds the slow ideal drive at the sweep's points.
      - the forward_vbc row on cml_buf_1
-     - met at the sweep's points, 387.1 mV at most, but the draw's own figure is not reproduced (case 3.5)
+     - met at the sweep's points, 387.2 mV at most, but the draw's own figure is not reproduced (case 3.5)
    * - DR-34
      - Characterising with our own edges would fail signoff's arcs check, which replays each arc with both pins of a pair switching together. A clock-to-Q taken with cml_ef_1's late CK_N is 3.3 ps to 4.1 ps longer than the replay.
      - serious
@@ -275,7 +275,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - Loads chosen from both limits, the master's 30 samples run before the layout is redrawn, and the row using the swing-rule tool per sample.
      - the master_swing_margin rows and forward_vbc
-     - met with 505 Ω: 6.6 mV under forward_vbc and 10.3 mV over the swing rule in the worst sample (case 5.1)
+     - met with 505 Ω: 8.6 mV under forward_vbc and 16.1 mV over the swing rule in the worst sample (case 5.1)
    * - DR-36
      - The divider's way to its row rested on the E²CL latch's speed against the neutralised x1 latch (1.65 times), where against the divider's buffered CML pair it is about 1.27 times.
      - serious
@@ -343,7 +343,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
      - The plan moved the supply to 3.3 V ±5 % (DR-19), which the two-level cells need too, and cml_buf_1 keeps its level diode and its 450 mV degeneration. Nothing in the cell changed.
      - the forward_vbc row
-     - met. q_tail reaches 255.8 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 398.9 mV, in ``signoff run signoff/cml.toml`` at this state
+     - met. The measured buffer's q_tail reaches 256.6 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 413.3 mV, in ``signoff run signoff/cml.toml`` at this state
    * - 3.2
      - At 3.3 V our bias_swing_sigma row missed at ss, 2.53 % against 2.5 %. ``signoff extract`` merged the four parallel q_core and the four parallel q_amp into one Nx = 4 device each, so the extracted netlist drew one mismatch sample where the layout has four, and those two devices led the contributions.
      - Each q_core now has its own r_core and its own node, and drives one q_delta (see the cml_bias description in the cell documentation). The four pairs stay four devices in the extracted netlist, and nothing else in the circuit changed.
@@ -362,7 +362,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - met, in ``signoff run signoff/cml.toml`` at this state
    * - 3.5
      - A slow input edge may push a buffer's input pair past 420 mV. A random probe (seed 20261221, DR-33) drove cml_buf_1 from an ideal A-level source with 20 ps edges at 5 GHz and found 427.3 mV at tt, 55 °C and 3.376 V, 404.4 mV with 10 ps edges and 416.5 mV behind a cml_buf_1. The headroom bench drove every measured cell from our own cells only.
-     - The headroom bench now also measures its drive buffer, which takes the ideal A-level pulses with 20 ps edges at 5 GHz and drives the measured buffer. At the sweep's points it reaches 387.1 mV (q_a_n at ss, 125 °C, 3.465 V), under the measured buffer behind it (398.9 mV there). At the probe's own point (``signoff sim signoff/cml.toml headroom --corner tt --at temp=55 --at vdd=3.376``) the drive buffer gives 380.9 mV and the buffer behind it 389.8 mV, not 427.3 mV and 416.5 mV. The probe's deck is neither in the repository nor among the shared studies, so we have not found what differs.
+     - The headroom bench now also measures its drive buffer, which takes the ideal A-level pulses with 20 ps edges at 5 GHz and drives the measured buffer. At the sweep's points it reaches 387.2 mV (q_a at ss, 125 °C, 3.465 V), under the measured buffer behind it (399.6 mV there). At the probe's own point (``signoff sim signoff/cml.toml headroom --corner tt --at temp=55 --at vdd=3.376``) the drive buffer gives 381.0 mV and the buffer behind it 390.4 mV, not 427.3 mV and 416.5 mV. The probe's deck is neither in the repository nor among the shared studies, so we have not found what differs.
      - the forward_vbc row, on the drive buffer's devices
      - met at the sweep's points; the probe's figure stays unexplained
    * - 3.6
@@ -412,7 +412,7 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - State
    * - 5.1
      - The master's data pair reaches 438.0 mV of forward Vbc at ss, 125 °C and 3.465 V, and more than 420 mV at every point of the sweep, when a D edge from a cml_buf_1 arrives just after CK rises. When the master's hold pair turns on, its common node, which floated up by about 0.2 V while the pair was off, falls and pulls both outputs 40 mV to 80 mV down through the hold transistors' Cbe. At the same moment the driving buffer lifts D_N 20 mV to 27 mV above VCC as D begins to rise, through its own pair's Cbc. The plan's study gave the data pair 420 mV to 427 mV with D from a buffer (DR-20). The slave's data pair, whose inputs are the master's outputs, reaches 410.9 mV.
-     - The plan's study of this case (the shared studies, "cml_dff_1 forward Vbc") found that only the master's own swing moves its data pair enough, at about 0.7 mV per ohm taken off both master loads; the keep-alive, more neutralisation, base resistors and emitter degeneration did less or made it worse. The master's outputs drive only the slave's data pair, so their swing may fall as far as that pair's swing rule allows in every mismatch sample. We shortened the master's two loads from l = 6.03 µm (545 Ω) to 5.57 µm (505 Ω) and left the slave as it was. A first choice of 510 Ω gave 417.1 mV with the whole window of phases (``signoff sim signoff/cml.toml headroom`` on that layout), so we took 505 Ω, which shares the room between the two limits. The swing bench now reads the master's outputs, and two rows of our own, master_swing_margin over the sweep and master_swing_margin_mismatch in 30 samples at tt and ss, hold them above the rule of the slave's data pair at the flip-flop's larger tail current. With 505 Ω (``signoff run signoff/cml.toml`` at this state) the master's data pair reaches 413.4 mV at ss, 125 °C and 3.465 V, and the cell's other pairs 411.4 mV (the slave's hold pair) and 410.2 mV (the slave's data pair) there. The master's swing is 24.3 mV over the rule at least over the sweep and 10.3 mV in the worst sample (ss, sample 10: 338.4 mV against 328.1 mV). The flip-flop still toggles at 30.2 GHz at tt and 22.1 GHz at ss, and its setup tables fell by 1.4 ps at both corners (``make datasheet`` and ``make lib`` at this state).
+     - The plan's study of this case (the shared studies, "cml_dff_1 forward Vbc") found that only the master's own swing moves its data pair enough, at about 0.7 mV per ohm taken off both master loads; the keep-alive, more neutralisation, base resistors and emitter degeneration did less or made it worse. The master's outputs drive only the slave's data pair, so their swing may fall as far as that pair's swing rule allows in every mismatch sample. We shortened the master's two loads from l = 6.03 µm (545 Ω) to 5.57 µm (505 Ω) and left the slave as it was. A first choice of 510 Ω gave 417.1 mV with the whole window of phases (``signoff sim signoff/cml.toml headroom`` on that layout), so we took 505 Ω, which shares the room between the two limits. The swing bench now reads the master's outputs, and two rows of our own, master_swing_margin over the sweep and master_swing_margin_mismatch in 30 samples at tt and ss, hold them above the rule of the slave's data pair at the flip-flop's larger tail current. With 505 Ω (``signoff run signoff/cml.toml`` at this state, with D through three buffers, case 5.4) the master's data pair reaches 411.4 mV at ss, 125 °C and 3.465 V, and the cell's other pairs 412.6 mV (the slave's hold pair) and 412.8 mV (the slave's data pair) there. The master's swing is 24.3 mV over the rule at least over the sweep and 16.1 mV in the worst sample (ss, sample 6: 341.6 mV against 325.5 mV). The flip-flop still toggles at 30.2 GHz at tt and 22.1 GHz at ss, and its setup tables fell by 1.4 ps at both corners (``make datasheet`` and ``make lib`` at this state).
      - the forward_vbc, master_swing_margin and master_swing_margin_mismatch rows
      - met
    * - 5.2
@@ -425,6 +425,11 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - Every search is now held to a settled run, the same sequence with D at its new level 75 ps before the clock edge, one for each CK transition and bit. The roots halve their whole range six times without running its ends, and every other search halves a bracket around a fixed neighbour's result three or four times, at the same resolution (see the cell documentation, Timing views). A corner takes 158 transients, and a search starts only when its neighbour has finished, so the tables do not depend on the number of workers. Against the settled reference the setup tables rose by 1.4 ps to 2.8 ps at tt and by 3.8 ps to 5.6 ps at ss, as DR-29 found (``make lib`` at 7b530e1 against the Liberty of cbdaeac). The hold tables moved by at most one step of the search (0.63 ps). The least high pulse stayed and the least low pulse fell by 0.73 ps at tt and 1.46 ps at ss, because its D edge now comes when the other searches' does, 75 ps before the clock edge. Clock-to-Q, whose runs now leave the 2 ns of settling to ngspice's error control, moved by 0.07 ps at most.
      - ``tests/test_flip_flop.py`` (a threshold on a tried offset and just past it, brackets from either side, searches that see only passes or only fails, the plan's transient count), and the arcs check
      - met. Every arcs item of cml_dff_1 passes with the new tables in ``signoff run signoff/cml.toml`` at this state
+   * - 5.4
+     - A cml_buf_1 driving only cml_ef_1 undershoots after 20 ps edges, to 441.1 mV (headroom bench, e87460f).
+     - The bench reads every HBT, and cml_ef_1 has 2.2 fF across its inputs.
+     - forward_vbc, forward_vbc_inside
+     - met, 413.3 mV (``signoff run``, this state)
 
 CI time
 -------

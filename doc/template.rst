@@ -96,7 +96,7 @@ The drawn cell keeps the two tiers and the height but not every detail of this p
 The latch's stack against the plan
 ----------------------------------
 
-The plan's headroom table comes from a schematic study of a series-gated x1 latch with its clock from emitter followers at 10 GHz. The headroom bench runs the extracted cml_dff_1 in the same way, with D from a cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1. Its figures below are the largest over the run at the two points of the plan's table (``signoff run signoff/cml.toml`` at this state). The clock-follower row is the cml_ef_1 that drives four clock pairs in the same bench.
+The plan's headroom table comes from a schematic study of a series-gated x1 latch with its clock from emitter followers at 10 GHz. The headroom bench runs the extracted cml_dff_1 in the same way, with D through three cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1. Its figures below are the largest over the run at the two points of the plan's table (``signoff run signoff/cml.toml`` at this state). The clock-follower row is the cml_ef_1 that drives four clock pairs in the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -108,14 +108,14 @@ The plan's headroom table comes from a schematic study of a series-gated x1 latc
      - cml_dff_1
    * - Latch tail, Vbc at rest and at the crossing
      - 52 mV and 219 mV
-     - 74.8 mV and 229.3 mV
+     - 74.8 mV and 264.1 mV
      - −526 mV
-     - −494.2 mV
+     - −465.3 mV
    * - Latch tail, Vce
      - 0.89 V
-     - 0.868 V
+     - 0.876 V
      - 1.49 V
-     - 1.453 V
+     - 1.457 V
    * - Latch clock pair, Vce
      - 1.23 V
      - 1.284 V
@@ -123,18 +123,18 @@ The plan's headroom table comes from a schematic study of a series-gated x1 latc
      - 1.171 V
    * - Latch data pair, Vbc
      - 418 mV
-     - 407.9 mV (master), 401.1 mV (slave)
+     - 403.1 mV (master), 404.0 mV (slave)
      - 416 mV
-     - 413.4 mV (master), 410.2 mV (slave)
+     - 411.4 mV (master), 412.8 mV (slave)
    * - Latch hold pair, Vbc
      - 429 mV
-     - 368.5 mV (master), 407.1 mV (slave)
+     - 368.7 mV (master), 406.2 mV (slave)
      - 425 mV
-     - 370.5 mV (master), 411.4 mV (slave)
+     - 373.5 mV (master), 412.6 mV (slave)
    * - Clock followers, Vce
      - 1.29 V
-     - 1.302 V
+     - 1.304 V
      - 1.16 V
      - 1.176 V
 
-The tail sits within 40 mV of the plan's figures and the clock pair within 60 mV. The hold pairs are lower than the plan's, because of the neutralising capacitors. The master's data pair was higher than the plan's with the buffer's loads, because the bench's D edges also meet the hold pair's turn-on just after CK rises (case 5.1 of the design review), so the master has 505 Ω loads, and its data and hold pairs sit under the plan's figures.
+The tail and the clock pair sit within about 60 mV of the plan's figures. The hold pairs are lower than the plan's, because of the neutralising capacitors. The master's data pair was higher than the plan's with the buffer's loads, because the bench's D edges also meet the hold pair's turn-on just after CK rises (case 5.1 of the design review), so the master has 505 Ω loads, and its data and hold pairs sit under the plan's figures.

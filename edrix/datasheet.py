@@ -588,7 +588,9 @@ def render(figures: list, arguments) -> str:
         "",
         "The x1 emitter follower shifts an A-level pair down one Vbe to B level for the lower-tier inputs. Each "
         "side is an npn13G2 follower pulled down by a VB source through a level resistor of about 0.8 V, so "
-        "that the source stays under the Vce and forward Vbc limits. Its swing and source current come from "
+        "that the source stays under the Vce and forward Vbc limits. A 2.2 fF MIM across the inputs makes them "
+        "load the driving gate as a buffer's input does, which keeps that gate's low level from undershooting "
+        "after a fast edge. Its swing and source current come from "
         f"the swing testbench, where it follows the outputs of a {CELL}, and its swing margin is taken against "
         "the rule of the x1 clock pair that it drives. Its power is the static power of the Liberty files, "
         "taken by the characteriser on the cell's own supply. The delays are read from "

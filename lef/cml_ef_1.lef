@@ -92,12 +92,16 @@ MACRO cml_ef_1
       RECT 18.86 1 21.82 1.57 ;
       RECT 18.86 8.99 21.82 9.71 ;
     LAYER Metal2 ;
+      RECT 1.81 9.65 2.06 10.35 ;
+      RECT 2.26 9.65 2.51 10.35 ;
       RECT 2.7 4.435 4.5 6.54 ;
       POLYGON 2.905 2.665 2.905 4.22 4.755 4.22 4.755 3.94 8.86 3.94 8.86 9.7 9.86 9.7 9.86 2.895 8.86 2.895 8.86 2.94 4.755 2.94 4.755 2.665 ;
       POLYGON 2.905 9.375 2.905 10.93 4.755 10.93 4.755 10.65 5.5 10.65 5.5 9.65 4.755 9.65 4.755 9.375 ;
       RECT 5.3 17.4 6.7 21.35 ;
       RECT 5.32 2.11 5.72 2.51 ;
       RECT 7.04 5.64 7.84 18.3 ;
+      RECT 12.85 9.65 13.1 10.35 ;
+      RECT 13.3 9.65 13.55 10.35 ;
       RECT 13.74 4.435 15.54 6.54 ;
       POLYGON 13.945 2.665 13.945 4.22 15.795 4.22 15.795 3.94 19.9 3.94 19.9 9.7 20.9 9.7 20.9 2.895 19.9 2.895 19.9 2.94 15.795 2.94 15.795 2.665 ;
       POLYGON 13.945 9.375 13.945 10.93 15.795 10.93 15.795 10.65 16.54 10.65 16.54 9.65 15.795 9.65 15.795 9.375 ;
@@ -105,9 +109,19 @@ MACRO cml_ef_1
       RECT 16.36 2.11 16.76 2.51 ;
       RECT 18.08 5.64 18.88 18.3 ;
     LAYER Metal3 ;
+      RECT 1.81 9.65 2.51 10.35 ;
       RECT 2.65 5.69 7.89 6.49 ;
       RECT 5.25 17.45 7.89 18.25 ;
+      RECT 12.85 9.65 13.55 10.35 ;
       RECT 13.69 5.69 18.93 6.49 ;
       RECT 16.29 17.45 18.93 18.25 ;
+    LAYER Metal4 ;
+      RECT 1.81 9.65 2.51 10.35 ;
+      RECT 12.85 9.65 13.55 10.35 ;
+    LAYER Metal5 ;
+      RECT 1.66 9.5 2.66 10.5 ;
+      POLYGON 6.505 8.825 6.505 11.175 8.855 11.175 8.855 10.35 13.55 10.35 13.55 9.65 8.855 9.65 8.855 8.825 ;
+    LAYER TopMetal1 ;
+      RECT 1.53 9.18 8.69 10.82 ;
   END
 END cml_ef_1

@@ -173,15 +173,15 @@ library (edrix_cml_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0027422;
+      capacitance : 0.0088919;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0027504;
+      capacitance : 0.0089556;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.015316;
+      capacitance : 0.015318;
     }
     pin (Y) {
       direction : output;
@@ -192,30 +192,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00095187, 0.0021029, 0.0027852", \
-            "0.0011652, 0.0026176, 0.0035919", \
-            "0.0014347, 0.0031466, 0.0043873"\
+            "0.00095625, 0.0021029, 0.0027841", \
+            "0.0011737, 0.0026239, 0.0035965", \
+            "0.0014504, 0.0031597, 0.004399"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.001575, 0.0072932, 0.012553", \
-            "0.0015447, 0.0055203, 0.010066", \
-            "0.0016306, 0.0045224, 0.0075445"\
+            "0.0015753, 0.0072933, 0.012566", \
+            "0.0015594, 0.0055281, 0.010075", \
+            "0.0016515, 0.0045475, 0.0075711"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030624, 0.0037615, 0.0047379", \
-            "0.0082071, 0.0083053, 0.0086797", \
-            "0.020265, 0.020295, 0.020407"\
+            "0.0030674, 0.0037749, 0.0047547", \
+            "0.0082119, 0.0083137, 0.0086942", \
+            "0.020275, 0.020305, 0.020417"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0044727, 0.013506, 0.020695", \
-            "0.0084814, 0.01338, 0.01992", \
-            "0.020353, 0.021054, 0.023225"\
+            "0.0045184, 0.013594, 0.020813", \
+            "0.0084965, 0.013456, 0.020014", \
+            "0.020368, 0.021082, 0.023283"\
           );
         }
       }
@@ -229,30 +229,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00095089, 0.002102, 0.0027843", \
-            "0.0011629, 0.0026158, 0.0035901", \
-            "0.0014302, 0.0031428, 0.0043839"\
+            "0.0009506, 0.0020996, 0.002781", \
+            "0.0011637, 0.0026162, 0.0035898", \
+            "0.0014314, 0.0031437, 0.0043847"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0015718, 0.0072745, 0.012526", \
-            "0.0015404, 0.0055098, 0.010045", \
-            "0.0016246, 0.0045142, 0.0075333"\
+            "0.0015633, 0.0072489, 0.012504", \
+            "0.0015414, 0.0054988, 0.010022", \
+            "0.0016261, 0.0045152, 0.0075317"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030616, 0.0037602, 0.004736", \
-            "0.0082052, 0.008304, 0.0086781", \
-            "0.020262, 0.020293, 0.020405"\
+            "0.0030636, 0.0037647, 0.0047414", \
+            "0.0082053, 0.0083071, 0.0086843", \
+            "0.020263, 0.020293, 0.020407"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0044613, 0.013479, 0.020665", \
-            "0.0084768, 0.013358, 0.019891", \
-            "0.020349, 0.021047, 0.02321"\
+            "0.0044683, 0.013492, 0.020694", \
+            "0.0084785, 0.01337, 0.019905", \
+            "0.02035, 0.02105, 0.023218"\
           );
         }
       }

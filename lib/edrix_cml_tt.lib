@@ -173,15 +173,15 @@ library (edrix_cml_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0023827;
+      capacitance : 0.0081334;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0023912;
+      capacitance : 0.0081984;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.013546;
+      capacitance : 0.013548;
     }
     pin (Y) {
       direction : output;
@@ -192,30 +192,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00071164, 0.0016596, 0.0022356", \
-            "0.00088873, 0.0020353, 0.002834", \
-            "0.0010691, 0.0023975, 0.003377"\
+            "0.00071607, 0.0016613, 0.0022349", \
+            "0.00089611, 0.002041, 0.0028387", \
+            "0.0010825, 0.002409, 0.0033874"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0012539, 0.0063952, 0.011187", \
-            "0.0011415, 0.0044097, 0.008381", \
-            "0.0011926, 0.0032867, 0.0055757"\
+            "0.0012583, 0.0064004, 0.0112", \
+            "0.0011537, 0.004421, 0.0083913", \
+            "0.0012096, 0.0033078, 0.0056003"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030359, 0.0033807, 0.0040103", \
-            "0.0081657, 0.0082029, 0.0083591", \
-            "0.020167, 0.020182, 0.020237"\
+            "0.0030389, 0.0033902, 0.0040218", \
+            "0.0081698, 0.0082093, 0.0083664", \
+            "0.020175, 0.02019, 0.020245"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0039261, 0.011832, 0.018184", \
-            "0.0083155, 0.011753, 0.017508", \
-            "0.020216, 0.02054, 0.021695"\
+            "0.0039603, 0.011912, 0.018286", \
+            "0.0083264, 0.011816, 0.017589", \
+            "0.020227, 0.02056, 0.021729"\
           );
         }
       }
@@ -229,30 +229,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00071074, 0.0016589, 0.0022349", \
-            "0.00088663, 0.0020336, 0.0028324", \
-            "0.0010654, 0.0023942, 0.003374"\
+            "0.00071123, 0.0016581, 0.0022323", \
+            "0.0008873, 0.002034, 0.0028326", \
+            "0.0010662, 0.002395, 0.0033747"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0012508, 0.0063769, 0.011161", \
-            "0.0011378, 0.0044001, 0.0083612", \
-            "0.0011878, 0.0032803, 0.0055667"\
+            "0.0012462, 0.0063575, 0.01114", \
+            "0.0011388, 0.0043924, 0.0083418", \
+            "0.0011889, 0.0032814, 0.0055668"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030351, 0.0033799, 0.004009", \
-            "0.008164, 0.0082017, 0.0083581", \
-            "0.020165, 0.020181, 0.020236"\
+            "0.0030361, 0.003384, 0.0040123", \
+            "0.0081639, 0.0082038, 0.0083606", \
+            "0.020166, 0.020181, 0.020236"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.003917, 0.011807, 0.018155", \
-            "0.0083119, 0.011734, 0.017481", \
-            "0.020213, 0.020536, 0.021686"\
+            "0.0039219, 0.01182, 0.018177", \
+            "0.0083127, 0.011742, 0.017491", \
+            "0.020213, 0.020538, 0.021689"\
           );
         }
       }

@@ -53,40 +53,45 @@ def by_device(done):
 
 def test_vce_just_past_the_limit(tmp_path):
     figures = by_device(run_bench(tmp_path, CASES / "ideal.spice", IDEAL | {"tail_v": 2.0012}))
-    assert figures["cml_buf_1", "Xq_tail"]["vce_max_v"] == pytest.approx(1.6012, abs=1e-4)
-    assert figures["cml_buf_1", "Xq_tail"]["vce_max_v"] > 1.6
+    assert figures["cml_buf_1", "xdut.Xq_tail"]["vce_max_v"] == pytest.approx(1.6012, abs=1e-4)
+    assert figures["cml_buf_1", "xdut.Xq_tail"]["vce_max_v"] > 1.6
 
 
 def test_vbc_just_past_the_limit(tmp_path):
     figures = by_device(run_bench(tmp_path, CASES / "ideal.spice", IDEAL | {"tail_v": 0.879, "degeneration_v": 0.1}))
-    assert figures["cml_buf_1", "Xq_tail"]["vbc_max_mv"] == pytest.approx(421.0, abs=0.05)
-    assert figures["cml_buf_1", "Xq_tail"]["vbc_max_mv"] > 420
+    assert figures["cml_buf_1", "xdut.Xq_tail"]["vbc_max_mv"] == pytest.approx(421.0, abs=0.05)
+    assert figures["cml_buf_1", "xdut.Xq_tail"]["vbc_max_mv"] > 420
 
 
 def test_reverse_junction_is_negative(tmp_path):
     figures = by_device(run_bench(tmp_path, CASES / "ideal.spice", IDEAL | {"tail_v": 1.8}))
-    assert figures["cml_buf_1", "Xq_tail"]["vbc_max_mv"] == pytest.approx(-500, abs=0.05)
+    assert figures["cml_buf_1", "xdut.Xq_tail"]["vbc_max_mv"] == pytest.approx(-500, abs=0.05)
+
+
+BUFFERS = ("xdrive", "xdut", "xload", "xfdata1", "xfdata2", "xfdrive", "xfclock", "xfload")
+FOLLOWERS = ("xef", "xfclock_follower")
 
 
 def test_every_device_named_with_its_cell(tmp_path):
     done = run_bench(tmp_path, CASES / "ideal.spice")
     figures = by_device(done)
-    assert set(figures) == {("cml_buf_1", "Xq_a"), ("cml_buf_1", "Xq_tail"), ("cml_ef_1", "Xq_source"),
-                            ("cml_dff_1", "Xq_data"), ("cml_bias", "Xq_follower"),
-                            ("cml_buf_1", "xdrive.Xq_a"), ("cml_buf_1", "xdrive.Xq_tail")}
-    assert figures["cml_ef_1", "Xq_source"]["vce_max_v"] == pytest.approx(IDEAL["level_v"] - IDEAL["degeneration_v"], abs=1e-4)
-    assert figures["cml_ef_1", "Xq_source"]["vbc_max_mv"] == pytest.approx(1e3 * (IDEAL["vb_v"] - IDEAL["level_v"]), abs=0.05)
+    expected = {("cml_buf_1", f"{instance}.{name}") for instance in BUFFERS for name in ("Xq_a", "Xq_tail")}
+    expected |= {("cml_ef_1", f"{instance}.Xq_source") for instance in FOLLOWERS}
+    expected |= {("cml_dff_1", "xdff.Xq_data"), ("cml_bias", "xbias.Xq_follower")}
+    assert set(figures) == expected
+    assert figures["cml_ef_1", "xef.Xq_source"]["vce_max_v"] == pytest.approx(IDEAL["level_v"] - IDEAL["degeneration_v"], abs=1e-4)
+    assert figures["cml_ef_1", "xef.Xq_source"]["vbc_max_mv"] == pytest.approx(1e3 * (IDEAL["vb_v"] - IDEAL["level_v"]), abs=0.05)
     # the pair's base sits 380 mV above its collector when A is high, and 380 mV below when A is low
-    assert figures["cml_buf_1", "Xq_a"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
-    assert figures["cml_buf_1", "Xq_a"]["vce_max_v"] == pytest.approx(3.0 - IDEAL["a_v"], abs=1e-3)
-    assert figures["cml_bias", "Xq_follower"]["vce_max_v"] == pytest.approx(3.0, abs=1e-4)
+    assert figures["cml_buf_1", "xdut.Xq_a"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
+    assert figures["cml_buf_1", "xdut.Xq_a"]["vce_max_v"] == pytest.approx(3.0 - IDEAL["a_v"], abs=1e-3)
+    assert figures["cml_bias", "xbias.Xq_follower"]["vce_max_v"] == pytest.approx(3.0, abs=1e-4)
     # the flip-flop's data transistor: base D, collector Q_N, which copies D_N
-    assert figures["cml_dff_1", "Xq_data"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
-    assert figures["cml_dff_1", "Xq_data"]["vce_max_v"] == pytest.approx(3.0 - IDEAL["a_v"], abs=1e-3)
+    assert figures["cml_dff_1", "xdff.Xq_data"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
+    assert figures["cml_dff_1", "xdff.Xq_data"]["vce_max_v"] == pytest.approx(3.0 - IDEAL["a_v"], abs=1e-3)
     assert "no MOS in cml_buf_1 or cml_ef_1 or cml_dff_1 or cml_bias" in done.stdout
     table = (tmp_path / "headroom.csv").read_text().splitlines()
     assert table[0] == "cell,device,instance,figure,dc A high,dc A low,switching,largest,where"
-    assert any(line.startswith("cml_buf_1,Xq_a,xdut.xq_a,vbc_max_mv,380,-380,") for line in table)
+    assert any(line.startswith("cml_buf_1,xdut.Xq_a,xdut.xq_a,vbc_max_mv,380,-380,") for line in table)
 
 
 def test_buffer_on_ideal_edges_is_measured(tmp_path):
@@ -97,6 +102,46 @@ def test_buffer_on_ideal_edges_is_measured(tmp_path):
     assert figures["cml_buf_1", "xdrive.Xq_tail"]["vce_max_v"] == pytest.approx(IDEAL["tail_v"] - IDEAL["degeneration_v"], abs=1e-4)
     table = (tmp_path / "headroom.csv").read_text().splitlines()
     assert any(line.startswith("cml_buf_1,xdrive.Xq_a,xdrive.xq_a,vbc_max_mv,380,-380,") for line in table)
+
+
+def placed_cells(deck):
+    """Instance: (cell, nodes) of every library cell that a written deck places."""
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] in headroom.CELLS:
+            found[words[0]] = (words[-1], words[1:-1])
+    return found
+
+
+def test_every_placed_cell_is_read(tmp_path):
+    figures = by_device(run_bench(tmp_path, CASES / "ideal.spice"))
+    placed = placed_cells((tmp_path / "headroom.sp").read_text())
+    assert {name.split(".")[0] for _, name in figures} == set(placed)
+    assert {(cell, name.split(".")[0]) for cell, name in figures} == {(cell, instance) for instance, (cell, _) in placed.items()}
+
+
+def cells_back_to_a_source(deck, node):
+    """The cells met from node back to an ideal source, each through the A input of the cell that drives it."""
+    placed = placed_cells(deck)
+    sources = {line.split()[1] for line in deck.splitlines() if line.startswith("v") and "pulse(" in line}
+    driver = {nodes[index]: instance for instance, (cell, nodes) in placed.items()
+              if cell in ("cml_buf_1", "cml_ef_1") for index in (2, 3)}
+    chain = []
+    while node not in sources:
+        cell, nodes = placed[driver[node]]
+        chain.append(cell)
+        node = nodes[0]
+    return chain
+
+
+def test_flip_flop_inputs_come_through_our_cells(tmp_path):
+    run_bench(tmp_path, CASES / "ideal.spice")
+    deck = (tmp_path / "headroom.sp").read_text()
+    d, _, ck, _, q, _ = placed_cells(deck)["xdff"][1][:6]
+    assert cells_back_to_a_source(deck, d) == ["cml_buf_1"] * 3
+    assert cells_back_to_a_source(deck, ck) == ["cml_ef_1", "cml_buf_1"]
+    assert any(cell == "cml_buf_1" and nodes[0] == q for cell, nodes in placed_cells(deck).values())
 
 
 def test_window_reads_every_phase():
@@ -116,16 +161,16 @@ def test_window_reads_every_phase():
 def test_two_devices_keep_their_own_figures(tmp_path, tail_v, a_v):
     # Xq_tail's Vce is tail_v - 0.4 and Xq_a's is 3.0 - a_v: 1.5 V against 0.8 V, then 0.9 V against 1.8 V
     figures = by_device(run_bench(tmp_path, CASES / "ideal.spice", IDEAL | {"tail_v": tail_v, "a_v": a_v}))
-    assert figures["cml_buf_1", "Xq_tail"]["vce_max_v"] == pytest.approx(tail_v - 0.4, abs=1e-3)
-    assert figures["cml_buf_1", "Xq_a"]["vce_max_v"] == pytest.approx(3.0 - a_v, abs=1e-3)
+    assert figures["cml_buf_1", "xdut.Xq_tail"]["vce_max_v"] == pytest.approx(tail_v - 0.4, abs=1e-3)
+    assert figures["cml_buf_1", "xdut.Xq_a"]["vce_max_v"] == pytest.approx(3.0 - a_v, abs=1e-3)
 
 
 def test_mos_terminal_voltage(tmp_path):
     done = run_bench(tmp_path, CASES / "mos.spice")
     figures = by_device(done)
     # d 1.0 V, g 1.25 V, s 0.1 V, b 0 V: the largest of the six differences is g to b
-    assert figures["cml_bias", "Xm_switch"] == {"mos_max_v": pytest.approx(1.25, abs=1e-4)}
-    assert figures["cml_buf_1", "Xq_tail"]["vbc_max_mv"] == pytest.approx(-200, abs=0.05)
+    assert figures["cml_bias", "xbias.Xm_switch"] == {"mos_max_v": pytest.approx(1.25, abs=1e-4)}
+    assert figures["cml_buf_1", "xdut.Xq_tail"]["vbc_max_mv"] == pytest.approx(-200, abs=0.05)
     assert "no MOS" not in done.stdout
 
 
@@ -185,7 +230,7 @@ def test_missing_netlist(tmp_path):
 
 @pytest.mark.parametrize("case, says", [
     ("unreadable.spice", "can't read 'Zq_tail"),
-    ("no_hbt.spice", "no npn13G2 in cml_buf_1 or cml_ef_1 or cml_dff_1 or cml_bias"),
+    ("no_hbt.spice", "no npn13G2 in cml_bias or cml_buf_1 or cml_ef_1 or cml_dff_1"),
     ("three_terminals.spice", "Xq_a has 3 terminals, not c b e bn"),
     ("other_bipolar.spice", "Xq_follower is a npn13G2v"),
 ])
@@ -337,10 +382,10 @@ def test_hand_check_at_tt(tmp_path):
     done = run_bench(tmp_path, netlist, header=header, environment=environment)
     assert done.returncode == 0, done.stderr
     rows = {(row[1], row[3]): row for row in (line.split(",") for line in (tmp_path / "headroom.csv").read_text().splitlines())}
-    assert float(rows["Xq_tail", "vce_max_v"][4]) == pytest.approx(HAND_TAIL_VCE, abs=0.03)
-    assert float(rows["Xq_a", "vbc_max_mv"][4]) == pytest.approx(HAND_PAIR_VBC_MV, abs=15)
-    assert float(rows["Xq_source", "vce_max_v"][4]) == pytest.approx(HAND_SOURCE_VCE, abs=0.03)
-    for latch in ("Xmaster_q_tail", "Xslave_q_tail"):
+    assert float(rows["xdut.Xq_tail", "vce_max_v"][4]) == pytest.approx(HAND_TAIL_VCE, abs=0.03)
+    assert float(rows["xdut.Xq_a", "vbc_max_mv"][4]) == pytest.approx(HAND_PAIR_VBC_MV, abs=15)
+    assert float(rows["xef.Xq_source", "vce_max_v"][4]) == pytest.approx(HAND_SOURCE_VCE, abs=0.03)
+    for latch in ("xdff.Xmaster_q_tail", "xdff.Xslave_q_tail"):
         assert float(rows[latch, "vce_max_v"][4]) == pytest.approx(HAND_LATCH_TAIL_VCE, abs=0.03)
 
 

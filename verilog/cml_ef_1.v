@@ -11,7 +11,7 @@ module cml_ef_1 (A, A_N, Y, Y_N, VB, VCC, VEE);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (0.89, 1.14);
+    (A => Y) = (0.90, 1.15);
     (A => Y_N) = (0.89, 1.14);
   endspecify
 endmodule

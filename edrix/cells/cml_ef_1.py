@@ -1,8 +1,8 @@
 """Emitter-follower level shifter at x1: A level in, B level out, one Vbe down."""
 import hdl21 as h
 
-from ..netlist import npn13g2, rppd
-from ..sticks import Device, Net, Sticks, Track, Trunk
+from ..netlist import cap_cmim, npn13g2, rppd
+from ..sticks import Device, Net, Stack, Sticks, Track, Trunk
 from .cml_buf_1 import WIDE
 
 FOLLOWER_NX = 1
@@ -10,6 +10,10 @@ FOLLOWER_NX = 1
 # and under 420 mV of forward Vbc when cold (architecture, Headroom and breakdown budget).
 LEVEL_W, LEVEL_L = 1.3, 5.5
 SOURCE_W, SOURCE_L = 3.0, 7.16
+# The follower's own input is about 2.4 fF, so an x1 buffer that drives only this cell undershoots its low
+# level after a fast edge, past the forward Vbc limit. The smallest MIM across the inputs damps it as a
+# buffer's input would (design review case 5.4).
+DAMP_W = DAMP_L = 1.15
 
 
 @h.module
@@ -36,10 +40,15 @@ class cml_ef_1:
     q_source_n = npn13g2(1)(c=level_n, b=VB, e=degeneration_n, bn=VEE)
     r_source_n = rppd(SOURCE_W, SOURCE_L)(p=VEE, n=degeneration_n, b=VEE)
 
+    c_damp = cap_cmim(DAMP_W, DAMP_L)(p=A, n=A_N)
+
 
 # Each half is a column of follower over source, with its level resistor above the follower and its
 # source resistor beside the source. The second half repeats the first 23 sites to the right.
 HALF = 11.04
+# c_damp lies on Metal5 and TopMetal1 midway between the input trunks, each reaching it by a via stack
+DAMP_X, DAMP_Y = 7.68, 10.0
+DAMP_ENCLOSURE = 0.6
 
 
 def half(suffix: str, shift: float):
@@ -56,7 +65,8 @@ def half(suffix: str, shift: float):
     level, degeneration = "level" + suffix, "degeneration" + suffix
     signal_in, signal_out = ("A", "Y") if not suffix else ("A_N", "Y_N")
     nets = (
-        Net(signal_in, trunks=(Trunk(x(2.16), ((names["q_follower"], "b"),), pin=True, low=7.6, high=12.4),)),
+        Net(signal_in, trunks=(Trunk(x(2.16), ((names["q_follower"], "b"),), pin=True, low=7.6, high=12.4),),
+            stacks=(Stack(x(2.16), DAMP_Y, ("c_damp", "n" if suffix else "p")),)),
         Net(signal_out, trunks=(Trunk(x(6.0), ((names["q_follower"], "e"), (names["r_level"], "p")),
                                       pin=True, **WIDE),)),
         # The level net's trunks cover most of the source's collector bar and of the resistor head, so that
@@ -81,7 +91,9 @@ _devices_n, _nets_n, _strap_n, _names_n = half("_n", HALF)
 sticks = Sticks(
     cell="cml_ef_1",
     sites=47,
-    devices=_devices + _devices_n,
+    devices=_devices + _devices_n + (
+        Device("c_damp", "res", round(DAMP_X - DAMP_W / 2 - DAMP_ENCLOSURE, 3), y=round(DAMP_Y - DAMP_W / 2, 3)),
+    ),
     nets=_nets + _nets_n + (
         Net("VCC", rail=((_names["q_follower"], "c"), (_names_n["q_follower"], "c"))),
         Net("VEE", rail=((_names["r_source"], "p"), (_names_n["r_source"], "p"))),
