@@ -4,6 +4,11 @@ cml_swing: swing, balance and tail current of cml_buf_1, cml_ef_1 and cml_dff_1,
 * by alter.
 * vb_sense and vee_return carry the tail base and emitter currents, a second reading of the tail.
 * cml_ef_1 follows the buffer's outputs, so its swing is that of a real A-level pair one Vbe down.
+* gmin is 1e-9 S in place of ngspice's 1e-12 S. In ss mismatch samples at 125 C and 3.135 V the first
+* Newton step met a NaN from cml_bias's self-heating, and gmin stepping, source stepping and the
+* transient op failed in sample 1 with the default; with 1e-10 S sample 24 failed, and going straight
+* to gmin stepping lost the operating point of the load_lengthened fault at ss.
+.option gmin=1e-9
 vcc vcc 0 {vdd}
 xbias vb vcc 0 cml_bias
 vb_sense vb vb_buffer 0

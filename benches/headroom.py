@@ -30,22 +30,43 @@ GROUND = {"0", "gnd"}
 
 SWING = 0.38
 PERIOD = 200e-12
-# The flip-flop's clock runs at 10 GHz, as in the plan's headroom study, and its data every 165 ps, so
-# that successive data edges step through the clock's phases: 65 ps a step, which visits all 20 phases of
-# a 5 ps grid in 20 edges, the rising edges at the ten even multiples of 5 ps and the falling edges at the
-# ten odd ones. The window from SETTLE holds the 20 edges from 1145 ps to 4280 ps, each with the 165 ps
-# that follow it before the next edge begins.
+# The flip-flop's clock runs at 10 GHz, as in the plan's headroom study. D's edges come 151 ps apart, so
+# that each rising edge falls 2 ps later in the clock's period than the rising edge before it, and so does
+# each falling edge: 50 rising and 50 falling edges visit every phase on a 2 ps grid, which finds a peak
+# 4 ps wide. The window from SETTLE holds those 100 edges, each with the 151 ps that follow it.
+# D's spacing moves the flip-flop's own figures: before the input capacitors, at tt, 25 C and 3.135 V,
+# edges 201 ps apart gave its slave's data pair 412.8 mV against 409.8 mV here, and 111 ps apart gave
+# its master's 397.9 mV against 405.4 mV, so runs of one bit longer than 151 ps are not covered.
 CLOCK_PERIOD = 100e-12
-DATA_PERIOD = 330e-12
+DATA_PERIOD = 302e-12
 DATA_DELAY = 320e-12
-PHASES = 20
+PHASES = 50
 EDGE = 20e-12
-STEP = 0.5e-12
-# The figures are read from SETTLE on. In a 7.6 ns run of this deck at ss, 125 C and 3.465 V, every
-# device's largest Vbc and Vce from 1 ns to 3 ns lay within 1 mV of those 3.3 ns later, at the same phases.
+DATA_EDGE = 10e-12
+# On the extracted cells at tt, 25 C and 3.135 V, before cml_dff_1 had its input capacitors, 0.5 ps
+# steps moved no figure by more than 0.9 mV, and the buffer on D's forward Vbc by 0.05 mV.
+STEP = 1e-12
+# The figures are read from SETTLE on. In runs of this deck with the sweep repeated (PHASES = 100) at ss,
+# 25 C, 3.135 V and at ss, 125 C, 3.465 V, every forward Vbc above 380 mV and every Vce above 1.35 V of
+# the second sweep lay within 0.3 mV of the first's, and no figure moved by more than 9.7 mV (the
+# slave's q_keep, near 90 mV).
 SETTLE = 1e-9
-FIRST_EDGE = DATA_DELAY + 5 * DATA_PERIOD / 2
-STOP = FIRST_EDGE + PHASES * DATA_PERIOD / 2
+# VB as the bias benches load it: 32 x1 tails, with 0.3 pF and then with 2 pF
+TAILS = 32
+VB_LOADS = (0.3e-12, 2e-12)
+
+
+def first_edge():
+    """Index of D's first edge at or after SETTLE."""
+    index = 0
+    while DATA_DELAY + index * DATA_PERIOD / 2 < SETTLE:
+        index += 1
+    return index
+
+
+def stop():
+    return DATA_DELAY + (first_edge() + 2 * PHASES) * DATA_PERIOD / 2
+
 
 class HeadroomError(Exception):
     pass
@@ -134,8 +155,9 @@ BIAS_INSTANCE = "xbias"
 # Every cell the deck places, and the nodes of its signal ports; each is read whole. Two buffers take ideal
 # A-level edges of 20 ps: xdrive at 5 GHz into a buffer, which a random draw found harder on an input pair
 # than a real buffer's edges (design review case 3.5), and xfclock at 10 GHz into the clock follower. The
-# flip-flop's D comes through three buffers, so that the buffer on D is driven as a real output drives it,
-# with the bump above VCC that comes just before that output falls (case 5.4).
+# flip-flop's D comes through three buffers from 10 ps edges, so that the buffer on D is driven as a real
+# output drives it, with the bump above VCC that comes just before that output falls (case 5.4). xstatic
+# holds its inputs still and stands for the row's other tails on VB.
 PLACED = (
     (BIAS_INSTANCE, BIAS, {"VB": "vb", "VCC": "vcc", "VEE": "0"}),
     ("xdrive", BUFFER, {"A": "pa", "A_N": "pa_n", "Y": "da", "Y_N": "da_n"}),
@@ -149,6 +171,7 @@ PLACED = (
     ("xfclock_follower", FOLLOWER, {"A": "fca", "A_N": "fca_n", "Y": "fck", "Y_N": "fck_n"}),
     ("xdff", FLIP_FLOP, {"D": "fd", "D_N": "fd_n", "CK": "fck", "CK_N": "fck_n", "Q": "fq", "Q_N": "fq_n"}),
     ("xfload", BUFFER, {"A": "fq", "A_N": "fq_n", "Y": "fl", "Y_N": "fl_n"}),
+    ("xstatic", BUFFER, {"A": "sa", "A_N": "sa_n", "Y": "sy", "Y_N": "sy_n", "VB": "vb_static"}),
 )
 SUPPLIES = {"VB": "vb", "VCC": "vcc", "VEE": "0"}
 INSTANCES = tuple((instance, cell, {**SUPPLIES, **nodes}) for instance, cell, nodes in PLACED)
@@ -167,6 +190,12 @@ INPUTS = ("da", "da_n")
 SWITCHING = {"xdut": INPUTS, "xdrive": ("pa", "pa_n"), "xdff D": ("fd", "fd_n"), "xdff CK": ("fck", "fck_n")}
 
 
+def tails():
+    """x1 tails on VB: one per buffer, two per follower and flip-flop, one per clock pair."""
+    each = {BUFFER: 1, FOLLOWER: 2, FLIP_FLOP: 2, BIAS: 0}
+    return sum(each[cell] for _, cell, _ in INSTANCES) + CLOCK_PAIRS
+
+
 def placed(cell, instance, nodes):
     return f"{instance} {' '.join(nodes[port.upper()] for port in cell.ports)} {cell.name}"
 
@@ -176,33 +205,46 @@ def probes(devices):
     return sorted({*inputs, *(node for device in devices for node in device.terminals.values() if node != "0")})
 
 
-def pulses(name, node, delay, period):
-    """An ideal A-level pair at node and node_n, high first, with 20 ps edges."""
+def pulses(name, node, delay, period, edge=EDGE):
+    """An ideal A-level pair at node and node_n, high first."""
     high, low = "{vdd - %g * flip}" % SWING, "{vdd - %g * (1 - flip)}" % SWING
-    width = period / 2 - EDGE
-    return [f"{name} {node} 0 pulse({high} {low} {delay:g} {EDGE:g} {EDGE:g} {width:g} {period:g})",
-            f"{name}_n {node}_n 0 pulse({low} {high} {delay:g} {EDGE:g} {EDGE:g} {width:g} {period:g})"]
+    width = period / 2 - edge
+    return [f"{name} {node} 0 pulse({high} {low} {delay:g} {edge:g} {edge:g} {width:g} {period:g})",
+            f"{name}_n {node}_n 0 pulse({low} {high} {delay:g} {edge:g} {edge:g} {width:g} {period:g})"]
+
+
+def transient(label, load):
+    return f"{label} with {load * 1e12:g} pF on VB"
 
 
 def deck(header, netlist, cells, devices):
     """One cml_bias on VB, and the measured buffer xdut between a like driver and a like load. The follower
     takes xdut's outputs and drives four clock pairs. The flip-flop takes D from a chain of three buffers
     and CK from a buffer and a follower, and drives a buffer. We take the operating point with A high and
-    with A low, then the transient. The parameter flip swaps the sources' first and second levels, and the
-    operating point takes the first."""
+    with A low, then the transient with each load on VB. The parameter flip swaps the sources' first and
+    second levels, and the operating point takes the first."""
     vectors = " ".join(f"v({node})" for node in probes(devices))
+    copies = TAILS - tails()
+    if copies < 0:
+        raise HeadroomError(f"the deck places {tails()} tails on VB, more than {TAILS}")
     lines = [
-        f"{BUFFER}, {FOLLOWER}, {FLIP_FLOP} and {BIAS} headroom, every input switching",
+        f"{BUFFER}, {FOLLOWER}, {FLIP_FLOP} and {BIAS} headroom, every input switching, {TAILS} x1 tails on VB",
         f'.include "{header}"',
         f'.include "{netlist}"',
         CLOCK_PAIR,
-        ".param flip=0",
+        f".param flip=0 load={VB_LOADS[0]:g}",
         "vcc vcc 0 {vdd}",
         *pulses("vpa", "pa", 0, PERIOD),
-        *pulses("vfpd", "fpd", DATA_DELAY, DATA_PERIOD),
+        *pulses("vfpd", "fpd", DATA_DELAY, DATA_PERIOD, DATA_EDGE),
         *pulses("vfpc", "fpc", 0, CLOCK_PERIOD),
+        "vsa sa 0 {vdd}",
+        f"vsa_n sa_n 0 {{vdd - {SWING:g}}}",
         *(placed(cells[cell], instance, nodes) for instance, cell, nodes in INSTANCES),
         *(f"xpair{index} ey ey_n vb vcc 0 clock_pair" for index in range(1, CLOCK_PAIRS + 1)),
+        # xstatic's VB current, copied for the tails that the deck does not place
+        "vstatic_sense vb vb_static 0",
+        f"fstatic vb 0 vstatic_sense {copies}",
+        "cvb vb 0 {load}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -214,19 +256,19 @@ def deck(header, netlist, cells, devices):
         "op",
         f"wrdata headroom_low.txt {vectors}",
         "alterparam flip=0",
-        "reset",
-        f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-        f"wrdata headroom_tran.txt {vectors}",
-        ".endc",
-        ".end",
     ]
+    for index, load in enumerate(VB_LOADS):
+        lines += [f"alterparam load={load:g}", "reset", f"tran {STEP:g} {stop():g} 0 {STEP:g}",
+                  f"wrdata headroom_tran{index + 1}.txt {vectors}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # ngspice
 
 HIGH, LOW = "dc A high", "dc A low"
-RUNS = ((HIGH, "headroom_high.txt"), (LOW, "headroom_low.txt"), ("switching", "headroom_tran.txt"))
+SWITCHING_RUNS = tuple((transient("switching", load), f"headroom_tran{index}.txt") for index, load in enumerate(VB_LOADS, 1))
+RUNS = ((HIGH, "headroom_high.txt"), (LOW, "headroom_low.txt"), *SWITCHING_RUNS)
 
 
 def read_table(path, nodes):
@@ -254,7 +296,7 @@ def switching_part(times, voltages, start):
 def check_inputs(label, voltages):
     """The buffer's inputs must sit in the run's state, and every switching pair cross at least four times
     while switching."""
-    if label == "switching":
+    if label.startswith("switching"):
         for name, (one, other) in SWITCHING.items():
             difference = [a - a_n for a, a_n in zip(voltages[one], voltages[other])]
             crossings = sum((first > 0) != (second > 0) for first, second in zip(difference, difference[1:]))
@@ -317,12 +359,13 @@ def measure(args):
     runs = []
     for label, output in RUNS:
         times, voltages = read_table(folder / output, nodes)
-        if label == "switching":
+        switching = label.startswith("switching")
+        if switching:
             times, voltages = switching_part(times, voltages, SETTLE)
         elif len(times) != 1:
             raise HeadroomError(f"{output} holds {len(times)} rows, not one operating point")
         check_inputs(label, voltages)
-        runs.append((label, times if label == "switching" else None, voltages))
+        runs.append((label, times if switching else None, voltages))
     return [(device, *figures_of(device, runs)) for device in devices]
 
 

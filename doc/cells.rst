@@ -166,7 +166,7 @@ The level shifter takes an A-level pair and gives it back one Vbe lower, at B le
 
 A source straight under the follower would see about 2.3 V of Vce at 3.465 V when hot, and a diode in its place would forward-bias the source's collector when cold, because a diode's drop grows just as the follower's output falls (DR-25). The level resistor drops a fixed share of the degeneration's 450 mV, 0.80 V, so the source's Vce stays under 1.6 V when hot and its forward Vbc under 420 mV when cold (figures below). r_level is 1.3 µm wide to carry 0.7 mA at half the kit's 1.2 mA/µm for rppd (SG13G2 Process Specification, section 2.8), and 5.5 µm long so that its upper head stays clear of the VCC rail with four Via1 cuts.
 
-c_damp is there for the cell that drives the follower. When an x1 buffer switches, the transistor that turns on also recharges the pair's common node and the tail node under the level diode, so its current overshoots and the output that falls dips below its settled low level. The conducting switch has its base at VCC, so the dip adds to its forward Vbc. The input of a like buffer, about 8 fF, keeps the dip small (the headroom bench's xdrive, on ideal 20 ps edges into a buffer, reaches 387.2 mV), but the follower's own input is 2.38 fF at tt (the Liberty of e87460f), and a cml_buf_1 on the same edges at 10 GHz that drove only the clock follower passed the forward Vbc limit (case 5.4 of the design review). c_damp across the inputs counts twice for a differential edge, so the inputs now load their driver as a buffer does (8.1 fF at tt in the Liberty), and the same buffer reaches 391.0 mV at most over the sweep (both headroom figures from ``signoff run signoff/cml.toml`` at this state). The cost is the driver's delay: a cml_buf_1 into one cml_ef_1 takes 5.13 ps at tt and 6.52 ps at ss by the Liberty tables of ``make lib`` at the middle transition, against 3.80 ps and 4.95 ps by those of e87460f, without c_damp, about what it takes into a like buffer.
+c_damp is there for the cell that drives the follower. When an x1 buffer switches, the transistor that turns on also recharges the pair's common node and the tail node under the level diode, so its current overshoots and the output that falls dips below its settled low level. The conducting switch has its base at VCC, so the dip adds to its forward Vbc. The input of a like buffer, about 8 fF, keeps the dip small (the headroom bench's xdrive, on ideal 20 ps edges into a buffer, reaches 385.7 mV), but the follower's own input is 2.38 fF at tt (the Liberty of e87460f), and a cml_buf_1 on the same edges at 10 GHz that drove only the clock follower passed the forward Vbc limit (case 5.4 of the design review). c_damp across the inputs counts twice for a differential edge, so the inputs now load their driver as a buffer does (8.1 fF at tt in the Liberty), and the same buffer reaches 388.4 mV at most over the sweep (both headroom figures from ``signoff run signoff/cml.toml`` at this state). The cost is the driver's delay: a cml_buf_1 into one cml_ef_1 takes 5.13 ps at tt and 6.52 ps at ss by the Liberty tables of ``make lib`` at the middle transition, against 3.80 ps and 4.95 ps by those of e87460f, without c_damp, about what it takes into a like buffer.
 
 The output's high level is VCC less the follower's Vbe at 0.7 mA, 859.0 mV at tt and 786.7 mV at ss (the ringing bench's level_shift_mv in ``signoff run signoff/cml.toml`` at this state), so ``signoff/cml.toml`` states Y and Y_N as "highest 0" at VCC − 1.1 V and "lowest 1" at VCC − 0.95 V. ``tests/test_ef_term_benches.py`` checks the shift against the kit's model: a lone npn13G2 with its collector and base on VCC, drawn at the follower's own emitter current, gives the same Vbe within 0.5 mV at tt.
 
@@ -208,7 +208,7 @@ The clock pairs of the bench are schematic devices without wiring of their own, 
      - 0.635 to 0.638
      - tail_current, within 15 % of 0.7 mA
 
-Over the sweep the sources of the bench's two followers reach 1.463 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 338.9 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.304 V and 25.3 mV. The sources miss the 1.4 V stretch figure, as the buffers' tails do. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 33.4 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
+Over the sweep the sources of the bench's two followers reach 1.455 V of Vce at most (q_source_n at tt, 125 °C, 3.465 V, against 1.6 V) and 336.4 mV of forward Vbc (q_source at ss, −40 °C, 3.135 V, against 420 mV), and the followers 1.299 V and 25.0 mV. The sources miss the 1.4 V stretch figure, as the buffers' tails do. The swing margin of the follower's outputs is taken against the rule of the x1 clock pair they drive (Nx = 1, at the follower's larger source current), 53.2 mV at least over the sweep and 33.4 mV in the 30 mismatch samples (ss, sample 10), the least of any cell.
 
 Without c_damp the falling edge overshot by 9.4 % at tt into one pair and into four alike, because the driving cml_buf_1's output dipped below its low level and the follower passed the dip on, and the rising edge by 4.5 % into four pairs, the follower's own ringing (``signoff sim signoff/cml.toml ringing`` on the cell without c_damp). c_damp takes the driver's dip away, and it also lowers the impedance at the follower's base, so the rising edge rings less as well.
 
@@ -266,12 +266,17 @@ The flip-flop is two series-gated CML latches at x1 drive, 0.7 mA each. In each 
    * - c_neutral, c_neutral_n
      - cap_cmim
      - 1.15 µm by 1.15 µm (about 2.2 fF)
+   * - c_input, c_input_n, once in the cell, from D and D_N to VCC
+     - cap_cmim
+     - 2.0 µm by 2.0 µm (about 6.2 fF)
 
 While a latch holds, its data pair carries no current, and a D edge couples through the off data transistor's Cbc into its collector. In the plan's study this lifted Q 30 mV to 60 mV above VCC and took the hold pair past 420 mV of forward Vbc (DR-20). Each data collector therefore also has c_neutral from the opposite data input: c_neutral from D_N to the collector of q_data, c_neutral_n from D to that of q_data_n. The smallest MIM the kit allows, 1.3 µm², gives about 2.2 fF against the 1.8 fF to 2.1 fF of an Nx = 1 npn13G2's Cbc (an AC run of a lone device from 0.4 V of reverse to 0.4 V of forward bias, at tt, in a deck kept outside the repository), so the two couplings cancel within about a tenth. In a schematic study kept outside the repository (a cml_dff_1 with D from a cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1, CK at 10 GHz), they brought the hold pair from 427 mV to 434 mV down to 399 mV to 407 mV at tt and at ss over −40 °C and 125 °C. The data pairs stay over the limit (case 5.1 of the design review).
 
-The devices stand in four columns per latch at a pitch of 6.24 µm (13 Metal2 tracks), so that every column's centre lies on a Metal2 track, as in cml_bias: the data pair and the hold pair on the upper tier, the clock pair and the tail under the data pair on the lower tier, and the two degeneration segments side by side under the hold pair, 0.42 µm apart for the SalBlock rule. The buffer's 7.16 µm r_tail would reach the upper tier, so the latch folds it in two segments joined at their upper heads. The loads stand on the resistor tier over the data pair, and the capacitors on Metal5 and TopMetal1 over the loads and the hold pair. The slave repeats the master 27.36 µm to the right, and the cell is 54.72 µm wide (114 sites). Every collector, emitter and resistor head that carries the tail current has a 1.0 µm Metal2 trunk over it or beside it with at least four Via1 cuts, and the trunks join on 0.8 µm Metal3 tracks with four Via2 cuts. Each bar and head reaches its trunk through Metal1 sized for its share of the current, and the two degeneration segments meet through 1.5 µm of Metal1 over their upper heads (see Wiring current). The master's outputs reach the slave's data pair on two Metal3 tracks above the slave's own. The layout passes the kit's DRC deck, abutment with every earlier cell in every flip, LVS, the LEF and original checks of ``signoff run signoff/cml.toml``.
+c_input and c_input_n are there for the buffer that drives D. When CK falls, the master's data pair turns on and draws its base charge from D and D_N together, so the low level of that buffer dips, by about 35 mV at tt, 25 °C and 3.135 V with 2 pF on VB. The buffer's conducting switch has its base near VCC, up to 14 mV above it just before the buffer's own input falls, so the dip adds to its forward Vbc. With VB loaded as in the bias benches it reached 422.3 mV at tt, 25 °C and 423.7 mV at ss, −40 °C, both at 3.135 V (case 5.5 of the design review). The capacitors supply part of the charge at the pins, and the buffer now reaches 417.5 mV at most (figures below). The cost is the input: D is 17.8 fF at tt in the Liberty, against 9.8 fF without the capacitors, clock-to-Q into one D input is 19.6 ps at tt and 25.9 ps at ss, against 16.5 ps and 22.6 ps, and the flip-flop toggles with Q_N on D up to 26.6 GHz at tt and 20.3 GHz at ss, against 30.2 GHz and 22.1 GHz (``make datasheet`` at this state and at c7339ff). The divider has its own latch pair (DR-36), so this does not reach the divider_rate row.
 
-The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells. The swing bench reads Q and Q_N at DC with CK high, once with D high and once with D low, at the end of a DC sweep of CK from low to high that keeps the state that D set in the master. The headroom bench drives D every 165 ps through three cml_buf_1 in series, and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and Q drives a cml_buf_1. Its window holds 20 of D's edges, one at each of the 20 phases against the clock on a 5 ps grid: the rising edges at the ten even multiples of 5 ps and the falling edges at the ten odd ones (DR-37 of the design review).
+The devices stand in four columns per latch at a pitch of 6.24 µm (13 Metal2 tracks), so that every column's centre lies on a Metal2 track, as in cml_bias: the data pair and the hold pair on the upper tier, the clock pair and the tail under the data pair on the lower tier, and the two degeneration segments side by side under the hold pair, 0.42 µm apart for the SalBlock rule. The buffer's 7.16 µm r_tail would reach the upper tier, so the latch folds it in two segments joined at their upper heads. The loads stand on the resistor tier over the data pair, and the capacitors on Metal5 and TopMetal1 over the loads and the hold pair. c_input lies right of the D trunk, which reaches it through a via stack, and c_input_n left of the D_N trunk, on the TopMetal1 tab that D_N shares with c_neutral. The lower plate of each runs up on Metal5 to a via stack on the VCC rail. The slave repeats the master 27.36 µm to the right, and the cell is 54.72 µm wide (114 sites). Every collector, emitter and resistor head that carries the tail current has a 1.0 µm Metal2 trunk over it or beside it with at least four Via1 cuts, and the trunks join on 0.8 µm Metal3 tracks with four Via2 cuts. Each bar and head reaches its trunk through Metal1 sized for its share of the current, and the two degeneration segments meet through 1.5 µm of Metal1 over their upper heads (see Wiring current). The master's outputs reach the slave's data pair on two Metal3 tracks above the slave's own. The layout passes the kit's DRC deck, abutment with every earlier cell in every flip, LVS, the LEF and original checks of ``signoff run signoff/cml.toml``.
+
+The figures come from ``signoff run signoff/cml.toml`` at this state, on the extracted cells. The swing bench reads Q and Q_N at DC with CK high, once with D high and once with D low, at the end of a DC sweep of CK from low to high that keeps the state that D set in the master. The headroom bench drives D through three cml_buf_1 in series from ideal 10 ps edges, one every 151 ps, and CK at 10 GHz from a cml_buf_1 and a cml_ef_1, and Q drives a cml_buf_1. VB carries 32 x1 tails, with 0.3 pF and then with 2 pF, as in the bias benches. Its window holds 100 of D's edges, so that each direction of D meets every phase against the clock on a 2 ps grid (DR-37 of the design review).
 
 .. list-table::
    :header-rows: 1
@@ -282,42 +287,46 @@ The figures come from ``signoff run signoff/cml.toml`` at this state, on the ext
      - Limit
    * - Swing of Q and Q_N
      - 372.0 mV to 386.2 mV
-     - 360.2 mV to 402.0 mV
+     - 362.5 mV to 403.2 mV
      - ≤ 420 mV
    * - Swing over 6kT/q + 6·Io·Rex
      - 55.8 mV at least (ss)
-     - 37.3 mV at least (ss, sample 6)
+     - 39.5 mV at least (ss, sample 3)
      - ≥ 0 mV
    * - Swing difference, Q against Q_N
-     - 0.004 mV at most
-     - 3.5 mV at most
+     - 0.007 mV at most
+     - 3.9 mV at most
      - ≤ 10 mV
    * - Swing of the master's outputs over the slave's rule
      - 24.3 mV at least (ss, 125 °C, 3.135 V)
-     - 16.1 mV at least (ss, sample 6)
+     - 14.1 mV at least (ss, sample 23)
      - ≥ 0 mV
    * - Tail current of each latch
      - 0.636 mA to 0.702 mA
-     - 0.604 mA to 0.718 mA
+     - 0.608 mA to 0.726 mA
      - 0.595 mA to 0.805 mA
    * - Largest Vce
-     - 1.4854 V (slave_q_tail at tt, 125 °C, 3.465 V)
+     - 1.4845 V (master_q_tail at tt, 125 °C, 3.465 V)
      -
      - ≤ 1.6 V
    * - Forward Vbc of the master's data pair
-     - 411.4 mV (q_data at ss, 125 °C, 3.465 V)
+     - 409.6 mV (q_data_n at ss, 125 °C, 3.465 V)
      -
      - ≤ 420 mV
    * - Forward Vbc of the master's hold pair
-     - 373.5 mV (ss, 125 °C, 3.465 V)
+     - 372.7 mV (ss, 125 °C, 3.465 V)
      -
      - ≤ 420 mV
    * - Forward Vbc of the slave's data and hold pairs
-     - 412.8 mV and 412.6 mV (ss, 125 °C, 3.465 V)
+     - 411.3 mV and 412.4 mV (ss, 125 °C, 3.465 V)
      -
      - ≤ 420 mV
    * - Forward Vbc of the tails
-     - 264.1 mV (ss, −40 °C, 3.135 V)
+     - 265.9 mV (ss, −40 °C, 3.135 V)
+     -
+     - ≤ 420 mV
+   * - Forward Vbc of the cml_buf_1 that drives D
+     - 416.7 mV (xfdrive.Xq_a_n at ss, 125 °C, 3.465 V) and 417.5 mV at 25 °C (ss, 3.135 V)
      -
      - ≤ 420 mV
 
@@ -548,7 +557,7 @@ Five more benches hold the electrical standard of every gate and the two analog 
      - cml_buf_1 with A high and then A low, a cml_ef_1 on its outputs, and cml_dff_1 with D high and then D low, all read at DC at the last point of a DC sweep that raises CK from its low level to its high level. The master follows D while CK is low and holds it once CK has crossed, and the slave passes it to Q. Its post script (``benches/cml_swing_post.py``) computes the swing rule 6kT/q + 6·Io·Rex with ``edrix/swing_rule.py``, which takes re, xre and vbic_re from the HBT model section that the run loaded, the run's temperature and the measured tail current: the buffer's own pair for its outputs, an x1 clock pair at the follower's larger source current for the follower's, and the slave's data pair at the larger of the flip-flop's tails for its Q and Q_N and for the master's outputs, which drive that pair.
      - swing_mv of each output, balance_mv of each cell, tail_error_pct of every tail and source against 0.7 mA, rule_mv and margin_mv of each cell, for the swing, swing_margin, swing_balance, tail_current and the three mismatch rows; the same figures under the names swing_y_mv, buf_balance_mv, ef_swing_y_mv, ef_margin_y_mv, dff_swing_q_mv, dff_margin_y_mv and so on for each cell alone; master_swing_mv and master_margin_mv of the flip-flop's master, for our own master_swing_margin and master_swing_margin_mismatch rows in ``signoff/cml.toml``
    * - headroom (``benches/headroom.py``)
-     - finds every npn13G2 of every cell that its deck places, in the extracted netlist, and takes its largest Vce and forward Vbc at DC in both input states and from 1 ns to 4.445 ns of a transient with every input switching. The measured buffer xdut switches at 5 GHz between a like driver and a like load, and its driver xdrive takes ideal A-level edges of 20 ps (case 3.5 of the design review). A follower takes xdut's outputs and drives four clock pairs. The flip-flop takes D every 165 ps through three cml_buf_1 in series and CK at 10 GHz from a cml_buf_1 on ideal 20 ps edges and a cml_ef_1, and drives a cml_buf_1 (case 5.4). The window holds 20 of D's edges, one at each of the 20 clock phases of a 5 ps grid, each followed by the 165 ps before the next edge (the deck says so, and ``tests/test_headroom.py`` counts them). In a 7.6 ns run of the deck at ss, 125 °C and 3.465 V, every device's largest figures from 1 ns to 3 ns lay within 1 mV of those 3.3 ns later, at the same phases. Each device is named after its instance, for example xfdrive.Xq_a_n
+     - finds every npn13G2 of every cell that its deck places, in the extracted netlist, and takes its largest Vce and forward Vbc at DC in both input states and from 1 ns to the end of two transients with every input switching, the first with 0.3 pF and the second with 2 pF on VB. VB carries 32 x1 tails, as in the bias benches: the deck's own, a still cml_buf_1 (xstatic) and 13 copies of its VB current. The measured buffer xdut switches at 5 GHz between a like driver and a like load, and its driver xdrive takes ideal A-level edges of 20 ps (case 3.5 of the design review). A follower takes xdut's outputs and drives four clock pairs. The flip-flop takes D through three cml_buf_1 in series from ideal 10 ps edges, an edge every 151 ps, and CK at 10 GHz from a cml_buf_1 on ideal 20 ps edges and a cml_ef_1, and drives a cml_buf_1 (cases 5.4 and 5.5). The window holds 100 of D's edges, so that each direction meets every phase of a 2 ps grid against the clock, each edge followed by the 151 ps before the next (the deck says so, and ``tests/test_headroom.py`` counts them). The deck states the runs that checked its 1 ps step and its settling. Each device is named after its instance, for example xfdrive.Xq_a_n
      - vce_max_v and vbc_max_mv of every device, for hbt_vce, hbt_vce_stretch and forward_vbc, and for our own forward_vbc_inside row at 25 °C in ``signoff/cml.toml``, with a table per run in ``headroom.csv``
    * - delay (``benches/cml_buf_delay.sp``)
      - three cml_buf_1 shape the edge into the measured buffer, which drives one like load. Its post script prints the time-constant estimate of ``edrix/time_constant.py`` beside the simulated delay, and no row reads it.

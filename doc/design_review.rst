@@ -65,7 +65,7 @@ Before design
      - moderate
      - ΔV and every forward Vbc at or below 420 mV, aiming at 380 mV. At 0.7 mA per emitter the plan computes the swing rule's minimum as 341 mV at ss from the kit's model card, which leaves room for the spread in DR-13. Our swing-rule tool recomputes it for every run from the run's own HBT model section and temperature and the measured tail current (273.9 mV at tt, 329.1 mV at ss, where the tail is 9 % low, in ``signoff run signoff/cml.toml`` at this state).
      - the swing, swing_mismatch and forward_vbc rows
-     - met. The swing is 386.2 mV at most over the sweep (cml_dff_1's Q at ss, 125 °C, 3.30 V) and 404.1 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any HBT is 413.3 mV, on the switching pair of the cml_buf_1 that drives the flip-flop's D, at ss, 125 °C and 3.465 V (case 5.4). Figures from ``signoff run signoff/cml.toml`` at this state
+     - met. The swing is 386.2 mV at most over the sweep (cml_dff_1's Q at ss, 125 °C, 3.30 V) and 404.1 mV in the worst of 30 mismatch samples, and the largest forward Vbc of any HBT is 416.7 mV at the locked points (ss, 125 °C, 3.465 V) and 417.5 mV at 25 °C (ss, 3.135 V), on the switching pair of the cml_buf_1 that drives the flip-flop's D (case 5.5). Figures from ``signoff run signoff/cml.toml`` at this state
    * - DR-9
      - β is nearer 200 than 300, and a long bias rail fed from one end drops too much.
      - moderate
@@ -245,7 +245,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - The master's swing is reduced only as far as the swing rule allows in every mismatch sample, which a row on the master's outputs holds.
      - the forward_vbc row and the master_swing_margin rows
-     - met. The master's loads are 505 Ω, and the cell's worst forward Vbc is 412.8 mV (the slave's data pair at ss, 125 °C, 3.465 V), 411.4 mV on the master's (case 5.1)
+     - met. The master's loads are 505 Ω, and the cell's worst forward Vbc is 412.4 mV (the slave's hold pair at ss, 125 °C, 3.465 V), 409.6 mV on the master's data pair (case 5.1)
    * - DR-31
      - CI grows past 60 minutes with the complete set. A clean clone took 2161 s on two cores with five cells, 719 s of it characterisation and 1068 s signoff's spec check, a third of that the four bias benches that solve 32 extracted buffers.
      - serious
@@ -263,7 +263,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - moderate
      - The headroom bench adds the slow ideal drive at the sweep's points.
      - the forward_vbc row on cml_buf_1
-     - met at the sweep's points, 387.2 mV at most, but the draw's own figure is not reproduced (case 3.5)
+     - met at the sweep's points, 385.7 mV at most, but the draw's own figure is not reproduced (case 3.5)
    * - DR-34
      - Characterising with our own edges would fail signoff's arcs check, which replays each arc with both pins of a pair switching together. A clock-to-Q taken with cml_ef_1's late CK_N is 3.3 ps to 4.1 ps longer than the replay.
      - serious
@@ -275,7 +275,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - Loads chosen from both limits, the master's 30 samples run before the layout is redrawn, and the row using the swing-rule tool per sample.
      - the master_swing_margin rows and forward_vbc
-     - met with 505 Ω: 8.6 mV under forward_vbc and 16.1 mV over the swing rule in the worst sample (case 5.1)
+     - met with 505 Ω: 10.4 mV under forward_vbc and 14.1 mV over the swing rule in the worst sample (case 5.1)
    * - DR-36
      - The divider's way to its row rested on the E²CL latch's speed against the neutralised x1 latch (1.65 times), where against the divider's buffered CML pair it is about 1.27 times.
      - serious
@@ -287,7 +287,7 @@ After cml_ef_1, cml_term_100 and cml_dff_1 landed, a clean clone was timed on tw
      - serious
      - A whole cycle of phases, or a data period that steps each direction by 5 ps within the window, stated in the deck.
      - the headroom bench
-     - met. The window holds 20 edges of D, one at each phase, and a test counts them
+     - met. The window holds 100 edges of D, each direction at every phase of a 2 ps grid, and a test counts them
    * - DR-38
      - The CI budget was gated before its costliest parts: a second flip-flop, the divider's search, the routed block and the demonstrator's searches come later.
      - serious
@@ -343,7 +343,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - cml_buf_1's tail q_tail reaches a forward Vbc of 548 mV at ss, −40 °C and 2.85 V (522 mV at tt) while its inputs cross, against 420 mV. With both switches conducting, the common node and the tail collector one level-diode Vbe below it drop by about half the swing, while VB stays put. At rest the figure is 362 mV. The plan's headroom table counts a 300 mV degeneration and only the inputs at rest, while cml_buf_1 drops 450 mV for the tail's own mismatch.
      - The plan moved the supply to 3.3 V ±5 % (DR-19), which the two-level cells need too, and cml_buf_1 keeps its level diode and its 450 mV degeneration. Nothing in the cell changed.
      - the forward_vbc row
-     - met. The measured buffer's q_tail reaches 256.6 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 413.3 mV, in ``signoff run signoff/cml.toml`` at this state
+     - met. The measured buffer's q_tail reaches 262.7 mV at ss, −40 °C and 3.135 V while its inputs cross, and no HBT of cml_buf_1, cml_ef_1 or cml_bias passes 417.5 mV, in ``signoff run signoff/cml.toml`` at this state
    * - 3.2
      - At 3.3 V our bias_swing_sigma row missed at ss, 2.53 % against 2.5 %. ``signoff extract`` merged the four parallel q_core and the four parallel q_amp into one Nx = 4 device each, so the extracted netlist drew one mismatch sample where the layout has four, and those two devices led the contributions.
      - Each q_core now has its own r_core and its own node, and drives one q_delta (see the cml_bias description in the cell documentation). The four pairs stay four devices in the extracted netlist, and nothing else in the circuit changed.
@@ -362,7 +362,7 @@ These cases came from the characterisation benches, on the extracted cells.
      - met, in ``signoff run signoff/cml.toml`` at this state
    * - 3.5
      - A slow input edge may push a buffer's input pair past 420 mV. A random probe (seed 20261221, DR-33) drove cml_buf_1 from an ideal A-level source with 20 ps edges at 5 GHz and found 427.3 mV at tt, 55 °C and 3.376 V, 404.4 mV with 10 ps edges and 416.5 mV behind a cml_buf_1. The headroom bench drove every measured cell from our own cells only.
-     - The headroom bench now also measures its drive buffer, which takes the ideal A-level pulses with 20 ps edges at 5 GHz and drives the measured buffer. At the sweep's points it reaches 387.2 mV (q_a at ss, 125 °C, 3.465 V), under the measured buffer behind it (399.6 mV there). At the probe's own point (``signoff sim signoff/cml.toml headroom --corner tt --at temp=55 --at vdd=3.376``) the drive buffer gives 381.0 mV and the buffer behind it 390.4 mV, not 427.3 mV and 416.5 mV. The probe's deck is neither in the repository nor among the shared studies, so we have not found what differs.
+     - The headroom bench now also measures its drive buffer, which takes the ideal A-level pulses with 20 ps edges at 5 GHz and drives the measured buffer. At the sweep's points it reaches 385.7 mV (q_a at ss, 125 °C, 3.465 V), under the measured buffer behind it (398.8 mV there). At the probe's own point (``signoff sim signoff/cml.toml headroom --corner tt --at temp=55 --at vdd=3.376``) the drive buffer gives 381.0 mV and the buffer behind it 390.4 mV, not 427.3 mV and 416.5 mV. The probe's deck is neither in the repository nor among the shared studies, so we have not found what differs.
      - the forward_vbc row, on the drive buffer's devices
      - met at the sweep's points; the probe's figure stays unexplained
    * - 3.6
@@ -412,7 +412,7 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - State
    * - 5.1
      - The master's data pair reaches 438.0 mV of forward Vbc at ss, 125 °C and 3.465 V, and more than 420 mV at every point of the sweep, when a D edge from a cml_buf_1 arrives just after CK rises. When the master's hold pair turns on, its common node, which floated up by about 0.2 V while the pair was off, falls and pulls both outputs 40 mV to 80 mV down through the hold transistors' Cbe. At the same moment the driving buffer lifts D_N 20 mV to 27 mV above VCC as D begins to rise, through its own pair's Cbc. The plan's study gave the data pair 420 mV to 427 mV with D from a buffer (DR-20). The slave's data pair, whose inputs are the master's outputs, reaches 410.9 mV.
-     - The plan's study of this case (the shared studies, "cml_dff_1 forward Vbc") found that only the master's own swing moves its data pair enough, at about 0.7 mV per ohm taken off both master loads; the keep-alive, more neutralisation, base resistors and emitter degeneration did less or made it worse. The master's outputs drive only the slave's data pair, so their swing may fall as far as that pair's swing rule allows in every mismatch sample. We shortened the master's two loads from l = 6.03 µm (545 Ω) to 5.57 µm (505 Ω) and left the slave as it was. A first choice of 510 Ω gave 417.1 mV with the whole window of phases (``signoff sim signoff/cml.toml headroom`` on that layout), so we took 505 Ω, which shares the room between the two limits. The swing bench now reads the master's outputs, and two rows of our own, master_swing_margin over the sweep and master_swing_margin_mismatch in 30 samples at tt and ss, hold them above the rule of the slave's data pair at the flip-flop's larger tail current. With 505 Ω (``signoff run signoff/cml.toml`` at this state, with D through three buffers, case 5.4) the master's data pair reaches 411.4 mV at ss, 125 °C and 3.465 V, and the cell's other pairs 412.6 mV (the slave's hold pair) and 412.8 mV (the slave's data pair) there. The master's swing is 24.3 mV over the rule at least over the sweep and 16.1 mV in the worst sample (ss, sample 6: 341.6 mV against 325.5 mV). The flip-flop still toggles at 30.2 GHz at tt and 22.1 GHz at ss, and its setup tables fell by 1.4 ps at both corners (``make datasheet`` and ``make lib`` at this state).
+     - The plan's study of this case (the shared studies, "cml_dff_1 forward Vbc") found that only the master's own swing moves its data pair enough, at about 0.7 mV per ohm taken off both master loads; the keep-alive, more neutralisation, base resistors and emitter degeneration did less or made it worse. The master's outputs drive only the slave's data pair, so their swing may fall as far as that pair's swing rule allows in every mismatch sample. We shortened the master's two loads from l = 6.03 µm (545 Ω) to 5.57 µm (505 Ω) and left the slave as it was. A first choice of 510 Ω gave 417.1 mV with the whole window of phases (``signoff sim signoff/cml.toml headroom`` on that layout), so we took 505 Ω, which shares the room between the two limits. The swing bench now reads the master's outputs, and two rows of our own, master_swing_margin over the sweep and master_swing_margin_mismatch in 30 samples at tt and ss, hold them above the rule of the slave's data pair at the flip-flop's larger tail current. With 505 Ω (``signoff run signoff/cml.toml`` at this state, with D through three buffers, case 5.4) the master's data pair reaches 409.6 mV at ss, 125 °C and 3.465 V, and the cell's other pairs 412.4 mV (the slave's hold pair) and 411.3 mV (the slave's data pair) there. The master's swing is 24.3 mV over the rule at least over the sweep and 14.1 mV in the worst sample (ss, sample 23: 342.8 mV against 328.7 mV). The lower loads took 1.4 ps off the setup tables at both corners (``make lib`` when they changed). With the input capacitors of case 5.5 the flip-flop toggles at 26.6 GHz at tt and 20.3 GHz at ss (``make datasheet`` at this state).
      - the forward_vbc, master_swing_margin and master_swing_margin_mismatch rows
      - met
    * - 5.2
@@ -429,7 +429,12 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - A cml_buf_1 driving only cml_ef_1 undershoots after 20 ps edges, to 441.1 mV (headroom bench, e87460f).
      - The bench reads every HBT, and cml_ef_1 has 2.2 fF across its inputs.
      - forward_vbc, forward_vbc_inside
-     - met, 413.3 mV (``signoff run``, this state)
+     - met, 388.4 mV (``signoff run``, this state)
+   * - 5.5
+     - The cml_buf_1 on cml_dff_1's D reaches 423.7 mV (ss, −40 °C) once VB carries 32 tails and 2 pF.
+     - The bench loads VB so; D and D_N get 6.2 fF to VCC.
+     - forward_vbc, forward_vbc_inside
+     - met, 417.5 mV (``signoff run``, this state)
 
 CI time
 -------

@@ -144,7 +144,9 @@ MACRO cml_dff_1
       RECT 49.33 9.375 50.03 10.93 ;
       RECT 51.14 1 54.1 1.97 ;
     LAYER Metal2 ;
+      RECT 1.81 11.65 2.06 12.35 ;
       POLYGON 1.81 16.07 1.81 16.77 2.51 16.77 2.51 16.07 2.26 16.07 2.26 16.47 2.06 16.47 2.06 16.07 ;
+      RECT 2.26 11.65 2.51 12.35 ;
       POLYGON 2.675 2.665 2.675 4.22 4.525 4.22 4.525 3.94 6.46 3.94 6.46 5.7 7.46 5.7 7.46 3.94 8.915 3.94 8.915 4.22 10.765 4.22 10.765 2.665 8.915 2.665 8.915 2.94 7.46 2.94 7.46 2.895 6.46 2.895 6.46 2.94 4.525 2.94 4.525 2.665 ;
       POLYGON 3.1 4.47 3.1 9.375 2.675 9.375 2.675 10.93 4.525 10.93 4.525 10.65 8.915 10.65 8.915 10.93 10.765 10.93 10.765 9.375 8.915 9.375 8.915 9.65 4.525 9.65 4.525 9.375 4.1 9.375 4.1 4.47 ;
       RECT 3.1 11.18 4.1 14.87 ;
@@ -179,9 +181,12 @@ MACRO cml_dff_1
       RECT 49.18 11.18 50.18 14.1 ;
     LAYER Metal3 ;
       RECT 1.53 7.235 41.19 7.465 ;
+      RECT 1.81 11.65 2.51 12.35 ;
       RECT 1.81 16.07 2.51 16.77 ;
       RECT 3.05 11.99 21.03 12.79 ;
+      RECT 4.21 21.83 4.91 22.53 ;
       RECT 6.41 4.85 16.63 5.65 ;
+      RECT 8.05 21.83 8.75 22.53 ;
       RECT 9.29 6.11 24.79 6.91 ;
       RECT 9.29 13.25 22.87 14.05 ;
       RECT 9.49 16.07 10.19 16.77 ;
@@ -199,7 +204,10 @@ MACRO cml_dff_1
       RECT 38.29 19.37 38.99 20.07 ;
       RECT 43.09 19.37 43.79 20.07 ;
     LAYER Metal4 ;
+      RECT 1.81 11.65 2.51 12.35 ;
       RECT 1.81 16.07 2.51 16.77 ;
+      RECT 4.21 21.83 4.91 22.53 ;
+      RECT 8.05 21.83 8.75 22.53 ;
       RECT 9.49 16.07 10.19 16.77 ;
       RECT 10.93 19.37 11.63 20.07 ;
       RECT 15.73 19.37 16.43 20.07 ;
@@ -208,7 +216,10 @@ MACRO cml_dff_1
       RECT 38.29 19.37 38.99 20.07 ;
       RECT 43.09 19.37 43.79 20.07 ;
     LAYER Metal5 ;
+      RECT 1.66 11.5 2.66 12.5 ;
       RECT 1.66 15.92 2.66 16.92 ;
+      POLYGON 2.96 10.4 2.96 13.6 4.21 13.6 4.21 22.53 4.91 22.53 4.91 13.6 6.16 13.6 6.16 10.4 ;
+      POLYGON 6.8 18.12 6.8 21.32 8.05 21.32 8.05 22.53 8.75 22.53 8.75 21.32 10 21.32 10 18.12 ;
       RECT 8.665 15.245 11.015 17.595 ;
       RECT 10.78 19.22 11.78 20.22 ;
       RECT 14.905 18.545 17.255 20.895 ;
@@ -217,8 +228,9 @@ MACRO cml_dff_1
       RECT 38.14 19.22 39.14 20.22 ;
       RECT 42.265 18.545 44.615 20.895 ;
     LAYER TopMetal1 ;
+      RECT 1.53 11.18 5.57 12.82 ;
       RECT 1.53 15.6 10.85 17.24 ;
-      RECT 10.65 18.9 17.09 20.54 ;
+      RECT 7.39 18.9 17.09 20.54 ;
       RECT 28.89 15.6 38.21 17.24 ;
       RECT 38.01 18.9 44.45 20.54 ;
   END

@@ -316,33 +316,33 @@ library (edrix_cml_ss) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.018244;
+      capacitance : 0.018242;
       clock : true;
       min_pulse_width_high : 0.018437;
-      min_pulse_width_low : 0.023542;
+      min_pulse_width_low : 0.024271;
     }
     pin (CK_N) {
       direction : input;
-      capacitance : 0.019913;
+      capacitance : 0.019931;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.010959;
+      capacitance : 0.019504;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.022031, 0.025313, 0.024375", \
-            "0.021094, 0.024375, 0.023438", \
-            "0.021094, 0.023906, 0.023438"\
+            "0.0225, 0.025313, 0.024375", \
+            "0.021562, 0.024375, 0.023438", \
+            "0.021094, 0.024375, 0.023438"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.021562, 0.024844, 0.023906", \
-            "0.020625, 0.023906, 0.022969", \
-            "0.020625, 0.023438, 0.022969"\
+            "0.022031, 0.024844, 0.023906", \
+            "0.021094, 0.023906, 0.022969", \
+            "0.021094, 0.023906, 0.022969"\
           );
         }
       }
@@ -358,7 +358,7 @@ library (edrix_cml_ss) {
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "-0.004375, -0.004375, -0.003125", \
+            "-0.004375, -0.005, -0.003125", \
             "-0.003125, -0.003125, -0.00125", \
             "-0.003125, -0.0025, -0.00125"\
           );
@@ -367,7 +367,7 @@ library (edrix_cml_ss) {
     }
     pin (D_N) {
       direction : input;
-      capacitance : 0.011111;
+      capacitance : 0.019042;
     }
     pin (VB) {
       direction : input;
@@ -382,30 +382,30 @@ library (edrix_cml_ss) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.016605, 0.018877, 0.023117", \
-            "0.016448, 0.018512, 0.022631", \
-            "0.018316, 0.020089, 0.023822"\
+            "0.016605, 0.018877, 0.023118", \
+            "0.016447, 0.018511, 0.022631", \
+            "0.018309, 0.020085, 0.023821"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.02031, 0.022802, 0.027141", \
-            "0.018765, 0.021413, 0.02604", \
-            "0.0178, 0.019993, 0.02492"\
+            "0.020308, 0.022801, 0.027141", \
+            "0.018762, 0.021412, 0.026041", \
+            "0.017797, 0.01999, 0.02492"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.02774, 0.031488, 0.038054", \
-            "0.028413, 0.032036, 0.038671", \
-            "0.029575, 0.033377, 0.040572"\
+            "0.027741, 0.031489, 0.038053", \
+            "0.028416, 0.032041, 0.038675", \
+            "0.029583, 0.033384, 0.040577"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.022973, 0.027807, 0.035631", \
-            "0.023016, 0.028008, 0.03634", \
-            "0.019763, 0.02559, 0.035412"\
+            "0.022987, 0.02782, 0.035641", \
+            "0.023031, 0.028022, 0.03635", \
+            "0.019776, 0.025601, 0.03542"\
           );
         }
       }
@@ -419,30 +419,30 @@ library (edrix_cml_ss) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.01695, 0.019178, 0.023366", \
-            "0.016757, 0.018794, 0.022872", \
-            "0.018623, 0.020349, 0.02404"\
+            "0.01695, 0.019179, 0.023368", \
+            "0.016757, 0.018795, 0.022874", \
+            "0.01862, 0.020348, 0.024041"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.020368, 0.022847, 0.027168", \
-            "0.018835, 0.021459, 0.02606", \
-            "0.017879, 0.020064, 0.024947"\
+            "0.020368, 0.022847, 0.027166", \
+            "0.018834, 0.021459, 0.026061", \
+            "0.01788, 0.020065, 0.02495"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.027858, 0.031598, 0.038123", \
-            "0.02847, 0.032081, 0.038704", \
-            "0.029619, 0.033456, 0.040633"\
+            "0.027863, 0.031602, 0.038125", \
+            "0.028479, 0.03209, 0.038711", \
+            "0.029629, 0.033465, 0.04064"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.022854, 0.027739, 0.035631", \
-            "0.022847, 0.02789, 0.036303", \
-            "0.019553, 0.025424, 0.035333"\
+            "0.022863, 0.027747, 0.035638", \
+            "0.022854, 0.027897, 0.036308", \
+            "0.019558, 0.025427, 0.035335"\
           );
         }
       }

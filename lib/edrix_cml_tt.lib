@@ -316,33 +316,33 @@ library (edrix_cml_tt) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.016066;
+      capacitance : 0.016067;
       clock : true;
       min_pulse_width_high : 0.01625;
       min_pulse_width_low : 0.017708;
     }
     pin (CK_N) {
       direction : input;
-      capacitance : 0.017759;
+      capacitance : 0.017776;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0098163;
+      capacitance : 0.017756;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.015938, 0.018281, 0.016406", \
+            "0.015938, 0.01875, 0.016875", \
             "0.015, 0.017812, 0.015938", \
-            "0.015, 0.017812, 0.015469"\
+            "0.015, 0.017812, 0.015938"\
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.015469, 0.017812, 0.016406", \
-            "0.014531, 0.017344, 0.015469", \
-            "0.014531, 0.017344, 0.015"\
+            "0.015469, 0.018281, 0.016406", \
+            "0.015, 0.017344, 0.015469", \
+            "0.014531, 0.017344, 0.015469"\
           );
         }
       }
@@ -367,7 +367,7 @@ library (edrix_cml_tt) {
     }
     pin (D_N) {
       direction : input;
-      capacitance : 0.0099573;
+      capacitance : 0.017283;
     }
     pin (VB) {
       direction : input;
@@ -382,30 +382,30 @@ library (edrix_cml_tt) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.013001, 0.015092, 0.019179", \
-            "0.013136, 0.014938, 0.018814", \
-            "0.014337, 0.016215, 0.019971"\
+            "0.013, 0.015092, 0.019179", \
+            "0.013134, 0.014937, 0.018814", \
+            "0.01433, 0.016209, 0.01997"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.015005, 0.017321, 0.021568", \
-            "0.013237, 0.015846, 0.020451", \
-            "0.013759, 0.01563, 0.019357"\
+            "0.015004, 0.017321, 0.021569", \
+            "0.013234, 0.015845, 0.020453", \
+            "0.013757, 0.015629, 0.019357"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.022407, 0.026261, 0.033486", \
-            "0.023253, 0.026969, 0.033926", \
-            "0.02387, 0.027553, 0.035001"\
+            "0.02241, 0.026262, 0.033486", \
+            "0.023257, 0.026974, 0.033931", \
+            "0.023878, 0.02756, 0.035006"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.019536, 0.02421, 0.032437", \
-            "0.018915, 0.02386, 0.032706", \
-            "0.014359, 0.020658, 0.030708"\
+            "0.019547, 0.02422, 0.032444", \
+            "0.018924, 0.023869, 0.032713", \
+            "0.014369, 0.020667, 0.030713"\
           );
         }
       }
@@ -419,30 +419,30 @@ library (edrix_cml_tt) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-            "0.013277, 0.015347, 0.0194", \
-            "0.013367, 0.015169, 0.019026", \
-            "0.014618, 0.016474, 0.020163"\
+            "0.013278, 0.015348, 0.019401", \
+            "0.013367, 0.015169, 0.019027", \
+            "0.014615, 0.016471, 0.020163"\
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-            "0.015051, 0.017356, 0.021589", \
-            "0.013308, 0.015882, 0.020462", \
-            "0.01382, 0.015673, 0.019378"\
+            "0.015052, 0.017356, 0.02159", \
+            "0.013309, 0.015883, 0.020463", \
+            "0.013822, 0.015675, 0.019381"\
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-            "0.022511, 0.026375, 0.033597", \
-            "0.023349, 0.027063, 0.033969", \
-            "0.023933, 0.027658, 0.035107"\
+            "0.022516, 0.026379, 0.033599", \
+            "0.023356, 0.027071, 0.033976", \
+            "0.023941, 0.027666, 0.035113"\
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-            "0.019443, 0.024165, 0.032468", \
-            "0.018798, 0.02378, 0.032694", \
-            "0.014202, 0.020514, 0.030644"\
+            "0.01945, 0.02417, 0.032472", \
+            "0.018801, 0.023782, 0.032696", \
+            "0.014208, 0.020516, 0.030643"\
           );
         }
       }

@@ -51,6 +51,13 @@ def by_device(done):
 
 # figures of stand-in cells
 
+@pytest.fixture(scope="module")
+def ideal(tmp_path_factory):
+    """One run on the stand-in cells at IDEAL, shared by the tests that read it: its folder and result."""
+    folder = tmp_path_factory.mktemp("ideal")
+    return folder, run_bench(folder, CASES / "ideal.spice")
+
+
 def test_vce_just_past_the_limit(tmp_path):
     figures = by_device(run_bench(tmp_path, CASES / "ideal.spice", IDEAL | {"tail_v": 2.0012}))
     assert figures["cml_buf_1", "xdut.Xq_tail"]["vce_max_v"] == pytest.approx(1.6012, abs=1e-4)
@@ -68,12 +75,12 @@ def test_reverse_junction_is_negative(tmp_path):
     assert figures["cml_buf_1", "xdut.Xq_tail"]["vbc_max_mv"] == pytest.approx(-500, abs=0.05)
 
 
-BUFFERS = ("xdrive", "xdut", "xload", "xfdata1", "xfdata2", "xfdrive", "xfclock", "xfload")
+BUFFERS = ("xdrive", "xdut", "xload", "xfdata1", "xfdata2", "xfdrive", "xfclock", "xfload", "xstatic")
 FOLLOWERS = ("xef", "xfclock_follower")
 
 
-def test_every_device_named_with_its_cell(tmp_path):
-    done = run_bench(tmp_path, CASES / "ideal.spice")
+def test_every_device_named_with_its_cell(ideal):
+    tmp_path, done = ideal
     figures = by_device(done)
     expected = {("cml_buf_1", f"{instance}.{name}") for instance in BUFFERS for name in ("Xq_a", "Xq_tail")}
     expected |= {("cml_ef_1", f"{instance}.Xq_source") for instance in FOLLOWERS}
@@ -90,13 +97,14 @@ def test_every_device_named_with_its_cell(tmp_path):
     assert figures["cml_dff_1", "xdff.Xq_data"]["vce_max_v"] == pytest.approx(3.0 - IDEAL["a_v"], abs=1e-3)
     assert "no MOS in cml_buf_1 or cml_ef_1 or cml_dff_1 or cml_bias" in done.stdout
     table = (tmp_path / "headroom.csv").read_text().splitlines()
-    assert table[0] == "cell,device,instance,figure,dc A high,dc A low,switching,largest,where"
+    assert table[0] == ("cell,device,instance,figure,dc A high,dc A low,switching with 0.3 pF on VB,"
+                        "switching with 2 pF on VB,largest,where")
     assert any(line.startswith("cml_buf_1,xdut.Xq_a,xdut.xq_a,vbc_max_mv,380,-380,") for line in table)
 
 
-def test_buffer_on_ideal_edges_is_measured(tmp_path):
+def test_buffer_on_ideal_edges_is_measured(ideal):
     # xdrive takes the ideal pulses, whose high level is VCC and low level VCC - 0.38 V
-    done = run_bench(tmp_path, CASES / "ideal.spice")
+    tmp_path, done = ideal
     figures = by_device(done)
     assert figures["cml_buf_1", "xdrive.Xq_a"]["vbc_max_mv"] == pytest.approx(380, abs=0.5)
     assert figures["cml_buf_1", "xdrive.Xq_tail"]["vce_max_v"] == pytest.approx(IDEAL["tail_v"] - IDEAL["degeneration_v"], abs=1e-4)
@@ -114,8 +122,9 @@ def placed_cells(deck):
     return found
 
 
-def test_every_placed_cell_is_read(tmp_path):
-    figures = by_device(run_bench(tmp_path, CASES / "ideal.spice"))
+def test_every_placed_cell_is_read(ideal):
+    tmp_path, done = ideal
+    figures = by_device(done)
     placed = placed_cells((tmp_path / "headroom.sp").read_text())
     assert {name.split(".")[0] for _, name in figures} == set(placed)
     assert {(cell, name.split(".")[0]) for cell, name in figures} == {(cell, instance) for instance, (cell, _) in placed.items()}
@@ -135,8 +144,8 @@ def cells_back_to_a_source(deck, node):
     return chain
 
 
-def test_flip_flop_inputs_come_through_our_cells(tmp_path):
-    run_bench(tmp_path, CASES / "ideal.spice")
+def test_flip_flop_inputs_come_through_our_cells(ideal):
+    tmp_path, _ = ideal
     deck = (tmp_path / "headroom.sp").read_text()
     d, _, ck, _, q, _ = placed_cells(deck)["xdff"][1][:6]
     assert cells_back_to_a_source(deck, d) == ["cml_buf_1"] * 3
@@ -145,16 +154,52 @@ def test_flip_flop_inputs_come_through_our_cells(tmp_path):
 
 
 def test_window_reads_every_phase():
-    # data edges every 165 ps against a 100 ps clock: 20 phases on a 5 ps grid, ten for each direction
-    edges = [headroom.DATA_DELAY + index * headroom.DATA_PERIOD / 2 for index in range(60)]
+    # D's edges every 151 ps against a 100 ps clock: 50 phases on a 2 ps grid for each direction
+    edges = [headroom.DATA_DELAY + index * headroom.DATA_PERIOD / 2 for index in range(200)]
     window = [(index, edge) for index, edge in enumerate(edges)
-              if headroom.SETTLE <= edge and edge + headroom.DATA_PERIOD / 2 <= headroom.STOP + 1e-15]
+              if headroom.SETTLE <= edge and edge + headroom.DATA_PERIOD / 2 <= headroom.stop() + 1e-15]
     phases = {index % 2: set() for index in range(2)}
     for index, edge in window:
         phases[index % 2].add(round((edge % headroom.CLOCK_PERIOD) * 1e12) % 100)
-    assert len(window) == 20
-    assert len(phases[0]) == len(phases[1]) == 10
-    assert phases[0] | phases[1] == set(range(0, 100, 5))
+    assert len(window) == 100
+    assert len(phases[0]) == len(phases[1]) == 50
+    for found in phases.values():
+        steps = sorted(found)
+        assert max(later - earlier for earlier, later in zip(steps, steps[1:] + [steps[0] + 100])) == 2
+
+
+def test_vb_carries_32_tails_with_each_load(ideal):
+    tmp_path, _ = ideal
+    deck = (tmp_path / "headroom.sp").read_text()
+    placed = placed_cells(deck)
+    tails = {"cml_buf_1": 1, "cml_ef_1": 2, "cml_dff_1": 2, "cml_bias": 0}
+    counted = sum(tails[cell] for cell, _ in placed.values())
+    counted += sum(1 for line in deck.splitlines() if line.startswith("xpair"))
+    copies = next(int(line.split()[-1]) for line in deck.splitlines() if line.startswith("fstatic "))
+    assert counted + copies == 32
+    assert placed["xstatic"][1][4] == "vb_static"
+    loads = [line.split("=")[1] for line in deck.splitlines() if line.startswith("alterparam load=")]
+    assert loads == ["3e-13", "2e-12"]
+    assert "cvb vb 0 {load}" in deck.splitlines()
+
+
+def edges_of(lines, name):
+    """Rise and fall times of a pulse source, after its two levels in braces."""
+    line = next(line for line in lines if line.startswith(name + " "))
+    return line[line.rindex("}") + 1:].split()[1:3]
+
+
+def test_data_chain_starts_from_10_ps_edges(ideal):
+    lines = (ideal[0] / "headroom.sp").read_text().splitlines()
+    assert edges_of(lines, "vfpd") == edges_of(lines, "vfpd_n") == ["1e-11", "1e-11"]
+    assert edges_of(lines, "vfpc") == edges_of(lines, "vpa") == ["2e-11", "2e-11"]
+
+
+def test_more_tails_than_the_bias_feeds(monkeypatch):
+    monkeypatch.setattr(headroom, "TAILS", headroom.tails() - 1)
+    cells = headroom.read_netlist(CASES / "ideal.spice")
+    with pytest.raises(headroom.HeadroomError, match="places 19 tails on VB, more than 18"):
+        headroom.deck(Path("header.spice"), Path("cells.spice"), cells, headroom.find_devices(cells, headroom.INSTANCES))
 
 
 @pytest.mark.parametrize("tail_v, a_v", [(1.9, 2.2), (1.3, 1.2)])
@@ -372,15 +417,17 @@ def kit_header(folder):
     return header, spice
 
 
-def test_hand_check_at_tt(tmp_path):
+def test_hand_check_at_tt(tmp_path, monkeypatch):
     header, spice = kit_header(tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((ROOT / "netlist" / f"{cell}.spice").read_text()
                                for cell in ("cml_buf_1", "cml_ef_1", "cml_dff_1", "cml_bias")))
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    environment["SPICE_USERINIT_DIR"] = str(spice)
-    done = run_bench(tmp_path, netlist, header=header, environment=environment)
-    assert done.returncode == 0, done.stderr
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(spice))
+    # the hand figures are the operating point's, so two phases of D in each direction will do
+    monkeypatch.setattr(headroom, "PHASES", 2)
+    assert headroom.main(["--netlist", str(netlist), "--header", str(header), "--dir", str(tmp_path)]) == 0
     rows = {(row[1], row[3]): row for row in (line.split(",") for line in (tmp_path / "headroom.csv").read_text().splitlines())}
     assert float(rows["xdut.Xq_tail", "vce_max_v"][4]) == pytest.approx(HAND_TAIL_VCE, abs=0.03)
     assert float(rows["xdut.Xq_a", "vbc_max_mv"][4]) == pytest.approx(HAND_PAIR_VBC_MV, abs=15)

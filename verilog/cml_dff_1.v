@@ -1,5 +1,5 @@
 // cml_dff_1: written by python -m edrix.verilog from lib/edrix_cml_tt.lib, delays at a
-// 8 ps input transition and 9.82 fF (one D input) per output
+// 8 ps input transition and 17.76 fF (one D input) per output
 // setup, hold and pulse widths at the middle transition of data and clock
 `timescale 1ps/1fs
 module cml_dff_1 (D, D_N, CK, CK_N, Q, Q_N, VB, VCC, VEE);
@@ -15,8 +15,8 @@ module cml_dff_1 (D, D_N, CK, CK_N, Q, Q_N, VB, VCC, VEE);
   assign Q_N = ~stored;
 
   specify
-    (posedge CK => (Q +: D)) = (15.52, 16.54);
-    (posedge CK => (Q_N -: D)) = (15.75, 16.58);
+    (posedge CK => (Q +: D)) = (18.09, 19.59);
+    (posedge CK => (Q_N -: D)) = (18.31, 19.61);
     $setuphold(posedge CK, posedge D, 17.81, -3.75);
     $setuphold(posedge CK, negedge D, 17.34, -3.75);
     $width(posedge CK, 16.25);

@@ -14,6 +14,10 @@ NEUTRAL_W = NEUTRAL_L = 1.15
 # own swing as forward Vbc, plus about 50 mV when its hold pair turns on as a D edge begins (design review
 # case 5.1). Its swing still clears the swing rule of the slave's data pair that it drives.
 MASTER_LOAD_L = 5.57
+# D and D_N each hold about 6.2 fF to VCC. When CK falls, the master's data pair turns on and draws its
+# base charge from D and D_N together; the capacitors supply part of it, so that the low level of the
+# buffer that drives D dips less under its own collector's forward Vbc limit (design review case 5.5).
+INPUT_W = INPUT_L = 2.0
 
 
 def latch(module, prefix, data, data_n, out, out_n, sample, hold, load_l=LOAD_L):
@@ -65,6 +69,8 @@ def build():
     # master follows D while CK is low, slave follows the master while CK is high
     latch(module, "master", module.D, module.D_N, module.stored, module.stored_n, module.CK_N, module.CK,
           MASTER_LOAD_L)
+    module.c_input = cap_cmim(INPUT_W, INPUT_L)(p=module.D, n=module.VCC)
+    module.c_input_n = cap_cmim(INPUT_W, INPUT_L)(p=module.D_N, n=module.VCC)
     latch(module, "slave", module.stored, module.stored_n, module.Q, module.Q_N, module.CK, module.CK_N)
     return module
 
@@ -97,6 +103,12 @@ STORED_N_LINK = 15.33
 NEUTRAL_N_Y = 16.42
 NEUTRAL_Y = 19.72
 PIN_LOW = 8.4
+
+# input capacitors: c_input right of the D trunk, c_input_n left of the D_N trunk on its tab to c_neutral,
+# each lower plate reaching the VCC rail by a stack
+INPUT_X, INPUT_Y = 4.56, 12.0
+INPUT_N_X, INPUT_N_Y = 8.4, NEUTRAL_Y
+VCC_STACK_Y = 22.18
 
 
 def latch_sticks(prefix, shift, data, data_n, out, out_n, sample, hold):
@@ -177,7 +189,10 @@ def latch_sticks(prefix, shift, data, data_n, out, out_n, sample, hold):
 def dff_sticks():
     master = latch_sticks("master", 0.0, "D", "D_N", "stored", "stored_n", "CK_N", "CK")
     slave = latch_sticks("slave", SLAVE_SHIFT, "stored", "stored_n", "Q", "Q_N", "CK", "CK_N")
-    devices = master[0] + slave[0]
+    input_half = INPUT_W / 2
+    inputs = tuple(Device(name, "res", round(x - input_half - 0.6, 3), y=round(y - input_half, 3))
+                   for name, x, y in (("c_input", INPUT_X, INPUT_Y), ("c_input_n", INPUT_N_X, INPUT_N_Y)))
+    devices = master[0] + slave[0] + inputs
     trunks, tracks, stacks, rails = {}, {}, {}, {}
     for part in (master, slave):
         for table, found in ((trunks, part[1]), (tracks, part[2]), (stacks, part[3]), (rails, part[5])):
@@ -206,11 +221,14 @@ def dff_sticks():
     tracks["CK"] = [Track(CLOCK_TRACK, (13.68, round(1.68 + SLAVE_SHIFT, 2)), layer="Metal3")]
     trunks["CK"] = [Trunk(**{**trunk.__dict__, "low": CLOCK_TRACK}) for trunk in trunks["CK"]]
     tracks["CK_N"] = [Track(CLOCK_N_TRACK, (1.68, round(13.68 + SLAVE_SHIFT, 2)), layer="Metal3")]
+    stacks["D"].append(Stack(2.16, INPUT_Y, ("c_input", "p")))
+    stacks["D_N"].append(Stack(11.28, INPUT_N_Y, ("c_input_n", "p")))
+    stacks["VCC"] = [Stack(INPUT_X, VCC_STACK_Y, ("c_input", "n")), Stack(INPUT_N_X, VCC_STACK_Y, ("c_input_n", "n"))]
 
     nets = [Net(net, trunks=tuple(trunks[net]), tracks=tuple(tracks.get(net, ())), stacks=tuple(stacks.get(net, ())))
             for net in trunks]
     nets += list(master[4] + slave[4])
-    nets += [Net(net, rail=tuple(terminals)) for net, terminals in rails.items()]
+    nets += [Net(net, rail=tuple(terminals), stacks=tuple(stacks.get(net, ()))) for net, terminals in rails.items()]
     return Sticks(cell="cml_dff_1", sites=114, devices=devices, nets=tuple(nets), bias_strap=(master[6], slave[6]))
 
 
