@@ -482,7 +482,7 @@ The bias benches load VB with 32 x1 tails, the most that one bias cell feeds: on
      - 1.01 µs
      - 10.5 ns at worst
      - 10.5 ns at worst
-   * - Largest VB deviation after VCC steps between 3.135 V and 3.465 V
+   * - Largest VB deviation after VCC steps in 10 ns between 3.135 V and 3.465 V
      - 20 mV
      - 10.2 mV at worst (−40 °C)
      - 8.8 mV at worst (−40 °C)
@@ -490,6 +490,8 @@ The bias benches load VB with 32 x1 tails, the most that one bias cell feeds: on
      - 2.5 %
      - 1.95 %
      - 2.39 %
+
+With 100 ps edges the deviation is over the 20 mV limit, because the step reaches VB faster than the bias loop answers.
 
 The last row is our own, in ``signoff/cml.toml``, and holds the plan's mismatch budget. The loop bench (``benches/cml_bias_loop.py``) finds the follower in the extracted netlist by its connections, breaks the loop at its emitter and measures the loop gain by Middlebrook's double injection, with 32 x1 tails on VB as in the other bias benches. The crossover lies between 186 MHz and 259 MHz with 2 pF on VB. As a second method, ``benches/cml_bias_loop.py --step`` steps 15 µA into VB and converts the overshoot into a margin with the second-order relations. On the run folders of the eight points, schematic and extracted, the overshoot stays below 0.1 %, which says only that the margin is 74° or more, in line with the AC figures. On the two-pole loop of the bench's tests the two methods give 45.06° and 45.02°.
 
@@ -538,7 +540,7 @@ Thirty samples give a sigma to within about 13 % of itself, and the seeds fall o
 
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.
 
-Every simulation runs with ``rshunt=1e12 pivrel=1e-2``, set in ``signoff/cml.toml``. The 1 TΩ from every node to ground is there because the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step. With rshunt alone, the step bench's transient on the split-core cml_bias crawled at tt and 125 °C (a rerun of its deck with 2 ps steps reached 0.6 ns of simulated time in about three minutes) while every node stayed at its operating point, and it finished normally without rshunt, with the larger relative pivot threshold, or with KLU. Removing the attofarad couplings between the four n1 nodes from the extracted netlist also freed it, so we read it as a pivoting fault of Sparse 1.3 and not as a fault of the circuit. The step figure of the earlier cml_bias and the swing bench's figures at ss stay the same to the last printed digit with ``pivrel=1e-2``. An absolute threshold (``pivtol=1e-10``) freed the step bench too, but brought the self-heating NaN back into the swing bench's operating point at ss.
+Every simulation runs with ``rshunt=1e12 pivrel=1e-2``, set in ``signoff/cml.toml``. The 1 TΩ from every node to ground is there because the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step. With rshunt alone, the step bench's transient on the split-core cml_bias crawled at tt and 125 °C (a rerun of its deck with 2 ps steps reached 0.6 ns of simulated time in about three minutes) while every node stayed at its operating point, and it finished normally without rshunt, with the larger relative pivot threshold, or with KLU. Removing the attofarad couplings between the four n1 nodes from the extracted netlist also freed it, so we read it as a pivoting fault of Sparse 1.3 and not as a fault of the circuit. The step figure of the earlier cml_bias and the swing bench's figures at ss stay the same to the last printed digit with ``pivrel=1e-2``. An absolute threshold (``pivtol=1e-10``) freed the step bench too, but brought the self-heating NaN back into the swing bench's operating point at ss. The swing deck also sets gmin to 1e-9 S, because once cml_dff_1 had its input capacitors the operating points of ss mismatch samples 1 and 20 at 125 °C and 3.135 V met that NaN and failed with ngspice's 1e-12 S; the deck names the settings that also failed. With 1e-9 S the swing figures move by a few microvolts at most.
 
 The ss runs print many r3_cmc warnings of the form "V(i1,c) voltage is greater than specified by vmax" on rppd instances. V(i1,c) and V(i2,c) are the voltages from the two ends of the resistor body to its control node, which is the rppd's substrate terminal on VEE. The kit sets no vmax for rppd, so the model's default of 9.9e9 V applies, and only a Newton iterate far from any solution reaches it. In the runs of ``signoff run signoff/cml.toml`` every such warning falls inside ngspice's dynamic gmin stepping of an operating point (672 of them in the bias bench at ss, 125 °C and 3.135 V, all before "Dynamic gmin stepping failed"), and none after it converges or during a transient. At the converged points the largest voltage from an rppd terminal to its substrate is VCC itself, 3.465 V at most, so the model is not out of its range at 3.465 V. The stalled runs above were the exception, where the warnings repeated in every time step.
 

@@ -375,6 +375,11 @@ These cases came from the characterisation benches, on the extracted cells.
      - ``signoff/cml.toml`` gives every simulation 500 DC iterations (``itl1=500``) beside rshunt and pivrel. In a copy of the deck that alone let every operating point converge, while more gmin or source steps did not. The Liberty is the same to the last printed digit with it (``make lib`` at this state), and the arcs check takes 107 s with no second run.
      - the check times of each CI run (section CI time)
      - met
+   * - 3.8
+     - The supply-step figure named no edge. It holds for a 10 ns ramp; 100 ps edges move VB past 20 mV (reported, not rerun here).
+     - The bias table names the 10 ns edge and states the fast case.
+     - supply_step
+     - documented
 
 Cases from reading the layouts
 ------------------------------
