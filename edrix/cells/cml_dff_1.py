@@ -15,8 +15,8 @@ NEUTRAL_W = NEUTRAL_L = 1.15
 # case 5.1). Its swing still clears the swing rule of the slave's data pair that it drives.
 MASTER_LOAD_L = 5.57
 # D and D_N each hold about 6.2 fF to VCC. When CK falls, the master's data pair turns on and draws its
-# base charge from D and D_N together; the capacitors supply part of it, so that the low level of the
-# buffer that drives D dips less under its own collector's forward Vbc limit (design review case 5.5).
+# base charge from D and D_N together. The capacitors supply part of it, so that the low level of the
+# buffer that drives D dips less and its switch stays under 420 mV of forward Vbc (design review case 5.5).
 INPUT_W = INPUT_L = 2.0
 
 
