@@ -272,7 +272,7 @@ The flip-flop is two series-gated CML latches at x1 drive, 0.7 mA each. In each 
 
 While a latch holds, its data pair carries no current, and a D edge couples through the off data transistor's Cbc into its collector. In the plan's study this lifted Q 30 mV to 60 mV above VCC and took the hold pair past 420 mV of forward Vbc (DR-20). Each data collector therefore also has c_neutral from the opposite data input: c_neutral from D_N to the collector of q_data, c_neutral_n from D to that of q_data_n. The smallest MIM the kit allows, 1.3 µm², gives about 2.2 fF against the 1.8 fF to 2.1 fF of an Nx = 1 npn13G2's Cbc (an AC run of a lone device from 0.4 V of reverse to 0.4 V of forward bias, at tt, in a deck kept outside the repository), so the two couplings cancel within about a tenth. In a schematic study kept outside the repository (a cml_dff_1 with D from a cml_buf_1 and CK from a cml_buf_1 and a cml_ef_1, CK at 10 GHz), they brought the hold pair from 427 mV to 434 mV down to 399 mV to 407 mV at tt and at ss over −40 °C and 125 °C. The data pairs stay over the limit (case 5.1 of the design review).
 
-c_input and c_input_n are there for the buffer that drives D. When CK falls, the master's data pair turns on and draws its base charge from D and D_N together, so the low level of that buffer dips, by about 35 mV at tt, 25 °C and 3.135 V with 2 pF on VB. The buffer's conducting switch has its base near VCC, up to 14 mV above it just before the buffer's own input falls, so the dip adds to its forward Vbc. With VB loaded as in the bias benches it reached 422.3 mV at tt, 25 °C and 423.7 mV at ss, −40 °C, both at 3.135 V (case 5.5 of the design review). The capacitors supply part of the charge at the pins, and the buffer now reaches 417.5 mV at most (figures below). The cost is the input: D is 17.8 fF at tt in the Liberty, against 9.8 fF without the capacitors, clock-to-Q into one D input is 19.6 ps at tt and 25.9 ps at ss, against 16.5 ps and 22.6 ps, and the flip-flop toggles with Q_N on D up to 26.6 GHz at tt and 20.3 GHz at ss, against 30.2 GHz and 22.1 GHz (``make datasheet`` at this state and at c7339ff). The divider has its own latch pair (DR-36), so this does not reach the divider_rate row.
+c_input and c_input_n are there for the buffer that drives D. When CK falls, the master's data pair turns on and draws its base charge from D and D_N together, so the low level of that buffer dips, by about 35 mV at tt, 25 °C and 3.135 V with 2 pF on VB. The buffer's conducting switch has its base near VCC, up to 14 mV above it just before the buffer's own input falls, so the dip adds to its forward Vbc. With VB loaded as in the bias benches it reached 422.3 mV at tt, 25 °C and 423.7 mV at ss, −40 °C, both at 3.135 V (case 5.5 of the design review; the headroom deck of this state on the cells of c7339ff, through ``signoff sim signoff/cml.toml headroom`` at tt and a hand run of the same deck at ss kept outside the repository, which also gave the dip and the 14 mV). The capacitors supply part of the charge at the pins, and the buffer now reaches 417.5 mV at most (figures below). The cost is the input: D is 17.8 fF at tt in the Liberty, against 9.8 fF without the capacitors, clock-to-Q into one D input is 19.6 ps at tt and 25.9 ps at ss, against 16.5 ps and 22.6 ps, and the flip-flop toggles with Q_N on D up to 26.6 GHz at tt and 20.3 GHz at ss, against 30.2 GHz and 22.1 GHz (``make datasheet`` at this state and at c7339ff). The divider has its own latch pair (DR-36), so this does not reach the divider_rate row.
 
 The devices stand in four columns per latch at a pitch of 6.24 µm (13 Metal2 tracks), so that every column's centre lies on a Metal2 track, as in cml_bias: the data pair and the hold pair on the upper tier, the clock pair and the tail under the data pair on the lower tier, and the two degeneration segments side by side under the hold pair, 0.42 µm apart for the SalBlock rule. The buffer's 7.16 µm r_tail would reach the upper tier, so the latch folds it in two segments joined at their upper heads. The loads stand on the resistor tier over the data pair, and the capacitors on Metal5 and TopMetal1 over the loads and the hold pair. c_input lies right of the D trunk, which reaches it through a via stack, and c_input_n left of the D_N trunk, on the TopMetal1 tab that D_N shares with c_neutral. The lower plate of each runs up on Metal5 to a via stack on the VCC rail. The slave repeats the master 27.36 µm to the right, and the cell is 54.72 µm wide (114 sites). Every collector, emitter and resistor head that carries the tail current has a 1.0 µm Metal2 trunk over it or beside it with at least four Via1 cuts, and the trunks join on 0.8 µm Metal3 tracks with four Via2 cuts. Each bar and head reaches its trunk through Metal1 sized for its share of the current, and the two degeneration segments meet through 1.5 µm of Metal1 over their upper heads (see Wiring current). The master's outputs reach the slave's data pair on two Metal3 tracks above the slave's own. The layout passes the kit's DRC deck, abutment with every earlier cell in every flip, LVS, the LEF and original checks of ``signoff run signoff/cml.toml``.
 
@@ -540,7 +540,7 @@ Thirty samples give a sigma to within about 13 % of itself, and the seeds fall o
 
 The start-up runs begin with every node at 0 V, so a reference with a second stable state at zero current would fail them. cml_bias has no such state, because r_pullup lifts the gate and the follower turns on as soon as VCC rises.
 
-Every simulation runs with ``rshunt=1e12 pivrel=1e-2``, set in ``signoff/cml.toml``. The 1 TΩ from every node to ground is there because the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step. With rshunt alone, the step bench's transient on the split-core cml_bias crawled at tt and 125 °C (a rerun of its deck with 2 ps steps reached 0.6 ns of simulated time in about three minutes) while every node stayed at its operating point, and it finished normally without rshunt, with the larger relative pivot threshold, or with KLU. Removing the attofarad couplings between the four n1 nodes from the extracted netlist also freed it, so we read it as a pivoting fault of Sparse 1.3 and not as a fault of the circuit. The step figure of the earlier cml_bias and the swing bench's figures at ss stay the same to the last printed digit with ``pivrel=1e-2``. An absolute threshold (``pivtol=1e-10``) freed the step bench too, but brought the self-heating NaN back into the swing bench's operating point at ss. The swing deck also sets gmin to 1e-9 S, because once cml_dff_1 had its input capacitors the operating points of ss mismatch samples 1 and 20 at 125 °C and 3.135 V met that NaN and failed with ngspice's 1e-12 S; the deck names the settings that also failed. With 1e-9 S the swing figures move by a few microvolts at most.
+Every simulation runs with ``rshunt=1e12 pivrel=1e-2``, set in ``signoff/cml.toml``. The 1 TΩ from every node to ground is there because the operating point of 32 extracted buffers on one bias cell stalled at tt, 125 °C and 3.00 V after a NaN from the HBT self-heating in the first Newton step. With rshunt alone, the step bench's transient on the split-core cml_bias crawled at tt and 125 °C (a rerun of its deck with 2 ps steps reached 0.6 ns of simulated time in about three minutes) while every node stayed at its operating point, and it finished normally without rshunt, with the larger relative pivot threshold, or with KLU. Removing the attofarad couplings between the four n1 nodes from the extracted netlist also freed it, so we read it as a pivoting fault of Sparse 1.3 and not as a fault of the circuit. The step figure of the earlier cml_bias and the swing bench's figures at ss stay the same to the last printed digit with ``pivrel=1e-2``. An absolute threshold (``pivtol=1e-10``) freed the step bench too, but brought the self-heating NaN back into the swing bench's operating point at ss. The swing deck also sets gmin to 1e-9 S, because once cml_dff_1 had its input capacitors the operating points of ss mismatch samples 1 and 20 at 125 °C and 3.135 V met that NaN and failed with ngspice's 1e-12 S (``signoff run signoff/cml.toml`` on the capacitors before the option); the deck names the settings that also failed. With 1e-9 S the swing figures move by a few microvolts at most against that run's converged points (``signoff sim signoff/cml.toml swing``).
 
 The ss runs print many r3_cmc warnings of the form "V(i1,c) voltage is greater than specified by vmax" on rppd instances. V(i1,c) and V(i2,c) are the voltages from the two ends of the resistor body to its control node, which is the rppd's substrate terminal on VEE. The kit sets no vmax for rppd, so the model's default of 9.9e9 V applies, and only a Newton iterate far from any solution reaches it. In the runs of ``signoff run signoff/cml.toml`` every such warning falls inside ngspice's dynamic gmin stepping of an operating point (672 of them in the bias bench at ss, 125 °C and 3.135 V, all before "Dynamic gmin stepping failed"), and none after it converges or during a transient. At the converged points the largest voltage from an rppd terminal to its substrate is VCC itself, 3.465 V at most, so the model is not out of its range at 3.465 V. The stalled runs above were the exception, where the warnings repeated in every time step.
 

@@ -436,7 +436,7 @@ These cases came from cml_dff_1's benches and characterisation, on the extracted
      - forward_vbc, forward_vbc_inside
      - met, 388.4 mV (``signoff run``, this state)
    * - 5.5
-     - The cml_buf_1 on cml_dff_1's D reaches 423.7 mV (ss, −40 °C) once VB carries 32 tails and 2 pF.
+     - The cml_buf_1 on cml_dff_1's D reaches 423.7 mV (ss, −40 °C, hand run) once VB carries 32 tails and 2 pF.
      - The bench loads VB so; D and D_N get 6.2 fF to VCC.
      - forward_vbc, forward_vbc_inside
      - met, 417.5 mV (``signoff run``, this state)
