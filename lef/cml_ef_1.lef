@@ -72,7 +72,7 @@ MACRO cml_ef_1
   OBS
     LAYER Metal1 ;
       RECT 2.01 8.9 4.805 9.14 ;
-      RECT 2.65 4.46 4.755 4.7 ;
+      RECT 2.65 4.46 4.755 4.77 ;
       RECT 2.855 2.19 5.72 2.43 ;
       RECT 2.905 11.17 4.755 21.68 ;
       RECT 3.48 2.665 4.18 4.22 ;
@@ -82,7 +82,7 @@ MACRO cml_ef_1
       RECT 7.82 1 10.78 1.57 ;
       RECT 7.82 8.99 10.78 9.71 ;
       RECT 13.05 8.9 15.845 9.14 ;
-      RECT 13.69 4.46 15.795 4.7 ;
+      RECT 13.69 4.46 15.795 4.77 ;
       RECT 13.895 2.19 16.76 2.43 ;
       RECT 13.945 11.17 15.795 21.68 ;
       RECT 14.52 2.665 15.22 4.22 ;
@@ -94,7 +94,7 @@ MACRO cml_ef_1
     LAYER Metal2 ;
       RECT 1.81 9.65 2.06 10.35 ;
       RECT 2.26 9.65 2.51 10.35 ;
-      RECT 2.7 4.435 4.5 6.54 ;
+      RECT 2.7 4.47 4.5 6.54 ;
       POLYGON 2.905 2.665 2.905 4.22 4.755 4.22 4.755 3.94 8.86 3.94 8.86 9.7 9.86 9.7 9.86 2.895 8.86 2.895 8.86 2.94 4.755 2.94 4.755 2.665 ;
       POLYGON 2.905 9.375 2.905 10.93 4.755 10.93 4.755 10.65 5.5 10.65 5.5 9.65 4.755 9.65 4.755 9.375 ;
       RECT 5.3 17.4 6.7 21.35 ;
@@ -102,7 +102,7 @@ MACRO cml_ef_1
       RECT 7.04 5.64 7.84 18.3 ;
       RECT 12.85 9.65 13.1 10.35 ;
       RECT 13.3 9.65 13.55 10.35 ;
-      RECT 13.74 4.435 15.54 6.54 ;
+      RECT 13.74 4.47 15.54 6.54 ;
       POLYGON 13.945 2.665 13.945 4.22 15.795 4.22 15.795 3.94 19.9 3.94 19.9 9.7 20.9 9.7 20.9 2.895 19.9 2.895 19.9 2.94 15.795 2.94 15.795 2.665 ;
       POLYGON 13.945 9.375 13.945 10.93 15.795 10.93 15.795 10.65 16.54 10.65 16.54 9.65 15.795 9.65 15.795 9.375 ;
       RECT 16.34 17.4 17.74 21.35 ;

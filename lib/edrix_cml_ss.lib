@@ -173,15 +173,15 @@ library (edrix_cml_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0088919;
+      capacitance : 0.0088917;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0089556;
+      capacitance : 0.0089554;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.015318;
+      capacitance : 0.015316;
     }
     pin (Y) {
       direction : output;
@@ -192,30 +192,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00095625, 0.0021029, 0.0027841", \
-            "0.0011737, 0.0026239, 0.0035965", \
-            "0.0014504, 0.0031597, 0.004399"\
+            "0.00095618, 0.0021029, 0.0027841", \
+            "0.0011735, 0.0026238, 0.0035964", \
+            "0.0014502, 0.0031595, 0.0043988"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0015753, 0.0072933, 0.012566", \
-            "0.0015594, 0.0055281, 0.010075", \
-            "0.0016515, 0.0045475, 0.0075711"\
+            "0.0015751, 0.0072927, 0.012565", \
+            "0.0015591, 0.0055276, 0.010075", \
+            "0.0016512, 0.0045471, 0.0075706"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030674, 0.0037749, 0.0047547", \
-            "0.0082119, 0.0083137, 0.0086942", \
+            "0.0030673, 0.0037748, 0.0047545", \
+            "0.0082118, 0.0083136, 0.0086941", \
             "0.020275, 0.020305, 0.020417"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0045184, 0.013594, 0.020813", \
-            "0.0084965, 0.013456, 0.020014", \
-            "0.020368, 0.021082, 0.023283"\
+            "0.0045177, 0.013593, 0.020812", \
+            "0.0084962, 0.013455, 0.020013", \
+            "0.020368, 0.021082, 0.023282"\
           );
         }
       }
@@ -229,30 +229,30 @@ library (edrix_cml_ss) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.0009506, 0.0020996, 0.002781", \
-            "0.0011637, 0.0026162, 0.0035898", \
-            "0.0014314, 0.0031437, 0.0043847"\
+            "0.00095053, 0.0020995, 0.002781", \
+            "0.0011635, 0.0026161, 0.0035897", \
+            "0.0014311, 0.0031435, 0.0043845"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0015633, 0.0072489, 0.012504", \
-            "0.0015414, 0.0054988, 0.010022", \
-            "0.0016261, 0.0045152, 0.0075317"\
+            "0.0015631, 0.0072483, 0.012503", \
+            "0.0015411, 0.0054984, 0.010021", \
+            "0.0016258, 0.0045148, 0.0075313"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030636, 0.0037647, 0.0047414", \
-            "0.0082053, 0.0083071, 0.0086843", \
+            "0.0030635, 0.0037645, 0.0047413", \
+            "0.0082052, 0.008307, 0.0086842", \
             "0.020263, 0.020293, 0.020407"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0044683, 0.013492, 0.020694", \
-            "0.0084785, 0.01337, 0.019905", \
-            "0.02035, 0.02105, 0.023218"\
+            "0.0044675, 0.013491, 0.020693", \
+            "0.0084783, 0.013369, 0.019904", \
+            "0.02035, 0.02105, 0.023217"\
           );
         }
       }

@@ -173,15 +173,15 @@ library (edrix_cml_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0081334;
+      capacitance : 0.0081332;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0081984;
+      capacitance : 0.0081982;
     }
     pin (VB) {
       direction : input;
-      capacitance : 0.013548;
+      capacitance : 0.013547;
     }
     pin (Y) {
       direction : output;
@@ -192,30 +192,30 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00071607, 0.0016613, 0.0022349", \
-            "0.00089611, 0.002041, 0.0028387", \
-            "0.0010825, 0.002409, 0.0033874"\
+            "0.00071601, 0.0016613, 0.0022348", \
+            "0.000896, 0.0020409, 0.0028386", \
+            "0.0010824, 0.0024089, 0.0033873"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0012583, 0.0064004, 0.0112", \
-            "0.0011537, 0.004421, 0.0083913", \
-            "0.0012096, 0.0033078, 0.0056003"\
+            "0.0012581, 0.0063999, 0.011199", \
+            "0.0011536, 0.0044207, 0.0083908", \
+            "0.0012094, 0.0033075, 0.0056001"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030389, 0.0033902, 0.0040218", \
-            "0.0081698, 0.0082093, 0.0083664", \
+            "0.0030388, 0.0033901, 0.0040217", \
+            "0.0081698, 0.0082092, 0.0083664", \
             "0.020175, 0.02019, 0.020245"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0039603, 0.011912, 0.018286", \
-            "0.0083264, 0.011816, 0.017589", \
-            "0.020227, 0.02056, 0.021729"\
+            "0.0039598, 0.011911, 0.018285", \
+            "0.0083263, 0.011815, 0.017588", \
+            "0.020227, 0.02056, 0.021728"\
           );
         }
       }
@@ -229,29 +229,29 @@ library (edrix_cml_tt) {
         timing_type : combinational;
         cell_rise (follower_3x3) {
           values ( \
-            "0.00071123, 0.0016581, 0.0022323", \
-            "0.0008873, 0.002034, 0.0028326", \
-            "0.0010662, 0.002395, 0.0033747"\
+            "0.00071117, 0.0016581, 0.0022322", \
+            "0.00088718, 0.0020339, 0.0028325", \
+            "0.0010661, 0.0023949, 0.0033746"\
           );
         }
         cell_fall (follower_3x3) {
           values ( \
-            "0.0012462, 0.0063575, 0.01114", \
-            "0.0011388, 0.0043924, 0.0083418", \
-            "0.0011889, 0.0032814, 0.0055668"\
+            "0.001246, 0.006357, 0.011139", \
+            "0.0011386, 0.0043921, 0.0083414", \
+            "0.0011887, 0.0032812, 0.0055665"\
           );
         }
         rise_transition (follower_3x3) {
           values ( \
-            "0.0030361, 0.003384, 0.0040123", \
-            "0.0081639, 0.0082038, 0.0083606", \
+            "0.0030361, 0.0033839, 0.0040122", \
+            "0.0081639, 0.0082038, 0.0083605", \
             "0.020166, 0.020181, 0.020236"\
           );
         }
         fall_transition (follower_3x3) {
           values ( \
-            "0.0039219, 0.01182, 0.018177", \
-            "0.0083127, 0.011742, 0.017491", \
+            "0.0039214, 0.01182, 0.018177", \
+            "0.0083126, 0.011741, 0.017491", \
             "0.020213, 0.020538, 0.021689"\
           );
         }

@@ -70,9 +70,11 @@ def half(suffix: str, shift: float):
         Net(signal_out, trunks=(Trunk(x(6.0), ((names["q_follower"], "e"), (names["r_level"], "p")),
                                       pin=True, **WIDE),)),
         # The level net's trunks cover most of the source's collector bar and of the resistor head, so that
-        # no thin Metal1 carries the 0.7 mA, and the net jogs round the follower's emitter on Metal3.
+        # no thin Metal1 carries the 0.7 mA, and the net jogs round the follower's emitter on Metal3. The
+        # source's trunk lands on Metal1 grown above the bar, so that it ends 0.25 um clear of the emitter's
+        # 1.85 um Metal2 below it, which M2.e wants 0.24 um from a wide line.
         Net(level, trunks=(
-            Trunk(x(3.6), ((names["q_source"], "c"),), width=1.8, cuts=4),
+            Trunk(x(3.6), ((names["q_source"], "c"),), width=1.8, cuts=4, landing=1.5),
             Trunk(x(7.44), (), width=0.8),
             Trunk(x(6.0), ((names["r_level"], "n"),), width=1.4, cuts=4),
         ), tracks=(
