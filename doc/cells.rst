@@ -170,7 +170,7 @@ c_damp is there for the cell that drives the follower. When an x1 buffer switche
 
 The output's high level is VCC less the follower's Vbe at 0.7 mA, 859.0 mV at tt and 786.7 mV at ss (the ringing bench's level_shift_mv in ``signoff run signoff/cml.toml`` at this state), so ``signoff/cml.toml`` states Y and Y_N as "highest 0" at VCC − 1.1 V and "lowest 1" at VCC − 0.95 V. ``tests/test_ef_term_benches.py`` checks the shift against the kit's model: a lone npn13G2 with its collector and base on VCC, drawn at the follower's own emitter current, gives the same Vbe within 0.5 mV at tt.
 
-Each half is a column 23 sites wide: the follower on the upper tier with its collector strapped straight up to VCC on Metal1, the source under it on the lower tier with its base on the VB rail, r_level on the resistor tier beside the strap, and r_source as a column beside the source. The second half repeats the first 11.04 µm to the right, and the cell is 22.56 µm wide (47 sites). c_damp lies on Metal5 and TopMetal1 midway between the halves, and each input reaches it through a via stack on its pin trunk. Every path of the 0.7 mA uses a Metal2 trunk of 0.8 µm or more with four or more Via1 cuts. The level net runs from r_level's upper head down to the source's collector on three trunks joined by two Metal3 tracks, round the follower's emitter, and its trunks cover all but 0.2 µm of the collector bar and of the head, because a bar or head is only 0.24 µm or 0.3 µm of Metal1 and a current along it would pass the halved 0.5 mA/µm. The source's trunk takes its cuts on Metal1 grown 0.07 µm above the collector bar, so that it ends 0.25 µm above the source's emitter Metal2, which is 1.85 µm wide; the two run side by side over 1.6 µm, and M2.e asks 0.24 µm there.
+Each half is a column 23 sites wide: the follower on the upper tier with its collector strapped straight up to VCC on Metal1, the source under it on the lower tier with its base on the VB rail, r_level on the resistor tier beside the strap, and r_source as a column beside the source. The second half repeats the first 11.04 µm to the right, and the cell is 22.56 µm wide (47 sites). c_damp lies on Metal5 and TopMetal1 midway between the halves, and each input reaches it through a via stack on its pin trunk. Every path of the 0.7 mA uses a Metal2 trunk of 0.8 µm or more with four or more Via1 cuts. The level net runs from r_level's upper head down to the source's collector on three trunks joined by two Metal3 tracks, round the follower's emitter, and its trunks cover all but 0.2 µm of the collector bar and of the head, because a bar or head is only 0.24 µm or 0.3 µm of Metal1 and a current along it would pass the halved 0.5 mA/µm. The source's trunk takes its cuts on Metal1 grown 0.07 µm above the collector bar, so that it ends 0.25 µm above the source's emitter Metal2, which is 1.85 µm wide; the two run side by side over 1.6 µm, and M2.e asks 0.24 µm there (the GDS of ``make views`` at this state).
 
 An emitter follower has an inductive output, about RL/(2π fT) with the driving gate's load RL, and a clock pair is a capacitive load (High Speed Mixed Signal IC Design, Notes set 5, "Driving Interconnects: EF associated with gate outputs"), so the output rings. The ringing bench (``benches/cml_ef_ringing.sp``) drives one cml_ef_1 into one clock pair and one into four from a cml_buf_1 each. A clock pair there is the lower tier of a series-gated latch, two npn13G2 on a VB tail, with their collectors on two diodes from VCC where a conducting upper pair would hold them. It prints the overshoot past the settled level on each edge as a share of the swing (overshoot_pct, four values for the ef_overshoot row), the level shift, and the input charge of one clock pair over its swing (clock_pair_ff). The Liberty index of cml_ef_1 takes 7 fF for one clock pair from that figure.
 
